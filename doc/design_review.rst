@@ -1,0 +1,192 @@
+=============
+Design review
+=============
+
+The plan of the column went through a design review before design work
+started. The table keeps each finding with the fix the plan adopted and the
+test or run in this repository that covers it. A part that does not exist
+yet is marked as not built, with the pending row that holds it. A second
+review of the plan found six more cases by reading alone, with nothing
+simulated, and these follow as rows S1 to S6. Every one of them concerns a
+part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - \#
+     - Finding and failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Nothing applied the read pulse to the word lines. A read would leave
+       every read word line low, and no row would pull either bitline.
+     - high
+     - RSEL selects the rows, and one RWL strobe fires a replica-timed
+       pulse. Each row driver is a NAND2 of RSEL[i] and the pulse.
+     - Not built yet (pending rows tarlo:cells:column and
+       column:spec:rbl_split).
+   * - 2
+     - An nmos-input latch has no headroom at the common mode of a majority
+       read. With many rows pulling, both bitlines sit too low for the
+       nmos pair to sense.
+     - high
+     - StrongARM latch with an nmos and a pmos input pair. Offset rows at
+       three common modes, and the rbl_common_mode row.
+     - Not built yet (pending rows tarlo:cells:sense_amp,
+       column:spec:sa_offset, column:spec:sa_offset_mid,
+       column:spec:sa_offset_low and column:spec:rbl_common_mode).
+   * - 3
+     - The sizing flow had no mismatch model. A size chosen on mean devices
+       can pass at nominal and fail in the tail.
+     - high
+     - Mismatch sweeps, Pelgrom fits and predictions with sigma. The search
+       holds the mean minus 3 sigma.
+     - The record's cell sizes meet hold_snm_mc and write_trip, the Monte
+       Carlo rows that signoff runs on the kit's mismatch models. The
+       prediction and its comparison with ngspice come with the search, not
+       built yet (pending rows tarlo:sizing:\*).
+   * - 4
+     - The one-count split fails under mismatch with minimum read stacks.
+       At 8/7 and 7/8 the spread of minimum stacks is comparable to one
+       unit of current.
+     - high
+     - Read devices of about 0.1 um2 of gate each.
+     - The record sizes RD_Q, RA_Q, RD_QB and RA_QB at W 0.50 um and
+       L 0.20 um (Hand sizing of the bitcell, Read stacks).
+       The split itself is not measured yet (pending rows
+       column:spec:rbl_split and column:spec:rbl_split_mc).
+   * - 5
+     - The bitcell area does not close with a naive floorplan.
+     - high
+     - n-well strip in the middle, nothing outside the pitch, and a
+       floorplan worked at rule level before drawing.
+     - tests/test_layout.py checks that the tile's bounding box is exactly
+       two cell pitches in each direction. The bitcell_area row measures
+       37.66 um2 for the tile (9.41 um2 a cell), unmet and open in the
+       pending list. The floorplans tried are in Hand sizing of the
+       bitcell, Floorplan.
+   * - 6
+     - A 10 fF bitline makes the read pulse shorter than a gate delay. A
+       pulse that short cannot be made reliably, and a longer one drains
+       the lines too far.
+     - medium
+     - A bitline load sized so that the read pulse lasts at least 0.3 ns,
+       the replica-timed pulse, and row drivers sized for eight columns.
+     - Not built yet (pending row tarlo:cells:column, and the read and
+       pattern bench rows column:spec:rbl_split and
+       column:spec:pattern_errors).
+   * - 7
+     - The write trip point tested one side of the cell. A cell that is
+       weak on the other side would pass.
+     - medium
+     - write.trip_mv is the smaller of the two sides. The fault triples one
+       pull-up only.
+     - benches/write.sp sweeps both sides. tests/test_post.py takes the
+       smaller side with unequal sides in both orders. The fault
+       pullup_tripled must fail spec:write_trip.
+   * - 8
+     - Benches could turn planted faults into false passes or crashes. A
+       wrong start state, a sweep that stops short of the flip, or a build
+       that breaks would print a figure or crash instead of failing.
+     - medium
+     - Nodesets with the written node at VDD. A run is void when the start
+       state is below 0.9 VDD. Sweeps go to -0.4 V. The offset staircase
+       spans plus and minus 0.5 V and prints the range edge. Every fault
+       builds with "make all".
+     - benches/write.sp and src/tarlo/trip.py, with tests in
+       tests/test_trip.py for a sweep with no crossing and for a start
+       state just under the limit. The fault pullup_tripled builds with
+       "make all". The offset staircase is not built yet (pending row
+       tarlo:cells:sense_amp).
+   * - 9
+     - An output that keeps its last value hides a latch that did not
+       decide. On a tie the latch can stay undecided while OUT still shows
+       a valid level.
+     - medium
+     - The majority bench judges every flag over fixed 7/9 and 9/7 words,
+       and an 8/8 word must settle both latch outputs to the rails.
+     - Not built yet (pending rows column:spec:majority_misses and
+       column:spec:majority_tie_settled).
+   * - 10
+     - The views and the yield estimate had no source data. Liberty, the
+       Verilog model, the datasheet and the failure-rate supply would carry
+       numbers that no run produced.
+     - medium
+     - Liberty arcs and the Verilog model are checked against ngspice, the
+       datasheet comes from the measured table, and the tail model fits
+       equation 3.1 of Research on low-power and high-reliability design of
+       scaled CMOS static RAM.
+     - Not built yet (pending rows tarlo:views:\* and tarlo:tail:model).
+   * - 11
+     - No constraint ordered precharge and the word lines. A word line that
+       rises while precharge is still on draws current through the read
+       stack and shrinks the split.
+     - medium
+     - The one strobe RWL orders both. Precharge turns off as RWL rises,
+       before the pulse starts, and restores the lines only after RWL
+       falls.
+     - Not built yet (pending rows tarlo:cells:column and
+       tarlo:views:liberty).
+   * - 12
+     - The CI budget had no slack and under-priced the fault runs. Each
+       fault repeats a build and its rows, so the run could outgrow the CI
+       limit as parts land.
+     - low
+     - The signoff run stays within 40 of CI's 60 minutes on 2 cores.
+     - .ci/run prints its own run time, which the closing note of each
+       landing reports.
+   * - S1
+     - RSEL may change during the read pulse. A row that joins or leaves
+       mid-pulse adds part of a unit, which can flip a one-count split.
+     - high
+     - RSEL is stable from its setup time before RWL rises until after RWL
+       falls. Liberty and the Verilog view carry its setup and hold.
+     - Not built yet (pending rows tarlo:views:liberty:rsel_hold and
+       tarlo:views:verilog:rsel_hold).
+   * - S2
+     - There is no minimum precharge time, and no bench reads after a large
+       bitline difference. A short RWL low time after such a read leaves
+       one line low and offsets the next read.
+     - high
+     - Liberty publishes a minimum RWL low time. The read bench runs at it
+       and precedes each measured word with a read of only rows storing the
+       opposite value.
+     - Not built yet (pending rows tarlo:views:liberty:min_rwl_low and
+       column:spec:rbl_split).
+   * - S3
+     - The RWL to SE setup omits the delay before the pulse reaches the
+       cells. SE can fire before the pulse at the far row has ended, with a
+       smaller split than the bench measured.
+     - medium
+     - The setup is t_sense, longer than the slowest delay from the RWL pin
+       to the end of the pulse at the far row's word line, mismatch
+       included.
+     - Not built yet (pending row tarlo:views:liberty:rwl_se_setup).
+   * - S4
+     - The write port has no timing constraints. A controller may move D
+       near the falling edge of WWL or give a short WWL pulse, and write a
+       wrong bit with no view to warn it.
+     - medium
+     - Liberty carries a setup and hold of D around WWL falling and a
+       minimum WWL high time at every corner. The pattern bench writes at
+       those limits.
+     - Not built yet (pending rows tarlo:views:liberty:write_timing and
+       column:spec:pattern_errors).
+   * - S5
+     - The pattern test never rereads a row after later writes. A write
+       that disturbs a row written earlier would go unseen.
+     - low
+     - After cycle 15 the bench reads all 16 rows again without writing,
+       and their wrong bits count in pattern.errors.
+     - Not built yet (pending row column:spec:pattern_errors).
+   * - S6
+     - SE has no latest time. At a slow clock the leakage of the unselected
+       read stacks reverses the split of a single-row read before SE.
+     - high
+     - The claim that the split does not depend on when SE arrives is
+       dropped. The datasheet and the Verilog view's timing check give a
+       maximum time from RWL to SE, set by leakage at fs_hot.
+     - Not built yet (pending rows tarlo:views:liberty:max_rwl_to_se and
+       tarlo:views:datasheet:max_rwl_to_se).

@@ -1,0 +1,5 @@
+import sys
+
+from tarlo.cli import main
+
+sys.exit(main())

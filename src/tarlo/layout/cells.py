@@ -1,0 +1,82 @@
+from pathlib import Path
+
+import klayout.db as kdb
+
+from tarlo import rules
+from tarlo.layout import bitcell
+from tarlo.layout.shapes import DBU, METAL2, Box, add_label
+from tarlo.record import Record
+
+
+def _new_layout() -> kdb.Layout:
+    layout = kdb.Layout()
+    layout.dbu = DBU
+    return layout
+
+
+def _pin_box(line: Box, horizontal: bool) -> Box:
+    # a short piece of the line carries the label
+    if horizontal:
+        return Box(line.x0, line.y0, line.x0 + line.height, line.y1)
+    return Box(line.x0, line.y0, line.x1, line.y0 + line.width)
+
+
+def bitcell_layout(record: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
+    drawing, plan, painter = bitcell.draw(record.bitcell, rules.load())
+    layout = _new_layout()
+    top = layout.create_cell("bitcell")
+    drawing.into(layout, top)
+    for net, (layer, line) in painter.pins.items():
+        add_label(layout, top, layer, net, _pin_box(line, layer == METAL2))
+    return layout, plan
+
+
+def tile_layout(record: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
+    drawing, plan, painter = bitcell.draw(record.bitcell, rules.load())
+    layout = _new_layout()
+    top = layout.create_cell("bitcell_2x2")
+    core = layout.create_cell("bitcell")
+    drawing.into(layout, core)
+
+    # row r, column c; column 1 mirrored about x = width, row 1 about y = height
+    width, height = plan.width, plan.height
+    placements = {
+        (0, 0): kdb.Trans(0, False, 0, 0),
+        (0, 1): kdb.Trans(2, True, 2 * width, 0),
+        (1, 0): kdb.Trans(0, True, 0, 2 * height),
+        (1, 1): kdb.Trans(2, False, 2 * width, 2 * height),
+    }
+    for trans in placements.values():
+        top.insert(kdb.CellInstArray(core.cell_index(), trans))
+
+    for (row, column), trans in placements.items():
+        for net, (layer, line) in painter.pins.items():
+            if layer == METAL2 and column == 1 or layer != METAL2 and row == 1:
+                continue
+            if net in ("VDD", "VSS") and (row, column) != (0, 0):
+                continue
+            name = net if net in ("VDD", "VSS") else f"{net}{row if layer == METAL2 else column}"
+            box = kdb.Box(*_corners(_pin_box(line, layer == METAL2))).transformed(trans)
+            add_label(layout, top, layer, name, Box(box.left, box.bottom, box.right, box.top))
+    return layout, plan
+
+
+def _corners(box: Box) -> tuple[int, int, int, int]:
+    return box.x0, box.y0, box.x1, box.y1
+
+
+def header(source: str) -> str:
+    return f"Written by tarlo build from {source}. Do not edit."
+
+
+def write(record: Record, folder: Path, source: str) -> list[Path]:
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, make in (("bitcell", bitcell_layout), ("bitcell_2x2", tile_layout)):
+        layout, _ = make(record)
+        options = kdb.SaveLayoutOptions()
+        options.gds2_libname = header(source)[:64]
+        path = folder / f"{name}.gds"
+        layout.write(str(path), options)
+        paths.append(path)
+    return paths

@@ -1,0 +1,140 @@
+import math
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+from typing import Any
+
+from tarlo import rules
+
+GRID_NM = 5
+
+# ROLES
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+BITCELL_MODELS = {
+    "PU_Q": PMOS, "PU_QB": PMOS,
+    "PD_Q": NMOS, "PD_QB": NMOS,
+    "AX_Q": NMOS, "AX_QB": NMOS,
+    "RD_Q": NMOS, "RA_Q": NMOS,
+    "RD_QB": NMOS, "RA_QB": NMOS,
+}
+
+
+class RecordError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float  # um, all fingers
+    l: float  # um
+    fingers: int
+
+    @property
+    def finger_w(self) -> float:
+        return self.w / self.fingers
+
+    @property
+    def gate_area(self) -> float:
+        return self.w * self.l
+
+
+@dataclass(frozen=True)
+class Bitcell:
+    PU_Q: Device
+    PU_QB: Device
+    PD_Q: Device
+    PD_QB: Device
+    AX_Q: Device
+    AX_QB: Device
+    RD_Q: Device
+    RA_Q: Device
+    RD_QB: Device
+    RA_QB: Device
+
+    def devices(self) -> list[Device]:
+        return [getattr(self, field.name) for field in fields(self)]
+
+
+@dataclass(frozen=True)
+class Record:
+    kit: str
+    bitcell: Bitcell
+
+
+def _nm(value: float) -> int | None:
+    scaled = value * 1000
+    nearest = round(scaled)
+    if abs(scaled - nearest) > 1e-6 or nearest % GRID_NM:
+        return None
+    return nearest
+
+
+def _number(table: dict[str, Any], key: str, where: str) -> float:
+    if key not in table:
+        raise RecordError(f"{where}.{key}: missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RecordError(f"{where}.{key}: {value!r} is not a number")
+    return float(value)
+
+
+def _device(name: str, model: str, table: Any, limits: rules.Rules) -> Device:
+    where = f"bitcell.{name}"
+    if not isinstance(table, dict):
+        raise RecordError(f"{where}: missing or not a table")
+    unknown = set(table) - {"w", "l", "fingers"}
+    if unknown:
+        raise RecordError(f"{where}: unknown key {sorted(unknown)[0]}")
+    width = _number(table, "w", where)
+    length = _number(table, "l", where)
+    fingers = table.get("fingers", 1)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise RecordError(f"{where}.fingers: {fingers!r} is not a whole number of at least 1")
+
+    width_rule, length_rule = rules.DEVICE_RULES[model]
+    finger_w = width / fingers
+    if _nm(finger_w) is None:
+        raise RecordError(f"{where}.w: {width} um over {fingers} fingers is off the {GRID_NM} nm grid")
+    if _nm(length) is None:
+        raise RecordError(f"{where}.l: {length} um is off the {GRID_NM} nm grid")
+    if finger_w < limits.um(width_rule) - 1e-9:
+        raise RecordError(f"{where}.w: {finger_w} um a finger is under the {model} minimum "
+                          f"of {limits.um(width_rule)} um ({width_rule})")
+    if length < limits.um(length_rule) - 1e-9:
+        raise RecordError(f"{where}.l: {length} um is under the {model} minimum "
+                          f"of {limits.um(length_rule)} um ({length_rule})")
+    return Device(name, model, width, length, fingers)
+
+
+def from_table(table: dict[str, Any], limits: rules.Rules | None = None) -> Record:
+    kit = table.get("kit")
+    if kit is None:
+        raise RecordError("kit: missing")
+    if kit != rules.KIT:
+        raise RecordError(f"kit: {kit!r} is not {rules.KIT}, the only kit Tarlo draws for")
+    limits = limits or rules.load()
+
+    cell = table.get("bitcell")
+    if not isinstance(cell, dict):
+        raise RecordError("bitcell: missing or not a table")
+    unknown = set(cell) - set(BITCELL_MODELS)
+    if unknown:
+        raise RecordError(f"bitcell.{sorted(unknown)[0]}: not a device of the bitcell")
+    devices = {name: _device(name, model, cell.get(name), limits)
+               for name, model in BITCELL_MODELS.items()}
+    return Record(kit=kit, bitcell=Bitcell(**devices))
+
+
+def load(path: Path) -> Record:
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"{path}: {error.strerror}") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{path}: {error}") from None
+    return from_table(table)

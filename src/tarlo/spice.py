@@ -1,0 +1,73 @@
+from pathlib import Path
+
+from tarlo.record import Bitcell, Device, Record
+
+BITCELL_PORTS = ("WBL", "WBLB", "RBL", "RBLB", "WWL", "RWL", "VDD", "VSS")
+
+# drain, gate, source of each device; the bulk is the rail of its kind
+BITCELL_NETS = {
+    "PU_Q": ("Q", "QB", "VDD"),
+    "PU_QB": ("QB", "Q", "VDD"),
+    "PD_Q": ("Q", "QB", "VSS"),
+    "PD_QB": ("QB", "Q", "VSS"),
+    "AX_Q": ("WBL", "WWL", "Q"),
+    "AX_QB": ("WBLB", "WWL", "QB"),
+    "RD_Q": ("SQ", "Q", "VSS"),
+    "RA_Q": ("RBL", "RWL", "SQ"),
+    "RD_QB": ("SQB", "QB", "VSS"),
+    "RA_QB": ("RBLB", "RWL", "SQB"),
+}
+
+
+def tile_ports() -> tuple[str, ...]:
+    columns = [f"{port}{column}" for column in (0, 1) for port in ("WBL", "WBLB", "RBL", "RBLB")]
+    rows = [f"{port}{row}" for row in (0, 1) for port in ("WWL", "RWL")]
+    return tuple(columns + rows + ["VDD", "VSS"])
+
+
+def _size(value: float) -> str:
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def device_line(device: Device, drain: str, gate: str, source: str) -> str:
+    bulk = "VDD" if device.model.endswith("pmos") else "VSS"
+    return (f"X{device.name} {drain} {gate} {source} {bulk} {device.model} "
+            f"w={_size(device.w)} l={_size(device.l)} ng={device.fingers}")
+
+
+def bitcell(cell: Bitcell) -> str:
+    lines = [f".subckt bitcell {' '.join(BITCELL_PORTS)}"]
+    for device in cell.devices():
+        lines.append(device_line(device, *BITCELL_NETS[device.name]))
+    lines.append(".ends bitcell")
+    return "\n".join(lines) + "\n"
+
+
+def bitcell_2x2() -> str:
+    # cell (row, column); the layout mirrors column 1 about y and row 1 about x
+    lines = [f".subckt bitcell_2x2 {' '.join(tile_ports())}"]
+    for row in (0, 1):
+        for column in (0, 1):
+            nets = [f"WBL{column}", f"WBLB{column}", f"RBL{column}", f"RBLB{column}",
+                    f"WWL{row}", f"RWL{row}", "VDD", "VSS"]
+            lines.append(f"X{row}{column} {' '.join(nets)} bitcell")
+    lines.append(".ends bitcell_2x2")
+    return "\n".join(lines) + "\n"
+
+
+def header(source: str) -> str:
+    return f"* Written by tarlo build from {source}. Do not edit.\n"
+
+
+def write(record: Record, folder: Path, source: str) -> list[Path]:
+    folder.mkdir(parents=True, exist_ok=True)
+    views = {
+        "bitcell": bitcell(record.bitcell),
+        "bitcell_2x2": bitcell(record.bitcell) + "\n" + bitcell_2x2(),
+    }
+    paths = []
+    for name, text in views.items():
+        path = folder / f"{name}.spice"
+        path.write_text(header(source) + "\n" + text)
+        paths.append(path)
+    return paths

@@ -1,0 +1,93 @@
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from tarlo import record, spice
+from tarlo.layout import cells
+from tarlo.layout.bitcell import Floorplan
+from tarlo.record import Record
+
+RECORD = Path(__file__).parent.parent / "records" / "column.toml"
+PIN_LAYERS = ((10, 2), (30, 2))  # Metal2, Metal3
+
+
+@pytest.fixture(scope="module")
+def sizing() -> Record:
+    return record.load(RECORD)
+
+
+@pytest.fixture(scope="module")
+def bitcell(sizing: Record) -> tuple[kdb.Layout, Floorplan]:
+    return cells.bitcell_layout(sizing)
+
+
+@pytest.fixture(scope="module")
+def tile(sizing: Record) -> tuple[kdb.Layout, Floorplan]:
+    return cells.tile_layout(sizing)
+
+
+def sized(device: str, key: str, value: float) -> Record:
+    table = tomllib.loads(RECORD.read_text())
+    table["bitcell"][device][key] = value
+    return record.from_table(table)
+
+
+def labels(layout: kdb.Layout, name: str) -> set[str]:
+    top = layout.cell(name)
+    found = set()
+    for number, datatype in PIN_LAYERS:
+        for shape in top.shapes(layout.layer(number, datatype)).each():
+            if shape.is_text():
+                found.add(shape.text_string)
+    return found
+
+
+# OUTLINE
+def test_bitcell_box_is_floorplan(bitcell: tuple[kdb.Layout, Floorplan]) -> None:
+    layout, plan = bitcell
+    assert layout.cell("bitcell").bbox() == kdb.Box(0, 0, plan.width, plan.height)
+
+
+def test_tile_box_is_twice_the_cell(tile: tuple[kdb.Layout, Floorplan]) -> None:
+    layout, plan = tile
+    box = layout.cell("bitcell_2x2").bbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert (box.width(), box.height()) == (2 * plan.width, 2 * plan.height)
+
+
+def test_tile_has_four_bitcells(tile: tuple[kdb.Layout, Floorplan]) -> None:
+    layout, _ = tile
+    top = layout.cell("bitcell_2x2")
+    assert [layout.cell(instance.cell_index).name for instance in top.each_inst()] == ["bitcell"] * 4
+
+
+# PORTS
+def test_bitcell_ports_labelled(bitcell: tuple[kdb.Layout, Floorplan]) -> None:
+    layout, _ = bitcell
+    assert labels(layout, "bitcell") == set(spice.BITCELL_PORTS)
+
+
+def test_tile_ports_labelled(tile: tuple[kdb.Layout, Floorplan]) -> None:
+    layout, _ = tile
+    assert labels(layout, "bitcell_2x2") == set(spice.tile_ports())
+
+
+# OTHER SIZES
+def test_tripled_pullup_draws(bitcell: tuple[kdb.Layout, Floorplan]) -> None:
+    _, committed = bitcell
+    layout, plan = cells.bitcell_layout(sized("PU_Q", "w", 0.90))
+    assert plan.height >= committed.height
+    assert layout.cell("bitcell").bbox() == kdb.Box(0, 0, plan.width, plan.height)
+
+
+def test_long_access_gate_stays_inside_cell() -> None:
+    # a WBLB track past the right edge shorts WBLB0 to WBLB1 in the tile
+    layout, plan = cells.bitcell_layout(sized("AX_QB", "l", 0.30))
+    assert layout.cell("bitcell").bbox() == kdb.Box(0, 0, plan.width, plan.height)
+
+
+def test_minimum_pulldown_draws() -> None:
+    layout, plan = cells.bitcell_layout(sized("PD_Q", "w", 0.15))
+    assert layout.cell("bitcell").bbox() == kdb.Box(0, 0, plan.width, plan.height)

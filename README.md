@@ -1,0 +1,39 @@
+# Tarlo
+
+Tarlo sizes, draws and signs off a 16-row SRAM compute-in-memory column on the open IHP SG13G2 kit. The column stores one bit a row in a 10T cell, the two-port 8T cell of the Kobe thesis with a second read stack on the complement node, and a latch flags in one read whether the stored ones outnumber the zeros among the selected rows. Every circuit is drawn by the project from the 1.2 V core devices sg13_lv_nmos and sg13_lv_pmos.
+
+A sizing record (records/column.toml) drives everything. `tarlo build` writes the SPICE subcircuits and the GDS of each cell from it, and `signoff` judges what was built.
+
+## On a fresh machine
+
+    make          # installs the Python package, builds SPICE and GDS of every cell from the record
+    make check    # the above, then pytest, mypy --strict and the whole signoff run
+
+.ci/run does the same from a clean clone and prints signoff/pending and its run time.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the benches at every corner and mismatch sample, and the planted faults |
+| ngspice 45, Magic, Netgen, KLayout | run by signoff |
+| Python 3.11 with numpy, klayout, pytest, mypy | `tarlo build`, the bench post-processing and the tests |
+| IHP SG13G2 under $PDK_ROOT (default /opt/pdk) | models, rule table and decks |
+
+Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, the one list of unmet figures, cells, views and faults.
+
+## Layout
+
+| path | contents |
+|---|---|
+| records/column.toml | the sizing record |
+| src/tarlo | record, rules, SPICE writer, layout (layout/), bench post-processing, CLI |
+| benches/ | ngspice decks that signoff runs (snm, write) |
+| signoff/ | column.toml, the locked specification column.limits.toml, pending |
+| tests/ | pytest, tests/cases (own inputs), tests/faults (planted bugs) |
+| doc/ | hand sizing note, design review table, column description |
+| build/ | GDS, SPICE and signoff runs, not committed |
+
+## Status
+
+The bitcell and its mirrored 2x2 tile are built, DRC and LVS clean and extracted, and meet the hold and write rows at every corner and mismatch sample. The tile measures 37.66 um2 (9.41 um2 a cell) against the 32.0 um2 row, which stays open. The sense amplifier, the column, the array, the views and the sizing search are not built yet; signoff/pending lists each.
