@@ -3,10 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import case
 from tarlo import butterfly
 from tarlo.butterfly import Curve, Vector
 
-CASES = Path(__file__).parent / "cases"
 STEP = 1e-3
 
 
@@ -88,9 +88,9 @@ def test_smooth_curves_match_direct_search() -> None:
     assert butterfly.lobes(*curves).q_low == pytest.approx(expected, abs=1e-3)
 
 
-def test_kit_curves_match_direct_search() -> None:
+def test_kit_curves_match_direct_search(tmp_path: Path) -> None:
     vdd = 1.08
-    curves = table(CASES / "hold_tt_drive_q.dat"), table(CASES / "hold_tt_drive_qb.dat")
+    curves = table(case("hold_tt_drive_q.dat", tmp_path)), table(case("hold_tt_drive_qb.dat", tmp_path))
     found = butterfly.lobes(*curves)
     assert found.q_low == pytest.approx(brute_force_q_low(*curves, vdd), abs=1e-3)
     assert found.hold == pytest.approx(0.4486, abs=5e-4)

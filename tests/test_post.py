@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,10 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import case
 from tarlo import post
 from tarlo.butterfly import Vector
 
-CASES = Path(__file__).parent / "cases"
 SOURCE = Path(__file__).parent.parent / "src"
 VDD = 1.08
 
@@ -149,21 +148,21 @@ def test_smaller_lobe_either_order(run_folder: Path, capsys: pytest.CaptureFixtu
 
 
 def test_kit_curves(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    shutil.copy(CASES / "hold_tt_drive_q.dat", run_folder / "hold_drive_q.dat")
-    shutil.copy(CASES / "hold_tt_drive_qb.dat", run_folder / "hold_drive_qb.dat")
+    case("hold_tt_drive_q.dat", run_folder, "hold_drive_q.dat")
+    case("hold_tt_drive_qb.dat", run_folder, "hold_drive_qb.dat")
     status, found, _ = run("snm", capsys)
     assert status == 0
     assert found["hold_mv"] == pytest.approx(448.6, abs=0.5)
 
 
 def test_garbled_hold_file_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    shutil.copy(CASES / "garbled_hold_drive_q.dat", run_folder / "hold_drive_q.dat")
-    shutil.copy(CASES / "hold_tt_drive_qb.dat", run_folder / "hold_drive_qb.dat")
+    case("garbled_hold_drive_q.dat", run_folder, "hold_drive_q.dat")
+    case("hold_tt_drive_qb.dat", run_folder, "hold_drive_qb.dat")
     assert_void(*run("snm", capsys), cause="line 41 has 2 fields, not 3")
 
 
 def test_missing_hold_file_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    shutil.copy(CASES / "hold_tt_drive_q.dat", run_folder / "hold_drive_q.dat")
+    case("hold_tt_drive_q.dat", run_folder, "hold_drive_q.dat")
     assert_void(*run("snm", capsys), cause="hold_drive_qb.dat: missing")
 
 
