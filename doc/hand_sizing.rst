@@ -23,9 +23,9 @@ coefficient of 3.9 mV um and a current-factor coefficient of 0.5 % um. For one r
 * sigma(Vt) = 3.9 mV um / sqrt(A)
 * sigma(beta)/beta = 0.5 % um / sqrt(A)
 
-An operating point of the nominal stack at tt (both gates and the bit line at 1.08 V) gives 71.1 uA, and
-raising the gate of RD by 10 mV raises the current by 0.93 %, so the stack's sensitivity to one device's
-threshold is 0.93 %/10 mV. We take the same sensitivity for RA, and half of each device's current factor,
+The deck doc/read_stack.sp (ngspice, tt, 27 C, both gates and the bit line at 1.08 V) gives 71.1 uA for
+the record's stack, and raising the gate of RD by 10 mV raises the current by 0.93 %, so the stack's
+sensitivity to one device's threshold is 0.93 %/10 mV. We take the same sensitivity for RA, and half of each device's current factor,
 since the two devices share the drain-source voltage.
 
 ================================  ===============  ===================

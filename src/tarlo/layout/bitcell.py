@@ -26,9 +26,19 @@ def _up(value: float, grid: int = 5) -> int:
     return int(math.ceil(value / grid - 1e-9)) * grid
 
 
+def _free(low: int, taken: list[int], pitch: int) -> int:
+    """The first track position from low that keeps a pitch from every taken track."""
+    position = _up(low, 10)
+    while any(abs(position - other) < pitch for other in taken):
+        position = min(other + pitch for other in taken if abs(position - other) < pitch)
+        position = _up(position, 10)
+    return position
+
+
 @dataclass(frozen=True)
 class Rule:
     act_s: int
+    act_ext: int
     gat_w: int
     gat_s: int
     gat_end: int
@@ -60,7 +70,7 @@ class Rule:
     @classmethod
     def from_kit(cls, table: rules.Rules) -> "Rule":
         return cls(
-            act_s=table.nm("Act.b"),
+            act_s=table.nm("Act.b"), act_ext=table.nm("Act.c"),
             gat_w=table.nm("Gat.a"), gat_s=table.nm("Gat.b"), gat_end=table.nm("Gat.c"),
             gat_act=table.nm("Gat.d"),
             cnt=table.nm("Cnt.a"), cnt_enc=table.nm("Cnt.c"), cnt_poly_enc=table.nm("Cnt.d"),
@@ -127,7 +137,32 @@ class Floorplan:
         return self.rule.cnt_enc + self.rule.gat_act
 
     def gate(self, name: str, centre: int) -> tuple[int, int]:
-        return centre - self.l(name) // 2, centre - self.l(name) // 2 + self.l(name)
+        # a length that is an odd number of grid steps sits one step right of centre
+        left = centre - self.l(name) // 10 * 5
+        return left, left + self.l(name)
+
+    def node(self, first: str, second: str) -> int:
+        """Uncontacted diffusion between two gates; unequal widths need room for the step."""
+        rule = self.rule
+        if self.w(first) == self.w(second):
+            return rule.gat_s
+        return max(rule.gat_s, rule.act_ext + rule.gat_act)
+
+    def access_left(self, centre: int) -> int:
+        # right edge of RA_QB: clear of RD_QB in its band and of PU_Q, which reaches into the top gap
+        return min(self.gate("RD_QB", centre)[0] - self.node("RA_QB", "RD_QB"),
+                   self.gate("PU_Q", centre)[0] - self.rule.gat_s)
+
+    def access_right(self, centre: int) -> int:
+        # left edge of RA_Q, likewise
+        return max(self.gate("RD_Q", centre)[1] + self.node("RD_Q", "RA_Q"),
+                   self.gate("PU_QB", centre)[1] + self.rule.gat_s)
+
+    def between(self, left: str, right: str, centre_left: int, centre_right: int) -> int:
+        """Contact between two gates: centred, but never closer to a gate than its spacing."""
+        low = self.gate(left, centre_left)[1] + self.spacing(left)
+        high = self.gate(right, centre_right)[0] - self.spacing(right) - self.rule.cnt
+        return min(max((low + high) // 10 * 5, low), high)
 
     # ACROSS
     def _place_x(self) -> None:
@@ -135,18 +170,17 @@ class Floorplan:
         edge = _up(rule.act_s / 2)
         cnt = rule.cnt
         via_half = rule.via_metal1[0] // 2
-        metal2_half = rule.via + 2 * rule.via_end
-        metal2_half //= 2
+        reach = rule.via // 2 + rule.via_end  # metal 2 past the centre of a via at the end of a jog
 
         # line 1 from the left edge of each band
         left_b = edge + rule.cnt_enc + cnt + 2 * self.spacing("AX_Q") + self.l("AX_Q") + cnt \
             + self.spacing("PD_Q") + self.l("PD_Q") / 2
-        left_t = edge + rule.cnt_enc + cnt + self.spacing("RA_QB") + self.l("RA_QB") + rule.gat_s + self.l("RD_QB") / 2
+        left_t = edge + rule.cnt_enc + cnt + self.spacing("RA_QB") + self.l("RA_QB") - self.access_left(0)
         self.ptap_x = (edge, edge + rule.pad)
         nwell_left = self.ptap_x[1] + rule.nw_space_ptap
         left_p = nwell_left + rule.nw_enc_p + rule.cnt_enc + cnt + self.spacing("PU_Q") + self.l("PU_Q") / 2
         # the RBLB track sits one pitch left of the WBL contact
-        wbl_offset = self.l("PD_Q") // 2 + self.spacing("PD_Q") + cnt + 2 * self.spacing("AX_Q") + self.l("AX_Q") + cnt // 2
+        wbl_offset = -self.gate("PD_Q", 0)[0] + self.spacing("PD_Q") + cnt + 2 * self.spacing("AX_Q") + self.l("AX_Q") + cnt // 2
         left_tracks = edge + rule.via_metal2 // 2 + rule.pitch + wbl_offset
         c1 = _up(max(left_b, left_t, left_p, left_tracks), 10)
 
@@ -160,16 +194,16 @@ class Floorplan:
         c2 = _up(max(c1 + middle, line1_contact + cnt + rule.cnt_poly_enc + rule.gat_s + rule.gat_w / 2), 10)
 
         # metal 3 tracks on the left: RBLB, WBL, VSS
-        wbl = c1 - self.l("PD_Q") // 2 - self.spacing("PD_Q") - cnt - self.spacing("AX_Q") - self.l("AX_Q") \
+        wbl = self.gate("PD_Q", c1)[0] - self.spacing("PD_Q") - cnt - self.spacing("AX_Q") - self.l("AX_Q") \
             - self.spacing("AX_Q") - cnt // 2
-        rblb_contact = c1 - self.l("RD_QB") // 2 - rule.gat_s - self.l("RA_QB") - self.spacing("RA_QB") - cnt // 2
-        vss = max(wbl + 2 * metal2_half + rule.mn_s, rblb_contact + 2 * metal2_half + rule.mn_s,
+        rblb_contact = self.access_left(c1) - self.l("RA_QB") - self.spacing("RA_QB") - cnt // 2
+        vss = max(wbl + 2 * reach + rule.mn_s, rblb_contact + 2 * reach + rule.mn_s,
                   wbl + rule.pitch)
-        # VDD via right of the VSS track, clear of the QB strap on metal 1
-        vdd_via = vss + 2 * metal2_half + rule.mn_s
+        # VDD via right of the VSS track, clear of both straps on metal 1
+        vdd_via = _up(max(vss + 2 * reach + rule.mn_s, strap_q[1] + rule.m1_s + via_half), 10)
         strap_qb_left = vdd_via + via_half + rule.m1_s
-        c2 = max(c2, _up(strap_qb_left - min(self.l("PD_QB") - self.l("PD_QB") // 2 + self.spacing("PD_QB"),
-                                             self.l("PU_QB") - self.l("PU_QB") // 2 + self.spacing("PU_QB")), 10))
+        c2 = max(c2, _up(strap_qb_left - min(self.gate("PD_QB", 0)[1] + self.spacing("PD_QB"),
+                                             self.gate("PU_QB", 0)[1] + self.spacing("PU_QB")), 10))
         self.c1, self.c2 = c1, c2
         self.strap_q = strap_q
         self.line1_contact = line1_contact
@@ -182,7 +216,7 @@ class Floorplan:
         # right edge from each band and the n-well taps
         right_b = self.gate("PD_QB", c2)[1] + self.spacing("PD_QB") + cnt + 2 * self.spacing("AX_QB") \
             + self.l("AX_QB") + cnt + rule.cnt_enc + edge
-        right_t = self.gate("RD_Q", c2)[1] + rule.gat_s + self.l("RA_Q") + self.spacing("RA_Q") + cnt + rule.cnt_enc + edge
+        right_t = self.access_right(c2) + self.l("RA_Q") + self.spacing("RA_Q") + cnt + rule.cnt_enc + edge
         self.p_right = self.gate("PU_QB", c2)[1] + self.spacing("PU_QB") + cnt + rule.cnt_enc
         self.psd_right = max(self.p_right + rule.psd_enc_p, self.gate("PU_QB", c2)[1] + rule.psd_enc_gate)
         ntap_left = max(self.p_right + rule.act_s, self.psd_right + rule.psd_space_ntap)
@@ -191,15 +225,15 @@ class Floorplan:
         # metal 3 tracks on the right: VDD, RBL, WBLB
         wblb = self.gate("PD_QB", c2)[1] + self.spacing("PD_QB") + cnt + 2 * self.spacing("AX_QB") \
             + self.l("AX_QB") + cnt // 2
-        rbl_contact = self.gate("RD_Q", c2)[1] + rule.gat_s + self.l("RA_Q") + self.spacing("RA_Q") + cnt // 2
-        rbl = wblb - rule.pitch
-        vdd = rbl - rule.pitch
-        right_tracks = 0
-        if vdd < vss + rule.pitch or rbl < rbl_contact - 10 * rule.pitch:
-            vdd = max(vss + rule.pitch, vdd_via)
-            rbl = max(wblb + rule.pitch, vdd + rule.pitch)
-            right_tracks = rbl + metal2_half + edge
-        right_tracks = max(right_tracks, max(wblb, rbl, vdd) + metal2_half + edge)
+        rbl_contact = self.access_right(c2) + self.l("RA_Q") + self.spacing("RA_Q") + cnt // 2
+        # VDD must land on the VDD line of metal 2, RBL clear of the VSS jog of the top band
+        vss_jog = self.between("RD_QB", "RD_Q", c1, c2) + cnt // 2 + 2 * reach + rule.mn_s
+        taken = [wbl, vss, wblb]
+        vdd = _free(max(vss + rule.pitch, vdd_via), taken, rule.pitch)
+        taken.append(vdd)
+        rbl = _free(max(vss_jog, vdd + rule.pitch), taken, rule.pitch)
+        half = rule.via_metal2 // 2
+        right_tracks = max(wblb, rbl, vdd) + half + edge
         self.width = _up(max(right_b, right_t, right_p, right_tracks), 10)
         self.ntap_x = (ntap_left, ntap_left + rule.pad)
         self.nwell_x = (nwell_left, self.width)
@@ -221,8 +255,8 @@ class Floorplan:
         pu_q, pu_qb = self.gate("PU_Q", c1), self.gate("PU_QB", c2)
 
         rd_qb, rd_q = self.gate("RD_QB", c1), self.gate("RD_Q", c2)
-        ra_qb = (rd_qb[0] - rule.gat_s - self.l("RA_QB"), rd_qb[0] - rule.gat_s)
-        ra_q = (rd_q[1] + rule.gat_s, rd_q[1] + rule.gat_s + self.l("RA_Q"))
+        ra_qb = (self.access_left(c1) - self.l("RA_QB"), self.access_left(c1))
+        ra_q = (self.access_right(c2), self.access_right(c2) + self.l("RA_Q"))
 
         self.gates: dict[str, dict[str, tuple[int, int]]] = {
             "b": {"AX_Q": ax_q, "PD_Q": pd_q, "PD_QB": pd_qb, "AX_QB": ax_qb},
@@ -230,11 +264,11 @@ class Floorplan:
             "t": {"RA_QB": ra_qb, "RD_QB": rd_qb, "RD_Q": rd_q, "RA_Q": ra_q},
         }
         self.band_contacts: dict[str, dict[str, int]] = {
-            "b": {"WBL": ax_q[0] - self.spacing("AX_Q") - cnt, "Q": q, "VSS": (pd_q[1] + pd_qb[0] - cnt) // 2,
+            "b": {"WBL": ax_q[0] - self.spacing("AX_Q") - cnt, "Q": q, "VSS": self.between("PD_Q", "PD_QB", c1, c2),
                   "QB": qb, "WBLB": ax_qb[1] + self.spacing("AX_QB")},
-            "p": {"Q": pu_q[0] - self.spacing("PU_Q") - cnt, "VDD": (pu_q[1] + pu_qb[0] - cnt) // 2,
+            "p": {"Q": pu_q[0] - self.spacing("PU_Q") - cnt, "VDD": self.between("PU_Q", "PU_QB", c1, c2),
                   "QB": pu_qb[1] + self.spacing("PU_QB")},
-            "t": {"RBLB": ra_qb[0] - self.spacing("RA_QB") - cnt, "VSS": (rd_qb[1] + rd_q[0] - cnt) // 2,
+            "t": {"RBLB": ra_qb[0] - self.spacing("RA_QB") - cnt, "VSS": self.between("RD_QB", "RD_Q", c1, c2),
                   "RBL": ra_q[1] + self.spacing("RA_Q")},
         }
 
@@ -349,11 +383,23 @@ def _band(painter: Painter, name: str, y0: int, gates: dict[str, tuple[int, int]
             painter.add(ACTIV, Box(x0 - rule.cnt_enc, y0, x1 + rule.cnt_enc, y0 + rule.pad))
             painter.contact((name, label), x0, y0 + rule.cnt_enc)
             continue
-        # the device's own width reaches over the next contact, or to the next gate
+        # the device's own width reaches over the next contact, or across the node to the next gate;
+        # at a node with a narrower neighbour it stops where the drain extension rule is met
         left, right = items[index - 1], items[index + 1]
-        reach_left = left[0] if left[2] == "contact" else left[1]
-        reach_right = right[1] if right[2] == "contact" else right[0]
-        painter.add(ACTIV, Box(reach_left, y0, reach_right, y0 + plan.w(label)))
+        width = plan.w(str(label))
+        if left[2] == "contact":
+            reach_left = left[0]
+        elif width > plan.w(str(left[3])):
+            reach_left = x0 - rule.act_ext
+        else:
+            reach_left = left[1]
+        if right[2] == "contact":
+            reach_right = right[1]
+        elif width > plan.w(str(right[3])):
+            reach_right = x1 + rule.act_ext
+        else:
+            reach_right = right[0]
+        painter.add(ACTIV, Box(reach_left, y0, reach_right, y0 + width))
 
 
 def _draw_bands(painter: Painter) -> None:
@@ -410,9 +456,9 @@ def _draw_lines(painter: Painter) -> None:
         x0, x1 = plan.gates["b" if on_bottom else "t"][name]
         centre_y = plan.gap_b if on_bottom else plan.gap_t
         if outward < 0:
-            centre_x = min((x0 + x1) // 2, plan.strap_q[0] - rule.m1_s - width // 2)
+            centre_x = min((x0 + x1) // 10 * 5, plan.strap_q[0] - rule.m1_s - width // 2)
         else:
-            centre_x = max((x0 + x1) // 2, plan.strap_qb[1] + rule.m1_s + width - width // 2)
+            centre_x = max((x0 + x1) // 10 * 5, plan.strap_qb[1] + rule.m1_s + width - width // 2)
         contact = painter.contact(("gap", name), centre_x - cnt // 2, centre_y - cnt // 2)
         pad = contact.grow(rule.cnt_poly_enc)
         band = plan.y_b if on_bottom else plan.y_t
@@ -447,19 +493,21 @@ def _draw_metal(painter: Painter) -> None:
     contacts = painter.contacts
     end = rule.m1_end
 
-    # Q strap up to the top-gap route to line 2
-    gate = contacts[("gap", "Q")]
-    strap = Box(plan.strap_q[0], contacts[("b", "Q")].y0 - end, plan.strap_q[1], gate.y1)
-    painter.add(METAL1, strap)
-    painter.add(METAL1, Box(strap.x0, gate.y0, gate.x1 + end, gate.y1))
+    # Q and QB straps: a column over each band's contact, joined in the bottom gap
+    half = rule.cnt // 2
+    low, high = plan.gap_b - half, plan.gap_b - half + rule.cnt
+    top_of = {"Q": plan.gap_t - half + rule.cnt, "QB": contacts[("p", "QB")].y1 + end}
+    for net in ("Q", "QB"):
+        bottom, well = contacts[("b", net)], contacts[("p", net)]
+        painter.add(METAL1, Box(bottom.x0, bottom.y0 - end, bottom.x1, high))
+        painter.add(METAL1, Box(well.x0, low, well.x1, top_of[net]))
+        painter.add(METAL1, Box(min(bottom.x0, well.x0), low, max(bottom.x1, well.x1), high))
 
-    # QB strap with the bottom-gap route to line 1
+    # Q reaches line 2 in the top gap, QB reaches line 1 in the bottom gap
+    gate = contacts[("gap", "Q")]
+    painter.add(METAL1, Box(plan.strap_q[0], gate.y0, gate.x1 + end, gate.y1))
     gate = contacts[("gap", "QB")]
-    strap = Box(plan.strap_qb[0], contacts[("b", "QB")].y0 - end, plan.strap_qb[1], contacts[("p", "QB")].y1 + end)
-    painter.add(METAL1, strap)
-    painter.add(METAL1, Box(gate.x0 - end, gate.y0, strap.x1, gate.y1))
-    for key in (("b", "Q"), ("p", "Q"), ("b", "QB"), ("p", "QB")):
-        painter.add(METAL1, contacts[key].grow(0, end))
+    painter.add(METAL1, Box(gate.x0 - end, gate.y0, plan.strap_qb[1], gate.y1))
 
     # word lines on metal 2, full width
     half = rule.via_metal2 // 2
