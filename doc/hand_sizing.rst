@@ -103,6 +103,11 @@ The third floorplan is the drawn cell:
 * n-well band with the substrate tap at the left edge, Q, PU_Q, VDD, PU_QB, QB, and the n-well tap
 * top band RBLB, RA_QB, RD_QB, VSS, RD_Q, RA_Q, RBL
 
+No contact is shared on a cell edge, since a contact that straddles the edge fails the kit's DRC of the
+cell on its own. What the neighbours share instead is metal: the write bit lines' metal 2 runs to the bottom
+edge and the read bit lines' to the top edge, where the mirrored row continues them, and the word lines,
+supplies and well implants run across the left and right edges into the mirrored column.
+
 Line 1 is the gate of PD_Q, PU_Q and RD_QB (net QB), line 2 of PD_QB, PU_QB and RD_Q (net Q). The Q strap
 reaches line 2 in the gap above the n-well band, and the QB strap reaches line 1 in the gap below it, so the
 cross-coupling needs metal 1 only. The word lines run on metal 2 in the two gaps, the bit lines, VSS and VDD
@@ -115,6 +120,12 @@ right than the bottom band needs, and the n-well tap puts the right edge 0.17 um
 taps in the cell the same bands would be about 2.62 um wide, 7.8 um2 a cell, which points to tap cells
 shared by several rows once the column exists. That figure is an estimate from the placement terms, not a
 drawn cell.
+
+The placement takes any record that passes the record checks. Besides the committed record, 28 others were
+built and run through ``signoff run signoff/column.toml --only drc,lvs`` in scratch copies of the project:
+the fault's record, all devices at minimum size, two with unequal widths and lengths picked to stress the
+placement, and 24 drawn at random from 0.15 to 1.0 um wide and 0.13 to 0.5 um long. All 28 passed DRC and
+LVS. These runs are not part of CI.
 
 Results
 -------
