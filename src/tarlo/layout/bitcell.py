@@ -64,7 +64,6 @@ class Rule:
     psd_space_ntap: int
     act_area: float
     m1_area: float
-    mn_area: float
     psd_area: float
 
     @classmethod
@@ -81,7 +80,7 @@ class Rule:
             nw_space_ptap=table.nm("NW.f"),
             psd_enc_p=table.nm("pSD.c"), psd_enc_ptap=table.nm("pSD.c1"),
             psd_enc_gate=table.nm("pSD.i"), psd_space_ntap=table.nm("pSD.d1"),
-            act_area=table.um("Act.d"), m1_area=table.um("M1.d"), mn_area=table.um("Mn.d"),
+            act_area=table.um("Act.d"), m1_area=table.um("M1.d"),
             psd_area=table.um("pSD.k"),
         )
 
@@ -225,7 +224,6 @@ class Floorplan:
         # metal 3 tracks on the right: VDD, RBL, WBLB
         wblb = self.gate("PD_QB", c2)[1] + self.spacing("PD_QB") + cnt + 2 * self.spacing("AX_QB") \
             + self.l("AX_QB") + cnt // 2
-        rbl_contact = self.access_right(c2) + self.l("RA_Q") + self.spacing("RA_Q") + cnt // 2
         # VDD must land on the VDD line of metal 2, RBL clear of the VSS jog of the top band
         vss_jog = self.between("RD_QB", "RD_Q", c1, c2) + cnt // 2 + 2 * reach + rule.mn_s
         taken = [wbl, vss, wblb]
