@@ -1,6 +1,8 @@
-write trip point of the bitcell
+write trip point of the four cells of the mirrored tile
 
-XDUT WBL WBLB RBL RBLB WWL RWL VDD 0 bitcell
+* Both columns share each bitline net and both rows each word line net, so one
+* sweep writes all four cells.
+XDUT WBL WBLB RBL RBLB WBL WBLB RBL RBLB WWL RWL WWL RWL VDD 0 bitcell_2x2
 
 * SUPPLY AND WRITE BIAS
 VVDD VDD 0 {vdd}
@@ -13,7 +15,10 @@ VRWL RWL 0 0
 
 * START STATE
 .param q_start={vdd} qb_start=0
-.nodeset v(xdut.q)={q_start} v(xdut.qb)={qb_start}
+.nodeset v(xdut.x00.q)={q_start} v(xdut.x00.qb)={qb_start}
+.nodeset v(xdut.x01.q)={q_start} v(xdut.x01.qb)={qb_start}
+.nodeset v(xdut.x10.q)={q_start} v(xdut.x10.qb)={qb_start}
+.nodeset v(xdut.x11.q)={q_start} v(xdut.x11.qb)={qb_start}
 
 * The .control block cannot read .param values, so .csparam hands it vdd.
 .csparam vdd_sweep={vdd}
@@ -24,7 +29,7 @@ set wr_vecnames
 
 * SIDE Q, WBL PULLS Q LOW
 dc VWBL $&vdd_sweep -0.4 -2m
-wrdata write_q.dat v(wbl) v(xdut.q) v(xdut.qb)
+wrdata write_q.dat v(wbl) v(xdut.x00.q) v(xdut.x00.qb) v(xdut.x01.q) v(xdut.x01.qb) v(xdut.x10.q) v(xdut.x10.qb) v(xdut.x11.q) v(xdut.x11.qb)
 
 * SIDE QB, WBLB PULLS QB LOW
 * The reset keeps the run's mismatch sample, so both sides see the same devices.
@@ -32,7 +37,7 @@ alterparam q_start=0
 alterparam qb_start=$&vdd_sweep
 reset
 dc VWBLB $&vdd_sweep -0.4 -2m
-wrdata write_qb.dat v(wblb) v(xdut.q) v(xdut.qb)
+wrdata write_qb.dat v(wblb) v(xdut.x00.q) v(xdut.x00.qb) v(xdut.x01.q) v(xdut.x01.qb) v(xdut.x10.q) v(xdut.x10.qb) v(xdut.x11.q) v(xdut.x11.qb)
 .endc
 
 .end

@@ -130,16 +130,19 @@ LVS. These runs are not part of CI.
 Results
 -------
 
-The sign-off run of the drawn cell (``make check``, extracted netlist, every corner and 40 mismatch
-samples) gives:
+The hold and write benches measure the four cells of the extracted tile in one run, and each row is
+judged in every cell. ``signoff run signoff/column.toml --only spec`` (every corner and 40 mismatch samples)
+and ``--only faults`` give:
 
-================================  ==========  ============================
+================================  ==========  ================================================
 row                               figure      where
-================================  ==========  ============================
-hold_snm (corners)                405.0 mV    fs_hot
-hold_snm_mc (40 at fs_hot)        373.7 mV    sample 12
-write_trip_corners                315.2 mV    sf_cold
-write_trip (40 at sf_cold)        265.2 mV    sample 39
-pullup_tripled (fault)            141.2 mV    sf_cold sample 39, 23 of 40 under 200 mV
+================================  ==========  ================================================
+hold_snm (corners)                405.0 mV    fs_hot, all four cells
+hold_snm_mc (40 at fs_hot)        374.1 mV    sample 12, X11, Q = 1 lobe
+write_trip_corners                315.2 mV    sf_cold, all four cells
+write_trip (40 at sf_cold)        273.2 mV    sample 2, X11, side QB
+pullup_tripled (fault)            153.2 mV    sf_cold sample 9, X01
 bitcell_area                      37.66 um2   tile, 9.41 um2 a cell
-================================  ==========  ============================
+================================  ==========  ================================================
+
+Under the fault, 84 of the 160 cell figures (40 samples of four cells) fall under 200 mV.

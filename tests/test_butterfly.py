@@ -30,9 +30,10 @@ def logistic_curves(vdd: float, switch_qb: float, switch_q: float, gain: float,
     return drive_q, drive_qb
 
 
-def table(path: Path) -> Curve:
+def table(path: Path, cell: int) -> Curve:
+    # Q and QB of X00, X01, X10 and X11 follow the sweep column
     data = np.loadtxt(path, skiprows=1)
-    return Curve(q=data[:, 1], qb=data[:, 2])
+    return Curve(q=data[:, 1 + 2 * cell], qb=data[:, 2 + 2 * cell])
 
 
 def brute_force_q_low(drive_q: Curve, drive_qb: Curve, vdd: float) -> float:
@@ -88,12 +89,14 @@ def test_smooth_curves_match_direct_search() -> None:
     assert butterfly.lobes(*curves).q_low == pytest.approx(expected, abs=1e-3)
 
 
-def test_kit_curves_match_direct_search(tmp_path: Path) -> None:
+@pytest.mark.parametrize("cell, hold", [(0, 0.4034), (1, 0.3944), (2, 0.4017), (3, 0.3741)])
+def test_kit_curves_match_direct_search(tmp_path: Path, cell: int, hold: float) -> None:
     vdd = 1.08
-    curves = table(case("hold_tt_drive_q.dat", tmp_path)), table(case("hold_tt_drive_qb.dat", tmp_path))
+    curves = (table(case("hold_fs_hot_sample_12_drive_q.dat", tmp_path), cell),
+              table(case("hold_fs_hot_sample_12_drive_qb.dat", tmp_path), cell))
     found = butterfly.lobes(*curves)
     assert found.q_low == pytest.approx(brute_force_q_low(*curves, vdd), abs=1e-3)
-    assert found.hold == pytest.approx(0.4486, abs=5e-4)
+    assert found.hold == pytest.approx(hold, abs=5e-4)
 
 
 def test_coarse_sweep_stays_close() -> None:

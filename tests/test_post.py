@@ -1,6 +1,8 @@
 import os
 import subprocess
 import sys
+from collections.abc import Callable
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +15,12 @@ from tarlo.butterfly import Vector
 SOURCE = Path(__file__).parent.parent / "src"
 VDD = 1.08
 
+Tables = dict[str, dict[str, Vector]]
+
+
+def node(cell: str, net: str) -> str:
+    return f"v(xdut.{cell}_{net})"
+
 
 def write_table(path: Path, columns: dict[str, Vector]) -> None:
     names = ["v-sweep", *columns]
@@ -22,32 +30,81 @@ def write_table(path: Path, columns: dict[str, Vector]) -> None:
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_run(folder: Path, trip_q: float, trip_qb: float, start: float = VDD) -> None:
+def save(folder: Path, tables: Tables) -> None:
+    for name, columns in tables.items():
+        write_table(folder / name, columns)
+
+
+def rewrite_header(path: Path, old: str, new: str) -> None:
+    header, *rows = path.read_text().splitlines()
+    path.write_text("\n".join([header.replace(old, new), *rows]) + "\n")
+
+
+# WRITE RUNS
+@dataclass(frozen=True)
+class WriteCell:
+    trip_q: float = 0.40  # V
+    trip_qb: float = 0.40  # V
+    start: float = VDD  # V, the written node before the flip
+
+
+def write_tables(cells: dict[str, WriteCell] | None = None) -> Tables:
     bitline = np.arange(VDD, -0.4 - 1e-3, -2e-3)
-    held_q, held_qb = bitline > trip_q, bitline > trip_qb
-    write_table(folder / "write_q.dat", {"v(wbl)": bitline,
-                                         post.Q: np.where(held_q, start, 0.1),
-                                         post.QB: np.where(held_q, 0.05, VDD)})
-    write_table(folder / "write_qb.dat", {"v(wblb)": bitline,
-                                          post.Q: np.where(held_qb, 0.05, VDD),
-                                          post.QB: np.where(held_qb, start, 0.1)})
+    side_q: dict[str, Vector] = {"v(wbl)": bitline}
+    side_qb: dict[str, Vector] = {"v(wblb)": bitline}
+    for cell in post.CELLS:
+        shape = (cells or {}).get(cell, WriteCell())
+        held_q, held_qb = bitline > shape.trip_q, bitline > shape.trip_qb
+        side_q[node(cell, "q")] = np.where(held_q, shape.start, 0.1)
+        side_q[node(cell, "qb")] = np.where(held_q, 0.05, VDD)
+        side_qb[node(cell, "q")] = np.where(held_qb, 0.05, VDD)
+        side_qb[node(cell, "qb")] = np.where(held_qb, shape.start, 0.1)
+    return {"write_q.dat": side_q, "write_qb.dat": side_qb}
 
 
-def hold_run(folder: Path, switch_qb: float, switch_q: float, top: float = VDD) -> None:
+def write_run(folder: Path, cells: dict[str, WriteCell] | None = None) -> None:
+    save(folder, write_tables(cells))
+
+
+# HOLD RUNS
+@dataclass(frozen=True)
+class HoldCell:
+    switch_qb: float = VDD / 2  # V, where the inverter that drives QB switches
+    switch_q: float = VDD / 2  # V, the same for the inverter that drives Q
+    plateau: float = VDD  # V, QB before its inverter switches
+
+
+def hold_tables(cells: dict[str, HoldCell] | None = None, top: float = VDD) -> Tables:
     driven = np.arange(0.0, top + 0.5e-3, 1e-3)
-    write_table(folder / "hold_drive_q.dat", {post.Q: driven, post.QB: np.where(driven < switch_qb, VDD, 0.0)})
-    write_table(folder / "hold_drive_qb.dat", {post.Q: np.where(driven < switch_q, VDD, 0.0), post.QB: driven})
+    drive_q: dict[str, Vector] = {}
+    drive_qb: dict[str, Vector] = {}
+    for cell in post.CELLS:
+        shape = (cells or {}).get(cell, HoldCell())
+        drive_q[node(cell, "q")] = driven
+        drive_q[node(cell, "qb")] = np.where(driven < shape.switch_qb, shape.plateau, 0.0)
+        drive_qb[node(cell, "q")] = np.where(driven < shape.switch_q, VDD, 0.0)
+        drive_qb[node(cell, "qb")] = driven
+    return {"hold_drive_q.dat": drive_q, "hold_drive_qb.dat": drive_qb}
 
 
-def hold_run_with_plateau(folder: Path, plateau: float) -> None:
-    driven = np.arange(0.0, VDD + 0.5e-3, 1e-3)
-    write_table(folder / "hold_drive_q.dat", {post.Q: driven, post.QB: np.where(driven < VDD / 2, plateau, 0.0)})
-    write_table(folder / "hold_drive_qb.dat", {post.Q: np.where(driven < VDD / 2, VDD, 0.0), post.QB: driven})
+def hold_run(folder: Path, cells: dict[str, HoldCell] | None = None, top: float = VDD) -> None:
+    save(folder, hold_tables(cells, top))
 
 
-def figures(text: str) -> dict[str, float]:
-    pairs = (line.split(" = ") for line in text.splitlines())
-    return {name: float(value) for name, value in pairs}
+# FIGURES
+def figures(text: str) -> list[tuple[str, float]]:
+    pairs = [line.split(" = ") for line in text.splitlines()]
+    return [(name, float(value)) for name, value in pairs]
+
+
+def every(found: list[tuple[str, float]], name: str) -> list[float]:
+    return [value for key, value in found if key == name]
+
+
+def single(found: list[tuple[str, float]], name: str) -> float:
+    values = every(found, name)
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return values[0]
 
 
 @pytest.fixture
@@ -57,175 +114,253 @@ def run_folder(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> Path:
     return tmp_path
 
 
-def run(bench: str, capsys: pytest.CaptureFixture[str]) -> tuple[int, dict[str, float], str]:
+def run(bench: str, capsys: pytest.CaptureFixture[str]) -> tuple[int, list[tuple[str, float]], str]:
     status = post.main([bench])
     captured = capsys.readouterr()
     return status, figures(captured.out), captured.err
 
 
-def assert_void(status: int, found: dict[str, float], error: str, cause: str) -> None:
+def assert_void(status: int, found: list[tuple[str, float]], error: str, *causes: str) -> None:
     assert status != 0
-    assert found == {}
-    assert cause in error
+    assert found == []
+    for cause in causes:
+        assert cause in error
     assert len(error.strip().splitlines()) == 1
 
 
 # WRITE
-@pytest.mark.parametrize("trip_q, trip_qb", [(0.30, 0.35), (0.35, 0.30)])
-def test_smaller_side_either_order(run_folder: Path, capsys: pytest.CaptureFixture[str],
-                                   trip_q: float, trip_qb: float) -> None:
-    write_run(run_folder, trip_q, trip_qb)
+def test_every_cell_printed_as_trip_mv(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    trips = {"x00": (0.31, 0.45), "x01": (0.47, 0.33), "x10": (0.35, 0.41), "x11": (0.43, 0.37)}
+    write_run(run_folder, {cell: WriteCell(q, qb) for cell, (q, qb) in trips.items()})
     status, found, _ = run("write", capsys)
     assert status == 0
-    assert found["trip_mv"] == pytest.approx(300, abs=2)
-    assert found["trip_q_mv"] == pytest.approx(trip_q * 1e3, abs=2)
-    assert found["trip_qb_mv"] == pytest.approx(trip_qb * 1e3, abs=2)
+    assert every(found, "trip_mv") == pytest.approx([310, 330, 350, 370], abs=2)
+    for cell, (q, qb) in trips.items():
+        assert single(found, f"trip_{cell}_mv") == pytest.approx(min(q, qb) * 1e3, abs=2)
+        assert single(found, f"trip_{cell}_q_mv") == pytest.approx(q * 1e3, abs=2)
+        assert single(found, f"trip_{cell}_qb_mv") == pytest.approx(qb * 1e3, abs=2)
+
+
+@pytest.mark.parametrize("cell", post.CELLS)
+@pytest.mark.parametrize("trip_q, trip_qb", [(0.30, 0.35), (0.35, 0.30)])
+def test_smaller_side_either_order(run_folder: Path, capsys: pytest.CaptureFixture[str],
+                                   cell: str, trip_q: float, trip_qb: float) -> None:
+    write_run(run_folder, {cell: WriteCell(trip_q, trip_qb)})
+    status, found, _ = run("write", capsys)
+    assert status == 0
+    assert single(found, f"trip_{cell}_mv") == pytest.approx(300, abs=2)
+    assert single(found, f"trip_{cell}_q_mv") == pytest.approx(trip_q * 1e3, abs=2)
+    assert single(found, f"trip_{cell}_qb_mv") == pytest.approx(trip_qb * 1e3, abs=2)
+    rows = every(found, "trip_mv")
+    assert rows[post.CELLS.index(cell)] == pytest.approx(300, abs=2)
+    assert sorted(rows)[1:] == pytest.approx([400] * 3, abs=2)
 
 
 def test_flip_below_ground_prints_negative(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    write_run(run_folder, 0.3, -0.2)
+    write_run(run_folder, {"x01": WriteCell(0.3, -0.2)})
     status, found, _ = run("write", capsys)
     assert status == 0
-    assert found["trip_mv"] == pytest.approx(-200, abs=2)
+    assert single(found, "trip_x01_mv") == pytest.approx(-200, abs=2)
+    assert min(every(found, "trip_mv")) == pytest.approx(-200, abs=2)
 
 
-def test_no_crossing_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    write_run(run_folder, 0.3, -0.5)
-    assert_void(*run("write", capsys), cause="no trip point")
+def test_no_crossing_in_one_cell_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    write_run(run_folder, {"x10": WriteCell(0.3, -0.5)})
+    assert_void(*run("write", capsys), "write_qb.dat: cell X10, side QB", "no trip point")
 
 
-def test_start_just_under_limit_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    write_run(run_folder, 0.3, 0.3, start=0.9 * VDD - 1e-4)
-    assert_void(*run("write", capsys), cause="under 0.9 VDD")
+def test_start_just_under_limit_in_one_cell_is_void(run_folder: Path,
+                                                    capsys: pytest.CaptureFixture[str]) -> None:
+    write_run(run_folder, {"x01": WriteCell(start=0.9 * VDD - 1e-4)})
+    assert_void(*run("write", capsys), "write_q.dat: cell X01, side Q", "under 0.9 VDD")
 
 
 def test_start_just_over_limit_passes(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    write_run(run_folder, 0.3, 0.3, start=0.9 * VDD + 1e-4)
+    write_run(run_folder, {cell: WriteCell(start=0.9 * VDD + 1e-4) for cell in post.CELLS})
     status, found, _ = run("write", capsys)
     assert status == 0
-    assert found["trip_mv"] == pytest.approx(300, abs=2)
+    assert every(found, "trip_mv") == pytest.approx([400] * 4, abs=2)
 
 
 def test_missing_write_file_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    write_run(run_folder, 0.3, 0.3)
+    write_run(run_folder)
     (run_folder / "write_qb.dat").unlink()
-    assert_void(*run("write", capsys), cause="write_qb.dat: missing")
+    assert_void(*run("write", capsys), "write_qb.dat: missing")
+
+
+def test_missing_bitline_column_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    write_run(run_folder)
+    rewrite_header(run_folder / "write_q.dat", "v(wbl)", "v(wbx)")
+    assert_void(*run("write", capsys), "no column v(wbl)")
 
 
 def test_nan_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    write_run(run_folder, 0.3, 0.3)
+    write_run(run_folder)
     path = run_folder / "write_q.dat"
     lines = path.read_text().splitlines()
     lines[5] = lines[5].rsplit(maxsplit=1)[0] + " nan"
     path.write_text("\n".join(lines) + "\n")
-    assert_void(*run("write", capsys), cause="line 6 holds a value that is not finite")
+    assert_void(*run("write", capsys), "line 6 holds a value that is not finite")
 
 
-def test_missing_column_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    write_run(run_folder, 0.3, 0.3)
-    path = run_folder / "write_q.dat"
-    path.write_text(path.read_text().replace("v(wbl)", "v(wbx)", 1))
-    assert_void(*run("write", capsys), cause="no column v(wbl)")
+def test_garbled_write_line_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    write_run(run_folder)
+    path = run_folder / "write_qb.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[9].split()
+    lines[9] = " ".join([fields[0], fields[1] + "x", *fields[2:]])
+    path.write_text("\n".join(lines) + "\n")
+    assert_void(*run("write", capsys), "write_qb.dat: line 10 is not all numbers")
+
+
+# NODE NAMES
+@pytest.mark.parametrize("bench, tables, name, net", [("write", write_tables, "write_q.dat", "q"),
+                                                      ("snm", hold_tables, "hold_drive_qb.dat", "qb")])
+def test_missing_cell_column_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str], bench: str,
+                                     tables: Callable[[], Tables], name: str, net: str) -> None:
+    written = tables()
+    del written[name][node("x11", net)]
+    save(run_folder, written)
+    assert_void(*run(bench, capsys), f"{name}: no column v(xdut.x11_{net})")
+
+
+def test_schematic_names_are_read(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    write_run(run_folder, {"x10": WriteCell(0.32, 0.36)})
+    for name in ("write_q.dat", "write_qb.dat"):
+        rewrite_header(run_folder / name, "_q", ".q")
+    status, found, _ = run("write", capsys)
+    assert status == 0
+    assert single(found, "trip_x10_mv") == pytest.approx(320, abs=2)
+
+
+def test_both_spellings_are_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    write_run(run_folder)
+    rewrite_header(run_folder / "write_q.dat", node("x01", "qb"), "v(xdut.x00.qb)")
+    assert_void(*run("write", capsys), "both v(xdut.x00_qb) and v(xdut.x00.qb)")
+
+
+def test_repeated_column_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    write_run(run_folder)
+    rewrite_header(run_folder / "write_q.dat", node("x01", "qb"), node("x00", "qb"))
+    assert_void(*run("write", capsys), "column v(xdut.x00_qb) appears twice")
 
 
 # HOLD
 def test_ideal_step_prints_half_vdd(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    hold_run(run_folder, VDD / 2, VDD / 2)
+    hold_run(run_folder)
     status, found, _ = run("snm", capsys)
     assert status == 0
-    assert found["hold_mv"] == pytest.approx(VDD / 2 * 1e3, abs=1.0)
+    assert every(found, "hold_mv") == pytest.approx([VDD / 2 * 1e3] * 4, abs=1.0)
 
 
+def test_every_cell_printed_as_hold_mv(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    switches = {"x00": 0.44, "x01": 0.46, "x10": 0.48, "x11": 0.50}
+    hold_run(run_folder, {cell: HoldCell(switch_qb=switch) for cell, switch in switches.items()})
+    status, found, _ = run("snm", capsys)
+    assert status == 0
+    assert every(found, "hold_mv") == pytest.approx([440, 460, 480, 500], abs=1.0)
+    for cell, switch in switches.items():
+        assert single(found, f"hold_{cell}_mv") == pytest.approx(switch * 1e3, abs=1.0)
+
+
+@pytest.mark.parametrize("cell", post.CELLS)
 @pytest.mark.parametrize("switch_qb, q0_mv, q1_mv", [(0.44, 440, 540), (0.64, 540, 440)])
 def test_smaller_lobe_either_order(run_folder: Path, capsys: pytest.CaptureFixture[str],
-                                   switch_qb: float, q0_mv: float, q1_mv: float) -> None:
-    hold_run(run_folder, switch_qb, VDD / 2)
+                                   cell: str, switch_qb: float, q0_mv: float, q1_mv: float) -> None:
+    hold_run(run_folder, {cell: HoldCell(switch_qb=switch_qb)})
     status, found, _ = run("snm", capsys)
     assert status == 0
-    assert found["hold_q0_mv"] == pytest.approx(q0_mv, abs=1.0)
-    assert found["hold_q1_mv"] == pytest.approx(q1_mv, abs=1.0)
-    assert found["hold_mv"] == pytest.approx(440, abs=1.0)
+    assert single(found, f"hold_{cell}_q0_mv") == pytest.approx(q0_mv, abs=1.0)
+    assert single(found, f"hold_{cell}_q1_mv") == pytest.approx(q1_mv, abs=1.0)
+    assert single(found, f"hold_{cell}_mv") == pytest.approx(440, abs=1.0)
+    rows = every(found, "hold_mv")
+    assert rows[post.CELLS.index(cell)] == pytest.approx(440, abs=1.0)
+    assert sorted(rows)[1:] == pytest.approx([VDD / 2 * 1e3] * 3, abs=1.0)
+
+
+# The figures are those that the post printed for this file when it was written.
+KIT_HOLD_MV = {"x00": 403.4, "x01": 394.4, "x10": 401.7, "x11": 374.1}
 
 
 def test_kit_curves(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    case("hold_tt_drive_q.dat", run_folder, "hold_drive_q.dat")
-    case("hold_tt_drive_qb.dat", run_folder, "hold_drive_qb.dat")
+    case("hold_fs_hot_sample_12_drive_q.dat", run_folder, "hold_drive_q.dat")
+    case("hold_fs_hot_sample_12_drive_qb.dat", run_folder, "hold_drive_qb.dat")
     status, found, _ = run("snm", capsys)
     assert status == 0
-    assert found["hold_mv"] == pytest.approx(448.6, abs=0.5)
+    assert every(found, "hold_mv") == pytest.approx(list(KIT_HOLD_MV.values()), abs=0.5)
+    for cell, figure in KIT_HOLD_MV.items():
+        assert single(found, f"hold_{cell}_mv") == pytest.approx(figure, abs=0.5)
 
 
 def test_garbled_hold_file_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
     case("garbled_hold_drive_q.dat", run_folder, "hold_drive_q.dat")
-    case("hold_tt_drive_qb.dat", run_folder, "hold_drive_qb.dat")
-    assert_void(*run("snm", capsys), cause="line 41 has 2 fields, not 3")
+    case("hold_fs_hot_sample_12_drive_qb.dat", run_folder, "hold_drive_qb.dat")
+    assert_void(*run("snm", capsys), "line 41 has 2 fields, not 9")
 
 
 def test_missing_hold_file_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    case("hold_tt_drive_q.dat", run_folder, "hold_drive_q.dat")
-    assert_void(*run("snm", capsys), cause="hold_drive_qb.dat: missing")
+    case("hold_fs_hot_sample_12_drive_q.dat", run_folder, "hold_drive_q.dat")
+    assert_void(*run("snm", capsys), "hold_drive_qb.dat: missing")
 
 
 def test_empty_hold_file_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    hold_run(run_folder, VDD / 2, VDD / 2)
+    hold_run(run_folder)
     (run_folder / "hold_drive_q.dat").write_text("")
-    assert_void(*run("snm", capsys), cause="empty")
+    assert_void(*run("snm", capsys), "empty")
 
 
 def test_header_only_hold_file_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    hold_run(run_folder, VDD / 2, VDD / 2)
+    hold_run(run_folder)
     path = run_folder / "hold_drive_q.dat"
     path.write_text(path.read_text().splitlines()[0] + "\n")
-    assert_void(*run("snm", capsys), cause="fewer than two data lines")
+    assert_void(*run("snm", capsys), "fewer than two data lines")
 
 
 def test_short_sweep_just_past_limit_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    hold_run(run_folder, VDD / 2, VDD / 2, top=(1 - post.SPAN_FRACTION) * VDD - 2e-3)
-    assert_void(*run("snm", capsys), cause="not 0 to VDD")
+    hold_run(run_folder, top=(1 - post.SPAN_FRACTION) * VDD - 2e-3)
+    assert_void(*run("snm", capsys), "not 0 to VDD")
 
 
 def test_short_sweep_just_inside_limit_passes(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    hold_run(run_folder, VDD / 2, VDD / 2, top=(1 - post.SPAN_FRACTION) * VDD + 2e-3)
+    hold_run(run_folder, top=(1 - post.SPAN_FRACTION) * VDD + 2e-3)
     status, found, _ = run("snm", capsys)
     assert status == 0
-    assert found["hold_mv"] == pytest.approx(VDD / 2 * 1e3, abs=1.0)
+    assert every(found, "hold_mv") == pytest.approx([VDD / 2 * 1e3] * 4, abs=1.0)
 
 
 def test_swapped_columns_are_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    hold_run(run_folder, VDD / 2, VDD / 2)
-    path = run_folder / "hold_drive_q.dat"
-    header, *rows = path.read_text().splitlines()
-    path.write_text("\n".join([header.replace("v(xdut.qb)", "v(xdut.x)").replace("v(xdut.q)", "v(xdut.qb)")
-                               .replace("v(xdut.x)", "v(xdut.q)"), *rows]) + "\n")
-    assert_void(*run("snm", capsys), cause="Q does not rise")
+    tables = hold_tables()
+    columns = tables["hold_drive_q.dat"]
+    columns[node("x10", "q")], columns[node("x10", "qb")] = columns[node("x10", "qb")], columns[node("x10", "q")]
+    save(run_folder, tables)
+    assert_void(*run("snm", capsys), "cell X10, Q does not rise")
 
 
 def test_read_node_just_inside_half_vdd_passes(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    hold_run_with_plateau(run_folder, VDD / 2 + 1e-3)
+    hold_run(run_folder, {"x01": HoldCell(plateau=VDD / 2 + 1e-3)})
     status, _, _ = run("snm", capsys)
     assert status == 0
 
 
 def test_read_node_just_under_half_vdd_is_void(run_folder: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    hold_run_with_plateau(run_folder, VDD / 2 - 1e-3)
-    assert_void(*run("snm", capsys), cause="does not invert Q")
-
+    hold_run(run_folder, {"x01": HoldCell(plateau=VDD / 2 - 1e-3)})
+    assert_void(*run("snm", capsys), "cell X01, the read node does not invert Q")
 
 
 # ENVIRONMENT
 def test_unset_run_folder_is_void(run_folder: Path, monkeypatch: pytest.MonkeyPatch,
                                   capsys: pytest.CaptureFixture[str]) -> None:
-    hold_run(run_folder, VDD / 2, VDD / 2)
+    hold_run(run_folder)
     monkeypatch.delenv("SIGNOFF_DIR")
-    assert_void(*run("snm", capsys), cause="SIGNOFF_DIR is not set")
+    assert_void(*run("snm", capsys), "SIGNOFF_DIR is not set")
 
 
 @pytest.mark.parametrize("text", ["", "1.08V", "nan", "-1.08"])
 def test_bad_supply_is_void(run_folder: Path, monkeypatch: pytest.MonkeyPatch,
                             capsys: pytest.CaptureFixture[str], text: str) -> None:
-    hold_run(run_folder, VDD / 2, VDD / 2)
+    hold_run(run_folder)
     monkeypatch.setenv("SIGNOFF_VDD", text)
-    assert_void(*run("snm", capsys), cause="SIGNOFF_VDD")
+    assert_void(*run("snm", capsys), "SIGNOFF_VDD")
 
 
 # ENTRY POINT
@@ -236,10 +371,10 @@ def module(bench: str, folder: Path) -> subprocess.CompletedProcess[str]:
 
 
 def test_module_prints_figures(tmp_path: Path) -> None:
-    write_run(tmp_path, 0.3, 0.35)
+    write_run(tmp_path, {"x11": WriteCell(0.3, 0.35)})
     result = module("write", tmp_path)
     assert result.returncode == 0
-    assert figures(result.stdout)["trip_mv"] == pytest.approx(300, abs=2)
+    assert single(figures(result.stdout), "trip_x11_mv") == pytest.approx(300, abs=2)
 
 
 def test_module_exits_non_zero_without_data(tmp_path: Path) -> None:

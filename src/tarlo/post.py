@@ -2,14 +2,14 @@ import argparse
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from tarlo import butterfly, trip
 
-Q = "v(xdut.q)"
-QB = "v(xdut.qb)"
+CELLS = ("x00", "x01", "x10", "x11")  # tile instances, row then column
 
 HOLD_FILES = {"Q": "hold_drive_q.dat", "QB": "hold_drive_qb.dat"}
 WRITE_FILES = {"Q": ("write_q.dat", "v(wbl)"), "QB": ("write_qb.dat", "v(wblb)")}
@@ -20,7 +20,26 @@ class DataError(ValueError):
     pass
 
 
-def read_table(path: Path, columns: tuple[str, ...]) -> dict[str, butterfly.Vector]:
+@dataclass(frozen=True)
+class Table:
+    path: Path
+    columns: dict[str, butterfly.Vector]
+
+    def column(self, name: str) -> butterfly.Vector:
+        if name not in self.columns:
+            raise DataError(f"{self.path}: no column {name} in the header line")
+        return self.columns[name]
+
+    def probe(self, cell: str, net: str) -> butterfly.Vector:
+        # Extracted runs write v(xdut.x00_q) because signoff flattens the tile, and
+        # schematic runs write v(xdut.x00.q). A header that holds both is refused.
+        flat, nested = f"v(xdut.{cell}_{net})", f"v(xdut.{cell}.{net})"
+        if flat in self.columns and nested in self.columns:
+            raise DataError(f"{self.path}: both {flat} and {nested} in the header line")
+        return self.column(nested if nested in self.columns else flat)
+
+
+def read_table(path: Path) -> Table:
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
@@ -32,9 +51,9 @@ def read_table(path: Path, columns: tuple[str, ...]) -> dict[str, butterfly.Vect
 
     # HEADER
     names = lines[0].split()
-    for column in columns:
-        if column not in names:
-            raise DataError(f"{path}: no column {column} in the header line")
+    for name in names:
+        if names.count(name) > 1:
+            raise DataError(f"{path}: column {name} appears twice in the header line")
 
     # ROWS
     rows: list[list[float]] = []
@@ -54,8 +73,8 @@ def read_table(path: Path, columns: tuple[str, ...]) -> dict[str, butterfly.Vect
     if len(rows) < 2:
         raise DataError(f"{path}: fewer than two data lines")
 
-    table = np.array(rows, dtype=np.float64)
-    return {column: table[:, names.index(column)] for column in columns}
+    data = np.array(rows, dtype=np.float64)
+    return Table(path, {name: data[:, index] for index, name in enumerate(names)})
 
 
 def environment() -> tuple[Path, float]:
@@ -74,41 +93,63 @@ def environment() -> tuple[Path, float]:
     return Path(folder), vdd
 
 
+def label(cell: str) -> str:
+    return f"cell {cell.upper()}"
+
+
 # HOLD MARGIN
-def hold_curve(path: Path, driven: str, vdd: float) -> butterfly.Curve:
-    table = read_table(path, (Q, QB))
-    drive, read = (table[Q], table[QB]) if driven == "Q" else (table[QB], table[Q])
+def hold_curve(table: Table, cell: str, driven: str, vdd: float) -> butterfly.Curve:
+    q, qb = table.probe(cell, "q"), table.probe(cell, "qb")
+    drive, read = (q, qb) if driven == "Q" else (qb, q)
     margin = SPAN_FRACTION * vdd
+    where = f"{table.path}: {label(cell)}"
     if not np.all(np.diff(drive) > 0):
-        raise DataError(f"{path}: {driven} does not rise at every sweep point")
+        raise DataError(f"{where}, {driven} does not rise at every sweep point")
     if drive[0] > margin or drive[-1] < vdd - margin:
-        raise DataError(f"{path}: {driven} spans {drive[0]:.4g} to {drive[-1]:.4g} V, not 0 to VDD")
+        raise DataError(f"{where}, {driven} spans {drive[0]:.4g} to {drive[-1]:.4g} V, not 0 to VDD")
     if not read[0] > vdd / 2 > read[-1]:
-        raise DataError(f"{path}: the read node does not invert {driven}")
-    return butterfly.Curve(q=table[Q], qb=table[QB])
+        raise DataError(f"{where}, the read node does not invert {driven}")
+    return butterfly.Curve(q=q, qb=qb)
 
 
 def snm(folder: Path, vdd: float) -> list[tuple[str, float]]:
-    curves = {driven: hold_curve(folder / name, driven, vdd) for driven, name in HOLD_FILES.items()}
-    found = butterfly.lobes(curves["Q"], curves["QB"])
-    return [("hold_mv", found.hold * 1e3),
-            ("hold_q1_mv", found.q_high * 1e3),
-            ("hold_q0_mv", found.q_low * 1e3)]
+    tables = {driven: read_table(folder / name) for driven, name in HOLD_FILES.items()}
+    figures = []
+    for cell in CELLS:
+        curves = {driven: hold_curve(table, cell, driven, vdd) for driven, table in tables.items()}
+        try:
+            found = butterfly.lobes(curves["Q"], curves["QB"])
+        except butterfly.ButterflyError as error:
+            raise DataError(f"{label(cell)}, {error}") from None
+        figures += [("hold_mv", found.hold * 1e3),
+                    (f"hold_{cell}_mv", found.hold * 1e3),
+                    (f"hold_{cell}_q1_mv", found.q_high * 1e3),
+                    (f"hold_{cell}_q0_mv", found.q_low * 1e3)]
+    return figures
 
 
 # WRITE TRIP POINT
-def write_sweep(path: Path, side: str, bitline: str) -> trip.Sweep:
-    table = read_table(path, (bitline, Q, QB))
-    written, other = (table[Q], table[QB]) if side == "Q" else (table[QB], table[Q])
-    return trip.Sweep(side=side, bitline=table[bitline], written=written, other=other)
+def write_point(table: Table, cell: str, side: str, bitline: str, vdd: float) -> float:
+    q, qb = table.probe(cell, "q"), table.probe(cell, "qb")
+    written, other = (q, qb) if side == "Q" else (qb, q)
+    sweep = trip.Sweep(side=side, bitline=table.column(bitline), written=written, other=other)
+    try:
+        return trip.trip_point(sweep, vdd)
+    except trip.TripError as error:
+        raise DataError(f"{table.path}: {label(cell)}, {error}") from None
 
 
 def write(folder: Path, vdd: float) -> list[tuple[str, float]]:
-    points = {side: trip.trip_point(write_sweep(folder / name, side, bitline), vdd)
-              for side, (name, bitline) in WRITE_FILES.items()}
-    return [("trip_mv", min(points.values()) * 1e3),
-            ("trip_q_mv", points["Q"] * 1e3),
-            ("trip_qb_mv", points["QB"] * 1e3)]
+    tables = {side: (read_table(folder / name), bitline) for side, (name, bitline) in WRITE_FILES.items()}
+    figures = []
+    for cell in CELLS:
+        points = {side: write_point(table, cell, side, bitline, vdd) for side, (table, bitline) in tables.items()}
+        least = min(points.values())
+        figures += [("trip_mv", least * 1e3),
+                    (f"trip_{cell}_mv", least * 1e3),
+                    (f"trip_{cell}_q_mv", points["Q"] * 1e3),
+                    (f"trip_{cell}_qb_mv", points["QB"] * 1e3)]
+    return figures
 
 
 BENCHES = {"snm": snm, "write": write}

@@ -36,4 +36,4 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 
 ## Status
 
-The bitcell and its mirrored 2x2 tile are built, DRC and LVS clean and extracted, and meet the hold and write rows at every corner and mismatch sample. The tile measures 37.66 um2 (9.41 um2 a cell) against the 32.0 um2 row, which stays open. The sense amplifier, the column, the array, the views and the sizing search are not built yet; signoff/pending lists each.
+The bitcell and its mirrored 2x2 tile are built, DRC and LVS clean and extracted, and meet the hold and write rows in all four cells of the tile at every corner and mismatch sample. The tile measures 37.66 um2 (9.41 um2 a cell) against the 32.0 um2 row, which stays open. The sense amplifier, the column, the array, the views and the sizing search are not built yet; signoff/pending lists each.
