@@ -27,7 +27,7 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 | path | contents |
 |---|---|
 | records/column.toml | the sizing record |
-| src/tarlo | record, rules, SPICE writer, layout (layout/), bench post-processing, CLI |
+| src/tarlo | record, rules, SPICE writer, layout (layout/), bench post-processing, read bitline balance (balance.py), CLI |
 | benches/ | ngspice decks that signoff runs (snm, write) |
 | signoff/ | column.toml, the locked specification column.limits.toml, pending |
 | tests/ | pytest, tests/cases (own inputs), tests/faults (planted bugs) |
@@ -36,4 +36,6 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 
 ## Status
 
-The bitcell and its mirrored 2x2 tile are built, DRC and LVS clean and extracted, and meet the hold and write rows at every corner and mismatch sample. The tile measures 37.66 um2 (9.41 um2 a cell) against the 32.0 um2 row, which stays open. The sense amplifier, the column, the array, the views and the sizing search are not built yet; signoff/pending lists each.
+The bitcell and its mirrored 2x2 tile are built, DRC and LVS clean and extracted, and meet the hold and write rows at every corner and mismatch sample. The tile measures 37.66 um2 (9.41 um2 a cell) against the 32.0 um2 row, which stays open. The balance bench sums the extracted capacitance of each read bitline of the tile. RBL carries 10.64% more than RBLB in each column, and its coupling to WBL and WBLB is 23.85% of the mean read bitline capacitance below that of RBLB. Both rows allow 0.5% and stay open until the cell is redrawn with mirrored read bitlines.
+
+The sense amplifier, the column, the array, the views and the sizing search are not built yet; signoff/pending lists each.
