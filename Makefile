@@ -5,7 +5,7 @@ export OMP_NUM_THREADS := 1
 
 RECORD := records/column.toml
 SOURCES := $(shell find src/tarlo -name '*.py')
-CELLS := bitcell bitcell_2x2
+CELLS := bitcell bitcell_2x2 bitcell_16x1
 VIEWS := $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all signoff check

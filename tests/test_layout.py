@@ -91,3 +91,25 @@ def test_long_access_gate_stays_inside_cell() -> None:
 def test_minimum_pulldown_draws() -> None:
     layout, plan = cells.bitcell_layout(sized("PD_Q", "w", 0.15))
     assert layout.cell("bitcell").bbox() == kdb.Box(0, 0, plan.width, plan.height)
+
+
+# STACK
+def test_stack_box_is_sixteen_pitches_high(bitcell: tuple[kdb.Layout, Floorplan], sizing: Record) -> None:
+    _, plan = bitcell
+    layout, _ = cells.stack_layout(sizing, spice.STACK_ROWS)
+    box = layout.cell(f"bitcell_{spice.STACK_ROWS}x1").bbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert (box.width(), box.height()) == (plan.width, spice.STACK_ROWS * plan.height)
+
+
+def test_stack_ports_labelled(sizing: Record) -> None:
+    layout, _ = cells.stack_layout(sizing, spice.STACK_ROWS)
+    assert labels(layout, f"bitcell_{spice.STACK_ROWS}x1") == set(spice.stack_ports(spice.STACK_ROWS))
+
+
+def test_tile_is_mirror_image_about_its_centre(tile: tuple[kdb.Layout, Floorplan]) -> None:
+    # the read bitlines are balanced only if the N and R bands and the tracks are centred in the cell
+    _, plan = tile
+    assert 2 * plan.centre == plan.width
+    assert plan.tracks["RBLB"] + plan.tracks["RBL"] == plan.width
+    assert plan.tracks["WBL"] + plan.tracks["WBLB"] == plan.width

@@ -20,16 +20,16 @@ USED = (
     "NW.a", "NW.c", "NW.d", "NW.e", "NW.f",
     "Act.a", "Act.b", "Act.c", "Act.d",
     "Gat.a", "Gat.a1", "Gat.a2", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
-    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j", "pSD.k",
-    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
+    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.e", "pSD.g", "pSD.i", "pSD.j", "pSD.k",
+    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
     "M1.a", "M1.b", "M1.c1", "M1.d",
     "V1.a", "V1.b", "V1.c", "V1.c1",
-    "Mn.a", "Mn.b", "Mn.c", "Mn.d",
+    "Mn.a", "Mn.b", "Mn.c", "Mn.d", "Mn.e",
     "Vn.a", "Vn.b", "Vn.c", "Vn.c1",
 )
 
 # Area rules, in um2 rather than um
-AREAS = ("Act.d", "Gat.e", "pSD.k", "M1.d", "Mn.d")
+AREAS = ("Act.d", "Gat.e", "pSD.g", "pSD.k", "M1.d", "Mn.d")
 
 
 class RuleError(RuntimeError):

@@ -3,6 +3,7 @@ from pathlib import Path
 from tarlo.record import Bitcell, Device, Record
 
 BITCELL_PORTS = ("WBL", "WBLB", "RBL", "RBLB", "WWL", "RWL", "VDD", "VSS")
+STACK_ROWS = 16  # rows of the column
 
 # drain, gate, source of each device; the bulk is the rail of its kind
 BITCELL_NETS = {
@@ -55,6 +56,21 @@ def bitcell_2x2() -> str:
     return "\n".join(lines) + "\n"
 
 
+def stack_ports(rows: int) -> tuple[str, ...]:
+    words = [f"{port}{row}" for row in range(rows) for port in ("WWL", "RWL")]
+    return ("WBL", "WBLB", "RBL", "RBLB", *words, "VDD", "VSS")
+
+
+def bitcell_stack(rows: int) -> str:
+    # one column of rows mirrored in pairs, row 0 at the bottom
+    lines = [f".subckt bitcell_{rows}x1 {' '.join(stack_ports(rows))}"]
+    for row in range(rows):
+        nets = ["WBL", "WBLB", "RBL", "RBLB", f"WWL{row}", f"RWL{row}", "VDD", "VSS"]
+        lines.append(f"X{row} {' '.join(nets)} bitcell")
+    lines.append(f".ends bitcell_{rows}x1")
+    return "\n".join(lines) + "\n"
+
+
 def header(source: str) -> str:
     return f"* Written by tarlo build from {source}. Do not edit.\n"
 
@@ -64,6 +80,7 @@ def write(record: Record, folder: Path, source: str) -> list[Path]:
     views = {
         "bitcell": bitcell(record.bitcell),
         "bitcell_2x2": bitcell(record.bitcell) + "\n" + bitcell_2x2(),
+        f"bitcell_{STACK_ROWS}x1": bitcell(record.bitcell) + "\n" + bitcell_stack(STACK_ROWS),
     }
     paths = []
     for name, text in views.items():

@@ -2,20 +2,25 @@ import math
 from dataclasses import dataclass
 
 from tarlo import rules
-from tarlo.layout.shapes import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA1, VIA2,
-                                 VIA3, Box, Drawing, square)
+from tarlo.layout.shapes import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, Box, Drawing,
+                                 square)
 from tarlo.record import Bitcell
 
-# The cell has three bands of horizontal diffusion crossed by vertical gates:
-#   top band      RBLB | RA_QB | SQB | RD_QB | VSS | RD_Q | SQ | RA_Q | RBL
-#   n-well band   ptap   | Q | PU_Q | VDD | PU_QB | QB |   ntap
-#   bottom band   WBL | AX_Q | Q | PD_Q | VSS | PD_QB | QB | AX_QB | WBLB
-# Line 1 (net QB) is the gate of PD_Q, PU_Q and RD_QB, line 2 (net Q) of PD_QB, PU_QB and RD_Q.
-# Columns abut on the left and right edges, rows on the top and bottom edges.
+# Three bands of horizontal diffusion, from the bottom edge, which meets the next row pair, to the top
+# edge, which meets the mirrored row:
+#   P band   Q | PU_Q | VDD | PU_QB | QB   n-well tie      n-well and VDD run along the bottom edge
+#   N band   WBL | AX_Q | Q | PD_Q | VSS | PD_QB | QB | AX_QB | WBLB
+#   R band   RBLB | RA_QB | SQB | RD_QB | VSS | RD_Q | SQ | RA_Q | RBL
+# Line 1 (net QB) is the gate of PU_Q, PD_Q and RD_QB, line 2 (net Q) of PU_QB, PD_QB and RD_Q. The
+# substrate tie is butted on the VSS diffusion of the R band and straddles the top edge, so that the
+# mirrored row completes it. The N and R bands are mirror images about the centre line, and so are the
+# read bitlines and everything on metal 2 and 3 near them.
 
-BOTTOM = ("AX_Q", "PD_Q", "PD_QB", "AX_QB")
-WELL = ("PU_Q", "PU_QB")
-TOP = ("RA_QB", "RD_QB", "RD_Q", "RA_Q")
+P_BAND = ("PU_Q", "PU_QB")
+N_BAND = ("AX_Q", "PD_Q", "PD_QB", "AX_QB")
+R_BAND = ("RA_QB", "RD_QB", "RD_Q", "RA_Q")
+
+Span = tuple[int, int]
 
 
 def _nm(value: float) -> int:
@@ -26,13 +31,25 @@ def _up(value: float, grid: int = 5) -> int:
     return int(math.ceil(value / grid - 1e-9)) * grid
 
 
-def _free(low: int, taken: list[int], pitch: int) -> int:
-    """The first track position from low that keeps a pitch from every taken track."""
-    position = _up(low, 10)
-    while any(abs(position - other) < pitch for other in taken):
-        position = min(other + pitch for other in taken if abs(position - other) < pitch)
-        position = _up(position, 10)
-    return position
+def _down(value: float, grid: int = 5) -> int:
+    return int(math.floor(value / grid + 1e-9)) * grid
+
+
+NONE = -10**9  # a bound that binds nothing
+
+
+def clearance(space: int, gap: int) -> int:
+    """Offset along one axis that keeps two corners a Euclidean space apart when they are gap apart across."""
+    if gap >= space:
+        return 0
+    return _up(math.sqrt(space * space - max(gap, 0) ** 2))
+
+
+def above(top: int, space: int, gap: int) -> int:
+    """Lowest bottom of a shape over one whose top is at top, gap apart across: none if the gap is enough."""
+    if gap >= space:
+        return NONE
+    return top + clearance(space, gap)
 
 
 @dataclass(frozen=True)
@@ -48,23 +65,31 @@ class Rule:
     cnt_poly_enc: int
     cnt_poly_act: int
     cnt_gate: int
+    m1_w: int
     m1_s: int
     m1_end: int
     via: int
-    mn_s: int
-    mn_enc: int
+    via_side: int
     via_end: int
+    mn_w: int
+    mn_s: int
+    mn_wide_s: int
+    mn_enc: int
     nw_enc_p: int
     nw_space_n: int
     nw_enc_tap: int
-    nw_space_ptap: int
+    psd_s: int
     psd_enc_p: int
     psd_enc_ptap: int
     psd_enc_gate: int
+    psd_space_ngate: int
     psd_space_ntap: int
+    psd_tie: int
     act_area: float
     m1_area: float
+    mn_area: float
     psd_area: float
+    tie_area: float
 
     @classmethod
     def from_kit(cls, table: rules.Rules) -> "Rule":
@@ -74,36 +99,45 @@ class Rule:
             gat_act=table.nm("Gat.d"),
             cnt=table.nm("Cnt.a"), cnt_enc=table.nm("Cnt.c"), cnt_poly_enc=table.nm("Cnt.d"),
             cnt_poly_act=table.nm("Cnt.e"), cnt_gate=table.nm("Cnt.f"),
-            m1_s=table.nm("M1.b"), m1_end=table.nm("M1.c1"),
-            via=table.nm("V1.a"), mn_s=table.nm("Mn.b"), mn_enc=table.nm("Mn.c"), via_end=table.nm("V1.c1"),
+            m1_w=table.nm("M1.a"), m1_s=table.nm("M1.b"), m1_end=table.nm("M1.c1"),
+            via=table.nm("V1.a"), via_side=table.nm("V1.c"), via_end=table.nm("V1.c1"),
+            mn_w=table.nm("Mn.a"), mn_s=table.nm("Mn.b"), mn_wide_s=table.nm("Mn.e"), mn_enc=table.nm("Mn.c"),
             nw_enc_p=table.nm("NW.c"), nw_space_n=table.nm("NW.d"), nw_enc_tap=table.nm("NW.e"),
-            nw_space_ptap=table.nm("NW.f"),
-            psd_enc_p=table.nm("pSD.c"), psd_enc_ptap=table.nm("pSD.c1"),
-            psd_enc_gate=table.nm("pSD.i"), psd_space_ntap=table.nm("pSD.d1"),
-            act_area=table.um("Act.d"), m1_area=table.um("M1.d"),
-            psd_area=table.um("pSD.k"),
+            psd_s=table.nm("pSD.b"), psd_enc_p=table.nm("pSD.c"), psd_enc_ptap=table.nm("pSD.c1"),
+            psd_enc_gate=table.nm("pSD.i"), psd_space_ngate=table.nm("pSD.j"),
+            psd_space_ntap=table.nm("pSD.d1"), psd_tie=table.nm("pSD.e"),
+            act_area=table.um("Act.d"), m1_area=table.um("M1.d"), mn_area=table.um("Mn.d"),
+            psd_area=table.um("pSD.k"), tie_area=table.um("pSD.g"),
         )
 
     @property
     def pad(self) -> int:
-        # diffusion around one contact
+        # diffusion or poly around one contact
         return self.cnt + 2 * self.cnt_enc
 
     @property
-    def via_metal1(self) -> tuple[int, int]:
-        # metal 1 around a via, wide enough to meet the area rule on its own
-        width = self.via + 2 * self.via_end + 10
-        height = _up(self.m1_area * 1e6 / width, 10)
-        return width, max(height, self.via + 2 * self.via_end)
+    def landing(self) -> int:
+        # metal 1 square around a contact and a via that meets the area rule on its own
+        return max(self.via + 2 * self.via_end, _up(math.sqrt(self.m1_area) * 1000, 10))
 
     @property
-    def via_metal2(self) -> int:
-        # metal 2 line width over a via
-        return self.via + 2 * self.mn_enc
+    def square(self) -> int:
+        # metal 2 square around a via that meets the area rule on its own
+        return _up(math.sqrt(self.mn_area) * 1000, 10)
+
+    @property
+    def track(self) -> int:
+        # width of a metal 2 or metal 3 line over a via
+        return max(self.mn_w, self.via + 2 * self.mn_enc)
 
     @property
     def pitch(self) -> int:
-        return self.via_metal2 + self.mn_s
+        return self.track + self.mn_s
+
+    @property
+    def reach(self) -> int:
+        # metal past a via's centre at the end of a line
+        return self.via // 2 + self.via_end
 
 
 class LayoutError(ValueError):
@@ -119,9 +153,11 @@ class Floorplan:
         for device in cell.devices():
             if device.fingers != 1:
                 raise LayoutError(f"bitcell.{device.name}: the bitcell is drawn with one finger a device")
-        self._place_x()
-        self._place_gates()
-        self._place_y()
+        self.gates: dict[str, Span] = {}
+        self.contacts: dict[tuple[str, str], int] = {}  # left edge of each diffusion contact
+        self.contact_y: dict[tuple[str, str], int] = {}  # bottom edge of the same
+        self._across()
+        self._up()
 
     def w(self, name: str) -> int:
         return self.size[name][0]
@@ -135,11 +171,6 @@ class Floorplan:
             return self.rule.cnt_gate
         return self.rule.cnt_enc + self.rule.gat_act
 
-    def gate(self, name: str, centre: int) -> tuple[int, int]:
-        # a length that is an odd number of grid steps sits one step right of centre
-        left = centre - self.l(name) // 10 * 5
-        return left, left + self.l(name)
-
     def node(self, first: str, second: str) -> int:
         """Uncontacted diffusion between two gates; unequal widths need room for the step."""
         rule = self.rule
@@ -147,165 +178,293 @@ class Floorplan:
             return rule.gat_s
         return max(rule.gat_s, rule.act_ext + rule.gat_act)
 
-    def access_left(self, centre: int) -> int:
-        # right edge of RA_QB: clear of RD_QB in its band and of PU_Q, which reaches into the top gap
-        return min(self.gate("RD_QB", centre)[0] - self.node("RA_QB", "RD_QB"),
-                   self.gate("PU_Q", centre)[0] - self.rule.gat_s)
-
-    def access_right(self, centre: int) -> int:
-        # left edge of RA_Q, likewise
-        return max(self.gate("RD_Q", centre)[1] + self.node("RD_Q", "RA_Q"),
-                   self.gate("PU_QB", centre)[1] + self.rule.gat_s)
-
-    def between(self, left: str, right: str, centre_left: int, centre_right: int) -> int:
-        """Contact between two gates: centred, but never closer to a gate than its spacing."""
-        low = self.gate(left, centre_left)[1] + self.spacing(left)
-        high = self.gate(right, centre_right)[0] - self.spacing(right) - self.rule.cnt
-        return min(max((low + high) // 10 * 5, low), high)
+    def contact_box(self, band: str, net: str) -> Box:
+        x0, y0 = self.contacts[(band, net)], self.contact_y[(band, net)]
+        return Box(x0, y0, x0 + self.rule.cnt, y0 + self.rule.cnt)
 
     # ACROSS
-    def _place_x(self) -> None:
-        rule = self.rule
-        edge = _up(rule.act_s / 2)
-        cnt = rule.cnt
-        via_half = rule.via_metal1[0] // 2
-        reach = rule.via // 2 + rule.via_end  # metal 2 past the centre of a via at the end of a jog
-
-        # line 1 from the left edge of each band
-        left_b = edge + rule.cnt_enc + cnt + 2 * self.spacing("AX_Q") + self.l("AX_Q") + cnt \
-            + self.spacing("PD_Q") + self.l("PD_Q") / 2
-        left_t = edge + rule.cnt_enc + cnt + self.spacing("RA_QB") + self.l("RA_QB") - self.access_left(0)
-        self.ptap_x = (edge, edge + rule.pad)
-        nwell_left = self.ptap_x[1] + rule.nw_space_ptap
-        left_p = nwell_left + rule.nw_enc_p + rule.cnt_enc + cnt + self.spacing("PU_Q") + self.l("PU_Q") / 2
-        # the RBLB track sits one pitch left of the WBL contact
-        wbl_offset = -self.gate("PD_Q", 0)[0] + self.spacing("PD_Q") + cnt + 2 * self.spacing("AX_Q") + self.l("AX_Q") + cnt // 2
-        left_tracks = edge + rule.via_metal2 // 2 + rule.pitch + wbl_offset
-        c1 = _up(max(left_b, left_t, left_p, left_tracks), 10)
-
-        # line 2 from line 1, through the three bands and the gap contact of line 1
-        middle = max(
-            self.l(a) / 2 + self.spacing(a) + cnt + self.spacing(b) + self.l(b) / 2
-            for a, b in (("PD_Q", "PD_QB"), ("PU_Q", "PU_QB"), ("RD_QB", "RD_Q")))
-        strap_q = (min(self.gate("PD_Q", c1)[0] - self.spacing("PD_Q"), self.gate("PU_Q", c1)[0] - self.spacing("PU_Q")) - cnt,
-                   max(self.gate("PD_Q", c1)[0] - self.spacing("PD_Q"), self.gate("PU_Q", c1)[0] - self.spacing("PU_Q")))
-        line1_contact = strap_q[1] + rule.m1_s + rule.m1_end
-        c2 = _up(max(c1 + middle, line1_contact + cnt + rule.cnt_poly_enc + rule.gat_s + rule.gat_w / 2), 10)
-
-        # metal 3 tracks on the left: RBLB, WBL, VSS
-        wbl = self.gate("PD_Q", c1)[0] - self.spacing("PD_Q") - cnt - self.spacing("AX_Q") - self.l("AX_Q") \
-            - self.spacing("AX_Q") - cnt // 2
-        rblb_contact = self.access_left(c1) - self.l("RA_QB") - self.spacing("RA_QB") - cnt // 2
-        vss = max(wbl + 2 * reach + rule.mn_s, rblb_contact + 2 * reach + rule.mn_s,
-                  wbl + rule.pitch)
-        # VDD via right of the VSS track, clear of both straps on metal 1
-        vdd_via = _up(max(vss + 2 * reach + rule.mn_s, strap_q[1] + rule.m1_s + via_half), 10)
-        strap_qb_left = vdd_via + via_half + rule.m1_s
-        c2 = max(c2, _up(strap_qb_left - min(self.gate("PD_QB", 0)[1] + self.spacing("PD_QB"),
-                                             self.gate("PU_QB", 0)[1] + self.spacing("PU_QB")), 10))
-        self.c1, self.c2 = c1, c2
-        self.strap_q = strap_q
-        self.line1_contact = line1_contact
-        edges = (self.gate("PD_QB", c2)[1] + self.spacing("PD_QB"), self.gate("PU_QB", c2)[1] + self.spacing("PU_QB"))
-        self.strap_qb = (min(edges), max(edges) + cnt)
-        self.line2_contact = self.strap_qb[0] - rule.m1_s - rule.m1_end - cnt
-        if self.line2_contact - rule.cnt_poly_enc < c1 + rule.gat_w // 2 + rule.gat_s:
-            raise LayoutError("the gap contact of line 2 would touch line 1")
-
-        # right edge from each band and the n-well taps
-        right_b = self.gate("PD_QB", c2)[1] + self.spacing("PD_QB") + cnt + 2 * self.spacing("AX_QB") \
-            + self.l("AX_QB") + cnt + rule.cnt_enc + edge
-        right_t = self.access_right(c2) + self.l("RA_Q") + self.spacing("RA_Q") + cnt + rule.cnt_enc + edge
-        self.p_right = self.gate("PU_QB", c2)[1] + self.spacing("PU_QB") + cnt + rule.cnt_enc
-        self.psd_right = max(self.p_right + rule.psd_enc_p, self.gate("PU_QB", c2)[1] + rule.psd_enc_gate)
-        ntap_left = max(self.p_right + rule.act_s, self.psd_right + rule.psd_space_ntap)
-        right_p = ntap_left + rule.pad + rule.nw_enc_tap
-
-        # metal 3 tracks on the right: VDD, RBL, WBLB
-        wblb = self.gate("PD_QB", c2)[1] + self.spacing("PD_QB") + cnt + 2 * self.spacing("AX_QB") \
-            + self.l("AX_QB") + cnt // 2
-        # VDD must land on the VDD line of metal 2, RBL clear of the VSS jog of the top band
-        vss_jog = self.between("RD_QB", "RD_Q", c1, c2) + cnt // 2 + 2 * reach + rule.mn_s
-        taken = [wbl, vss, wblb]
-        vdd = _free(max(vss + rule.pitch, vdd_via), taken, rule.pitch)
-        taken.append(vdd)
-        rbl = _free(max(vss_jog, vdd + rule.pitch), taken, rule.pitch)
-        half = rule.via_metal2 // 2
-        right_tracks = max(wblb, rbl, vdd) + half + edge
-        self.width = _up(max(right_b, right_t, right_p, right_tracks), 10)
-        self.ntap_x = (ntap_left, ntap_left + rule.pad)
-        self.nwell_x = (nwell_left, self.width)
-        self.tracks = {"RBLB": wbl - rule.pitch, "WBL": wbl, "VSS": vss, "VDD": vdd, "RBL": rbl, "WBLB": wblb}
-        if self.tracks["RBLB"] - rule.via_metal2 // 2 < edge:
-            raise LayoutError("the RBLB track falls off the left edge")
-        self.vdd_via = vdd_via
-
-    def _place_gates(self) -> None:
+    def _half(self, inner: str, outer: str, uncontacted: bool) -> list[int]:
+        """Edges outward from the middle contact: inner gate, node or contact, outer gate, end contact."""
         rule, cnt = self.rule, self.rule.cnt
-        c1, c2 = self.c1, self.c2
+        inner_near = cnt // 2 + self.spacing(inner)
+        inner_far = inner_near + self.l(inner)
+        if uncontacted:
+            node_edges = [inner_far, inner_far + self.node(inner, outer)]
+            outer_near = node_edges[1]
+        else:
+            node_edges = [inner_far + self.spacing(inner), inner_far + self.spacing(inner) + cnt]
+            outer_near = node_edges[1] + self.spacing(outer)
+        outer_far = outer_near + self.l(outer)
+        end_near = outer_far + self.spacing(outer)
+        return [inner_near, inner_far, *node_edges, outer_near, outer_far, end_near, end_near + cnt,
+                end_near + cnt + rule.cnt_enc]
 
-        pd_q, pd_qb = self.gate("PD_Q", c1), self.gate("PD_QB", c2)
-        q = pd_q[0] - self.spacing("PD_Q") - cnt
-        ax_q = (q - self.spacing("AX_Q") - self.l("AX_Q"), q - self.spacing("AX_Q"))
-        qb = pd_qb[1] + self.spacing("PD_QB")
-        ax_qb = (qb + cnt + self.spacing("AX_QB"), qb + cnt + self.spacing("AX_QB") + self.l("AX_QB"))
+    def _place(self, band: str, middle: int, halves: tuple[list[int], list[int]], names: tuple[str, ...],
+               nets: tuple[str, ...]) -> None:
+        self.contacts[(band, nets[2])] = middle - self.rule.cnt // 2
+        for sign, edges, (inner, outer), (node, end) in (
+                (-1, halves[0], (names[1], names[0]), (nets[1], nets[0])),
+                (1, halves[1], (names[2], names[3]), (nets[3], nets[4]))):
+            def span(a: int, b: int) -> Span:
+                if sign < 0:
+                    return middle - edges[b], middle - edges[a]
+                return middle + edges[a], middle + edges[b]
+            self.gates[inner] = span(0, 1)
+            self.gates[outer] = span(4, 5)
+            self.contacts[(band, end)] = span(6, 7)[0]
+            if band == "n":
+                self.contacts[(band, node)] = span(2, 3)[0]
 
-        pu_q, pu_qb = self.gate("PU_Q", c1), self.gate("PU_QB", c2)
+    def _across(self) -> None:
+        rule, cnt = self.rule, self.rule.cnt
+        edge = _up(rule.act_s / 2)
+        n_halves = (self._half("PD_Q", "AX_Q", False), self._half("PD_QB", "AX_QB", False))
+        r_halves = (self._half("RD_QB", "RA_QB", True), self._half("RD_Q", "RA_Q", True))
+        centre = _up(edge + max(n_halves[0][-1], r_halves[0][-1]))
+        width = _up(centre + max(n_halves[1][-1], r_halves[1][-1]) + edge)
 
-        rd_qb, rd_q = self.gate("RD_QB", c1), self.gate("RD_Q", c2)
-        ra_qb = (self.access_left(c1) - self.l("RA_QB"), self.access_left(c1))
-        ra_q = (self.access_right(c2), self.access_right(c2) + self.l("RA_Q"))
+        # P band, with the n-well tie on its right; it moves left of the centre line where the tie needs room
+        half = cnt // 2
+        p_left = half + self.spacing("PU_Q") + self.l("PU_Q") + self.spacing("PU_Q") + cnt + rule.cnt_enc
+        p_right = half + self.spacing("PU_QB") + self.l("PU_QB") + self.spacing("PU_QB") + cnt + rule.cnt_enc
+        pu_qb_near = half + self.spacing("PU_QB")
+        psd_right = max(p_right + rule.psd_enc_p, pu_qb_near + self.l("PU_QB") + rule.psd_enc_gate)
+        tie_left = max(p_right + rule.act_s, psd_right + rule.psd_space_ntap)
+        tie_right = tie_left + rule.pad
+        pd_q_right = n_halves[0][0]  # right edge of PD_Q, left of the centre
+        while True:
+            # PU_QB keeps a poly space from line 1's N-band gate, which a jog of line 1 passes under
+            lowest = max(rule.nw_enc_p + p_left, centre - pd_q_right + rule.gat_s - pu_qb_near)
+            highest = _down(width - rule.nw_enc_tap - tie_right)
+            if lowest <= highest:
+                break
+            # widen both sides so that the N and R bands stay centred
+            grow = _up((lowest - highest) / 2)
+            centre += grow
+            width += 2 * grow
+        self.centre, self.width = centre, width
+        self._place("n", centre, n_halves, N_BAND, ("WBL", "Q", "VSS", "QB", "WBLB"))
+        self._place("r", centre, r_halves, R_BAND, ("RBLB", "SQB", "VSS", "SQ", "RBL"))
 
-        self.gates: dict[str, dict[str, tuple[int, int]]] = {
-            "b": {"AX_Q": ax_q, "PD_Q": pd_q, "PD_QB": pd_qb, "AX_QB": ax_qb},
-            "p": {"PU_Q": pu_q, "PU_QB": pu_qb},
-            "t": {"RA_QB": ra_qb, "RD_QB": rd_qb, "RD_Q": rd_q, "RA_Q": ra_q},
-        }
-        self.band_contacts: dict[str, dict[str, int]] = {
-            "b": {"WBL": ax_q[0] - self.spacing("AX_Q") - cnt, "Q": q, "VSS": self.between("PD_Q", "PD_QB", c1, c2),
-                  "QB": qb, "WBLB": ax_qb[1] + self.spacing("AX_QB")},
-            "p": {"Q": pu_q[0] - self.spacing("PU_Q") - cnt, "VDD": self.between("PU_Q", "PU_QB", c1, c2),
-                  "QB": pu_qb[1] + self.spacing("PU_QB")},
-            "t": {"RBLB": ra_qb[0] - self.spacing("RA_QB") - cnt, "VSS": self.between("RD_QB", "RD_Q", c1, c2),
-                  "RBL": ra_q[1] + self.spacing("RA_Q")},
-        }
+        p_centre = max(lowest, min(centre, highest))
+        self.p_centre = p_centre
+        self.contacts[("p", "VDD")] = p_centre - half
+        self.gates["PU_Q"] = (p_centre - half - self.spacing("PU_Q") - self.l("PU_Q"),
+                              p_centre - half - self.spacing("PU_Q"))
+        self.gates["PU_QB"] = (p_centre + pu_qb_near, p_centre + pu_qb_near + self.l("PU_QB"))
+        self.contacts[("p", "Q")] = self.gates["PU_Q"][0] - self.spacing("PU_Q") - cnt
+        self.contacts[("p", "QB")] = self.gates["PU_QB"][1] + self.spacing("PU_QB")
+        psd_left = max(p_left + rule.psd_enc_p, p_centre - self.gates["PU_Q"][0] + rule.psd_enc_gate)
+        self.psd_x = (p_centre - psd_left, p_centre + psd_right)
+        self.ntie_x = (p_centre + tie_left, p_centre + tie_right)
+
+        # metal 3: write bitlines over their contacts, read bitlines a pitch inside them, VDD in the middle
+        wbl = self.contacts[("n", "WBL")] + half
+        wblb = self.contacts[("n", "WBLB")] + half
+        reach = min(centre - wbl, wblb - centre) - rule.pitch
+        if reach < rule.pitch:
+            raise LayoutError("no room for the read bitline tracks between the write bitlines and VDD")
+        self.tracks = {"WBL": wbl, "RBLB": centre - reach, "VDD": centre, "RBL": centre + reach, "WBLB": wblb}
 
     # UP
-    def _place_y(self) -> None:
-        rule = self.rule
-        margin = rule.gat_end + _up(rule.gat_s / 2)
-        half = rule.via_metal1[1] // 2
-        clear = 2 * half + rule.m1_s
+    def _up(self) -> None:
+        rule, cnt, pad = self.rule, self.rule.cnt, self.rule.pad
         self.band = {
-            "b": max(rule.pad, *(self.w(name) for name in BOTTOM)),
-            "p": max(rule.pad, *(self.w(name) for name in WELL)),
-            "t": max(rule.pad, *(self.w(name) for name in TOP)),
+            "p": max(pad, *(self.w(name) for name in P_BAND)),
+            "n": max(pad, *(self.w(name) for name in N_BAND)),
+            "r": max(pad, *(self.w(name) for name in R_BAND)),
         }
-        self.tap_height = max(rule.pad, _up(rule.act_area * 1e6 / rule.pad, 10))
-        tap_half = self.tap_height // 2
+        # VDD runs on metal 1 along the bottom edge, shared with the next row pair
+        self.rail = rule.via + 2 * rule.via_side
+        self._p_band()
+        y_n = self._gap_pn()
+        self._n_band(y_n)
+        y_r = self._gap_nr()
+        self._r_band(y_r)
+        self._top()
 
-        self.y_b = (margin, margin + self.band["b"])
-        centre_b = self.y_b[0] + rule.pad // 2
+    def _p_band(self) -> None:
+        rule, pad = self.rule, self.rule.pad
+        self.tie_height = max(pad, _up(rule.act_area * 1e6 / pad, 10))
+        y_p = max(rule.nw_enc_p, rule.gat_end + _up(rule.gat_s / 2), self.rail + rule.m1_s - rule.cnt_enc,
+                  rule.nw_enc_tap + _up((self.tie_height - self.band["p"]) / 2))
+        self.y_p = (y_p, y_p + self.band["p"])
+        tie_y = y_p + _down((self.band["p"] - self.tie_height) / 2)
+        self.tie_y = (tie_y, tie_y + self.tie_height)
+        for net in ("Q", "VDD", "QB"):
+            self.contact_y[("p", net)] = y_p + rule.cnt_enc
+        self.p_metal_top = y_p + rule.cnt_enc + rule.cnt + rule.m1_end
 
-        # bottom gap: word-line contacts and line 1, WWL on metal 2
-        centre = max(centre_b + clear, self.y_b[1] + rule.cnt_poly_act + rule.cnt // 2)
-        self.gap_b = centre
-        centre_p = max(centre + clear,
-                       self.y_b[1] + rule.nw_space_n + rule.nw_enc_p + rule.pad // 2,
-                       centre + rule.cnt // 2 + rule.cnt_poly_act + tap_half)
-        self.y_p = (centre_p - rule.pad // 2, centre_p - rule.pad // 2 + self.band["p"])
-        self.tap_y = (centre_p - tap_half, centre_p - tap_half + self.tap_height)
+    def _gap_pn(self) -> int:
+        """Gap from the P band to the N band: line 2's Q pad, line 1's jog and the WWL pads."""
+        rule, cnt, pad = self.rule, self.rule.cnt, self.rule.pad
+        pu_q, pu_qb = self.gates["PU_Q"], self.gates["PU_QB"]
+        pd_q, pd_qb = self.gates["PD_Q"], self.gates["PD_QB"]
+        ax_q, ax_qb = self.gates["AX_Q"], self.gates["AX_QB"]
+        y_p1 = self.y_p[1]
 
-        # top gap: word-line contacts and line 2, RWL on metal 2
-        centre = max(centre_p + clear,
-                     self.y_p[1] + rule.cnt_poly_act + rule.cnt // 2,
-                     self.tap_y[1] + rule.cnt_poly_act + rule.cnt // 2)
-        self.gap_t = centre
-        centre_t = max(centre + clear,
-                       self.y_p[1] + rule.nw_enc_p + rule.nw_space_n + rule.pad // 2,
-                       centre + rule.cnt // 2 + rule.cnt_poly_act + rule.pad // 2)
-        self.y_t = (centre_t - rule.pad // 2, centre_t - rule.pad // 2 + self.band["t"])
-        self.height = _up(self.y_t[1] + margin, 10)
+        # pad 2 joins PU_QB and PD_QB and takes the Q strap; it covers both gates' widths
+        line1_right = max(pu_q[1], pd_q[1])
+        x0 = line1_right + rule.gat_s
+        x1 = max(x0 + pad, pu_qb[1], pd_qb[1])
+        if x0 > min(pu_qb[1], pd_qb[1]) - rule.gat_w:
+            raise LayoutError("line 2 has no room for its gate contact beside line 1")
+        self.pad2_x = (x0, x1)
+        c2_y = max(y_p1 + rule.cnt_poly_act, self.p_metal_top + rule.m1_s)
+        self.c2_y = c2_y
+        self.pad2_y = (c2_y - rule.cnt_poly_enc, c2_y + cnt + rule.cnt_poly_enc)
+
+        # line 1 jogs where its P and N gates do not overlap by a gate width
+        self.line1_jog = min(pu_q[1], pd_q[1]) - max(pu_q[0], pd_q[0]) < rule.gat_w
+        inner_q = min(pu_q[0], pd_q[0])
+        jog_low = max(y_p1 + rule.gat_act, y_p1 + rule.gat_end - rule.gat_w,
+                      above(self.pad2_y[0], rule.gat_s, pu_qb[0] - line1_right))
+        line1_top = jog_low + rule.gat_w if self.line1_jog else y_p1 + rule.gat_end
+
+        # WWL pads sit outward beside the AX stubs; the stubs end a gate width above the pads' tops
+        stub_below = rule.gat_act + rule.gat_w
+        self.wwl_pad_x = (ax_q[0] - pad, ax_qb[1] + pad)
+        if self.wwl_pad_x[0] < _up(rule.gat_s / 2) or self.wwl_pad_x[1] > self.width - _up(rule.gat_s / 2):
+            raise LayoutError("the WWL pads fall off the cell")
+        self.wwl_landing_x = (self.wwl_pad_x[0] + pad // 2, self.wwl_pad_x[1] - pad // 2)
+
+        # offsets from the N band's bottom: its vias sit over its contacts at the band's bottom, a WWL pad's
+        # contact clears the write bitline landings above it, and WWL on metal 2 clears their metal 2
+        n_via = rule.cnt_enc + cnt // 2
+        n_landing = n_via - rule.landing // 2
+        wwl_contact = min(-rule.cnt_poly_act - cnt, n_via - rule.reach - rule.m1_s - rule.m1_end - cnt)
+        wwl = min(wwl_contact + cnt // 2, n_via - rule.track // 2 - rule.mn_s - rule.track // 2,
+                  n_via - rule.reach - rule.m1_s - rule.landing // 2)
+        landing_low = min(wwl - rule.landing // 2, wwl_contact - rule.m1_end,
+                          wwl_contact + cnt + rule.m1_end - rule.landing)
+        # VDD's via 2 sits on the plate under WWL, above VDD's via 1 on the rail
+        plate_via = self.rail + rule.via + rule.via_end + rule.mn_wide_s + rule.track // 2
+        p_strap_top = self.y_p[0] + rule.cnt_enc + cnt
+        tie_strap_top = self.tie_y[0] + rule.cnt_enc + cnt + rule.m1_end
+
+        y_n = max(
+            y_p1 + rule.nw_space_n + rule.nw_enc_p,
+            # line 1 below the AX_Q stub, pad 2 below the AX_QB stub
+            above(line1_top, rule.gat_s, inner_q - ax_q[1]) + stub_below,
+            above(self.pad2_y[1], rule.gat_s, ax_qb[0] - self.pad2_x[1]) + stub_below,
+            # pad 2 inside the gap, and the Q strap on it below the N band's VSS landing
+            self.pad2_y[1] + rule.gat_act,
+            c2_y + cnt + rule.cnt_poly_act,
+            c2_y + cnt + rule.m1_s - n_landing,
+            # the WWL pads above the P band and clear of line 1 and pad 2
+            y_p1 + rule.cnt_poly_act - wwl_contact,
+            above(line1_top, rule.gat_s, inner_q - ax_q[0]) + rule.cnt_poly_enc - wwl_contact,
+            above(self.pad2_y[1], rule.gat_s, ax_qb[1] - self.pad2_x[1]) + rule.cnt_poly_enc - wwl_contact,
+            # the WWL landings above the P band's straps, and WWL above VDD's via 2
+            max(p_strap_top, tie_strap_top) + rule.m1_s - landing_low,
+            plate_via - wwl,
+        )
+        y_n = _up(y_n)
+        self.line1_y = jog_low if self.line1_jog else None
+        self.stub_bottom = y_n - stub_below
+        self.wwl_contact_y = y_n + wwl_contact
+        self.wwl_pad_y = (self.wwl_contact_y - rule.cnt_poly_enc, y_n - rule.gat_act)
+        self.wwl_y = y_n + wwl
+        self.plate_top = self.wwl_y - rule.track // 2 - rule.mn_wide_s
+        return y_n
+
+    def _n_band(self, y_n: int) -> None:
+        rule, cnt = self.rule, self.rule.cnt
+        self.y_n = (y_n, y_n + self.band["n"])
+        for net in ("WBL", "Q", "VSS", "QB", "WBLB"):
+            self.contact_y[("n", net)] = y_n + rule.cnt_enc
+        self.n_via = y_n + rule.cnt_enc + cnt // 2
+
+    def _gap_nr(self) -> int:
+        """Gap from the N band to the R band: line 1's QB pad, line 2's link and the VSS rail."""
+        rule, cnt, pad = self.rule, self.rule.cnt, self.rule.pad
+        pd_q, pd_qb = self.gates["PD_Q"], self.gates["PD_QB"]
+        rd_qb, rd_q = self.gates["RD_QB"], self.gates["RD_Q"]
+        y_n1 = self.y_n[1]
+
+        # pad 1 joins PD_Q and RD_QB and takes the QB strap
+        x0 = min(pd_q[0], rd_qb[0])
+        x1 = max(x0 + pad, pd_q[1], rd_qb[1])
+        if x1 + rule.gat_s > min(pd_qb[0], rd_q[0]):
+            raise LayoutError("line 1 has no room for its gate contact beside line 2")
+        self.pad1_x = (x0, x1)
+        n_metal_top = self.n_via + rule.landing // 2
+        c1_y = max(y_n1 + rule.cnt_poly_act, n_metal_top + rule.m1_s)
+        # pad 1 clears the AX_Q end cap where they come close across
+        c1_y = max(c1_y, above(y_n1 + rule.gat_end, rule.gat_s, x0 - self.gates["AX_Q"][1]) + rule.cnt_poly_enc)
+        self.c1_y = c1_y
+        self.pad1_y = (c1_y - rule.cnt_poly_enc, c1_y + cnt + rule.cnt_poly_enc)
+
+        # VSS rail on metal 2 above the N band's landings
+        self.vss_rail_y = _up(self.n_via + rule.track // 2 + rule.mn_s + rule.track // 2)
+
+        # line 2 links PD_QB to RD_Q under RD_Q's end cap, clear of the AX_QB end cap below it and the
+        # RA_Q end cap above it
+        link_right = max(pd_qb[1], rd_q[1])
+        below_ra = clearance(rule.gat_s, self.gates["RA_Q"][0] - link_right)
+        y_r = _up(max(y_n1 + 2 * rule.gat_end + rule.gat_s,
+                      self.pad1_y[1] + rule.gat_act,
+                      c1_y + cnt + rule.cnt_poly_act,
+                      above(self.pad1_y[1], rule.gat_s, x0 - self.gates["RA_QB"][1]) + rule.gat_end,
+                      max(y_n1 + rule.gat_end, above(y_n1 + rule.gat_end, rule.gat_s,
+                                                      self.gates["AX_QB"][0] - link_right))
+                      + rule.gat_w + below_ra + rule.gat_end))
+        self.link_y = y_r - rule.gat_end - below_ra - rule.gat_w
+        return y_r
+
+    def _r_band(self, y_r: int) -> None:
+        rule, cnt = self.rule, self.rule.cnt
+        half = cnt // 2
+        # read bitline contacts: their metal 2 squares clear the VSS rail below
+        rbl_low = self.vss_rail_y + rule.track // 2 + rule.mn_s + rule.square // 2
+        # VSS contact: its landing clears the QB strap that crosses under it
+        vss_low = self.c1_y + cnt + rule.m1_s + rule.landing // 2
+        while True:
+            rbl_range = self._contact_range(y_r, ("RA_QB", "RA_Q"))
+            vss_range = self._contact_range(y_r, ("RD_QB", "RD_Q"))
+            rbl = max(rbl_range[0], rbl_low)
+            vss = max(vss_range[0], vss_low)
+            if rbl <= rbl_range[1] and vss <= vss_range[1]:
+                break
+            y_r = _up(y_r + max(rbl - rbl_range[1], vss - vss_range[1]))
+        self.y_r = (y_r, y_r + self.band["r"])
+        for net in ("RBLB", "RBL"):
+            self.contact_y[("r", net)] = rbl - half
+        self.contact_y[("r", "VSS")] = vss - half
+        self.rbl_via, self.vss_via = rbl, vss
+
+    def _contact_range(self, y_r: int, names: tuple[str, ...]) -> Span:
+        """Lowest and highest centre of a contact beside these devices, within their diffusion."""
+        rule = self.rule
+        low = y_r + rule.pad // 2
+        width = min(self.w(name) for name in names)
+        return low, max(low, y_r + width - rule.pad // 2)
+
+    def _top(self) -> None:
+        rule, cnt, pad = self.rule, self.rule.cnt, self.rule.pad
+        y_r1 = self.y_r[1]
+        # RWL pads above RA, shared across the top edge with the mirrored row's
+        low = max(y_r1 + rule.gat_act, self.rbl_via + rule.via // 2 + rule.via_side + rule.m1_s)
+        self.rwl_pad_y = (low, low + pad)
+        rwl_contact = low + rule.cnt_poly_enc + cnt // 2
+        self.rwl_y = max(rwl_contact,
+                         self.rbl_via + rule.square // 2 + rule.mn_s + rule.track // 2,
+                         self.vss_via + rule.reach + rule.mn_s + rule.track // 2)
+        # substrate tie: P+ a pSD space above every R band gate, reaching the top edge
+        self.ptie_y = max(self.gate_y(name)[1] for name in R_BAND) + rule.psd_space_ngate
+        height = max(self.rwl_pad_y[1] + _up(rule.gat_s / 2),
+                     self.rwl_y + rule.track // 2 + _up(rule.mn_s / 2),
+                     self.rwl_y + rule.landing // 2 + _up(rule.m1_s / 2),
+                     self.ptie_y + _up(rule.psd_tie / 2),
+                     self.ptie_y + _up(rule.tie_area * 1e6 / rule.psd_tie / 2))
+        self.height = _up(height, 10)
+        # the neck rises from where the VSS diffusion spans both RD devices
+        self.neck_bottom = self.y_r[0] + min(self.w("RD_QB"), self.w("RD_Q"), pad) - rule.cnt_enc
+
+    def gate_y(self, name: str) -> Span:
+        band = "p" if name in P_BAND else "n" if name in N_BAND else "r"
+        y0 = {"p": self.y_p, "n": self.y_n, "r": self.y_r}[band][0]
+        return y0, y0 + self.w(name)
 
 
 # DRAWING
@@ -326,74 +485,69 @@ class Painter:
         self.contacts[key] = box
         return box
 
-    def via1(self, cx: int, cy: int) -> None:
+    def via1(self, cx: int, cy: int, landing: bool = True) -> None:
         rule = self.rule
-        width, height = rule.via_metal1
         self.add(VIA1, square(cx, cy, rule.via))
-        self.add(METAL1, Box(cx - width // 2, cy - height // 2, cx - width // 2 + width, cy - height // 2 + height))
+        if landing:
+            self.add(METAL1, square(cx, cy, rule.landing))
 
     def via2(self, cx: int, cy: int) -> None:
-        self._stack(VIA2, METAL2, METAL3, cx, cy, upper_across=False)
+        self.add(VIA2, square(cx, cy, self.rule.via))
 
-    def metal2(self, x0: int, x1: int, cy: int, y_low: int | None = None, y_high: int | None = None) -> None:
-        """Horizontal metal 2 between two vias, with end caps, kept inside the cell."""
+    def metal2(self, x0: int, x1: int, cy: int) -> None:
+        """Horizontal metal 2 over vias at both ends, grown toward the middle of the cell for the area rule."""
         rule = self.rule
-        half = rule.via_metal2 // 2
-        reach = rule.via // 2 + rule.via_end
-        low = cy - half if y_low is None else y_low
-        high = cy - half + rule.via_metal2 if y_high is None else y_high
-        left, right = max(min(x0, x1) - reach, 0), min(max(x0, x1) + reach, self.plan.width)
-        self.add(METAL2, Box(left, low, right, high))
-
-    def via3(self, cx: int, cy: int) -> None:
-        self._stack(VIA3, METAL3, METAL4, cx, cy, upper_across=True)
-
-    def _stack(self, layer: tuple[int, int], lower: tuple[int, int], upper: tuple[int, int], cx: int, cy: int,
-               upper_across: bool) -> None:
-        """A via between two metals; the lower one runs along y, the upper along y or across."""
-        rule = self.rule
-        via = square(cx, cy, rule.via)
-        self.add(layer, via)
-        self.add(lower, via.grow(rule.mn_enc, rule.via_end))
-        if upper_across:
-            self.add(upper, via.grow(rule.via_end, rule.mn_enc))
-        else:
-            self.add(upper, via.grow(rule.mn_enc, rule.via_end))
+        half = rule.track // 2
+        left, right = min(x0, x1) - rule.reach, max(x0, x1) + rule.reach
+        short = _up(rule.mn_area * 1e6 / rule.track) - (right - left)
+        if short > 0:
+            if (left + right) // 2 < self.plan.centre:
+                right += short
+            else:
+                left -= short
+        self.add(METAL2, Box(max(left, 0), cy - half, min(right, self.plan.width), cy - half + rule.track))
 
 
 def draw(cell: Bitcell, table: rules.Rules) -> tuple[Drawing, Floorplan, Painter]:
     plan = Floorplan(cell, table)
     painter = Painter(plan)
     _draw_bands(painter)
+    _draw_ties(painter)
     _draw_lines(painter)
-    _draw_wells(painter)
+    _draw_word_line_gates(painter)
+    _draw_implants(painter)
     _draw_metal(painter)
     return painter.drawing, plan, painter
 
 
 # BANDS
-def _band(painter: Painter, name: str, y0: int, gates: dict[str, tuple[int, int]], contacts: dict[str, int]) -> None:
+def _band(painter: Painter, band: str, y0: int, names: tuple[str, ...], nets: tuple[str, ...]) -> None:
     plan, rule = painter.plan, painter.rule
-    items = sorted([(x0, x1, "gate", device) for device, (x0, x1) in gates.items()]
-                   + [(x0, x0 + rule.cnt, "contact", net) for net, x0 in contacts.items()])
+    items: list[tuple[int, int, str, str]] = [(*plan.gates[name], "gate", name) for name in names]
+    for net in nets:
+        if (band, net) in plan.contacts:
+            x0 = plan.contacts[(band, net)]
+            items.append((x0, x0 + rule.cnt, "contact", net))
+    items.sort()
     for index, (x0, x1, kind, label) in enumerate(items):
         if kind == "contact":
-            painter.add(ACTIV, Box(x0 - rule.cnt_enc, y0, x1 + rule.cnt_enc, y0 + rule.pad))
-            painter.contact((name, label), x0, y0 + rule.cnt_enc)
+            box = plan.contact_box(band, label)
+            painter.add(ACTIV, box.grow(rule.cnt_enc))
+            painter.contact((band, label), box.x0, box.y0)
             continue
         # the device's own width reaches over the next contact, or across the node to the next gate;
         # at a node with a narrower neighbour it stops where the drain extension rule is met
         left, right = items[index - 1], items[index + 1]
-        width = plan.w(str(label))
+        width = plan.w(label)
         if left[2] == "contact":
-            reach_left = left[0]
-        elif width > plan.w(str(left[3])):
+            reach_left = left[0] - rule.cnt_enc if width < rule.pad else left[0]
+        elif width > plan.w(left[3]):
             reach_left = x0 - rule.act_ext
         else:
             reach_left = left[1]
         if right[2] == "contact":
-            reach_right = right[1]
-        elif width > plan.w(str(right[3])):
+            reach_right = right[1] + rule.cnt_enc if width < rule.pad else right[1]
+        elif width > plan.w(right[3]):
             reach_right = x1 + rule.act_ext
         else:
             reach_right = right[0]
@@ -401,161 +555,232 @@ def _band(painter: Painter, name: str, y0: int, gates: dict[str, tuple[int, int]
 
 
 def _draw_bands(painter: Painter) -> None:
-    plan, rule = painter.plan, painter.rule
-    for band, y0 in (("b", plan.y_b[0]), ("p", plan.y_p[0]), ("t", plan.y_t[0])):
-        _band(painter, band, y0, plan.gates[band], plan.band_contacts[band])
+    plan = painter.plan
+    _band(painter, "p", plan.y_p[0], P_BAND, ("Q", "VDD", "QB"))
+    _band(painter, "n", plan.y_n[0], N_BAND, ("WBL", "Q", "VSS", "QB", "WBLB"))
+    _band(painter, "r", plan.y_r[0], R_BAND, ("RBLB", "VSS", "RBL"))
 
-    # taps beside the n-well band
-    for name, (x0, x1) in (("VSS", plan.ptap_x), ("VDD", plan.ntap_x)):
-        tap = Box(x0, plan.tap_y[0], x1, plan.tap_y[1])
-        painter.add(ACTIV, tap)
-        cx, cy = tap.centre
-        painter.contact(("tap", name), cx - rule.cnt // 2, cy - rule.cnt // 2)
+
+def _draw_ties(painter: Painter) -> None:
+    plan, rule = painter.plan, painter.rule
+    # n-well tie beside the P band; its contact sits low, so that its strap to the VDD rail stays under
+    # the WWL pad's landing
+    tie = Box(plan.ntie_x[0], plan.tie_y[0], plan.ntie_x[1], plan.tie_y[1])
+    painter.add(ACTIV, tie)
+    painter.contact(("tie", "VDD"), tie.x0 + rule.cnt_enc, tie.y0 + rule.cnt_enc)
+
+    # substrate tie: a neck of the VSS diffusion between the RD end caps, P+ from the implant edge up
+    rd_qb, rd_q = plan.gates["RD_QB"], plan.gates["RD_Q"]
+    caps = plan.y_r[1] + rule.gat_end + rule.gat_act
+    neck = Box(rd_qb[1] + rule.gat_act, plan.neck_bottom, rd_q[0] - rule.gat_act, caps)
+    painter.add(ACTIV, neck)
+    half = _up(max(rule.psd_tie, neck.width) / 2)
+    painter.add(ACTIV, Box(plan.centre - half, neck.y1, plan.centre - half + 2 * half, plan.height))
 
 
 # GATE LINES
 def _draw_lines(painter: Painter) -> None:
     plan, rule = painter.plan, painter.rule
-    thin = rule.gat_w
-    bottom = plan.y_b[0] - rule.gat_end
-    top = plan.y_t[1] + rule.gat_end
-    cnt = rule.cnt
+    top = plan.y_r[1] + rule.gat_end
+    bottom = plan.y_p[0] - rule.gat_end
 
-    # gap contacts of the cross-coupled lines
-    line1 = painter.contact(("gap", "QB"), plan.line1_contact, plan.gap_b - cnt // 2)
-    line2 = painter.contact(("gap", "Q"), plan.line2_contact, plan.gap_t - cnt // 2)
-    pads = {1: line1.grow(rule.cnt_poly_enc), 2: line2.grow(rule.cnt_poly_enc)}
+    # LINE 1: PU_Q, PD_Q and RD_QB, with pad 1 between N and R that takes the QB strap
+    pu, pd, rd = plan.gates["PU_Q"], plan.gates["PD_Q"], plan.gates["RD_QB"]
+    if plan.line1_y is not None:
+        jog = plan.line1_y
+        painter.add(GATPOLY, Box(pu[0], bottom, pu[1], jog + rule.gat_w))
+        painter.add(GATPOLY, Box(min(pu[0], pd[0]), jog, max(pu[1], pd[1]), jog + rule.gat_w))
+        painter.add(GATPOLY, Box(pd[0], jog, pd[1], plan.y_n[0]))
+    else:
+        painter.add(GATPOLY, Box(pu[0], bottom, pu[1], plan.y_p[1] + rule.gat_end))
+        painter.add(GATPOLY, Box(max(pu[0], pd[0]), plan.y_p[1], min(pu[1], pd[1]), plan.y_n[0]))
+        painter.add(GATPOLY, Box(pd[0], plan.y_n[0] - rule.gat_end, pd[1], plan.y_n[0]))
+    painter.add(GATPOLY, Box(pd[0], plan.y_n[0], pd[1], plan.pad1_y[1]))
+    painter.add(GATPOLY, Box(plan.pad1_x[0], plan.pad1_y[0], plan.pad1_x[1], plan.pad1_y[1]))
+    painter.add(GATPOLY, Box(rd[0], plan.pad1_y[0], rd[1], top))
+    painter.contact(("gap", "QB"), plan.pad1_x[0] + rule.cnt_poly_enc, plan.c1_y)
 
-    for line, centre, names in ((1, plan.c1, ("PD_Q", "PU_Q", "RD_QB")), (2, plan.c2, ("PD_QB", "PU_QB", "RD_Q"))):
-        spine = Box(centre - thin // 2, bottom, centre - thin // 2 + thin, top)
-        painter.add(GATPOLY, spine)
-        pad = pads[line]
-        painter.add(GATPOLY, pad)
-        painter.add(GATPOLY, Box(min(pad.x0, spine.x0), pad.y0, max(pad.x1, spine.x1), pad.y1))
-        for name, band in zip(names, (plan.y_b, plan.y_p, plan.y_t)):
-            x0, x1 = plan.gate(name, centre)
-            low, high = band[0] - rule.gat_end, band[1] + rule.gat_end
-            if name in ("PD_Q", "PD_QB"):
-                low = bottom
-            if name in ("RD_QB", "RD_Q"):
-                high = top
-            # a wide gate that ends near the pad of its own line runs into it
-            if x1 > pad.x0 and x0 < pad.x1:
-                if 0 < pad.y0 - high < rule.gat_s:
-                    high = pad.y0
-                if 0 < low - pad.y1 < rule.gat_s:
-                    low = pad.y1
-            painter.add(GATPOLY, Box(x0, low, x1, high))
+    # LINE 2: PU_QB, PD_QB and RD_Q, with pad 2 between P and N that takes the Q strap
+    pu, pd, rd = plan.gates["PU_QB"], plan.gates["PD_QB"], plan.gates["RD_Q"]
+    painter.add(GATPOLY, Box(pu[0], bottom, pu[1], plan.pad2_y[0]))
+    painter.add(GATPOLY, Box(plan.pad2_x[0], plan.pad2_y[0], plan.pad2_x[1], plan.pad2_y[1]))
+    painter.add(GATPOLY, Box(pd[0], plan.pad2_y[0], pd[1], plan.link_y + rule.gat_w))
+    painter.add(GATPOLY, Box(min(pd[0], rd[0]), plan.link_y, max(pd[1], rd[1]), plan.link_y + rule.gat_w))
+    painter.add(GATPOLY, Box(rd[0], plan.link_y, rd[1], top))
+    painter.contact(("gap", "Q"), plan.pad2_x[0] + rule.cnt_poly_enc, plan.c2_y)
 
-    # word-line gates reach into the gaps, their contacts placed outward clear of the straps
-    width = rule.via_metal1[0]
-    for name, outward in (("AX_Q", -1), ("AX_QB", 1), ("RA_QB", -1), ("RA_Q", 1)):
-        on_bottom = name.startswith("AX")
-        x0, x1 = plan.gates["b" if on_bottom else "t"][name]
-        centre_y = plan.gap_b if on_bottom else plan.gap_t
-        if outward < 0:
-            centre_x = min((x0 + x1) // 10 * 5, plan.strap_q[0] - rule.m1_s - width // 2)
+
+def _draw_word_line_gates(painter: Painter) -> None:
+    plan, rule = painter.plan, painter.rule
+    pad = rule.pad
+
+    # AX stubs reach down to their WWL pads, which sit outward beside them
+    for name, left in (("AX_Q", plan.wwl_pad_x[0]), ("AX_QB", plan.wwl_pad_x[1] - pad)):
+        x0, x1 = plan.gates[name]
+        painter.add(GATPOLY, Box(x0, plan.stub_bottom, x1, plan.y_n[1] + rule.gat_end))
+        painter.add(GATPOLY, Box(left, plan.wwl_pad_y[0], left + pad, plan.wwl_pad_y[1]))
+        painter.contact(("gap", name), left + rule.cnt_poly_enc, plan.wwl_contact_y)
+
+    # RA stubs reach up to their RWL pads, kept clear of the RD end caps
+    for name, inner in (("RA_QB", "RD_QB"), ("RA_Q", "RD_Q")):
+        x0, x1 = plan.gates[name]
+        rd = plan.gates[inner]
+        if name == "RA_QB":
+            right = min(_down((x0 + x1) / 2) + pad // 2, rd[0] - rule.gat_s)
+            left = right - pad
         else:
-            centre_x = max((x0 + x1) // 10 * 5, plan.strap_qb[1] + rule.m1_s + width - width // 2)
-        contact = painter.contact(("gap", name), centre_x - cnt // 2, centre_y - cnt // 2)
-        pad = contact.grow(rule.cnt_poly_enc)
-        band = plan.y_b if on_bottom else plan.y_t
-        if on_bottom:
-            painter.add(GATPOLY, Box(x0, band[0] - rule.gat_end, x1, pad.y1))
-        else:
-            painter.add(GATPOLY, Box(x0, pad.y0, x1, band[1] + rule.gat_end))
-        painter.add(GATPOLY, Box(min(x0, pad.x0), pad.y0, max(x1, pad.x1), pad.y1))
+            left = max(_up((x0 + x1) / 2) - pad // 2, rd[1] + rule.gat_s)
+            right = left + pad
+        if left > x1 - rule.gat_w or right < x0 + rule.gat_w:
+            raise LayoutError(f"the RWL pad of {name} does not reach its gate")
+        painter.add(GATPOLY, Box(x0, plan.y_r[0] - rule.gat_end, x1, plan.rwl_pad_y[1]))
+        painter.add(GATPOLY, Box(left, plan.rwl_pad_y[0], right, plan.rwl_pad_y[1]))
+        painter.contact(("gap", name), left + rule.cnt_poly_enc, plan.rwl_pad_y[0] + rule.cnt_poly_enc)
 
 
 # WELLS AND IMPLANTS
-def _draw_wells(painter: Painter) -> None:
+def _draw_implants(painter: Painter) -> None:
     plan, rule = painter.plan, painter.rule
-    painter.add(NWELL, Box(plan.nwell_x[0], plan.y_p[0] - rule.nw_enc_p, plan.nwell_x[1], plan.y_p[1] + rule.nw_enc_p))
+    painter.add(NWELL, Box(0, 0, plan.width, plan.y_p[1] + rule.nw_enc_p))
 
-    p_left = painter.contacts[("p", "Q")].x0 - rule.cnt_enc
-    implant = Box(p_left - rule.psd_enc_p, plan.y_p[0] - rule.psd_enc_p, plan.psd_right, plan.y_p[1] + rule.psd_enc_p)
-    for name, (x0, x1) in plan.gates["p"].items():
-        implant = implant.union(Box(x0, plan.y_p[0], x1, plan.y_p[0] + plan.w(name)).grow(rule.psd_enc_gate))
-    painter.add(PSD, Box(implant.x0, implant.y0, plan.psd_right, implant.y1))
+    # P band implant runs to the bottom edge, where it merges with the next row pair's
+    left = plan.psd_x[0] if plan.psd_x[0] >= _up(rule.psd_s / 2) else 0
+    painter.add(PSD, Box(left, 0, plan.psd_x[1], plan.y_p[1] + rule.psd_enc_gate))
 
-    tap = Box(0, plan.tap_y[0] - rule.psd_enc_ptap, plan.ptap_x[1] + rule.psd_enc_ptap, plan.tap_y[1] + rule.psd_enc_ptap)
-    need = rule.psd_area * 1e6
-    if tap.width * tap.height < need:
-        tap = tap.grow(0, _up((need / tap.width - tap.height) / 2))
-    painter.add(PSD, tap)
+    # substrate tie implant, wide enough for the area rule once the mirrored row completes it
+    height = 2 * (plan.height - plan.ptie_y)
+    width = max(rule.psd_tie + 2 * rule.psd_enc_ptap, _up(rule.psd_area * 1e6 / height, 10) + 10)
+    painter.add(PSD, Box(plan.centre - width // 2, plan.ptie_y, plan.centre - width // 2 + width, plan.height))
 
 
 # METAL
 def _draw_metal(painter: Painter) -> None:
     plan, rule = painter.plan, painter.rule
     contacts = painter.contacts
-    end = rule.m1_end
+    end, land, track = rule.m1_end, rule.landing, rule.track
 
-    # Q and QB straps: a column over each band's contact, joined in the bottom gap
-    half = rule.cnt // 2
-    low, high = plan.gap_b - half, plan.gap_b - half + rule.cnt
-    top_of = {"Q": plan.gap_t - half + rule.cnt, "QB": contacts[("p", "QB")].y1 + end}
-    for net in ("Q", "QB"):
-        bottom, well = contacts[("b", net)], contacts[("p", net)]
-        painter.add(METAL1, Box(bottom.x0, bottom.y0 - end, bottom.x1, high))
-        painter.add(METAL1, Box(well.x0, low, well.x1, top_of[net]))
-        painter.add(METAL1, Box(min(bottom.x0, well.x0), low, max(bottom.x1, well.x1), high))
+    # VDD RAIL on metal 1 along the bottom edge, the P band's VDD contact and the n-well tie drop to it
+    painter.add(METAL1, Box(0, 0, plan.width, plan.rail))
+    for key in (("p", "VDD"), ("tie", "VDD")):
+        box = contacts[key]
+        painter.add(METAL1, Box(box.x0, 0, box.x1, box.y1 + end))
+    # VDD also runs on a metal 2 plate over the P band, shared with the next row pair, which keeps the
+    # P band's uneven metal 1 away from the read bitlines
+    plate = Box(0, 0, plan.width, plan.plate_top)
+    painter.add(METAL2, plate)
+    painter.via1(plan.centre, plan.rail // 2, landing=False)
+    painter.via2(plan.centre, plate.y1 - rule.reach)
 
-    # Q reaches line 2 in the top gap, QB reaches line 1 in the bottom gap
-    gate = contacts[("gap", "Q")]
-    painter.add(METAL1, Box(plan.strap_q[0], gate.y0, gate.x1 + end, gate.y1))
-    gate = contacts[("gap", "QB")]
-    painter.add(METAL1, Box(gate.x0 - end, gate.y0, plan.strap_qb[1], gate.y1))
+    # QB STRAP: P band contact, riser clear of the Q strap's branch, N band contact, pad 1 between N and R
+    qb_p, qb_n, gate = contacts[("p", "QB")], contacts[("n", "QB")], contacts[("gap", "QB")]
+    riser_left = max(qb_n.x0, contacts[("gap", "Q")].x1 + end + rule.m1_s)
+    if riser_left + rule.m1_w + rule.m1_s > plan.wwl_landing_x[1] - land // 2:
+        raise LayoutError("the QB strap runs into the WWL landing of AX_QB")
+    # below the n-well tie's strap top the riser steps left, clear of that strap
+    tie = contacts[("tie", "VDD")]
+    start = tie.y1 + end + clearance(rule.m1_s, tie.x0 - riser_left - rule.m1_w)
+    riser = Box(riser_left, start, riser_left + rule.m1_w, qb_n.y1 + end)
+    lower_left = min(riser.x0, tie.x0 - rule.m1_s - rule.m1_w)
+    lower = Box(lower_left, qb_p.y0, lower_left + rule.m1_w, max(start + rule.m1_w, qb_p.y1))
+    if lower.x1 < qb_p.x0 - end:
+        raise LayoutError("the QB strap has no room beside the n-well tie")
+    painter.add(METAL1, Box(min(qb_p.x0 - end, lower.x0), qb_p.y0, max(qb_p.x1 + end, lower.x1), qb_p.y1))
+    painter.add(METAL1, lower)
+    painter.add(METAL1, riser)
+    painter.add(METAL1, Box(min(lower.x0, riser.x0), start, max(lower.x1, riser.x1), start + rule.m1_w))
+    # above the N band the riser steps off RBL's track, which has no Q metal to match it on RBLB's side
+    landing = contacts[("n", "VSS")].centre[0] + land // 2
+    left = max(landing + rule.m1_s, min(riser.x0, plan.tracks["RBL"] - track // 2 - rule.m1_w))
+    upper = Box(left, qb_n.y0, left + rule.m1_w, gate.y1)
+    painter.add(METAL1, upper)
+    painter.add(METAL1, Box(min(qb_n.x0, riser.x0, upper.x0), qb_n.y0 - end, max(qb_n.x1, riser.x1, upper.x1),
+                            qb_n.y1 + end))
+    painter.add(METAL1, Box(gate.x0 - end, gate.y0, upper.x1, gate.y1))
 
-    # word lines on metal 2, full width
-    half = rule.via_metal2 // 2
-    for name, net in (("AX_Q", "WWL"), ("AX_QB", "WWL"), ("RA_QB", "RWL"), ("RA_Q", "RWL")):
-        painter.via1(*contacts[("gap", name)].centre)
-    for net, cy in (("WWL", plan.gap_b), ("RWL", plan.gap_t)):
-        line = Box(0, cy - half, plan.width, cy - half + rule.via_metal2)
+    # Q STRAP: its riser mirrors QB's above the VDD plate, and steps clear of the VDD contact below it
+    q_p, q_n, gate = contacts[("p", "Q")], contacts[("n", "Q")], contacts[("gap", "Q")]
+    vdd = contacts[("p", "VDD")]
+    upper_x0 = 2 * plan.centre - riser.x1
+    if upper_x0 < plan.wwl_landing_x[0] + land // 2 + rule.m1_s or upper_x0 > q_n.x1:
+        upper_x0 = max(q_n.x0, plan.wwl_landing_x[0] + land // 2 + rule.m1_s)
+    start = max(plate.y1, vdd.y1 + end + clearance(rule.m1_s, vdd.x0 - upper_x0 - rule.m1_w))
+    upper = Box(upper_x0, start, upper_x0 + rule.m1_w, q_n.y1 + end)
+    lower_right = min(upper.x1, vdd.x0 - rule.m1_s)
+    lower = Box(lower_right - rule.m1_w, q_p.y0, lower_right, max(start + rule.m1_w, gate.y1))
+    painter.add(METAL1, Box(min(q_p.x0 - end, lower.x0), q_p.y0, max(q_p.x1 + end, lower.x1), q_p.y1))
+    painter.add(METAL1, lower)
+    painter.add(METAL1, upper)
+    painter.add(METAL1, Box(min(q_n.x0, upper.x0), q_n.y0 - end, max(q_n.x1, upper.x1), q_n.y1 + end))
+    painter.add(METAL1, Box(min(upper.x0, lower.x0), gate.y0, gate.x1 + end, gate.y1))
+
+    # WORD LINES on metal 2, full width
+    for name, cx in (("AX_Q", plan.wwl_landing_x[0]), ("AX_QB", plan.wwl_landing_x[1])):
+        box = contacts[("gap", name)]
+        painter.add(METAL1, Box(cx - land // 2, min(plan.wwl_y - land // 2, box.y0 - end, box.y1 + end - land),
+                                cx - land // 2 + land, max(box.y1 + end, plan.wwl_y + land // 2)))
+        painter.via1(cx, plan.wwl_y, landing=False)
+    for name in ("RA_QB", "RA_Q"):
+        box = contacts[("gap", name)]
+        cx = box.centre[0]
+        painter.add(METAL1, Box(cx - land // 2, box.centre[1] - land // 2, cx - land // 2 + land,
+                                max(box.centre[1] - land // 2 + land, plan.rwl_y + land // 2)))
+        painter.via1(cx, plan.rwl_y, landing=False)
+    for net, cy in (("WWL", plan.wwl_y), ("RWL", plan.rwl_y)):
+        line = Box(0, cy - track // 2, plan.width, cy - track // 2 + track)
         painter.add(METAL2, line)
         painter.pins[net] = (METAL2, line)
 
+    # VSS: both VSS contacts on one metal 2 post in the middle, and a rail between N and R
+    n_vss, r_vss = contacts[("n", "VSS")], contacts[("r", "VSS")]
+    for box in (n_vss, r_vss):
+        painter.via1(*box.centre)
+    cx, cy = n_vss.centre
+    painter.add(METAL2, Box(cx - rule.reach, cy - track // 2, cx + rule.reach, cy - track // 2 + track))
+    painter.add(METAL2, Box(plan.centre - track // 2, cy, plan.centre - track // 2 + track,
+                            r_vss.centre[1] + rule.reach))
+    vss = Box(0, plan.vss_rail_y - track // 2, plan.width, plan.vss_rail_y - track // 2 + track)
+    painter.add(METAL2, vss)
+    painter.pins["VSS"] = (METAL2, vss)
+    # VSS tabs up the side edges keep each read bitline's landing from seeing the next column's
+    top = plan.rwl_y - track // 2 - rule.mn_s
+    for x0 in (0, plan.width - track):
+        painter.add(METAL2, Box(x0, vss.y1 - 1, x0 + track, top))
+
+    # WRITE BITLINES straight up to their tracks; their landings stand up from the contact, clear of the
+    # WWL pads below
+    tall = _up(rule.m1_area * 1e6 / (rule.via + 2 * rule.via_side), 10)
+    for net in ("WBL", "WBLB"):
+        cx, cy = contacts[("n", net)].centre
+        low = cy - rule.reach
+        painter.via1(cx, cy, landing=False)
+        painter.add(METAL1, Box(cx - rule.via // 2 - rule.via_side, low, cx + rule.via // 2 + rule.via_side, low + tall))
+        painter.metal2(cx, plan.tracks[net], cy)
+        painter.via2(plan.tracks[net], cy)
+
+    # READ BITLINES run in on metal 1 and climb to their tracks there, so that little of them is left
+    # near the side edge, where the tile's other column couples to one read bitline only
+    for net in ("RBLB", "RBL"):
+        box = contacts[("r", net)]
+        cx, cy = plan.tracks[net], box.centre[1]
+        half = rule.via // 2 + rule.via_side
+        outer = box.x1 + end if net == "RBL" else box.x0 - end
+        strip = Box(min(cx - rule.reach, outer), box.y0, max(cx + rule.reach, outer), box.y1)
+        # a landing too small for the area rule grows toward the middle of the cell
+        base = Box(cx - rule.reach, cy - half, cx + rule.reach, cy + half)
+        area = strip.width * strip.height + base.width * (base.height - strip.height)
+        extra = max(0, _up((rule.m1_area * 1e6 - area) / base.height, 10))
+        if net == "RBLB":
+            base = Box(base.x0, base.y0, base.x1 + extra, base.y1)
+        else:
+            base = Box(base.x0 - extra, base.y0, base.x1, base.y1)
+        painter.add(METAL1, strip)
+        painter.add(METAL1, base)
+        painter.via1(cx, cy, landing=False)
+        painter.via2(cx, cy)
+        painter.add(METAL2, square(cx, cy, rule.square))
+
     # metal 3 tracks, full height
     for net, x in plan.tracks.items():
-        line = Box(x - half, 0, x - half + rule.via_metal2, plan.height)
+        line = Box(x - track // 2, 0, x - track // 2 + track, plan.height)
         painter.add(METAL3, line)
         painter.pins[net] = (METAL3, line)
-
-    # bit lines: write bit lines run to the bottom edge, read bit lines to the top, shared with the next row
-    for band, net in (("b", "WBL"), ("b", "WBLB"), ("t", "RBLB"), ("t", "RBL")):
-        cx, cy = contacts[(band, net)].centre
-        painter.via1(cx, cy)
-        track = plan.tracks[net]
-        if band == "b":
-            painter.metal2(cx, track, cy, y_low=0)
-        else:
-            painter.metal2(cx, track, cy, y_high=plan.height)
-        painter.via2(track, cy)
-
-    # VSS of both bands to the VSS track
-    for band in ("b", "t"):
-        cx, cy = contacts[(band, "VSS")].centre
-        painter.via1(cx, cy)
-        painter.metal2(cx, plan.tracks["VSS"], cy)
-        painter.via2(plan.tracks["VSS"], cy)
-
-    # n-well band: substrate tap to the VSS track, VDD contact and n-well tap to the right edge
-    ptap = contacts[("tap", "VSS")]
-    cy = ptap.centre[1]
-    painter.via1(ptap.centre[0], cy)
-    painter.metal2(ptap.centre[0], plan.tracks["VSS"], cy)
-    painter.via2(plan.tracks["VSS"], cy)
-
-    vdd = contacts[("p", "VDD")]
-    painter.add(METAL1, Box(min(vdd.x0, plan.vdd_via), vdd.y0 - end, max(vdd.x1, plan.vdd_via), vdd.y1 + end))
-    painter.via1(plan.vdd_via, cy)
-    painter.via1(*contacts[("tap", "VDD")].centre)
-    painter.metal2(plan.vdd_via, plan.width, cy)
-    painter.via2(plan.tracks["VDD"], cy)
-
-    # VSS across the cell on metal 4, so that neighbouring columns share it
-    half = rule.via_metal2 // 2
-    painter.via3(plan.tracks["VSS"], cy)
-    line = Box(0, cy - half, plan.width, cy - half + rule.via_metal2)
-    painter.add(METAL4, line)

@@ -6,6 +6,7 @@ from tarlo import rules
 from tarlo.layout import bitcell
 from tarlo.layout.shapes import DBU, METAL2, Box, add_label
 from tarlo.record import Record
+from tarlo.spice import STACK_ROWS
 
 
 def _new_layout() -> kdb.Layout:
@@ -61,6 +62,31 @@ def tile_layout(record: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
     return layout, plan
 
 
+def stack_layout(record: Record, rows: int) -> tuple[kdb.Layout, bitcell.Floorplan]:
+    """One column of rows mirrored in pairs, as the column will stack them."""
+    drawing, plan, painter = bitcell.draw(record.bitcell, rules.load())
+    layout = _new_layout()
+    top = layout.create_cell(f"bitcell_{rows}x1")
+    core = layout.create_cell("bitcell")
+    drawing.into(layout, core)
+    for row in range(rows):
+        if row % 2:
+            trans = kdb.Trans(0, True, 0, (row + 1) * plan.height)
+        else:
+            trans = kdb.Trans(0, False, 0, row * plan.height)
+        top.insert(kdb.CellInstArray(core.cell_index(), trans))
+        for net, (layer, line) in painter.pins.items():
+            if layer == METAL2 and net != "VSS":
+                name = f"{net}{row}"
+            elif row == 0:
+                name = net
+            else:
+                continue
+            box = kdb.Box(*_corners(_pin_box(line, layer == METAL2))).transformed(trans)
+            add_label(layout, top, layer, name, Box(box.left, box.bottom, box.right, box.top))
+    return layout, plan
+
+
 def _corners(box: Box) -> tuple[int, int, int, int]:
     return box.x0, box.y0, box.x1, box.y1
 
@@ -72,7 +98,11 @@ def header(source: str) -> str:
 def write(record: Record, folder: Path, source: str) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name, make in (("bitcell", bitcell_layout), ("bitcell_2x2", tile_layout)):
+    def stack(sizing: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
+        return stack_layout(sizing, STACK_ROWS)
+
+    makers = {"bitcell": bitcell_layout, "bitcell_2x2": tile_layout, f"bitcell_{STACK_ROWS}x1": stack}
+    for name, make in makers.items():
         layout, _ = make(record)
         options = kdb.SaveLayoutOptions()
         options.gds2_libname = header(source)[:64]
