@@ -22,9 +22,11 @@ Blocks
    * - bitcell
      - 10T cell. Cross-coupled core, write port on WBL and WBLB opened by
        WWL, read stacks RD_Q and RA_Q on RBL and RD_QB and RA_QB on RBLB.
-     - built, DRC, LVS and extraction clean
+       A fragment: the mirrored row completes its substrate tie.
+     - built, checked only inside the tile
    * - bitcell_2x2
-     - Mirrored tile of four bitcells, the unit of the area row.
+     - Mirrored tile of four bitcells, the signed-off unit of the cell rows
+       and of the area row.
      - built, DRC, LVS and extraction clean
    * - sense_amp
      - StrongARM latch with an nmos and a pmos input pair.

@@ -8,7 +8,9 @@ test or run in this repository that covers it. A part that does not exist
 yet is marked as not built, with the pending row that holds it. A second
 review of the plan found six more cases by reading alone, with nothing
 simulated, and these follow as rows S1 to S6. Every one of them concerns a
-part that is not built yet.
+part that is not built yet. After the first cells were drawn, the plan made
+the tile the signed-off unit of the cell rows, and a second review round on
+schematic-level decks of the kit devices gave rows 13 to 16.
 
 .. list-table::
    :header-rows: 1
@@ -64,9 +66,8 @@ part that is not built yet.
        floorplan worked at rule level before drawing.
      - tests/test_layout.py checks that the tile's bounding box is exactly
        two cell pitches in each direction. The bitcell_area row measures
-       37.66 um2 for the tile (9.41 um2 a cell), unmet and open in the
-       pending list. The floorplans tried are in Hand sizing of the
-       bitcell, Floorplan.
+       31.642 um2 for the tile (7.91 um2 a cell), met. The floorplans
+       worked rule by rule are in Hand sizing of the bitcell, Floorplan.
    * - 6
      - A 10 fF bitline makes the read pulse shorter than a gate delay. A
        pulse that short cannot be made reliably, and a longer one drains
@@ -190,3 +191,53 @@ part that is not built yet.
        maximum time from RWL to SE, set by leakage at fs_hot.
      - Not built yet (pending rows tarlo:views:liberty:max_rwl_to_se and
        tarlo:views:datasheet:max_rwl_to_se).
+   * - 13
+     - Ties shared on the edges while the bitcell was signed off on its
+       own. A tie that straddles an edge fails DRC and LVS in the lone
+       cell, so the first cell kept a whole n-well tie and a whole
+       substrate tie and came to 9.41 um2 against 8.0.
+     - high
+     - The tile is the signed-off unit and the bitcell a fragment. A tie or
+       contact straddles only the top edge, which meets a mirrored copy in
+       the tile, the column and the array alike. The substrate tie is
+       butted on the R band's VSS and straddles the top edge; the n-well
+       tie sits beside the P band.
+     - signoff/column.toml lists bitcell_2x2 alone; the bitcell_area row
+       measures 31.642 um2. The 16-row stack one cell wide through DRC and
+       LVS in a scratch copy is in Hand sizing of the bitcell, Floorplan.
+   * - 14
+     - The one-count split misses its Monte Carlo row with 0.50/0.20 read
+       devices: mean 83.1 mV and sigma 9.4 mV at sf_cold, and a 2%
+       difference between the RBL and RBLB capacitances costs another
+       12 mV.
+     - high
+     - Read devices sized from the split under mismatch, near 0.2 um2 of
+       gate each, and RBL and RBLB drawn as mirror images whose extracted
+       capacitances agree within 0.5%.
+     - The balance rows rbl_balance and rbl_write_coupling on the extracted
+       tile: the coupling row is met, the balance row measures +0.90% and
+       stays pending (Hand sizing of the bitcell, Read bitline balance).
+       The tile areas for three records with 0.2 um2 read devices are in
+       the same note. The split itself is not built yet (pending rows
+       column:spec:rbl_split, column:spec:rbl_split_mc and
+       tarlo:sizing:search).
+   * - 15
+     - RSEL may change during the pulse, and D during a read. With 5 fF of
+       read-to-write bitline coupling a D edge 30 ps after the pulse turned
+       an 82 mV split into -15 mV.
+     - medium
+     - A latch per row captures RSEL on RWL rising. The write driver holds
+       WBL and WBLB high outside writes. The layout keeps the coupling of
+       RBL and RBLB to the write bitlines equal.
+     - rbl_write_coupling measures 0.00% on the tile, with 1.42 fF from
+       each read bitline to its neighbouring write bitline over the two
+       rows. The latch and the driver are not built yet (pending rows
+       tarlo:cells:column and tarlo:views:liberty:rsel_hold).
+   * - 16
+     - The pulse floor and the bitline budget cannot both hold: with
+       0.50/0.20 read devices the 0.3 ns floor needs about 183 fF a line.
+     - low
+     - Read devices with a small W/L at the larger gate area lower the
+       stack current, so the same capacitance gives a longer pulse.
+     - Not built yet (pending rows tarlo:sizing:search and
+       column:spec:rbl_split).

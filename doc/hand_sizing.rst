@@ -81,68 +81,142 @@ The pull-downs only set the hold margin here, since the read port never touches 
 Floorplan
 ---------
 
-The cell has to pass the kit's DRC on its own, so no contact may straddle the cell edge, and it carries its
-own n-well and substrate taps so that it passes LVS on its own. These two conditions decide the area more
-than the device sizes. Three floorplans were worked rule by rule, and the third was drawn.
+The tile, not the bitcell, is the signed-off unit of the cell rows, so a tie or a contact may straddle an
+edge that always meets a mirrored copy. Rows are mirrored in pairs, so that edge is the top edge only: in
+the tile, the 16-row column and the 16x8 array the top edge meets a top edge, while the bottom edge and
+both side edges lie on the outside of some arrangement. The bottom edge and the side edges are therefore
+drawn as if nothing lay beyond them.
 
-1. Thin cell, all devices in vertical strips, pmos strips in an n-well in the middle. Edge contacts sit
-   90 nm inside the pitch (half of Cnt.b), which makes the cell 1.36 um tall where shared half contacts
-   would give 1.02 um. The pmos must then stay 310 nm inside the n-well's edge at the top and bottom of the
-   cell (NW.c), and the word-line contacts of the access and read devices need their own gaps between the
-   strips. With the taps the estimate is 6.96 um by 1.46 um, 10.2 um2.
-2. Thin cell with the pmos pair horizontal in the middle, which keeps the pmos off the cell's top and
-   bottom edges. The n-well tap needs 0.44 um of extra width beside the pmos and the substrate tap 0.27 um
-   at the left edge, since pSD.j keeps it 0.30 um from every nmos gate. Estimate 6.84 um by 1.46 um,
-   10.0 um2.
-3. Three horizontal diffusion bands crossed by two vertical gate lines that carry the cross-coupled nets
-   through all three bands (drawn, see below). Estimate 3.17 um by 2.93 um, 9.29 um2.
+The first cell kept a whole n-well tie and a whole substrate tie beside its n-well band, and those cost
+0.55 um of its 3.17 um width. Where a tie can go more cheaply is set by a handful of rules:
 
-The third floorplan is the drawn cell:
+==============================  ============  ==================================================
+rule                            value (um)    what it costs a tie
+==============================  ============  ==================================================
+pSD.i, pSD.j                    0.30          pSD keeps this far around a PFET gate and from an NFET gate
+NW.e, NW.f                      0.24          n-well around an n-tie, and n-well to a substrate tie
+NW.c + NW.d                     0.31 + 0.31   P+ to N+ across an n-well edge
+pSD.e, pSD.g                    0.30, 0.09    an abutted tie's P+ part: width, and area
+Cnt.g1, Cnt.g2                  0.09          a contact keeps this far from the pSD edge
+Act.d                           0.122 um2     least active area, so a lone tie is 0.30 by 0.41 um
+==============================  ============  ==================================================
 
-* bottom band WBL, AX_Q, Q, PD_Q, VSS, PD_QB, QB, AX_QB, WBLB
-* n-well band with the substrate tap at the left edge, Q, PU_Q, VDD, PU_QB, QB, and the n-well tap
-* top band RBLB, RA_QB, RD_QB, VSS, RD_Q, RA_Q, RBL
+An abutted tie needs no contact of its own: the kit's Magic rules connect a tie that butts on a source of
+its net, and the latch-up rules count it. We worked three floorplans rule by rule before drawing, each with
+the committed record.
 
-No contact is shared on a cell edge, since a contact that straddles the edge fails the kit's DRC of the
-cell on its own. What the neighbours share instead is metal: the write bit lines' metal 2 runs to the bottom
-edge and the read bit lines' to the top edge, where the mirrored row continues them, and the word lines,
-supplies and well implants run across the left and right edges into the mirrored column.
+1. **P band on the top edge.** The n-well of the pull-ups is shared across the top edge, and an n-tie
+   butted on their VDD source straddles it, 0.45 um above the band instead of the 0.27 um that the gate end
+   caps need. The two nmos bands then meet across a gap that must clear the AX and RA end caps (0.54 um,
+   0.73 um with the RWL contacts in it), and the substrate tie has no cheap place: butted under the bottom
+   band it costs 0.44 um of height, between the two nmos bands 0.36 um. Estimate 2.72 um by 3.19 um,
+   8.7 um2.
+2. **Thin cell.** Vertical diffusion strips with horizontal gates, the bitline and VSS contacts shared
+   across the top edge and an n-well stripe in the middle. The strips cost two well gaps of 0.62 um across
+   the width, the RWL and WWL end caps face each other between the read and write strips (0.54 um), and
+   the cross-coupling needs 0.75 to 0.96 um in the middle. Estimate 6.5 um by 1.3 um, 8.4 um2.
+3. **P band on the bottom edge, R band on the top edge (drawn).** The n-well and VDD run along the bottom
+   edge, which the next row pair shares in the column. The n-tie sits beside the P band, which moves left of
+   the centre line to make room, and the substrate tie is butted on the R band's VSS diffusion and
+   straddles the top edge, where the mirrored row completes it. Estimate 2.55 um by 3.08 um, 7.85 um2.
 
-Line 1 is the gate of PD_Q, PU_Q and RD_QB (net QB), line 2 of PD_QB, PU_QB and RD_Q (net Q). The Q strap
-reaches line 2 in the gap above the n-well band, and the QB strap reaches line 1 in the gap below it, so the
-cross-coupling needs metal 1 only. The word lines run on metal 2 in the two gaps, the bit lines, VSS and VDD
-on metal 3 along the column, and VSS crosses the cell on metal 4 so that neighbouring columns share it.
-Columns abut at the left and right edges, rows at the top and bottom edges, both mirrored.
+The drawn cell, from the bottom edge up:
 
-The drawn cell is 3.17 um by 2.97 um, 9.41 um2, and the tile 37.66 um2 against the 32.0 um2 row, which
-stays open. The placement code shows where the area goes: the substrate tap pushes line 1 0.38 um further
-right than the bottom band needs, and the n-well tap puts the right edge 0.17 um beyond the bands. Without
-taps in the cell the same bands would be about 2.62 um wide, 7.8 um2 a cell, which points to tap cells
-shared by several rows once the column exists. That figure is an estimate from the placement terms, not a
-drawn cell.
+* P band: Q, PU_Q, VDD, PU_QB, QB, then the n-tie. NW.c keeps the band 0.32 um above the edge, where the
+  VDD rail on metal 1 runs.
+* Gap of 0.62 um (NW.c + NW.d). Line 1 jogs here from PU_Q to PD_Q, line 2's pad takes the Q strap, and the
+  WWL pads sit outward beside the AX stubs, with WWL on metal 2 above the VDD plate.
+* N band: WBL, AX_Q, Q, PD_Q, VSS, PD_QB, QB, AX_QB, WBLB, 0.35 um.
+* Gap of 0.54 um, set by the AX end caps facing the RA end caps. Line 1's pad takes the QB strap, line 2
+  links PD_QB to RD_Q, and the VSS rail on metal 2 runs across.
+* R band: RBLB, RA_QB, SQB, RD_QB, VSS, RD_Q, SQ, RA_Q, RBL, 0.50 um.
+* Top margin of 0.46 um: the RWL pads and the RWL line, and the substrate tie's P+ from 0.30 um above the
+  R band's gates to the edge.
 
-The placement takes any record that passes the record checks. Besides the committed record, 28 others were
-built and run through ``signoff run signoff/column.toml --only drc,lvs`` in scratch copies of the project:
-the fault's record, all devices at minimum size, two with unequal widths and lengths picked to stress the
-placement, and 24 drawn at random from 0.15 to 1.0 um wide and 0.13 to 0.5 um long. All 28 passed DRC and
-LVS. These runs are not part of CI.
+Across, the N band sets the width at 2.55 um. The n-tie needs 0.75 um beside the P band (Act.b, 0.30 um of
+tie, NW.e) and NW.c 0.31 um on the other side, so the P band moves 0.20 um left of the centre line. PU_QB
+must then stay a poly space from line 1's N-band gate, which the jog passes under, and that adds 10 nm to
+each side: 2.56 um. The cell is 2.56 um by 3.09 um, 7.91 um2, and the tile 31.642 um2 against 32.0.
+
+Metal 3 carries five tracks along the column: WBL and WBLB over their contacts, RBLB and RBL a pitch inside
+them, and VDD in the middle. VDD also runs along the row on the metal 1 rail and a metal 2 plate over the P
+band, both shared with the next row pair, and VSS along the row on a metal 2 rail between the N and R bands.
+The two rows of the tile share VSS through the substrate tie across the top edge. The VSS rails of
+different row pairs meet only in the substrate, so the column must strap them at its side; nothing in the
+cell can carry VSS along the column, because metal 2 holds the word lines and metal 3 the five tracks.
+
+The stretch row of 24.0 um2 (6.0 um2 a cell) stays far off. Of the 3.09 um of height, 1.16 um is diffusion
+of the three bands and 1.16 um the two gaps, both at their well or end-cap minimum, and the rest is the
+bottom edge's well enclosure and the top margin's pads and tie.
+
+Read bitline balance
+--------------------
+
+The N and R bands, the read and write tracks, the word lines and the VSS rail are mirror images about the
+centre line, so RBL and RBLB differ only where the cross-coupled core is not symmetric. Three things break
+that symmetry in the P band (the n-tie, the shifted pull-ups) and in the straps. The VDD plate shields the
+P band from the tracks above it, the QB strap steps off RBL's track above the N band, where no Q metal
+would match it under RBLB's, and the Q strap's riser mirrors the QB strap's below.
+
+The balance bench sums every extracted capacitor on each read bitline of the tile. The last full run of
+``signoff run signoff/column.toml`` on commit 569b2d8 gives:
+
+========================================  ============  ============
+figure                                    RBL           RBLB
+========================================  ============  ============
+total, one column of the tile             3.019 fF      2.992 fF
+to its column's WBL and WBLB              1.423 fF      1.423 fF
+rbl_balance                               +0.90 %
+rbl_write_coupling                        0.00 %
+========================================  ============  ============
+
+rbl_write_coupling is met and rbl_balance is not. The tile's other column couples 0.032 fF to RBL and
+nothing to RBLB, because RBL faces its mirror image across the shared side edge while RBLB faces the
+tile's outside. A pair of rows one column wide, extracted the same way from the same GDS (a scratch Magic
+run, not part of the sign-off), gives RBL 2.998 fF and RBLB 2.992 fF, +0.18 %. The R band's bitline contacts
+end 0.24 um from the side edge, and a metal 1 shield between two mirrored contacts needs 0.52 um, so the
+tile's figure cannot close without a wider cell. We tried three changes on the tile, each measured with the
+same extraction:
+
+=====  ==============================================================  ==========
+try    change                                                          tile
+=====  ==============================================================  ==========
+0      first drawing of floorplan 3, read bitlines jog on metal 2 near  +3.00 %
+       their contacts
+1      read bitlines run in on metal 1 and climb at their tracks onto  +1.78 %
+       metal 2 squares, VSS tabs on metal 2 at the side edges
+2      VDD plate, mirrored strap risers, QB strap off RBL's track,     +0.94 %
+       read tracks a pitch inside the write tracks
+3      metal 1 end caps of the read bitline contacts along the row     +0.90 %
+=====  ==============================================================  ==========
+
+Try 0 is the sign-off run of that drawing. Tries 1 to 3 come from Magic with signoff's extraction script,
+run in a scratch folder on the tile's GDS, and the sign-off run of try 3 gives the figure in the table
+above.
+
+Read tracks halfway between WBL and VDD couple less to the write bitlines (0.45 fF a cell instead of 0.71)
+but leave +0.53 % in the single column, because the QB strap then passes under RBL's track. We kept the
+balance. rbl_balance stays in signoff/pending with the figure above.
 
 Results
 -------
 
-The hold and write benches measure the four cells of the extracted tile in one run, and each row is
-judged in every cell. ``signoff run signoff/column.toml --only spec`` (every corner and 40 mismatch samples)
-and ``--only faults`` give:
+The hold and write benches measure the four cells of the extracted tile in one run, and signoff judges
+each row in every cell. The figures below come from ``signoff run signoff/column.toml`` on commit 569b2d8
+(every corner, 40 mismatch samples, and the fault run).
 
 ================================  ==========  ================================================
-row                               figure      where
+row                               figure      worst cell
 ================================  ==========  ================================================
-hold_snm (corners)                405.0 mV    fs_hot, all four cells
-hold_snm_mc (40 at fs_hot)        374.1 mV    sample 12, X11, Q = 1 lobe
-write_trip_corners                315.2 mV    sf_cold, all four cells
-write_trip (40 at sf_cold)        273.2 mV    sample 2, X11, side QB
-pullup_tripled (fault)            153.2 mV    sf_cold sample 9, X01
-bitcell_area                      37.66 um2   tile, 9.41 um2 a cell
+hold_snm (corners)                405.0 mV    fs_hot, all four cells equal
+hold_snm_mc (40 at fs_hot)        372.3 mV    sample 36, X00, Q = 1 lobe
+write_trip_corners                315.2 mV    sf_cold, all four cells equal
+write_trip (40 at sf_cold)        271.3 mV    sample 16, X10, side Q
+pullup_tripled (fault)            163.2 mV    sf_cold sample 7, X10, side Q
+bitcell_area                      31.642 um2  tile, 7.91 um2 a cell
+bitcell_area_stretch              31.642 um2  missed, against 24.0
+rbl_write_coupling                0.00 %      each column
+rbl_balance                       +0.90 %     each column, missed against 0.5
 ================================  ==========  ================================================
 
-Under the fault, 84 of the 160 cell figures (40 samples of four cells) fall under 200 mV.
+Under the fault, 69 of the 160 cell figures (40 samples of four cells) fall under 200 mV.

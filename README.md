@@ -36,6 +36,6 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 
 ## Status
 
-The bitcell and its mirrored 2x2 tile are built, DRC and LVS clean and extracted, and meet the hold and write rows in all four cells of the tile at every corner and mismatch sample. The tile measures 37.66 um2 (9.41 um2 a cell) against the 32.0 um2 row, which stays open. The balance bench sums the extracted capacitance of each read bitline of the tile. RBL carries 10.64% more than RBLB in each column, and its coupling to WBL and WBLB is 23.85% of the mean read bitline capacitance below that of RBLB. Both rows allow 0.5% and stay open until the cell is redrawn with mirrored read bitlines.
+The mirrored 2x2 tile of the 10T cell is the signed-off unit of the cell rows; the bitcell on its own is a fragment whose substrate tie the mirrored row completes across the top edge. The tile is DRC and LVS clean and extracted, meets the hold and write rows in all four cells at every corner and mismatch sample, and measures 31.642 um2 (7.91 um2 a cell) against the 32.0 um2 row. The 24.0 um2 stretch row is missed. The read bitlines are mirror images: their coupling to the write bitlines is equal, and their capacitances differ by 0.90% in the tile against the 0.5% of our own balance row, which stays open (doc/hand_sizing.rst, Read bitline balance). `make` also builds a 16-row stack of the cell, bitcell_16x1, which signoff does not list yet.
 
 The sense amplifier, the column, the array, the views and the sizing search are not built yet; signoff/pending lists each.
