@@ -6,10 +6,11 @@ import pytest
 
 from tarlo import record, spice
 from tarlo.layout import cells
-from tarlo.layout.bitcell import Floorplan
+from tarlo.layout.bitcell import Floorplan, LayoutError
 from tarlo.record import Record
 
 RECORD = Path(__file__).parent.parent / "records" / "column.toml"
+CASES = Path(__file__).parent / "cases"
 PIN_LAYERS = ((10, 2), (30, 2))  # Metal2, Metal3
 
 
@@ -91,6 +92,17 @@ def test_long_access_gate_stays_inside_cell() -> None:
 def test_minimum_pulldown_draws() -> None:
     layout, plan = cells.bitcell_layout(sized("PD_Q", "w", 0.15))
     assert layout.cell("bitcell").bbox() == kdb.Box(0, 0, plan.width, plan.height)
+
+
+# PLACEMENT MISSES
+@pytest.mark.xfail(strict=True, raises=LayoutError,
+                   reason="the QB strap has no room beside the n-well tie: its lower leg stays at the N band "
+                          "contact and ends short of the P band contact")
+@pytest.mark.parametrize("case", ["placement_random07.toml", "placement_random23.toml"])
+def test_placement_record_draws(case: str) -> None:
+    layout, plan = cells.tile_layout(record.load(CASES / case))
+    box = layout.cell("bitcell_2x2").bbox()
+    assert (box.left, box.bottom, box.width(), box.height()) == (0, 0, 2 * plan.width, 2 * plan.height)
 
 
 # STACK
