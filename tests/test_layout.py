@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from tarlo import record, spice
+from tarlo import record, rules, spice
 from tarlo.layout import cells
 from tarlo.layout.bitcell import Floorplan, LayoutError
 from tarlo.record import Record
@@ -94,10 +94,8 @@ def test_minimum_pulldown_draws() -> None:
     assert layout.cell("bitcell").bbox() == kdb.Box(0, 0, plan.width, plan.height)
 
 
-# PLACEMENT MISSES
-@pytest.mark.xfail(strict=True, raises=LayoutError,
-                   reason="the QB strap has no room beside the n-well tie: its lower leg stays at the N band "
-                          "contact and ends short of the P band contact")
+# PLACEMENT: two records of the placement run on which the QB strap's lower leg once ended short of the P
+# band contact; its leg now drops from the contact where the riser stands left of it
 @pytest.mark.parametrize("case", ["placement_random07.toml", "placement_random23.toml"])
 def test_placement_record_draws(case: str) -> None:
     layout, plan = cells.tile_layout(record.load(CASES / case))
@@ -125,3 +123,30 @@ def test_tile_is_mirror_image_about_its_centre(tile: tuple[kdb.Layout, Floorplan
     assert 2 * plan.centre == plan.width
     assert plan.tracks["RBLB"] + plan.tracks["RBL"] == plan.width
     assert plan.tracks["WBL"] + plan.tracks["WBLB"] == plan.width
+
+
+def test_each_read_bitline_has_one_write_bitline_and_one_supply_beside_it(tile: tuple[kdb.Layout, Floorplan]) -> None:
+    _, plan = tile
+    order = sorted(plan.tracks, key=plan.tracks.__getitem__)
+    assert order == ["WBL", "RBLB", "VSS", "VDD", "RBL", "WBLB"]
+    steps = {b - a for a, b in zip(sorted(plan.tracks.values()), sorted(plan.tracks.values())[1:])}
+    assert steps == {plan.rule.pitch}
+    assert plan.tracks["VSS"] + plan.tracks["VDD"] == plan.width
+
+
+CUTS = {"contact": ((6, 0), "Cnt.b"), "via 1": ((19, 0), "V1.b"), "via 2": ((29, 0), "Vn.b")}
+
+
+@pytest.mark.parametrize("case", [None, "placement_random07.toml", "placement_random23.toml"])
+@pytest.mark.parametrize("cut", sorted(CUTS))
+def test_no_cut_meets_its_mirror_across_an_edge(case: str | None, cut: str) -> None:
+    # the rows and columns mirror about every edge, so a cut near one meets its own image there
+    sizing = record.load(CASES / case) if case else record.load(RECORD)
+    layout, plan = cells.bitcell_layout(sizing)
+    layer, space = CUTS[cut]
+    half = rules.load().nm(space) / 2
+    index = layout.find_layer(*layer)
+    for shape in layout.cell("bitcell").shapes(index).each():
+        box = shape.bbox()
+        for low, high, size in ((box.left, box.right, plan.width), (box.bottom, box.top, plan.height)):
+            assert low >= half and size - high >= half, f"{cut} at {box} is {min(low, size - high)} nm from an edge"

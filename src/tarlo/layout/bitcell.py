@@ -14,7 +14,9 @@ from tarlo.record import Bitcell
 # Line 1 (net QB) is the gate of PU_Q, PD_Q and RD_QB, line 2 (net Q) of PU_QB, PD_QB and RD_Q. The
 # substrate tie is butted on the VSS diffusion of the R band and straddles the top edge, so that the
 # mirrored row completes it. The N and R bands are mirror images about the centre line, and so are the
-# read bitlines and everything on metal 2 and 3 near them.
+# read bitlines and everything on metal 2 near them. Metal 3 carries six tracks, WBL | RBLB | VSS | VDD |
+# RBL | WBLB, a pitch apart, so that each read bitline has one write bitline and one supply beside it and
+# a stack of rows has both supplies on metal up the column.
 
 P_BAND = ("PU_Q", "PU_QB")
 N_BAND = ("AX_Q", "PD_Q", "PD_QB", "AX_QB")
@@ -69,6 +71,7 @@ class Rule:
     m1_s: int
     m1_end: int
     via: int
+    via_s: int
     via_side: int
     via_end: int
     mn_w: int
@@ -100,7 +103,7 @@ class Rule:
             cnt=table.nm("Cnt.a"), cnt_enc=table.nm("Cnt.c"), cnt_poly_enc=table.nm("Cnt.d"),
             cnt_poly_act=table.nm("Cnt.e"), cnt_gate=table.nm("Cnt.f"),
             m1_w=table.nm("M1.a"), m1_s=table.nm("M1.b"), m1_end=table.nm("M1.c1"),
-            via=table.nm("V1.a"), via_side=table.nm("V1.c"), via_end=table.nm("V1.c1"),
+            via=table.nm("V1.a"), via_s=table.nm("V1.b"), via_side=table.nm("V1.c"), via_end=table.nm("V1.c1"),
             mn_w=table.nm("Mn.a"), mn_s=table.nm("Mn.b"), mn_wide_s=table.nm("Mn.e"), mn_enc=table.nm("Mn.c"),
             nw_enc_p=table.nm("NW.c"), nw_space_n=table.nm("NW.d"), nw_enc_tap=table.nm("NW.e"),
             psd_s=table.nm("pSD.b"), psd_enc_p=table.nm("pSD.c"), psd_enc_ptap=table.nm("pSD.c1"),
@@ -156,6 +159,8 @@ class Floorplan:
         self.gates: dict[str, Span] = {}
         self.contacts: dict[tuple[str, str], int] = {}  # left edge of each diffusion contact
         self.contact_y: dict[tuple[str, str], int] = {}  # bottom edge of the same
+        # the VDD contact's metal 1 is wide enough on its right for VDD's via 1 above the rail
+        self.vdd_strap = self.rule.via + 2 * self.rule.via_side
         self._across()
         self._up()
 
@@ -220,8 +225,11 @@ class Floorplan:
         edge = _up(rule.act_s / 2)
         n_halves = (self._half("PD_Q", "AX_Q", False), self._half("PD_QB", "AX_QB", False))
         r_halves = (self._half("RD_QB", "RA_QB", True), self._half("RD_Q", "RA_Q", True))
-        centre = _up(edge + max(n_halves[0][-1], r_halves[0][-1]))
-        width = _up(centre + max(n_halves[1][-1], r_halves[1][-1]) + edge)
+        # six metal 3 tracks, a pitch apart and centred: WBL, RBLB, VSS | VDD, RBL, WBLB
+        half_pitch = _up(rule.pitch / 2)
+        tracks = 5 * half_pitch + rule.track // 2 + _up(rule.mn_s / 2)
+        centre = _up(max(edge + n_halves[0][-1], edge + r_halves[0][-1], tracks))
+        width = _up(centre + max(n_halves[1][-1] + edge, r_halves[1][-1] + edge, tracks))
 
         # P band, with the n-well tie on its right; it moves left of the centre line where the tie needs room
         half = cnt // 2
@@ -229,7 +237,10 @@ class Floorplan:
         p_right = half + self.spacing("PU_QB") + self.l("PU_QB") + self.spacing("PU_QB") + cnt + rule.cnt_enc
         pu_qb_near = half + self.spacing("PU_QB")
         psd_right = max(p_right + rule.psd_enc_p, pu_qb_near + self.l("PU_QB") + rule.psd_enc_gate)
-        tie_left = max(p_right + rule.act_s, psd_right + rule.psd_space_ntap)
+        # the QB strap's lower leg passes between the VDD contact's metal and the n-well tie's
+        vdd_metal = -half + self.vdd_strap
+        tie_left = max(p_right + rule.act_s, psd_right + rule.psd_space_ntap,
+                       vdd_metal + 2 * rule.m1_s + rule.m1_w - rule.cnt_enc)
         tie_right = tie_left + rule.pad
         pd_q_right = n_halves[0][0]  # right edge of PD_Q, left of the centre
         while True:
@@ -258,13 +269,11 @@ class Floorplan:
         self.psd_x = (p_centre - psd_left, p_centre + psd_right)
         self.ntie_x = (p_centre + tie_left, p_centre + tie_right)
 
-        # metal 3: write bitlines over their contacts, read bitlines a pitch inside them, VDD in the middle
-        wbl = self.contacts[("n", "WBL")] + half
-        wblb = self.contacts[("n", "WBLB")] + half
-        reach = min(centre - wbl, wblb - centre) - rule.pitch
-        if reach < rule.pitch:
-            raise LayoutError("no room for the read bitline tracks between the write bitlines and VDD")
-        self.tracks = {"WBL": wbl, "RBLB": centre - reach, "VDD": centre, "RBL": centre + reach, "WBLB": wblb}
+        # metal 3: write bitlines outermost, read bitlines a pitch inside them, VSS and VDD in the middle;
+        # each read bitline has one write bitline and one supply beside it
+        self.tracks = {"WBL": centre - 5 * half_pitch, "RBLB": centre - 3 * half_pitch,
+                       "VSS": centre - half_pitch, "VDD": centre + half_pitch,
+                       "RBL": centre + 3 * half_pitch, "WBLB": centre + 5 * half_pitch}
 
     # UP
     def _up(self) -> None:
@@ -337,7 +346,7 @@ class Floorplan:
                   n_via - rule.reach - rule.m1_s - rule.landing // 2)
         landing_low = min(wwl - rule.landing // 2, wwl_contact - rule.m1_end,
                           wwl_contact + cnt + rule.m1_end - rule.landing)
-        # VDD's via 2 sits on the plate under WWL, above VDD's via 1 on the rail
+        # VDD's via 2 sits on the plate under WWL, above the rail
         plate_via = self.rail + rule.via + rule.via_end + rule.mn_wide_s + rule.track // 2
         p_strap_top = self.y_p[0] + rule.cnt_enc + cnt
         tie_strap_top = self.tie_y[0] + rule.cnt_enc + cnt + rule.m1_end
@@ -664,12 +673,16 @@ def _draw_metal(painter: Painter) -> None:
     for key in (("p", "VDD"), ("tie", "VDD")):
         box = contacts[key]
         painter.add(METAL1, Box(box.x0, 0, box.x1, box.y1 + end))
+    # VDD's via 1 stands on the VDD contact's strap, far enough above the edge to clear the mirrored one
+    vdd = contacts[("p", "VDD")]
+    painter.add(METAL1, Box(vdd.x0, 0, vdd.x0 + plan.vdd_strap, vdd.y1 + end))
+    via_y = _up(rule.via_s / 2) + rule.via // 2
     # VDD also runs on a metal 2 plate over the P band, shared with the next row pair, which keeps the
     # P band's uneven metal 1 away from the read bitlines
     plate = Box(0, 0, plan.width, plan.plate_top)
     painter.add(METAL2, plate)
-    painter.via1(plan.centre, plan.rail // 2, landing=False)
-    painter.via2(plan.centre, plate.y1 - rule.reach)
+    painter.via1(vdd.x0 + plan.vdd_strap // 2, via_y, landing=False)
+    painter.via2(plan.tracks["VDD"], plate.y1 - rule.reach)
 
     # QB STRAP: P band contact, riser clear of the Q strap's branch, N band contact, pad 1 between N and R
     qb_p, qb_n, gate = contacts[("p", "QB")], contacts[("n", "QB")], contacts[("gap", "QB")]
@@ -680,10 +693,11 @@ def _draw_metal(painter: Painter) -> None:
     tie = contacts[("tie", "VDD")]
     start = tie.y1 + end + clearance(rule.m1_s, tie.x0 - riser_left - rule.m1_w)
     riser = Box(riser_left, start, riser_left + rule.m1_w, qb_n.y1 + end)
-    lower_left = min(riser.x0, tie.x0 - rule.m1_s - rule.m1_w)
+    # the lower leg drops straight from the riser, or from the P band contact where the riser stands left of it
+    lower_left = min(max(riser.x0, qb_p.x0 - end), tie.x0 - rule.m1_s - rule.m1_w)
     lower = Box(lower_left, qb_p.y0, lower_left + rule.m1_w, max(start + rule.m1_w, qb_p.y1))
-    if lower.x1 < qb_p.x0 - end:
-        raise LayoutError("the QB strap has no room beside the n-well tie")
+    if lower.x0 < vdd.x0 + plan.vdd_strap + rule.m1_s:
+        raise LayoutError("the QB strap has no room between the VDD contact and the n-well tie")
     painter.add(METAL1, Box(min(qb_p.x0 - end, lower.x0), qb_p.y0, max(qb_p.x1 + end, lower.x1), qb_p.y1))
     painter.add(METAL1, lower)
     painter.add(METAL1, riser)
@@ -699,7 +713,6 @@ def _draw_metal(painter: Painter) -> None:
 
     # Q STRAP: its riser mirrors QB's above the VDD plate, and steps clear of the VDD contact below it
     q_p, q_n, gate = contacts[("p", "Q")], contacts[("n", "Q")], contacts[("gap", "Q")]
-    vdd = contacts[("p", "VDD")]
     upper_x0 = 2 * plan.centre - riser.x1
     if upper_x0 < plan.wwl_landing_x[0] + land // 2 + rule.m1_s or upper_x0 > q_n.x1:
         upper_x0 = max(q_n.x0, plan.wwl_landing_x[0] + land // 2 + rule.m1_s)
@@ -740,7 +753,7 @@ def _draw_metal(painter: Painter) -> None:
                             r_vss.centre[1] + rule.reach))
     vss = Box(0, plan.vss_rail_y - track // 2, plan.width, plan.vss_rail_y - track // 2 + track)
     painter.add(METAL2, vss)
-    painter.pins["VSS"] = (METAL2, vss)
+    painter.via2(plan.tracks["VSS"], plan.vss_rail_y)
     # VSS tabs up the side edges keep each read bitline's landing from seeing the next column's
     top = plan.rwl_y - track // 2 - rule.mn_s
     for x0 in (0, plan.width - track):
