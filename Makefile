@@ -8,7 +8,7 @@ SOURCES := $(shell find src/tarlo -name '*.py')
 CELLS := bitcell bitcell_2x2 bitcell_16x1
 VIEWS := $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all signoff check
+.PHONY: all signoff check placement
 
 all: $(VIEWS)
 
@@ -27,3 +27,21 @@ check: all
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests
 	$(PYTHON) -m mypy --strict
 	signoff run signoff/column.toml
+
+# PLACEMENT RUN
+# DRC and LVS of the tile and the stack for every record of scripts/placement_records.py, each in its own
+# copy of the committed tree; outside CI, about 10 s a record
+PLACEMENT := build/placement
+
+placement:
+	rm -rf $(PLACEMENT) && mkdir -p $(PLACEMENT)/records
+	$(PYTHON) scripts/placement_records.py $(RECORD) $(PLACEMENT)/records
+	for record in $(PLACEMENT)/records/*.toml; do \
+	  name=$$(basename $$record .toml); copy=$(PLACEMENT)/$$name; \
+	  mkdir -p $$copy && git ls-files | rsync -a --files-from=- . $$copy && cp $$record $$copy/$(RECORD); \
+	  mkdir -p $$copy/build && touch $$copy/build/.deps; \
+	  if $(MAKE) -C $$copy all > $$copy/build.log 2>&1; then \
+	    (cd $$copy && signoff run signoff/column.toml --only drc,lvs > signoff.log 2>&1; \
+	     echo "$$name: $$(tail -1 signoff.log)"); \
+	  else echo "$$name: build failed, $$(tail -1 $$copy/build.log)"; fi; \
+	done | tee $(PLACEMENT)/results.txt

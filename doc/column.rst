@@ -28,6 +28,10 @@ Blocks
      - Mirrored tile of four bitcells, the signed-off unit of the cell rows
        and of the area row.
      - built, DRC, LVS and extraction clean
+   * - bitcell_16x1
+     - 16 bitcells in mirrored row pairs, one column wide, with VSS and
+       VDD on metal 3 up the column beside the bitlines.
+     - built, DRC, LVS and extraction clean
    * - sense_amp
      - StrongARM latch with an nmos and a pmos input pair.
      - pending row tarlo:cells:sense_amp

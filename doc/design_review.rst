@@ -202,9 +202,11 @@ schematic-level decks of the kit devices gave rows 13 to 16.
        the tile, the column and the array alike. The substrate tie is
        butted on the R band's VSS and straddles the top edge; the n-well
        tie sits beside the P band.
-     - signoff/column.toml lists bitcell_2x2 alone; the bitcell_area row
-       measures 31.642 um2. The 16-row stack one cell wide through DRC and
-       LVS in a scratch copy is in Hand sizing of the bitcell, Floorplan.
+     - signoff/column.toml lists bitcell_2x2 and the 16-row stack
+       bitcell_16x1, and both pass DRC, LVS and extraction in every
+       sign-off run; the bitcell_area row measures 31.642 um2.
+       ``make placement`` runs DRC and LVS of both for 31 other records
+       (Hand sizing of the bitcell, Other records).
    * - 14
      - The one-count split misses its Monte Carlo row with 0.50/0.20 read
        devices: mean 83.1 mV and sigma 9.4 mV at sf_cold, and a 2%
@@ -215,10 +217,10 @@ schematic-level decks of the kit devices gave rows 13 to 16.
        gate each, and RBL and RBLB drawn as mirror images whose extracted
        capacitances agree within 0.5%.
      - The balance rows rbl_balance and rbl_write_coupling on the extracted
-       tile: the coupling row is met, the balance row measures +0.90% and
+       tile: the coupling row is met, the balance row measures +0.73% and
        stays pending (Hand sizing of the bitcell, Read bitline balance).
        The tile areas for three records with 0.2 um2 read devices are in
-       the same note. The split itself is not built yet (pending rows
+       the same note, Other records. The split itself is not built yet (pending rows
        column:spec:rbl_split, column:spec:rbl_split_mc and
        tarlo:sizing:search).
    * - 15

@@ -85,7 +85,8 @@ The tile, not the bitcell, is the signed-off unit of the cell rows, so a tie or 
 edge that always meets a mirrored copy. Rows are mirrored in pairs, so that edge is the top edge only: in
 the tile, the 16-row column and the 16x8 array the top edge meets a top edge, while the bottom edge and
 both side edges lie on the outside of some arrangement. The bottom edge and the side edges are therefore
-drawn as if nothing lay beyond them.
+drawn so that they are clean both with nothing beyond them and against their own mirror image, which meets
+them in the column and the array.
 
 The first cell kept a whole n-well tie and a whole substrate tie beside its n-well band, and those cost
 0.55 um of its 3.17 um width. Where a tie can go more cheaply is set by a handful of rules:
@@ -138,12 +139,21 @@ tie, NW.e) and NW.c 0.31 um on the other side, so the P band moves 0.20 um left 
 must then stay a poly space from line 1's N-band gate, which the jog passes under, and that adds 10 nm to
 each side: 2.56 um. The cell is 2.56 um by 3.09 um, 7.91 um2, and the tile 31.642 um2 against 32.0.
 
-Metal 3 carries five tracks along the column: WBL and WBLB over their contacts, RBLB and RBL a pitch inside
-them, and VDD in the middle. VDD also runs along the row on the metal 1 rail and a metal 2 plate over the P
-band, both shared with the next row pair, and VSS along the row on a metal 2 rail between the N and R bands.
-The two rows of the tile share VSS through the substrate tie across the top edge. The VSS rails of
-different row pairs meet only in the substrate, so the column must strap them at its side; nothing in the
-cell can carry VSS along the column, because metal 2 holds the word lines and metal 3 the five tracks.
+Metal 3 carries six tracks along the column, a pitch (0.41 um) apart and centred: WBL, RBLB, VSS, VDD,
+RBL, WBLB. Each read bitline thus has one write bitline and one supply beside it, and the six tracks need
+2.46 um of the 2.56 um width, so they cost no area. The write bitlines jog
+5 nm on metal 2 from their contacts to the outer tracks, and the read bitlines run in on metal 1 from the R
+band's end contacts and climb to their tracks there. VDD also runs along the row on the metal 1 rail and a
+metal 2 plate over the P band, both shared with the next row pair, and VSS along the row on a metal 2 rail
+between the N and R bands, with a via 2 to its track. The two rows of the tile also share VSS through the
+substrate tie across the top edge.
+
+VDD's via 1 stands on the VDD contact's strap, widened to 0.21 um on its right, with its bottom 0.11 um
+above the edge, so that it keeps V1.b (0.22 um) from its image in the next row pair. The first drawing had
+it on the rail itself, 0.02 um from its image, and the column failed DRC there although the tile passed.
+That drawing also had no VSS track, so the VSS rails of different row pairs met only in the substrate
+and the column failed LVS. Both showed up only in the 16-row stack (bitcell_16x1), which is now in the
+library of signoff/column.toml and goes through DRC, LVS and extraction with the tile.
 
 The stretch row of 24.0 um2 (6.0 um2 a cell) stays far off. Of the 3.09 um of height, 1.16 um is diffusion
 of the three bands and 1.16 um the two gaps, both at their well or end-cap minimum, and the rest is the
@@ -153,30 +163,37 @@ Read bitline balance
 --------------------
 
 The N and R bands, the read and write tracks, the word lines and the VSS rail are mirror images about the
-centre line, so RBL and RBLB differ only where the cross-coupled core is not symmetric. Three things break
-that symmetry in the P band (the n-tie, the shifted pull-ups) and in the straps. The VDD plate shields the
-P band from the tracks above it, the QB strap steps off RBL's track above the N band, where no Q metal
-would match it under RBLB's, and the Q strap's riser mirrors the QB strap's below.
+centre line, so RBL and RBLB differ only where the cross-coupled core is not symmetric, and where VSS and
+VDD take each other's place on metal 3. The P band breaks the symmetry (the n-tie, the shifted pull-ups),
+and so do the straps. The VDD plate shields the P band from the tracks above it, the QB strap steps off
+RBL's track above the N band, where no Q metal would match it under RBLB's, and the Q strap's riser mirrors
+the QB strap's below.
 
-The balance bench sums every extracted capacitor on each read bitline of the tile. The last full run of
-``signoff run signoff/column.toml`` on commit 569b2d8 gives:
+The balance bench sums every extracted capacitor on each read bitline. The full run of
+``signoff run signoff/column.toml`` on commit ec18df1 gives, for one column of the tile:
 
 ========================================  ============  ============
 figure                                    RBL           RBLB
 ========================================  ============  ============
-total, one column of the tile             3.019 fF      2.992 fF
-to its column's WBL and WBLB              1.423 fF      1.423 fF
-rbl_balance                               +0.90 %
+total                                     3.741 fF      3.714 fF
+to its column's WBL and WBLB              1.422 fF      1.422 fF
+rbl_balance                               +0.73 %
 rbl_write_coupling                        0.00 %
 ========================================  ============  ============
 
 rbl_write_coupling is met and rbl_balance is not. The tile's other column couples 0.032 fF to RBL and
 nothing to RBLB, because RBL faces its mirror image across the shared side edge while RBLB faces the
-tile's outside. A pair of rows one column wide, extracted the same way from the same GDS (a scratch Magic
-run, not part of the sign-off), gives RBL 2.998 fF and RBLB 2.992 fF, +0.18 %. The R band's bitline contacts
-end 0.24 um from the side edge, and a metal 1 shield between two mirrored contacts needs 0.52 um, so the
-tile's figure cannot close without a wider cell. We tried three changes on the tile, each measured with the
-same extraction:
+tile's outside. Without that term the two lines are 0.005 fF apart. A pair of rows one column wide,
+cut from the tile's GDS and extracted the same way in a scratch Magic run, gives RBL 3.720 fF and RBLB
+3.714 fF, +0.15 %, and the 16-row stack of the sign-off run gives RBL 29.669 fF and RBLB 29.626 fF, also
++0.15 %. In a column with neighbours on both sides, each read bitline would face its own mirror image, and
+the tile's term would appear on both.
+
+In scratch runs that add one layer of the other column at a time to the one-column pair, its metal 1
+alone raises RBL by 0.019 fF of the 0.022 fF that the whole column adds. That is the coupling between the
+two read bitline contacts' straps, which end 0.38 um apart across the edge. A VSS shield on
+metal 1 between them must be 0.16 um wide with 0.18 um of space on each side, 0.52 um in all, and would make
+the cell 0.14 um wider, 8.34 um2. We tried five changes, each measured with the same extraction:
 
 =====  ==============================================================  ==========
 try    change                                                          tile
@@ -188,15 +205,51 @@ try    change                                                          tile
 2      VDD plate, mirrored strap risers, QB strap off RBL's track,     +0.94 %
        read tracks a pitch inside the write tracks
 3      metal 1 end caps of the read bitline contacts along the row     +0.90 %
+4      six tracks, with VSS beside RBLB and VDD beside RBL             +0.73 %
+5      end caps of the read bitline contacts above and below them, so  +0.76 %
+       that the straps stop at the contacts' outer sides
 =====  ==============================================================  ==========
 
-Try 0 is the sign-off run of that drawing. Tries 1 to 3 come from Magic with signoff's extraction script,
-run in a scratch folder on the tile's GDS, and the sign-off run of try 3 gives the figure in the table
-above.
+Tries 0, 3 and 4 are sign-off runs of their drawings. Tries 1, 2 and 5 come from Magic with signoff's
+extraction script, run in a scratch folder on the tile's GDS. Try 5 moves the straps 0.05 um apart but
+makes their ends 0.10 um taller, and the coupling across the edge rose from 0.032 to 0.037 fF, so it was
+not kept.
 
 Read tracks halfway between WBL and VDD couple less to the write bitlines (0.45 fF a cell instead of 0.71)
 but leave +0.53 % in the single column, because the QB strap then passes under RBL's track. We kept the
-balance. rbl_balance stays in signoff/pending with the figure above.
+balance. rbl_balance stays in signoff/pending with the figure of try 4.
+
+Other records
+-------------
+
+The layout is drawn from the record, so it must stay clean for any legal sizing, not only for the
+committed one. ``make placement`` writes 31 records with scripts/placement_records.py: the fault's record
+(PU_Q at 0.90/0.20), every device at its minimum, two records that stress single devices, 24 records drawn
+uniformly from 0.15 to 1.0 um wide and 0.13 to 0.50 um long with random.Random(20261223), and three
+records with read devices near 0.2 um2 of gate. Each is built in its own copy of the tree and run through
+``signoff run signoff/column.toml --only drc,lvs``, the tile and the 16-row stack. On commit ec18df1 the
+tile and the stack of all 31 records are clean in DRC and LVS. Before that commit two random records
+(random07 and random23) did not draw, because the QB strap's lower leg stood under a riser left of the P
+band contact, and they are kept as test cases in tests/cases.
+
+Review finding 14 asks for about 0.2 um2 of gate in each read device, so that the one-count split meets
+its Monte Carlo row. With today's floorplan the read devices' length runs across the R band, and those
+records miss the area row by far. The figures come from
+``signoff run signoff/column.toml --only pex,spec`` in the placement copies of the same commit:
+
+============  ============  =============  ============  ===================
+read devices  cell (um)     tile (um2)     rbl_balance   rbl_write_coupling
+============  ============  =============  ============  ===================
+0.50/0.20     2.56 x 3.09   31.64          +0.73 %       0.00 %
+0.30/0.67     4.31 x 3.25   56.03          -0.93 %       +0.02 %
+0.40/0.50     3.63 x 3.21   46.61          -0.32 %       +0.01 %
+0.50/0.40     3.23 x 3.25   41.99          +0.58 %       0.00 %
+============  ============  =============  ============  ===================
+
+The hold and write rows hold in all three (hold_snm_mc 374.9 mV or more, write_trip 263.2 mV or more). A
+floorplan that stacks RA above RD in a band of its own takes their length out of the width, and for the
+0.50/0.40 record it comes to about 9.2 to 9.4 um2 a cell at rule level (not drawn), still above the 8.0 um2
+that the area row allows. The trade between the split and the area belongs to the least-area search.
 
 Results
 -------

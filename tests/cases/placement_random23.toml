@@ -1,6 +1,6 @@
-# Record random23 of the placement run, drawn by `python3 records.py` with random.Random(20261223)
-# and written into records/column.toml of a scratch copy by run.sh.
-# tarlo build raises LayoutError on it ("the QB strap has no room beside the n-well tie").
+# Record random23 of the placement run, as scripts/placement_records.py writes it (random.Random(20261223))
+# from records/column.toml.
+# Its QB strap's lower leg once stood under a riser left of the P band contact, and the record did not draw.
 kit = "ihp-sg13g2"
 
 [bitcell]

@@ -9,6 +9,8 @@ A sizing record (records/column.toml) drives everything. `tarlo build` writes th
     make          # installs the Python package, builds SPICE and GDS of every cell from the record
     make check    # the above, then pytest, mypy --strict and the whole signoff run
 
+`make placement`, outside CI, builds 31 other records (scripts/placement_records.py), each in its own copy of the tree, and runs DRC and LVS of the tile and the stack on each. It needs rsync and git.
+
 .ci/run does the same from a clean clone and prints signoff/pending and its run time.
 
 ## Tools
@@ -29,6 +31,7 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 | records/column.toml | the sizing record |
 | src/tarlo | record, rules, SPICE writer, layout (layout/), bench post-processing, read bitline balance (balance.py), CLI |
 | benches/ | ngspice decks that signoff runs (snm, write) |
+| scripts/ | the records of the placement run |
 | signoff/ | column.toml, the locked specification column.limits.toml, pending |
 | tests/ | pytest, tests/cases (own inputs), tests/faults (planted bugs) |
 | doc/ | hand sizing note, design review table, column description |
@@ -36,6 +39,6 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 
 ## Status
 
-The mirrored 2x2 tile of the 10T cell is the signed-off unit of the cell rows; the bitcell on its own is a fragment whose substrate tie the mirrored row completes across the top edge. The tile is DRC and LVS clean and extracted, meets the hold and write rows in all four cells at every corner and mismatch sample, and measures 31.642 um2 (7.91 um2 a cell) against the 32.0 um2 row. The 24.0 um2 stretch row is missed. The read bitlines are mirror images: their coupling to the write bitlines is equal, and their capacitances differ by 0.90% in the tile against the 0.5% of our own balance row, which stays open (doc/hand_sizing.rst, Read bitline balance). `make` also builds a 16-row stack of the cell, bitcell_16x1, which signoff does not list yet.
+The mirrored 2x2 tile of the 10T cell is the signed-off unit of the cell rows; the bitcell on its own is a fragment whose substrate tie the mirrored row completes across the top edge. The tile is DRC and LVS clean and extracted, meets the hold and write rows in all four cells at every corner and mismatch sample, and measures 31.642 um2 (7.91 um2 a cell) against the 32.0 um2 row. The 24.0 um2 stretch row is missed. The read bitlines are mirror images: their coupling to the write bitlines is equal, and their capacitances differ by 0.73% in each column of the tile against the 0.5% of our own balance row, which stays open, because the tile's other column couples to RBL only (doc/hand_sizing.rst, Read bitline balance). The 16-row stack of the cell, bitcell_16x1, carries VSS and VDD up the column on metal 3 and is signed off with the tile in DRC, LVS and extraction.
 
 The sense amplifier, the column, the array, the views and the sizing search are not built yet; signoff/pending lists each.
