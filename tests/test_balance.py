@@ -13,23 +13,34 @@ ROOT = Path(__file__).parent.parent
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "column.toml").read_text())["spec"]}
 LIMIT = ROWS["rbl_balance"]["max"]
 BITLINES = [f"{kind}{column}" for column in (0, 1) for kind in ("WBL", "WBLB", "RBL", "RBLB")]
+STACK = f"bitcell_{spice.STACK_ROWS}x1"
+STACK_BITLINES = ["WBL", "WBLB", "RBL", "RBLB"]
 FEMTO = 1e-15
 
 Figures = list[tuple[str, float]]
 
 
-def netlist(capacitors: list[str], cell: str = "bitcell_2x2") -> str:
-    return "\n".join(["* bitcell_2x2, extracted by Magic",
-                      f".subckt {cell} {' '.join(spice.tile_ports())}",
+def netlist(capacitors: list[str], cell: str = "bitcell_2x2", ports: tuple[str, ...] = spice.tile_ports()) -> str:
+    read, read_bar = ports[2:4]
+    return "\n".join([f"* {cell}, extracted by Magic",
+                      f".subckt {cell} {' '.join(ports)}",
                       "X0 VSS x00_q x00_qb VSS sg13_lv_nmos w=0.3u l=0.13u",
                       *capacitors,
-                      "R0 RBL0 RBLB0 1k",
+                      f"R0 {read} {read_bar} 1k",
                       f".ends {cell}"]) + "\n"
 
 
-def grounded(farads: dict[str, float] | None = None) -> list[str]:
-    values = {net: 2 * FEMTO for net in BITLINES} | (farads or {})
+def stack(capacitors: list[str], cell: str = STACK) -> str:
+    return netlist(capacitors, cell, spice.stack_ports(spice.STACK_ROWS))
+
+
+def grounded(farads: dict[str, float] | None = None, nets: list[str] = BITLINES) -> list[str]:
+    values = {net: 2 * FEMTO for net in nets} | (farads or {})
     return [f"Cg{number} {net} VSS {value!r}" for number, (net, value) in enumerate(values.items())]
+
+
+def stack_grounded(farads: dict[str, float] | None = None) -> list[str]:
+    return grounded(farads, STACK_BITLINES)
 
 
 def printed(text: str) -> Figures:
@@ -45,6 +56,11 @@ def named(found: Figures) -> dict[str, float]:
     return {name: value for name, value in found if not name.endswith("_pct")}
 
 
+def within(row: str, figure: float) -> bool:
+    limits = ROWS[row]
+    return bool(limits["min"] <= figure <= limits["max"])
+
+
 @pytest.fixture
 def path(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> Path:
     target = tmp_path / "cells.spice"
@@ -52,15 +68,15 @@ def path(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> Path:
     return target
 
 
-def outcome(capsys: pytest.CaptureFixture[str]) -> tuple[int, Figures, str]:
-    status = balance.main()
+def outcome(capsys: pytest.CaptureFixture[str], *arguments: str) -> tuple[int, Figures, str]:
+    status = balance.main(list(arguments))
     captured = capsys.readouterr()
     return status, printed(captured.out), captured.err
 
 
-def run(path: Path, text: str, capsys: pytest.CaptureFixture[str]) -> tuple[int, Figures, str]:
+def run(path: Path, text: str, capsys: pytest.CaptureFixture[str], *arguments: str) -> tuple[int, Figures, str]:
     path.write_text(text)
-    return outcome(capsys)
+    return outcome(capsys, *arguments)
 
 
 def assert_void(status: int, found: Figures, error: str, cause: str) -> None:
@@ -276,10 +292,132 @@ def test_unset_netlist_is_void(path: Path, monkeypatch: pytest.MonkeyPatch,
     assert_void(*outcome(capsys), cause="SIGNOFF_NETLIST is not set")
 
 
+# 16-ROW STACK
+def test_balanced_stack_prints_one_column(path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    status, found, error = run(path, stack(stack_grounded()), capsys, STACK)
+    assert status == 0
+    assert error == ""
+    assert found == [("rbl_cap_pct", 0), ("rbl_ff", 2), ("rblb_ff", 2), ("rbl_wbl_ff", 0), ("rbl_wblb_ff", 0),
+                     ("rblb_wbl_ff", 0), ("rblb_wblb_ff", 0), ("write_coupling_pct", 0)]
+
+
+@pytest.mark.parametrize("larger, sign", [("RBL", 1), ("RBLB", -1)])
+@pytest.mark.parametrize("excess, inside", [(0.0099, True), (0.0101, False)])
+def test_stack_balance_near_limit_either_order(path: Path, capsys: pytest.CaptureFixture[str],
+                                               larger: str, sign: int, excess: float, inside: bool) -> None:
+    text = stack(stack_grounded({larger: (2 + excess) * FEMTO}))
+    status, found, _ = run(path, text, capsys, STACK)
+    assert status == 0
+
+    figure = each(found, "rbl_cap_pct")[0]
+    assert figure == pytest.approx(sign * 100 * excess / (2 + excess / 2), abs=1e-5)
+    assert within("rbl_balance_stack", figure) == inside
+
+
+@pytest.mark.parametrize("read, other, sign", [("RBL", "RBLB", 1), ("RBLB", "RBL", -1)])
+@pytest.mark.parametrize("write", ["WBL", "WBLB"])
+@pytest.mark.parametrize("coupling, inside", [(0.0100, True), (0.0102, False)])
+def test_stack_coupling_near_limit_either_order(path: Path, capsys: pytest.CaptureFixture[str], read: str,
+                                                other: str, sign: int, write: str, coupling: float,
+                                                inside: bool) -> None:
+    # Ck2 keeps the two read line totals equal
+    extra = [f"Ck1 {read} {write} {coupling}f", f"Ck2 {other} VSS {coupling}f"]
+    status, found, _ = run(path, stack(stack_grounded() + extra), capsys, STACK)
+    assert status == 0
+
+    figures = named(found)
+    assert figures[f"{read.lower()}_{write.lower()}_ff"] == pytest.approx(coupling)
+    assert figures[f"{read.lower()}_ff"] == figures[f"{other.lower()}_ff"] == pytest.approx(2 + coupling)
+    assert each(found, "rbl_cap_pct") == [0]
+    figure = each(found, "write_coupling_pct")[0]
+    assert figure == pytest.approx(sign * 100 * coupling / (2 + coupling), abs=1e-5)
+    assert within("rbl_write_coupling_stack", figure) == inside
+
+
+def test_stack_case(path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    case("stack_capacitors.spice", path.parent, path.name)
+    status, found, _ = outcome(capsys, STACK)
+    assert status == 0
+
+    # Cw0 to Cw9, and Cw0 with Cw10 to Cw18
+    rbl = [5.198e-17, 1.2953e-16, 1.2958e-16, 1.2953e-16, 1.1421e-14, 4.1505e-15, 1.1379e-14, 1.507e-17,
+           7.34e-18, 2.1e-18]
+    rblb = [5.198e-17, 1.2953e-16, 1.2958e-16, 1.2953e-16, 3.2739e-16, 1.5173e-14, 1.505e-17, 1.1379e-14,
+            7.93e-18, 1.3e-18]
+    mean = (sum(rbl) + sum(rblb)) / 2
+    balance_pct = 100 * (sum(rbl) - sum(rblb)) / mean
+    coupling_pct = 100 * (2.1e-18 + 1.1379e-14 - 1.1379e-14 - 1.3e-18) / mean
+
+    figures = named(found)
+    assert figures["rbl_ff"] == pytest.approx(sum(rbl) / FEMTO, abs=1e-5)
+    assert figures["rblb_ff"] == pytest.approx(sum(rblb) / FEMTO, abs=1e-5)
+    assert figures["rbl_wbl_ff"] == pytest.approx(0.0021)
+    assert figures["rbl_wblb_ff"] == pytest.approx(11.379)
+    assert figures["rblb_wbl_ff"] == pytest.approx(11.379)
+    assert figures["rblb_wblb_ff"] == pytest.approx(0.0013)
+    assert each(found, "rbl_cap_pct") == pytest.approx([balance_pct], abs=1e-5)
+    assert each(found, "write_coupling_pct") == pytest.approx([coupling_pct], abs=1e-5)
+
+
+@pytest.mark.parametrize("net", STACK_BITLINES)
+def test_stack_port_missing_is_void(path: Path, capsys: pytest.CaptureFixture[str], net: str) -> None:
+    text = stack(stack_grounded()).replace(f" {net} ", " BLX ", 1)
+    assert_void(*run(path, text, capsys, STACK), cause=f"{net} is not a port of {STACK}")
+
+
+@pytest.mark.parametrize("net", STACK_BITLINES)
+def test_stack_missing_net_is_void(path: Path, capsys: pytest.CaptureFixture[str], net: str) -> None:
+    capacitors = [line for line in stack_grounded() if f" {net} " not in line]
+    assert_void(*run(path, stack(capacitors), capsys, STACK), cause=f"no capacitor on {net}")
+
+
+@pytest.mark.parametrize("spelling, net", [("rbl", "RBL"), ("WBLB__3", "WBLB"), ("RBLB_uq2", "RBLB")])
+def test_stack_second_spelling_is_void(path: Path, capsys: pytest.CaptureFixture[str],
+                                       spelling: str, net: str) -> None:
+    text = stack(stack_grounded() + [f"Cd1 {spelling} VSS 0.1f"])
+    assert_void(*run(path, text, capsys, STACK), cause=f"{spelling}, a second spelling of {net}")
+
+
+def test_tile_netlist_to_stack_reading_is_void(path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    assert_void(*run(path, netlist(grounded()), capsys, STACK), cause=f"no subcircuit {STACK}")
+
+
+def test_tile_ports_under_stack_name_are_void(path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    text = netlist(grounded(), cell=STACK)
+    assert_void(*run(path, text, capsys, STACK), cause=f"RBL is not a port of {STACK}")
+
+
+@pytest.mark.parametrize("arguments", [(), ("bitcell_2x2",)])
+def test_stack_netlist_to_tile_reading_is_void(path: Path, capsys: pytest.CaptureFixture[str],
+                                               arguments: tuple[str, ...]) -> None:
+    assert_void(*run(path, stack(stack_grounded()), capsys, *arguments), cause="no subcircuit bitcell_2x2")
+
+
+def test_stack_ports_under_tile_name_are_void(path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    text = stack(stack_grounded(), cell="bitcell_2x2")
+    assert_void(*run(path, text, capsys), cause="RBL0 is not a port of bitcell_2x2")
+
+
+def test_unknown_cell_is_refused(path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    path.write_text(stack(stack_grounded()))
+    with pytest.raises(SystemExit) as stopped:
+        balance.main(["bitcell_4x4"])
+    captured = capsys.readouterr()
+    assert stopped.value.code == 2
+    assert captured.out == ""
+    assert "invalid choice: 'bitcell_4x4'" in captured.err
+
+
+def test_unknown_cell_has_no_reading(path: Path) -> None:
+    path.write_text(stack(stack_grounded(), cell="bitcell_4x4"))
+    with pytest.raises(balance.NetlistError, match="no bitline reading for bitcell_4x4"):
+        balance.balance(path, "bitcell_4x4")
+
+
 # ENTRY POINT
-def module(netlist_path: Path) -> subprocess.CompletedProcess[str]:
+def module(netlist_path: Path, *arguments: str) -> subprocess.CompletedProcess[str]:
     environment = dict(os.environ, SIGNOFF_NETLIST=str(netlist_path), PYTHONPATH=str(ROOT / "src"))
-    return subprocess.run([sys.executable, "-m", "tarlo.balance"], env=environment,
+    return subprocess.run([sys.executable, "-m", "tarlo.balance", *arguments], env=environment,
                           capture_output=True, text=True, check=False)
 
 
@@ -297,3 +435,21 @@ def test_module_exits_non_zero_without_netlist(tmp_path: Path) -> None:
     assert result.returncode != 0
     assert result.stdout == ""
     assert "cells.spice: missing" in result.stderr
+
+
+def test_module_reads_stack(tmp_path: Path) -> None:
+    target = tmp_path / "cells.spice"
+    target.write_text(stack(stack_grounded({"RBLB": 2.1 * FEMTO})))
+    result = module(target, STACK)
+    assert result.returncode == 0
+    assert result.stderr == ""
+    assert each(printed(result.stdout), "rbl_cap_pct") == pytest.approx([-100 * 0.1 / 2.05], abs=1e-5)
+
+
+def test_module_refuses_unknown_cell(tmp_path: Path) -> None:
+    target = tmp_path / "cells.spice"
+    target.write_text(stack(stack_grounded()))
+    result = module(target, "bitcell_4x4")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "invalid choice: 'bitcell_4x4'" in result.stderr

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -6,7 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 CELL = "bitcell_2x2"
-COLUMNS = (0, 1)
+
+# bitline suffix of each column, by cell
+COLUMNS = {"bitcell_2x2": ("0", "1"), "bitcell_16x1": ("",)}
 
 # ngspice scale factors, so a bare 3F is 3 fF and 3pF is 3 pF
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
@@ -110,7 +113,7 @@ def capacitors(path: Path, body: list[tuple[int, str]]) -> list[Capacitor]:
 
 
 # BITLINE CAPACITANCE
-def bitlines(column: int) -> dict[str, str]:
+def bitlines(column: str) -> dict[str, str]:
     return {kind: f"{kind.upper()}{column}" for kind in ("rbl", "rblb", "wbl", "wblb")}
 
 
@@ -132,7 +135,7 @@ def between(found: list[Capacitor], net: str, other: str) -> float:
     return sum(capacitor.farads for capacitor in found if set(capacitor.nets) == {net, other})
 
 
-def column_figures(path: Path, found: list[Capacitor], column: int) -> list[tuple[str, float]]:
+def column_figures(path: Path, found: list[Capacitor], column: str) -> list[tuple[str, float]]:
     nets = bitlines(column)
     for net in nets.values():
         if not any(net in capacitor.nets for capacitor in found):
@@ -155,23 +158,29 @@ def column_figures(path: Path, found: list[Capacitor], column: int) -> list[tupl
 
 
 def balance(path: Path, cell: str = CELL) -> list[tuple[str, float]]:
+    if cell not in COLUMNS:
+        raise NetlistError(f"no bitline reading for {cell} (known cells: {', '.join(COLUMNS)})")
     ports, body = subcircuit(path, cell)
-    nets = [net for column in COLUMNS for net in bitlines(column).values()]
+    nets = [net for column in COLUMNS[cell] for net in bitlines(column).values()]
     for net in nets:
         if net not in ports:
             raise NetlistError(f"{path}: {net} is not a port of {cell}")
     found = capacitors(path, body)
     check_spellings(path, found, nets)
-    return [figure for column in COLUMNS for figure in column_figures(path, found, column)]
+    return [figure for column in COLUMNS[cell] for figure in column_figures(path, found, column)]
 
 
 # ENTRY POINT
-def main() -> int:
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="tarlo.balance")
+    parser.add_argument("cell", nargs="?", default=CELL, choices=list(COLUMNS))
+    arguments = parser.parse_args(argv)
+
     try:
         text = os.environ.get("SIGNOFF_NETLIST")
         if not text:
             raise NetlistError("SIGNOFF_NETLIST is not set, so there is no extracted netlist to read")
-        figures = balance(Path(text))
+        figures = balance(Path(text), arguments.cell)
     except NetlistError as error:
         print(f"tarlo.balance: {error}", file=sys.stderr)
         return 1
