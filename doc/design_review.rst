@@ -219,6 +219,7 @@ schematic-level decks of the kit devices gave rows 13 to 16.
      - The balance rows rbl_balance and rbl_write_coupling on the extracted
        tile: the coupling row is met, the balance row measures +0.73% and
        stays pending (Hand sizing of the bitcell, Read bitline balance).
+       On the 16-row stack rbl_balance_stack measures +0.15%, met.
        The tile areas for three records with 0.2 um2 read devices are in
        the same note, Other records. The split itself is not built yet (pending rows
        column:spec:rbl_split, column:spec:rbl_split_mc and
@@ -233,7 +234,9 @@ schematic-level decks of the kit devices gave rows 13 to 16.
        RBL and RBLB to the write bitlines equal.
      - rbl_write_coupling measures 0.00% on the tile, with 1.42 fF from
        each read bitline to its neighbouring write bitline over the two
-       rows. The latch and the driver are not built yet (pending rows
+       rows, and rbl_write_coupling_stack 0.00% on the 16-row stack, with
+       11.38 fF. That is more than the 5 fF of the failing case, so the fix
+       rests on the write driver's hold. The latch and the driver are not built yet (pending rows
        tarlo:cells:column and tarlo:views:liberty:rsel_hold).
    * - 16
      - The pulse floor and the bitline budget cannot both hold: with

@@ -255,8 +255,9 @@ Results
 -------
 
 The hold and write benches measure the four cells of the extracted tile in one run, and signoff judges
-each row in every cell. The figures below come from ``signoff run signoff/column.toml`` on commit 569b2d8
-(every corner, 40 mismatch samples, and the fault run).
+each row in every cell. The balance bench reads the extracted tile and the extracted 16-row stack. The
+figures below come from ``signoff run signoff/column.toml`` on commit da72f7a (every corner, 40 mismatch
+samples, and the fault run).
 
 ================================  ==========  ================================================
 row                               figure      worst cell
@@ -268,8 +269,18 @@ write_trip (40 at sf_cold)        271.3 mV    sample 16, X10, side Q
 pullup_tripled (fault)            163.2 mV    sf_cold sample 7, X10, side Q
 bitcell_area                      31.642 um2  tile, 7.91 um2 a cell
 bitcell_area_stretch              31.642 um2  missed, against 24.0
-rbl_write_coupling                0.00 %      each column
-rbl_balance                       +0.90 %     each column, missed against 0.5
+rbl_write_coupling                0.00 %      each column of the tile
+rbl_balance                       +0.73 %     each column of the tile, missed against 0.5
+rbl_write_coupling_stack          0.00 %      the stack, 11.38 fF from each read bitline
+rbl_balance_stack                 +0.15 %     the stack, RBL 29.669 fF and RBLB 29.626 fF
 ================================  ==========  ================================================
 
-Under the fault, 69 of the 160 cell figures (40 samples of four cells) fall under 200 mV.
+Under the fault, 69 of the 160 cell figures (40 samples of four cells) fall under 200 mV. The tile and the
+stack are clean in DRC and LVS (40 and 160 devices).
+
+The coupling rows ask only that the two read bitlines couple equally to the write bitlines. In the stack
+each read bitline has 11.38 fF to its neighbouring write bitline, 38 % of its capacitance and more than
+the 5 fF of review finding 15's failing case, so the fix of that finding rests on the write driver, which
+holds WBL and WBLB high outside writes. A track order with a supply between each read and write bitline
+would bring the read bitlines to the middle of the cell, where the R band's VSS landing and the VSS post on
+metal 2 stand, and was not drawn.

@@ -29,7 +29,7 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 | path | contents |
 |---|---|
 | records/column.toml | the sizing record |
-| src/tarlo | record, rules, SPICE writer, layout (layout/), bench post-processing, read bitline balance (balance.py), CLI |
+| src/tarlo | record, rules, SPICE writer, layout (layout/), bench post-processing, read bitline balance of the tile and the stack (balance.py), CLI |
 | benches/ | ngspice decks that signoff runs (snm, write) |
 | scripts/ | the records of the placement run |
 | signoff/ | column.toml, the locked specification column.limits.toml, pending |
@@ -39,6 +39,6 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 
 ## Status
 
-The mirrored 2x2 tile of the 10T cell is the signed-off unit of the cell rows; the bitcell on its own is a fragment whose substrate tie the mirrored row completes across the top edge. The tile is DRC and LVS clean and extracted, meets the hold and write rows in all four cells at every corner and mismatch sample, and measures 31.642 um2 (7.91 um2 a cell) against the 32.0 um2 row. The 24.0 um2 stretch row is missed. The read bitlines are mirror images: their coupling to the write bitlines is equal, and their capacitances differ by 0.73% in each column of the tile against the 0.5% of our own balance row, which stays open, because the tile's other column couples to RBL only (doc/hand_sizing.rst, Read bitline balance). The 16-row stack of the cell, bitcell_16x1, carries VSS and VDD up the column on metal 3 and is signed off with the tile in DRC, LVS and extraction.
+The mirrored 2x2 tile of the 10T cell is the signed-off unit of the cell rows; the bitcell on its own is a fragment whose substrate tie the mirrored row completes across the top edge. The tile is DRC and LVS clean and extracted, meets the hold and write rows in all four cells at every corner and mismatch sample, and measures 31.642 um2 (7.91 um2 a cell) against the 32.0 um2 row. The 24.0 um2 stretch row is missed. The read bitlines are mirror images: their coupling to the write bitlines is equal, and their capacitances differ by 0.73% in each column of the tile against the 0.5% of our own balance row, which stays open, because the tile's other column couples to RBL only (doc/hand_sizing.rst, Read bitline balance). In the 16-row stack they differ by 0.15%, within the stack's own row. The 16-row stack of the cell, bitcell_16x1, carries VSS and VDD up the column on metal 3 and is signed off with the tile in DRC, LVS and extraction.
 
 The sense amplifier, the column, the array, the views and the sizing search are not built yet; signoff/pending lists each.
