@@ -249,7 +249,11 @@ read devices  cell (um)     tile (um2)     rbl_balance   rbl_write_coupling
 The hold and write rows hold in all three (hold_snm_mc 374.9 mV or more, write_trip 263.2 mV or more). A
 floorplan that stacks RA above RD in a band of its own takes their length out of the width, and for the
 0.50/0.40 record it comes to about 9.2 to 9.4 um2 a cell at rule level (not drawn), still above the 8.0 um2
-that the area row allows. The trade between the split and the area belongs to the least-area search.
+that the area row allows, and with today's record its extra band puts it above 8.0 as well. Vertical read
+strips come to about 10.4 to 10.7 um2 for the same records. We keep the drawn floorplan, the only one
+worked here that meets the area row with today's record. If the search settles on read devices near
+0.2 um2, the floorplan with RA above RD costs least and is the next to draw. The trade between the split
+and the area belongs to the least-area search.
 
 Results
 -------
