@@ -124,6 +124,11 @@ class Rule:
         return max(self.via + 2 * self.via_end, _up(math.sqrt(self.m1_area) * 1000, 10))
 
     @property
+    def strip(self) -> int:
+        # narrowest metal 1 over a via
+        return self.via + 2 * self.via_side
+
+    @property
     def square(self) -> int:
         # metal 2 square around a via that meets the area rule on its own
         return _up(math.sqrt(self.mn_area) * 1000, 10)
@@ -159,8 +164,6 @@ class Floorplan:
         self.gates: dict[str, Span] = {}
         self.contacts: dict[tuple[str, str], int] = {}  # left edge of each diffusion contact
         self.contact_y: dict[tuple[str, str], int] = {}  # bottom edge of the same
-        # the VDD contact's metal 1 is wide enough on its right for VDD's via 1 above the rail
-        self.vdd_strap = self.rule.via + 2 * self.rule.via_side
         self._across()
         self._up()
 
@@ -238,7 +241,7 @@ class Floorplan:
         pu_qb_near = half + self.spacing("PU_QB")
         psd_right = max(p_right + rule.psd_enc_p, pu_qb_near + self.l("PU_QB") + rule.psd_enc_gate)
         # the QB strap's lower leg passes between the VDD contact's metal and the n-well tie's
-        vdd_metal = -half + self.vdd_strap
+        vdd_metal = -half + rule.strip
         tie_left = max(p_right + rule.act_s, psd_right + rule.psd_space_ntap,
                        vdd_metal + 2 * rule.m1_s + rule.m1_w - rule.cnt_enc)
         tie_right = tie_left + rule.pad
@@ -284,7 +287,7 @@ class Floorplan:
             "r": max(pad, *(self.w(name) for name in R_BAND)),
         }
         # VDD runs on metal 1 along the bottom edge, shared with the next row pair
-        self.rail = rule.via + 2 * rule.via_side
+        self.rail = rule.strip
         self._p_band()
         y_n = self._gap_pn()
         self._n_band(y_n)
@@ -670,18 +673,17 @@ def _draw_metal(painter: Painter) -> None:
 
     # VDD RAIL on metal 1 along the bottom edge, the P band's VDD contact and the n-well tie drop to it
     painter.add(METAL1, Box(0, 0, plan.width, plan.rail))
-    for key in (("p", "VDD"), ("tie", "VDD")):
-        box = contacts[key]
-        painter.add(METAL1, Box(box.x0, 0, box.x1, box.y1 + end))
-    # VDD's via 1 stands on the VDD contact's strap, far enough above the edge to clear the mirrored one
-    vdd = contacts[("p", "VDD")]
-    painter.add(METAL1, Box(vdd.x0, 0, vdd.x0 + plan.vdd_strap, vdd.y1 + end))
+    # VDD's via 1 stands on the VDD contact's strap, widened on its right, far enough above the edge to
+    # clear the mirrored one
+    tie, vdd = contacts[("tie", "VDD")], contacts[("p", "VDD")]
+    painter.add(METAL1, Box(tie.x0, 0, tie.x1, tie.y1 + end))
+    painter.add(METAL1, Box(vdd.x0, 0, vdd.x0 + rule.strip, vdd.y1 + end))
     via_y = _up(rule.via_s / 2) + rule.via // 2
     # VDD also runs on a metal 2 plate over the P band, shared with the next row pair, which keeps the
     # P band's uneven metal 1 away from the read bitlines
     plate = Box(0, 0, plan.width, plan.plate_top)
     painter.add(METAL2, plate)
-    painter.via1(vdd.x0 + plan.vdd_strap // 2, via_y, landing=False)
+    painter.via1(vdd.x0 + rule.strip // 2, via_y, landing=False)
     painter.via2(plan.tracks["VDD"], plate.y1 - rule.reach)
 
     # QB STRAP: P band contact, riser clear of the Q strap's branch, N band contact, pad 1 between N and R
@@ -690,13 +692,12 @@ def _draw_metal(painter: Painter) -> None:
     if riser_left + rule.m1_w + rule.m1_s > plan.wwl_landing_x[1] - land // 2:
         raise LayoutError("the QB strap runs into the WWL landing of AX_QB")
     # below the n-well tie's strap top the riser steps left, clear of that strap
-    tie = contacts[("tie", "VDD")]
     start = tie.y1 + end + clearance(rule.m1_s, tie.x0 - riser_left - rule.m1_w)
     riser = Box(riser_left, start, riser_left + rule.m1_w, qb_n.y1 + end)
     # the lower leg drops straight from the riser, or from the P band contact where the riser stands left of it
     lower_left = min(max(riser.x0, qb_p.x0 - end), tie.x0 - rule.m1_s - rule.m1_w)
     lower = Box(lower_left, qb_p.y0, lower_left + rule.m1_w, max(start + rule.m1_w, qb_p.y1))
-    if lower.x0 < vdd.x0 + plan.vdd_strap + rule.m1_s:
+    if lower.x0 < vdd.x0 + rule.strip + rule.m1_s:
         raise LayoutError("the QB strap has no room between the VDD contact and the n-well tie")
     painter.add(METAL1, Box(min(qb_p.x0 - end, lower.x0), qb_p.y0, max(qb_p.x1 + end, lower.x1), qb_p.y1))
     painter.add(METAL1, lower)
@@ -761,12 +762,12 @@ def _draw_metal(painter: Painter) -> None:
 
     # WRITE BITLINES straight up to their tracks; their landings stand up from the contact, clear of the
     # WWL pads below
-    tall = _up(rule.m1_area * 1e6 / (rule.via + 2 * rule.via_side), 10)
+    tall = _up(rule.m1_area * 1e6 / rule.strip, 10)
     for net in ("WBL", "WBLB"):
         cx, cy = contacts[("n", net)].centre
         low = cy - rule.reach
         painter.via1(cx, cy, landing=False)
-        painter.add(METAL1, Box(cx - rule.via // 2 - rule.via_side, low, cx + rule.via // 2 + rule.via_side, low + tall))
+        painter.add(METAL1, Box(cx - rule.strip // 2, low, cx - rule.strip // 2 + rule.strip, low + tall))
         painter.metal2(cx, plan.tracks[net], cy)
         painter.via2(plan.tracks[net], cy)
 
@@ -775,7 +776,7 @@ def _draw_metal(painter: Painter) -> None:
     for net in ("RBLB", "RBL"):
         box = contacts[("r", net)]
         cx, cy = plan.tracks[net], box.centre[1]
-        half = rule.via // 2 + rule.via_side
+        half = rule.strip // 2
         outer = box.x1 + end if net == "RBL" else box.x0 - end
         strip = Box(min(cx - rule.reach, outer), box.y0, max(cx + rule.reach, outer), box.y1)
         # a landing too small for the area rule grows toward the middle of the cell

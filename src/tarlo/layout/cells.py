@@ -22,6 +22,22 @@ def _pin_box(line: Box, horizontal: bool) -> Box:
     return Box(line.x0, line.y0, line.x1, line.y0 + line.width)
 
 
+def _core(record: Record, name: str) -> tuple[kdb.Layout, kdb.Cell, kdb.Cell, bitcell.Floorplan, bitcell.Painter]:
+    """A layout holding an empty top cell and the drawn bitcell."""
+    drawing, plan, painter = bitcell.draw(record.bitcell, rules.load())
+    layout = _new_layout()
+    top = layout.create_cell(name)
+    core = layout.create_cell("bitcell")
+    drawing.into(layout, core)
+    return layout, top, core, plan, painter
+
+
+def _label(layout: kdb.Layout, top: kdb.Cell, layer: tuple[int, int], name: str, line: Box,
+           trans: kdb.Trans) -> None:
+    box = kdb.Box(*_corners(_pin_box(line, layer == METAL2))).transformed(trans)
+    add_label(layout, top, layer, name, Box(box.left, box.bottom, box.right, box.top))
+
+
 def bitcell_layout(record: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
     drawing, plan, painter = bitcell.draw(record.bitcell, rules.load())
     layout = _new_layout()
@@ -33,11 +49,7 @@ def bitcell_layout(record: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
 
 
 def tile_layout(record: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
-    drawing, plan, painter = bitcell.draw(record.bitcell, rules.load())
-    layout = _new_layout()
-    top = layout.create_cell("bitcell_2x2")
-    core = layout.create_cell("bitcell")
-    drawing.into(layout, core)
+    layout, top, core, plan, painter = _core(record, "bitcell_2x2")
 
     # row r, column c; column 1 mirrored about x = width, row 1 about y = height
     width, height = plan.width, plan.height
@@ -57,33 +69,26 @@ def tile_layout(record: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
             if net in ("VDD", "VSS") and (row, column) != (0, 0):
                 continue
             name = net if net in ("VDD", "VSS") else f"{net}{row if layer == METAL2 else column}"
-            box = kdb.Box(*_corners(_pin_box(line, layer == METAL2))).transformed(trans)
-            add_label(layout, top, layer, name, Box(box.left, box.bottom, box.right, box.top))
+            _label(layout, top, layer, name, line, trans)
     return layout, plan
 
 
 def stack_layout(record: Record, rows: int) -> tuple[kdb.Layout, bitcell.Floorplan]:
     """One column of rows mirrored in pairs, as the column will stack them."""
-    drawing, plan, painter = bitcell.draw(record.bitcell, rules.load())
-    layout = _new_layout()
-    top = layout.create_cell(f"bitcell_{rows}x1")
-    core = layout.create_cell("bitcell")
-    drawing.into(layout, core)
+    layout, top, core, plan, painter = _core(record, f"bitcell_{rows}x1")
     for row in range(rows):
         if row % 2:
             trans = kdb.Trans(0, True, 0, (row + 1) * plan.height)
         else:
             trans = kdb.Trans(0, False, 0, row * plan.height)
         top.insert(kdb.CellInstArray(core.cell_index(), trans))
+
+        # word lines on metal 2 in every row, bitlines and supplies on metal 3 once
         for net, (layer, line) in painter.pins.items():
-            if layer == METAL2 and net != "VSS":
-                name = f"{net}{row}"
+            if layer == METAL2:
+                _label(layout, top, layer, f"{net}{row}", line, trans)
             elif row == 0:
-                name = net
-            else:
-                continue
-            box = kdb.Box(*_corners(_pin_box(line, layer == METAL2))).transformed(trans)
-            add_label(layout, top, layer, name, Box(box.left, box.bottom, box.right, box.top))
+                _label(layout, top, layer, net, line, trans)
     return layout, plan
 
 
