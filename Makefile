@@ -8,7 +8,7 @@ SOURCES := $(shell find src/tarlo -name '*.py')
 CELLS := bitcell bitcell_2x2 bitcell_16x1
 VIEWS := $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all signoff check placement
+.PHONY: all signoff check placement fits
 
 all: $(VIEWS)
 
@@ -19,6 +19,13 @@ build/.deps: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[dev]'
 	mkdir -p build
 	touch $@
+
+# DEVICE MODELS
+# One ngspice run per corner for the nominal sweeps and one for the mismatch copies,
+# spread over the usable cores
+fits: build/.deps
+	PYTHONPATH=src $(PYTHON) -m tarlo sweep --out build/sweeps
+	PYTHONPATH=src $(PYTHON) -m tarlo fit --sweeps build/sweeps --out data/fits
 
 signoff: all
 	signoff run signoff/column.toml
