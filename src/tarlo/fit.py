@@ -1,6 +1,6 @@
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Any
 
@@ -15,7 +15,7 @@ Array = NDArray[np.float64]
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 FLOOR_FRACTION = 1e-4  # of the largest current, below which the fit weighs a point less
 ERROR_FRACTION = 1e-3  # of the largest current, above which the fit error is quoted in %
-DEGREE = (4, 4, 1)  # of the correction in vgs, vds and vsb
+DEGREE = (6, 6, 2)  # of the correction in vgs, vds and vsb
 CORE = ("vt0", "body", "dibl", "log_n1", "log_is", "log_theta", "log_vsat", "clm")
 
 # The correction is valid inside the swept box only, so its arguments are held there.
@@ -138,7 +138,10 @@ def fit_size(sweep: devices.Sweep, kind: str, index: int, thermal: float) -> Siz
     floor = FLOOR_FRACTION * largest
 
     def residual(p: Array) -> Array:
-        return np.asarray(np.log((np.abs(core(p, vgs, vds, vsb, thermal)) + floor) / (np.abs(simulated) + floor)))
+        # a trial step far off may overflow; its cost is then infinite and the step refused
+        with np.errstate(over="ignore", invalid="ignore"):
+            model = np.abs(core(p, vgs, vds, vsb, thermal))
+            return np.asarray(np.log((model + floor) / (np.abs(simulated) + floor)))
 
     start = np.array([0.35, 0.15, 0.03, math.log(0.35), math.log(largest / 200), math.log(0.2), math.log(0.2), 0.05])
     p = _levenberg(residual, start)
@@ -158,50 +161,91 @@ def fit_size(sweep: devices.Sweep, kind: str, index: int, thermal: float) -> Siz
 
 
 # MODEL
+POINTS = 3  # grid sizes on each axis that a size between them is blended from
+
+
+def _weights(axis: list[float], value: float) -> list[tuple[float, float]]:
+    # Lagrange weights in the log of the size over the nearest grid points; the log of
+    # the current is blended, so a current that goes as a power of the size is exact.
+    if value in axis:
+        return [(value, 1.0)]
+    count = min(POINTS, len(axis))
+    upper = int(np.searchsorted(axis, value))
+    first = min(max(upper - count // 2, 0), len(axis) - count)
+    nodes = axis[first:first + count]
+    x = math.log(value)
+    weights = []
+    for node in nodes:
+        weight = 1.0
+        for other in nodes:
+            if other != node:
+                weight *= (x - math.log(other)) / (math.log(node) - math.log(other))
+        weights.append((node, weight))
+    return weights
+
+
+@dataclass(frozen=True)
+class Sized:
+    """One device size, blended from the grid fits around it."""
+    cores: list[tuple[Array, float]]
+    correction: Array
+    thermal: float
+
+    def current(self, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike,
+                dvt: ArrayLike = 0.0, dbeta: ArrayLike = 0.0) -> Array:
+        gate, drain, source = np.broadcast_arrays(np.asarray(vg, dtype=np.float64),
+                                                  np.asarray(vd, dtype=np.float64),
+                                                  np.asarray(vs, dtype=np.float64))
+        reverse = drain < source
+        low = np.where(reverse, drain, source)
+        vds = np.where(reverse, source, drain) - low
+        vgs = gate - low - np.asarray(dvt, dtype=np.float64)
+        log_current = correction(self.correction, vgs, vds, low)
+        for parameters, weight in self.cores:
+            value = core(parameters, vgs, vds, low, self.thermal)
+            log_current = log_current + weight * np.log(np.maximum(value, 1e-300))
+        magnitude = np.exp(log_current) * (1 + np.asarray(dbeta, dtype=np.float64))
+        magnitude = np.where(vds > 0, magnitude, 0.0)
+        return np.asarray(np.where(reverse, -magnitude, magnitude))
+
+
 @dataclass(frozen=True)
 class Model:
     kind: str
     corner: str
     temperature: float  # C
     fits: dict[tuple[float, float], SizeFit]
+    sized: dict[tuple[float, float], Sized] = field(default_factory=dict, compare=False, repr=False)
 
     @property
     def thermal(self) -> float:
         return BOLTZMANN_OVER_Q * (self.temperature + 273.15)
 
-    def _neighbours(self, width: float, length: float) -> list[tuple[SizeFit, float]]:
+    def device(self, width: float, length: float) -> Sized:
+        key = (round(width, 6), round(length, 6))
+        if key not in self.sized:
+            self.sized[key] = self._blend(*key)
+        return self.sized[key]
+
+    def _blend(self, width: float, length: float) -> Sized:
         widths = sorted({size[0] for size in self.fits})
         lengths = sorted({size[1] for size in self.fits})
-        if not (widths[0] - 1e-9 <= width <= widths[-1] + 1e-9 and lengths[0] - 1e-9 <= length <= lengths[-1] + 1e-9):
+        if not (widths[0] <= width <= widths[-1] and lengths[0] <= length <= lengths[-1]):
             raise FitError(f"{self.kind} {width}/{length} um lies outside the fitted sizes "
                            f"{widths[0]}-{widths[-1]} by {lengths[0]}-{lengths[-1]} um")
-        blend = []
-        for axis, value in ((widths, width), (lengths, length)):
-            upper = min(max(int(np.searchsorted(axis, value)), 1), len(axis) - 1)
-            low, high = axis[upper - 1], axis[upper]
-            t = math.log(value / low) / math.log(high / low)
-            blend.append(((low, 1 - t), (high, t)))
-        return [(self.fits[(w, l)], tw * tl) for w, tw in blend[0] for l, tl in blend[1] if tw * tl > 1e-12]
+        cores, blended = [], np.zeros(int(np.prod(_shape())))
+        for w, weight_w in _weights(widths, width):
+            for l, weight_l in _weights(lengths, length):
+                fit = self.fits[(w, l)]
+                cores.append((fit.core, weight_w * weight_l))
+                blended = blended + weight_w * weight_l * fit.correction
+        return Sized(cores, blended, self.thermal)
 
     def current(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike,
                 dvt: ArrayLike = 0.0, dbeta: ArrayLike = 0.0) -> Array:
         """Drain to source current in A. Voltages are taken from the bulk, and for the pmos
         from the bulk down, so both kinds conduct from drain to source when vd > vs."""
-        gate, drain, source = np.broadcast_arrays(np.asarray(vg, dtype=np.float64),
-                                                  np.asarray(vd, dtype=np.float64),
-                                                  np.asarray(vs, dtype=np.float64))
-        reverse = drain < source
-        low = np.where(reverse, drain, source)
-        high = np.where(reverse, source, drain)
-        vgs = gate - low - np.asarray(dvt, dtype=np.float64)
-        vds = high - low
-        log_current = np.zeros(np.broadcast(vgs, vds).shape)
-        for fit, weight in self._neighbours(width, length):
-            value = fit.current(vgs, vds, low + np.zeros_like(vds), self.thermal)
-            log_current = log_current + weight * np.log(np.maximum(value, 1e-30))
-        magnitude = np.exp(log_current) * (1 + np.asarray(dbeta, dtype=np.float64))
-        magnitude = np.where(vds > 0, magnitude, 0.0)
-        return np.asarray(np.where(reverse, -magnitude, magnitude))
+        return self.device(width, length).current(vg, vd, vs, dvt, dbeta)
 
 
 # MISMATCH
