@@ -30,7 +30,7 @@ def sweep(arguments: argparse.Namespace) -> int:
     workers = arguments.jobs or ngspice.workers()
     if arguments.per_point:
         seconds = devices.sweep_per_point(Path(arguments.out), chosen, workers)
-        runs = len(chosen) * len(devices.KINDS) * len(devices.sizes())
+        runs = len(chosen) * (len(devices.KINDS) * len(devices.sizes()) + len(devices.MISMATCH_SIZES))
     else:
         seconds = devices.sweep(Path(arguments.out), chosen, workers)
         runs = 2 * len(chosen)

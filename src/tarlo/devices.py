@@ -115,8 +115,9 @@ def read_sweep(folder: Path, corner: str, kinds: tuple[str, ...],
 
 def save(sweep: Sweep, path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
-    np.savez(path, sizes=np.array(sweep.sizes), vgs=sweep.vgs, vds=sweep.vds, vsb=sweep.vsb,
-             **{f"current_{kind}": value for kind, value in sweep.current.items()})
+    arrays: dict[str, Array] = {"sizes": np.array(sweep.sizes), "vgs": sweep.vgs, "vds": sweep.vds, "vsb": sweep.vsb}
+    arrays.update({f"current_{kind}": value for kind, value in sweep.current.items()})
+    np.savez(path, **arrays)  # type: ignore[arg-type]
 
 
 def load(path: Path, corner: str) -> Sweep:
@@ -136,7 +137,7 @@ def load(path: Path, corner: str) -> Sweep:
 
 
 # MISMATCH DECK
-def mismatch_deck(corner: ngspice.Corner) -> str:
+def mismatch_deck(corner: ngspice.Corner, chosen: tuple[tuple[float, float], ...] = MISMATCH_SIZES) -> str:
     # Every copy draws its own threshold, mobility, width and length from the kit's
     # mismatch library; copy 0 has mm_ok=0 and is the nominal device.
     seed = SEEDS[corner.name]
@@ -145,7 +146,7 @@ def mismatch_deck(corner: ngspice.Corner) -> str:
              "VG G 0 0", f"VD D 0 {MISMATCH_VDS:g}",
              "EGP GP 0 G 0 -1", "EDP DP 0 D 0 -1"]
     vectors = []
-    for index, (width, length) in enumerate(MISMATCH_SIZES):
+    for index, (width, length) in enumerate(chosen):
         size = f"w={_um(width)} l={_um(length)}"
         for copy in range(MISMATCH_COPIES + 1):
             nominal = " mm_ok=0" if copy == 0 else ""
@@ -184,8 +185,9 @@ def read_mismatch(folder: Path, corner: ngspice.Corner) -> Samples:
 
 def save_samples(samples: Samples, path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
-    np.savez(path, sizes=np.array(samples.sizes), vgs=samples.vgs, vdd=samples.vdd,
-             **{f"current_{kind}": value for kind, value in samples.current.items()})
+    arrays: dict[str, Array] = {"sizes": np.array(samples.sizes), "vgs": samples.vgs, "vdd": np.array(samples.vdd)}
+    arrays.update({f"current_{kind}": value for kind, value in samples.current.items()})
+    np.savez(path, **arrays)  # type: ignore[arg-type]
 
 
 def load_samples(path: Path, corner: str) -> Samples:
@@ -221,13 +223,15 @@ def sweep(out: Path, chosen_corners: list[ngspice.Corner], workers: int) -> floa
 
 
 def sweep_per_point(out: Path, chosen_corners: list[ngspice.Corner], workers: int) -> float:
-    """The same nominal sweeps with the library loaded again for every device and size."""
+    """The same sweeps with the library loaded again for every device and size, for timing."""
     start = time.monotonic()
     jobs = []
     for corner in chosen_corners:
         for kind in KINDS:
             for index, size in enumerate(sizes()):
                 jobs.append((sweep_deck(corner, (kind,), [size]), out / corner.name / f"{kind}_{index}"))
+        for index, size in enumerate(MISMATCH_SIZES):
+            jobs.append((mismatch_deck(corner, (size,)), out / corner.name / f"mismatch_{index}"))
     ngspice.run_all(jobs, workers)
     for corner in chosen_corners:
         for kind in KINDS:

@@ -153,7 +153,7 @@ def fit_size(sweep: devices.Sweep, kind: str, index: int, thermal: float) -> Siz
     target = np.log(simulated[positive] / base[positive])
     weight = simulated[positive] / (simulated[positive] + floor)
     basis = chebyshev.chebvander3d(*_box(vgs[positive], vds[positive], vsb[positive]), list(DEGREE))
-    coefficients = np.linalg.lstsq(basis * weight[:, None], target * weight, rcond=None)[0]
+    coefficients = np.asarray(np.linalg.lstsq(basis * weight[:, None], target * weight, rcond=None)[0], dtype=np.float64)
 
     fitted = SizeFit(width, length, p, coefficients, 0.0, 0.0, 0.0)
     errors = _errors(fitted.current(vgs, vds, vsb, thermal), simulated)
@@ -336,7 +336,10 @@ class Fits:
 def fit_corner(sweep: devices.Sweep, samples: devices.Samples, corner: ngspice.Corner) -> Fits:
     thermal = BOLTZMANN_OVER_Q * (corner.temperature + 273.15)
     grid = set(devices.grid_sizes())
-    models, mismatch, found, checks = {}, {}, {}, {}
+    models: dict[str, Model] = {}
+    mismatch: dict[str, Mismatch] = {}
+    found: dict[str, list[Spread]] = {}
+    checks: dict[str, list[tuple[float, float, float, float]]] = {}
     for kind in devices.KINDS:
         fits = {}
         for index, size in enumerate(sweep.sizes):
