@@ -20,7 +20,7 @@ def size_parameters(width: float, length: float) -> fit.Array:
 
 
 def grid_model(kind: str = "nmos") -> fit.Model:
-    fits = {size: fit.SizeFit(*size, size_parameters(*size), np.zeros(COEFFICIENTS), 0.0, 0.0, 0.0)
+    fits = {size: fit.SizeFit(*size, size_parameters(*size), np.zeros(COEFFICIENTS), 0.0, 0.0, 0.0, 0.0)
             for size in devices.grid_sizes()}
     return fit.Model(kind, "tt", 27.0, fits)
 

@@ -51,7 +51,7 @@ def test_a_deck_runs_in_its_own_folder(tmp_path: Path) -> None:
     log = ngspice.run("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\necho \"half = $&v(b)\"\n.endc\n.end\n",
                       tmp_path / "run")
     assert ngspice.figures(log, ("half",)) == {"half": 0.5}
-    assert (tmp_path / "run" / ".spiceinit").is_file()
+    assert (tmp_path / "run" / ".spiceinit").read_text().endswith("osdi'\nset num_threads=1\n")
 
 
 def test_a_deck_with_an_error_fails(tmp_path: Path) -> None:
@@ -62,4 +62,10 @@ def test_a_deck_with_an_error_fails(tmp_path: Path) -> None:
 def test_no_ngspice_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SpiceError, match="not on PATH"):
+        ngspice.run("empty\n.end\n", tmp_path / "run")
+
+
+def test_no_kit_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(ngspice.SpiceError, match="init file"):
         ngspice.run("empty\n.end\n", tmp_path / "run")

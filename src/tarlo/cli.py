@@ -47,12 +47,19 @@ def fit_sweeps(arguments: argparse.Namespace) -> int:
                                devices.load_samples(folder / "mismatch.npz", corner.name), corner)
         fit.path_for(out, corner.name).write_text(fit.dump(found, f"{folder}"))
         for kind, model in found.models.items():
-            worst = max(model.fits.values(), key=lambda size: size.error_rms_pct)
+            sizes = list(model.fits.values())
+            worst = max(sizes, key=lambda size: size.error_rms_pct)
+            largest = max(size.error_max_pct for size in sizes)
+            core_alone = max(size.core_rms_pct for size in sizes)
+            leakage = max(size.leakage_rms_decades for size in sizes)
             checks = max(rms for _, _, rms, _ in found.checks[kind])
+            checks_largest = max(largest for _, _, _, largest in found.checks[kind])
             match = found.mismatch[kind]
-            print(f"{corner.name} {kind}: worst rms error {worst.error_rms_pct:.2f}% at "
-                  f"{worst.width}/{worst.length}, off-grid {checks:.2f}%, "
-                  f"A_vt {match.vt_mv_um:.2f} mV um, A_beta {match.beta['area']:.2f} % um")
+            print(f"{corner.name} {kind}: rms error at worst {worst.error_rms_pct:.2f}% ({worst.width}/{worst.length}), "
+                  f"largest {largest:.1f}%, core alone {core_alone:.2f}%, leakage {leakage:.2f} decades; "
+                  f"off-grid rms {checks:.2f}%, largest {checks_largest:.1f}%; "
+                  f"A_vt {match.vt_mv_um:.2f} mV um, beta {match.beta['area']:.2f} % um, "
+                  f"{match.beta['width']:.2f} nm, {match.beta['length']:.2f} nm")
     return 0
 
 

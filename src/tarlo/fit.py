@@ -74,6 +74,7 @@ class SizeFit:
     error_rms_pct: float
     error_max_pct: float
     leakage_rms_decades: float
+    core_rms_pct: float  # the core equation alone, for comparison
 
     def current(self, vgs: Array, vds: Array, vsb: Array, thermal: float) -> Array:
         return core(self.core, vgs, vds, vsb, thermal) * np.exp(correction(self.correction, vgs, vds, vsb))
@@ -155,9 +156,10 @@ def fit_size(sweep: devices.Sweep, kind: str, index: int, thermal: float) -> Siz
     basis = chebyshev.chebvander3d(*_box(vgs[positive], vds[positive], vsb[positive]), list(DEGREE))
     coefficients = np.asarray(np.linalg.lstsq(basis * weight[:, None], target * weight, rcond=None)[0], dtype=np.float64)
 
-    fitted = SizeFit(width, length, p, coefficients, 0.0, 0.0, 0.0)
+    fitted = SizeFit(width, length, p, coefficients, 0.0, 0.0, 0.0, 0.0)
     errors = _errors(fitted.current(vgs, vds, vsb, thermal), simulated)
-    return SizeFit(width, length, p, coefficients, *errors)
+    core_rms = _errors(base, simulated)[0]
+    return SizeFit(width, length, p, coefficients, *errors, core_rms)
 
 
 # MODEL
@@ -392,6 +394,7 @@ def dump(fits: Fits, source: str) -> str:
             lines += ["", f"[[{kind}.size]]", f"w = {fit.width:g}", f"l = {fit.length:g}",
                       f"error_rms_pct = {fit.error_rms_pct:.3g}", f"error_max_pct = {fit.error_max_pct:.3g}",
                       f"leakage_rms_decades = {fit.leakage_rms_decades:.3g}",
+                      f"core_rms_pct = {fit.core_rms_pct:.3g}",
                       f"core = {_floats(fit.core)}", f"correction = {_floats(fit.correction)}"]
     return "\n".join(lines) + "\n"
 
@@ -444,7 +447,8 @@ def load(folder: Path, corner: str) -> tuple[ngspice.Corner, dict[str, Model], d
             fits[size] = SizeFit(size[0], size[1], _vector(entry, "core", len(CORE), at),
                                  _vector(entry, "correction", count, at),
                                  float(_get(entry, "error_rms_pct", at)), float(_get(entry, "error_max_pct", at)),
-                                 float(_get(entry, "leakage_rms_decades", at)))
+                                 float(_get(entry, "leakage_rms_decades", at)),
+                                 float(_get(entry, "core_rms_pct", at)))
         if set(fits) != set(devices.grid_sizes()):
             raise FitError(f"{where}: {kind} does not hold every size of the grid")
         models[kind] = Model(kind, corner, found.temperature, fits)

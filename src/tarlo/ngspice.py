@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -59,7 +58,13 @@ def model_library(corner: Corner, mismatch: bool = False) -> str:
 def run(deck: str, folder: Path, name: str = "run") -> str:
     """Run one deck in its own folder with one thread; return the log."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(rules.pdk_root() / rules.KIT / SPICEINIT, folder / ".spiceinit")
+    # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, so the run's own
+    # copy of the kit's init file holds it to one
+    try:
+        kit_init = (rules.pdk_root() / rules.KIT / SPICEINIT).read_text()
+    except OSError as error:
+        raise SpiceError(f"the kit's ngspice init file: {error}") from None
+    (folder / ".spiceinit").write_text(kit_init.rstrip("\n") + "\nset num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=rules.KIT, PDK_ROOT=str(rules.pdk_root()))
