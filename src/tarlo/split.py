@@ -1,0 +1,736 @@
+import argparse
+import math
+import sys
+import time
+from collections.abc import Mapping, Sequence
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Protocol
+
+import numpy as np
+from numpy.typing import ArrayLike, NDArray
+
+from tarlo import compare, fit, ngspice
+from tarlo.record import NMOS, Device, Record, RecordError
+from tarlo.record import load as load_record
+
+Array = NDArray[np.float64]
+Indices = NDArray[np.int64]
+
+ROWS = 16
+EDGE = 20e-12  # s, word-line rise and fall
+STEP = 5e-12  # s, largest bitline integration step
+EDGE_REFINEMENT = 5  # steps on a word-line edge are this much shorter
+SENSE_MARGIN = 100e-12  # s, from the end of the slowest nominal pulse to SE
+COMMON_MODE_FLOOR = 0.2  # V, 9/7 words at SE
+DESIGN_CAPACITANCE = 100e-15  # F a line
+INVERTER = {"nmos": (0.30, 0.13), "pmos": (0.60, 0.13)}  # um, replica trip inverter
+
+# STACK TABLES
+BISECTIONS = 24
+GATE_POINTS = 28
+LINE_POINTS = 55
+TERMS = 5  # current, then its slopes to dvt and dbeta of RA and of RD
+RISE_STEPS = 40
+DISCHARGE_POINTS = 257
+
+# MULTIPLE SEARCH
+MULTIPLE_WINDOW = (0.01, 1.0)  # first geometric scan, widened tenfold upward while every candidate passes
+MULTIPLE_CEILING = 100.0
+MULTIPLE_CANDIDATES = 1025
+MULTIPLE_TOLERANCE = 1e-6  # relative
+
+# COMPARISON
+PREDICTION_SAMPLES = 4000
+PREDICTION_SEED = 20231
+SPICE_SAMPLES = 40
+SPLIT_CORNER = "sf_cold"
+STACK_CORNER = "tt"
+STACK_SEED = 7
+
+
+class SplitError(ValueError):
+    pass
+
+
+class Transistor(Protocol):
+    def current(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike,
+                dvt: ArrayLike = 0.0, dbeta: ArrayLike = 0.0) -> Array: ...
+
+
+class Spread(Protocol):
+    def sigma_vt(self, width: float, length: float) -> float: ...
+
+    def sigma_beta(self, width: float, length: float) -> float: ...
+
+
+Fits = tuple[ngspice.Corner, Mapping[str, Transistor], Mapping[str, Spread]]
+
+
+# READ STACK
+def stack_current(models: Mapping[str, Transistor], ra: Device, rd: Device, v_line: ArrayLike, vdd: float, *,
+                  word: ArrayLike | None = None, stored: ArrayLike | None = None,
+                  dvt_ra: ArrayLike = 0.0, dbeta_ra: ArrayLike = 0.0,
+                  dvt_rd: ArrayLike = 0.0, dbeta_rd: ArrayLike = 0.0) -> Array:
+    """Current from the line into the stack in A; the word line and the stored node default to VDD."""
+    nmos = models["nmos"]
+    gate_ra = np.asarray(vdd if word is None else word, dtype=np.float64)
+    gate_rd = np.asarray(vdd if stored is None else stored, dtype=np.float64)
+    line = np.asarray(v_line, dtype=np.float64)
+    shape = np.broadcast_shapes(line.shape, gate_ra.shape, gate_rd.shape, np.shape(dvt_ra), np.shape(dbeta_ra),
+                                np.shape(dvt_rd), np.shape(dbeta_rd))
+    low = np.zeros(shape)
+    high = np.broadcast_to(np.maximum(line, 0.0), shape).copy()
+
+    # The access device falls and the driver rises with the middle node, so the sign of
+    # their difference brackets the node.
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        excess = (nmos.current(ra.w, ra.l, gate_ra, line, middle, dvt_ra, dbeta_ra)
+                  - nmos.current(rd.w, rd.l, gate_rd, middle, 0.0, dvt_rd, dbeta_rd))
+        low = np.where(excess > 0, middle, low)
+        high = np.where(excess > 0, high, middle)
+    return nmos.current(rd.w, rd.l, gate_rd, (low + high) / 2, 0.0, dvt_rd, dbeta_rd)
+
+
+def sigmas(spread: Spread, ra: Device, rd: Device) -> Array:
+    return np.array([spread.sigma_vt(ra.w, ra.l), spread.sigma_beta(ra.w, ra.l),
+                     spread.sigma_vt(rd.w, rd.l), spread.sigma_beta(rd.w, rd.l)])
+
+
+@dataclass(frozen=True)
+class StackCurrent:
+    corner: str
+    nominal: float  # A
+    mean: float
+    sigma: float
+    samples: int
+
+
+def stack_spread(record: Record, fits: Fits, samples: int, seed: int) -> StackCurrent:
+    """RA_Q over RD_Q with RWL, Q and RBL at VDD, solved exactly for every sample."""
+    corner, models, mismatch = fits
+    ra, rd = record.bitcell.RA_Q, record.bitcell.RD_Q
+    if samples < 2:
+        raise SplitError(f"{samples} samples give no sigma")
+    spread = np.random.default_rng(seed).standard_normal((4, samples)) * sigmas(mismatch["nmos"], ra, rd)[:, None]
+    nominal = float(stack_current(models, ra, rd, corner.vdd, corner.vdd)[()])
+    found = stack_current(models, ra, rd, corner.vdd, corner.vdd, dvt_ra=spread[0], dbeta_ra=spread[1],
+                          dvt_rd=spread[2], dbeta_rd=spread[3])
+    return StackCurrent(corner.name, nominal, float(np.mean(found)), float(np.std(found, ddof=1)), samples)
+
+
+# COLUMN
+@dataclass(frozen=True)
+class ReadColumn:
+    corner: ngspice.Corner
+    tables: Array  # A, [term, set, gate, line], set = 2 * side + (0 driver on, 1 driver off)
+    sigmas: Array  # [side, term - 1]
+    trip: float  # V, replica inverter
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
+
+    def current(self, sets: Indices | int, gate: Array, line: Array, weights: Array) -> Array:
+        """Current of stacks or groups of stacks in A; weights are [term, ...], count first."""
+        terms = _lookup(self.tables, self.vdd, sets, gate, line)
+
+        # Linear slopes can take a leaking group below zero a few sigma out, and a stack
+        # never charges its line, so the current is held at zero or above.
+        return np.asarray(np.maximum((terms * weights).sum(axis=0), 0.0))
+
+
+def trip_point(models: Mapping[str, Transistor], vdd: float) -> float:
+    """Input of the replica inverter at which its output equals its input."""
+    low, high = 0.0, vdd
+    (wn, ln), (wp, lp) = INVERTER["nmos"], INVERTER["pmos"]
+    for _ in range(2 * BISECTIONS):
+        middle = (low + high) / 2
+        pull_down = float(models["nmos"].current(wn, ln, middle, middle, 0.0)[()])
+        pull_up = float(models["pmos"].current(wp, lp, vdd - middle, vdd - middle, 0.0)[()])
+        low, high = (low, middle) if pull_down > pull_up else (middle, high)
+    return (low + high) / 2
+
+
+def _table(models: Mapping[str, Transistor], ra: Device, rd: Device, deltas: Array, vdd: float) -> Array:
+    # Slopes are secants over plus and minus one sigma, so they hold the curvature that a
+    # sample near one sigma sees. Both driver states are solved in the same call.
+    gate = np.linspace(0.0, vdd, GATE_POINTS)[:, None]
+    line = np.linspace(0.0, vdd, LINE_POINTS)[None, :]
+    shifts = np.zeros((2 * len(deltas) + 1, len(deltas)))
+    for index, delta in enumerate(deltas):
+        shifts[1 + 2 * index, index] = delta
+        shifts[2 + 2 * index, index] = -delta
+    shifts = np.concatenate([shifts, shifts])
+    stored = np.repeat([vdd, 0.0], len(shifts) // 2)[:, None, None]
+    shift = shifts[:, :, None, None]
+    found = stack_current(models, ra, rd, line[None], vdd, word=gate[None], stored=stored,
+                          dvt_ra=shift[:, 0], dbeta_ra=shift[:, 1], dvt_rd=shift[:, 2], dbeta_rd=shift[:, 3])
+    found = found.reshape(2, -1, GATE_POINTS, LINE_POINTS)
+    slopes = (found[:, 1::2] - found[:, 2::2]) / (2 * deltas[None, :, None, None])
+    return np.ascontiguousarray(np.moveaxis(np.concatenate([found[:, :1], slopes], axis=1), 0, 1))
+
+
+def _sizes(pair: tuple[Device, Device]) -> tuple[float, ...]:
+    return tuple(size for device in pair for size in (device.w, device.l))
+
+
+def read_column(record: Record, fits: Fits) -> ReadColumn:
+    corner, models, mismatch = fits
+    bitcell = record.bitcell
+    sides = ((bitcell.RA_Q, bitcell.RD_Q), (bitcell.RA_QB, bitcell.RD_QB))
+    spreads = np.stack([sigmas(mismatch["nmos"], ra, rd) for ra, rd in sides])
+    tables = [_table(models, *sides[0], spreads[0], corner.vdd)]
+    if _sizes(sides[1]) == _sizes(sides[0]):
+        tables.append(tables[0])
+    else:
+        tables.append(_table(models, *sides[1], spreads[1], corner.vdd))
+    return ReadColumn(corner, np.concatenate(tables, axis=1), spreads, trip_point(models, corner.vdd))
+
+
+def _lookup(tables: Array, vdd: float, sets: Indices | int, gate: Array, line: Array) -> Array:
+    """Bilinear reading of every term at each (set, gate, line); gives [term, ...]."""
+    gates, lines = tables.shape[2:]
+    g = np.clip(gate * ((gates - 1) / vdd), 0.0, gates - 1.0)
+    x = np.clip(line * ((lines - 1) / vdd), 0.0, lines - 1.0)
+    g0 = np.minimum(g.astype(np.int64), gates - 2)
+    x0 = np.minimum(x.astype(np.int64), lines - 2)
+    fg = g - g0
+    fx = x - x0
+    flat = tables.reshape(TERMS, -1)
+    base = (sets * gates + g0) * lines + x0
+    low = np.take(flat, base, axis=1) * (1 - fg) + np.take(flat, base + lines, axis=1) * fg
+    high = np.take(flat, base + 1, axis=1) * (1 - fg) + np.take(flat, base + lines + 1, axis=1) * fg
+    return np.asarray(low * (1 - fx) + high * fx)
+
+
+# WORDS
+@dataclass(frozen=True)
+class Word:
+    name: str
+    stored: tuple[int, ...]  # Q of each row
+    selected: tuple[bool, ...]
+
+    def __post_init__(self) -> None:
+        if len(self.stored) != ROWS or len(self.selected) != ROWS:
+            raise SplitError(f"word {self.name}: {ROWS} rows needed")
+        if self.ones == self.zeros:
+            raise SplitError(f"word {self.name}: ones and zeros tie, so no line is expected lower")
+
+    @property
+    def ones(self) -> int:
+        return sum(bit for bit, chosen in zip(self.stored, self.selected) if chosen)
+
+    @property
+    def zeros(self) -> int:
+        return sum(1 - bit for bit, chosen in zip(self.stored, self.selected) if chosen)
+
+    @property
+    def sign(self) -> int:
+        """+1 when RBL should be the lower line."""
+        return 1 if self.ones > self.zeros else -1
+
+
+def _word(name: str, ones: int, zeros: int) -> Word:
+    # In a 15-row word the unselected row stores the value whose stack sits on the losing line.
+    spare = ROWS - ones - zeros
+    leak = 0 if ones > zeros else 1
+    return Word(name, (1,) * ones + (0,) * zeros + (leak,) * spare, (True,) * (ones + zeros) + (False,) * spare)
+
+
+SPLIT_WORDS = (_word("eight_ones", 8, 7), _word("seven_ones", 7, 8))
+MAJORITY_WORDS = (_word("nine_ones", 9, 7), _word("seven_of_sixteen", 7, 9))
+
+
+def figure(word: Word, lines: Array) -> Array:
+    """Expected higher line minus expected lower line, negative for a swapped sense."""
+    return np.asarray(word.sign * (lines[..., 1, :] - lines[..., 0, :]))
+
+
+# BITLINE TRANSIENT
+@dataclass(frozen=True)
+class _Groups:
+    line: Indices  # [group], flat index of word and line
+    table: Indices
+    selected: NDArray[np.bool_]
+    weights: Array  # [term, group, sample], stack count then summed mismatch terms
+
+
+def _groups(words: Sequence[Word], mismatch: Array) -> _Groups:
+    # Stacks on one line that share a word line and a driver state add to one group;
+    # their mismatch terms add, because the table is linear in them.
+    line, table, selected, weights = [], [], [], []
+    samples = mismatch.shape[0]
+    for number, word in enumerate(words):
+        for side in (0, 1):
+            found: dict[tuple[bool, int], list[int]] = {}
+            for row in range(ROWS):
+                on = word.stored[row] == (1 if side == 0 else 0)
+                found.setdefault((word.selected[row], 2 * side + (0 if on else 1)), []).append(row)
+            for (chosen, index), rows in sorted(found.items()):
+                line.append(2 * number + side)
+                table.append(index)
+                selected.append(chosen)
+                terms = mismatch[:, rows, side, :].sum(axis=1)
+                weights.append(np.concatenate([np.full((1, samples), float(len(rows))), terms.T]))
+    return _Groups(np.array(line), np.array(table), np.array(selected), np.stack(weights, axis=1))
+
+
+def _pulse(vdd: float, time_s: Array, fall: Array, edge: float) -> Array:
+    return np.asarray(vdd * np.clip(np.minimum(time_s, fall + edge - time_s) / edge, 0.0, 1.0))
+
+
+def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, imbalance: float,
+               fall: ArrayLike, sense: ArrayLike, mismatch: Array, edge: float = EDGE,
+               step: float = STEP) -> Array:
+    """RBL and RBLB at SE, [word, line, sample], by the explicit midpoint rule.
+
+    The word line of the selected rows rises over one edge from 0 and starts to fall at
+    `fall`. Each sample steps from kink to kink of its own word line and on to its own SE
+    time, in equal steps of at most `step` (a fifth of it on the edges), so the steps of
+    one sample do not depend on the others. Mismatch is [sample, row, side, term] in V
+    and fractions.
+    """
+    samples = mismatch.shape[0]
+    fall_s = np.broadcast_to(np.asarray(fall, dtype=np.float64), (samples,))
+    sense_s = np.broadcast_to(np.asarray(sense, dtype=np.float64), (samples,))
+    if np.any(sense_s <= 0) or step <= 0 or edge <= 0:
+        raise SplitError("SE time, step and edge must be positive")
+    groups = _groups(words, mismatch)
+    count = 2 * len(words)
+    starts = np.searchsorted(groups.line, np.arange(count))
+    farads = capacitance * np.tile([1 + imbalance / 2, 1 - imbalance / 2], len(words))[:, None]
+    vdd = column.vdd
+
+    def slope(time_s: Array, lines: Array) -> Array:
+        gate = np.where(groups.selected[:, None], _pulse(vdd, time_s, fall_s, edge)[None, :], 0.0)
+        current = column.current(groups.table[:, None], gate, lines[groups.line], groups.weights)
+        return np.asarray(-np.add.reduceat(current, starts, axis=0) / farads)
+
+    # PHASES
+    # A runt pulse (fall before the end of the rise) peaks halfway, so its flat top has no length.
+    peak = (fall_s + edge) / 2
+    kinks = np.stack([np.zeros(samples), np.minimum(edge, peak), np.maximum(fall_s, peak), fall_s + edge, sense_s])
+    kinks = np.minimum(kinks, sense_s)
+    lengths = np.diff(kinks, axis=0)
+    sizes = np.array([step / EDGE_REFINEMENT, step, step / EDGE_REFINEMENT, step])[:, None]
+    counts = np.ceil(lengths / sizes - 1e-9)
+    widths = np.divide(lengths, counts, out=np.zeros_like(lengths), where=counts > 0)
+    ends = np.cumsum(counts, axis=0)
+    sample_index = np.arange(samples)
+
+    lines = np.full((count, samples), vdd)
+    for number in range(int(np.max(ends[-1]))):
+        phase = np.minimum((number >= ends).sum(axis=0), 3)
+        done = np.where(phase > 0, ends[phase - 1, sample_index], 0.0)
+        dt = widths[phase, sample_index]
+        now = kinks[phase, sample_index] + (number - done) * dt
+        taken = np.where(number < ends[-1], dt, 0.0)
+        half = lines + 0.5 * taken * slope(now, lines)
+        lines = lines + taken * slope(now + 0.5 * dt, half)
+    return lines.reshape(len(words), 2, samples)
+
+
+# REPLICA
+def replica_pulse(column: ReadColumn, capacitance: ArrayLike, mismatch: Array, edge: float = EDGE) -> Array:
+    """Time from RWL rising at which the replica line crosses the inverter trip point, [sample].
+
+    The replica's word line follows the RWL edge. Once it is at VDD the discharge time
+    is the integral of C / I over the line voltage.
+    """
+    samples = mismatch.shape[0]
+    farads = np.broadcast_to(np.asarray(capacitance, dtype=np.float64), (samples,))
+    weights = np.concatenate([np.ones((1, samples)), mismatch.T])
+    vdd, trip = column.vdd, column.trip
+
+    def current(gate: float, line: Array) -> Array:
+        spread = weights.reshape(TERMS, samples, *(1,) * (line.ndim - 1))
+        return column.current(0, np.full(line.shape, gate), line, spread)
+
+    # RISING EDGE
+    dt = edge / RISE_STEPS
+    line = np.full(samples, vdd)
+    crossed = np.full(samples, np.nan)
+    for number in range(RISE_STEPS):
+        now = number * dt
+        half = line - 0.5 * dt * current(vdd * now / edge, line) / farads
+        after = line - dt * current(vdd * (now + 0.5 * dt) / edge, half) / farads
+        new = np.isnan(crossed) & (after <= trip)
+        crossed[new] = now + dt * (line[new] - trip) / (line[new] - after[new])
+        line = after
+
+    # DISCHARGE AT VDD
+    fraction = np.linspace(0.0, 1.0, DISCHARGE_POINTS)[None, :]
+    drawn = current(vdd, trip + (line[:, None] - trip) * fraction)
+    rest = np.isnan(crossed)
+    if np.any(drawn[rest] <= 0):
+        raise SplitError(f"{column.corner.name}: the replica stack draws no current above the trip point "
+                         f"{trip:.3f} V, so the pulse never ends")
+    inverse = 1 / drawn[rest]
+    span = (line[rest] - trip) / (DISCHARGE_POINTS - 1)
+    crossed[rest] = edge + farads[rest] * span * (inverse.sum(axis=1) - 0.5 * (inverse[:, 0] + inverse[:, -1]))
+    return crossed
+
+
+# TIMING
+@dataclass(frozen=True)
+class Timing:
+    multiple: float  # replica line over bitline capacitance
+    limiting: str  # corner whose 9/7 common mode set the multiple
+    pulses: dict[str, float]  # s, nominal, from RWL rising to the start of the fall
+    sense: float  # s, SE after RWL at every corner
+
+
+def sense_time(pulses: Array, edge: float = EDGE) -> Array:
+    """SE follows the slowest nominal pulse of the corners by its fall edge and a fixed margin."""
+    return np.asarray(np.max(pulses, axis=0) + edge + SENSE_MARGIN)
+
+
+def _nominal(words: int) -> Array:
+    return np.zeros((words, ROWS, 2, 4))
+
+
+def _majority(columns: Mapping[str, ReadColumn], multiples: Array, capacitance: float, imbalance: float,
+              edge: float, step: float) -> tuple[Array, Array, Array]:
+    """Pulses [corner, k], SE [k] and the lower 9/7 common mode [corner, k], all nominal."""
+    pulses = np.stack([replica_pulse(column, multiples * capacitance, np.zeros((multiples.size, 4)), edge)
+                       for column in columns.values()])
+    sense = sense_time(pulses, edge)
+    modes = []
+    for index, column in enumerate(columns.values()):
+        lines = read_lines(column, MAJORITY_WORDS, capacitance, imbalance, pulses[index], sense,
+                           _nominal(multiples.size), edge, step)
+        modes.append(np.min(lines.mean(axis=1), axis=0))
+    return pulses, sense, np.stack(modes)
+
+
+def majority_common_mode(columns: Mapping[str, ReadColumn], multiple: float, capacitance: float,
+                         imbalance: float = 0.0, edge: float = EDGE, step: float = STEP) -> dict[str, float]:
+    """Lower common mode of the 9/7 and 7/9 words at SE by corner, nominal, in V."""
+    modes = _majority(columns, np.array([multiple]), capacitance, imbalance, edge, step)[2]
+    return {name: float(modes[index, 0]) for index, name in enumerate(columns)}
+
+
+def choose_timing(columns: Mapping[str, ReadColumn], capacitance: float, imbalance: float = 0.0,
+                  edge: float = EDGE, step: float = STEP) -> Timing:
+    if not columns:
+        raise SplitError("no corner to time the pulse at")
+
+    # Geometric scans bracket the crossing, then linear scans narrow it. A long window is
+    # only scanned when the short one passes throughout, because its SE time sets the steps.
+    floor_mv = COMMON_MODE_FLOOR * 1e3
+    low, high = MULTIPLE_WINDOW
+    multiples = np.geomspace(low, high, MULTIPLE_CANDIDATES // 16 + 1)
+    while True:
+        worst = _majority(columns, multiples, capacitance, imbalance, edge, step)[2].min(axis=0)
+        passing = worst >= COMMON_MODE_FLOOR
+        if not passing[0]:
+            raise SplitError(f"the 9/7 common mode is {worst[0] * 1e3:.1f} mV at a replica multiple of "
+                             f"{multiples[0]:.6g}, under {floor_mv:.0f} mV")
+        if np.all(passing):
+            if multiples[-1] >= MULTIPLE_CEILING:
+                raise SplitError(f"the 9/7 common mode stays at or above {floor_mv:.0f} mV up to a replica "
+                                 f"multiple of {multiples[-1]:.6g}")
+            multiples = np.geomspace(multiples[-1], 10 * multiples[-1], multiples.size)
+            continue
+        last = int(np.argmin(passing)) - 1
+        low, high = float(multiples[last]), float(multiples[last + 1])
+        if high - low <= MULTIPLE_TOLERANCE * low:
+            break
+        multiples = np.linspace(low, high, MULTIPLE_CANDIDATES)
+
+    pulses, sense, modes = _majority(columns, np.array([low]), capacitance, imbalance, edge, step)
+    limiting = list(columns)[int(np.argmin(modes[:, 0]))]
+    return Timing(low, limiting, {name: float(pulses[index, 0]) for index, name in enumerate(columns)},
+                  float(sense[0]))
+
+
+# SPLIT UNDER MISMATCH
+@dataclass(frozen=True)
+class CornerSplit:
+    corner: str
+    pulse: float  # s, nominal
+    pulse_sigma: float  # s, over samples, zero for a fixed pulse
+    sense: float  # s
+    nominal: float  # V, smaller of the two split words
+    nominal_words: tuple[float, float]  # V, eight ones and seven ones
+    majority_common_mode: float  # V, lower of the 9/7 and 7/9 words, nominal
+    common_mode: float  # V, lower of the split words at SE, nominal
+    common_mode_worst: float  # V, over samples
+    mean: float  # V
+    sigma: float
+    worst: float
+    floor: float  # mean minus 3 sigma
+
+
+@dataclass(frozen=True)
+class Split:
+    capacitance: float  # F a line
+    imbalance: float  # (RBL - RBLB) over the mean
+    samples: int
+    seed: int
+    replica: bool  # False: every sample takes the nominal pulse
+    timing: Timing
+    corners: dict[str, CornerSplit]
+
+
+def draw(samples: int, seed: int) -> tuple[Array, Array]:
+    """Standard normal terms of the 32 cell stacks [sample, row, side, term] and of the replica."""
+    values = np.random.default_rng(seed).standard_normal((samples, ROWS * 2 * 4 + 4))
+    return values[:, :-4].reshape(samples, ROWS, 2, 4), values[:, -4:]
+
+
+def split(record: Record, fits_by_corner: Mapping[str, Fits], capacitance: float, samples: int, seed: int, *,
+          imbalance: float = 0.0, edge: float = EDGE, step: float = STEP, timing: Timing | None = None,
+          replica: bool = True) -> Split:
+    """The one-count split at every corner of the fits; with no timing given, k is chosen first."""
+    columns = {name: read_column(record, fits) for name, fits in fits_by_corner.items()}
+    return split_columns(columns, capacitance, samples, seed, imbalance=imbalance, edge=edge, step=step,
+                         timing=timing, replica=replica)
+
+
+def split_columns(columns: Mapping[str, ReadColumn], capacitance: float, samples: int, seed: int, *,
+                  imbalance: float = 0.0, edge: float = EDGE, step: float = STEP, timing: Timing | None = None,
+                  replica: bool = True) -> Split:
+    if samples < 2:
+        raise SplitError(f"{samples} samples give no sigma")
+    if not 0 < capacitance:
+        raise SplitError(f"line capacitance {capacitance!r} F is not positive")
+    if timing is None:
+        timing = choose_timing(columns, capacitance, imbalance, edge, step)
+    missing = [name for name in columns if name not in timing.pulses]
+    if missing:
+        raise SplitError(f"the timing has no pulse at {missing[0]}")
+    cells, replicas = draw(samples, seed)
+
+    found = {}
+    for name, column in columns.items():
+        nominal_pulse = timing.pulses[name]
+        if replica:
+            pulse = replica_pulse(column, timing.multiple * capacitance, replicas * column.sigmas[0], edge)
+        else:
+            pulse = np.full(samples, nominal_pulse)
+        spread = cells * column.sigmas[None, None, :, :]
+        lines = read_lines(column, SPLIT_WORDS, capacitance, imbalance, pulse, timing.sense, spread, edge, step)
+        both = np.stack([figure(word, lines[index]) for index, word in enumerate(SPLIT_WORDS)])
+        figures = both.min(axis=0)
+        modes = lines.mean(axis=1).min(axis=0)
+
+        nominal = read_lines(column, SPLIT_WORDS + MAJORITY_WORDS, capacitance, imbalance, nominal_pulse,
+                             timing.sense, _nominal(1), edge, step)
+        words = tuple(float(figure(word, nominal[index])[0]) for index, word in enumerate(SPLIT_WORDS))
+        mean, sigma = float(np.mean(figures)), float(np.std(figures, ddof=1))
+        spread_s = float(np.std(pulse, ddof=1)) if replica else 0.0
+        found[name] = CornerSplit(name, nominal_pulse, spread_s, timing.sense,
+                                  min(words), (words[0], words[1]), float(nominal[2:].mean(axis=1).min()),
+                                  float(nominal[:2].mean(axis=1).min()), float(np.min(modes)),
+                                  mean, sigma, float(np.min(figures)), mean - 3 * sigma)
+    return Split(capacitance, imbalance, samples, seed, replica, timing, found)
+
+
+# NGSPICE DECKS
+# The kit's .spiceinit leaves ngspice at its default of two OpenMP threads, whatever
+# OMP_NUM_THREADS says, and two such runs on two cores spin against each other and take
+# twenty times as long, so every deck sets one thread itself.
+CONTROL = (".control", "set num_threads=1", "option numdgt=10")
+
+
+def _device(name: str, drain: str, gate: str, source: str, device: Device) -> str:
+    fingers = f" ng={device.fingers}" if device.fingers > 1 else ""
+    return f"X{name} {drain} {gate} {source} 0 {NMOS} w={device.w:g}u l={device.l:g}u{fingers}"
+
+
+def _ps(seconds: float) -> str:
+    return f"{seconds * 1e12:.4f}p"
+
+
+def split_deck(record: Record, corner: ngspice.Corner, capacitance: float, pulse: float, sense: float,
+               seed: int | None, edge: float = EDGE) -> str:
+    """Both split words on the 16 read stacks with ideal lines, one mismatch sample (seed None: nominal)."""
+    bitcell = record.bitcell
+    vdd = corner.vdd
+    first, second = SPLIT_WORDS
+    changed = [row for row in range(ROWS) if first.stored[row] != second.stored[row]]
+    title = f"one-count split at {corner.name}" + (f", sample {seed}" if seed is not None else ", nominal")
+    lines = [title, ngspice.model_library(corner, mismatch=seed is not None).rstrip()]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [".param " + " ".join(f"q{row}={first.stored[row]}" for row in changed),
+              f"VRWL RWL 0 PWL(0 0 {_ps(edge)} {vdd:g} {_ps(pulse)} {vdd:g} {_ps(pulse + edge)} 0)"]
+    for row in range(ROWS):
+        value = f"{{{vdd:g}*q{row}}}" if row in changed else f"{vdd * first.stored[row]:g}"
+        complement = f"{{{vdd:g}*(1-q{row})}}" if row in changed else f"{vdd * (1 - first.stored[row]):g}"
+        gate = "RWL" if first.selected[row] else "0"
+        lines += [f"VQ{row} Q{row} 0 {value}", f"VQB{row} QB{row} 0 {complement}",
+                  _device(f"RA_Q{row}", "RBL", gate, f"SQ{row}", bitcell.RA_Q),
+                  _device(f"RD_Q{row}", f"SQ{row}", f"Q{row}", "0", bitcell.RD_Q),
+                  _device(f"RA_QB{row}", "RBLB", gate, f"SQB{row}", bitcell.RA_QB),
+                  _device(f"RD_QB{row}", f"SQB{row}", f"QB{row}", "0", bitcell.RD_QB)]
+    lines += [f"CRBL RBL 0 {capacitance * 1e15:g}f", f"CRBLB RBLB 0 {capacitance * 1e15:g}f",
+              f".ic v(RBL)={vdd:g} v(RBLB)={vdd:g}",
+              *CONTROL]
+    for number, word in enumerate(SPLIT_WORDS):
+        if number:
+            lines += [f"alterparam q{row}={word.stored[row]}" for row in changed] + ["reset"]
+        lines += [f"tran 1p {_ps(sense)}", "let last = length(time) - 1",
+                  f"let rbl_{word.name} = v(RBL)[last]", f"let rblb_{word.name} = v(RBLB)[last]",
+                  f"print rbl_{word.name}", f"print rblb_{word.name}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def split_names() -> tuple[str, ...]:
+    return tuple(f"{line}_{word.name}" for word in SPLIT_WORDS for line in ("rbl", "rblb"))
+
+
+def split_sample(log: str) -> float:
+    """The smaller signed figure of the two split words in one sample's log, in V."""
+    found = ngspice.figures(log, split_names())
+    return min(word.sign * (found[f"rblb_{word.name}"] - found[f"rbl_{word.name}"]) for word in SPLIT_WORDS)
+
+
+def stack_deck(record: Record, corner: ngspice.Corner, copies: int, seed: int) -> str:
+    """Operating point of one nominal read stack (copy 0) and `copies` mismatch copies."""
+    bitcell = record.bitcell
+    vdd = corner.vdd
+    lines = [f"read stack current at {corner.name}", ngspice.model_library(corner, mismatch=True).rstrip(),
+             f".option seed={seed}", f"VWORD RWL 0 {vdd:g}", f"VQ Q 0 {vdd:g}"]
+    for copy in range(copies + 1):
+        nominal = " mm_ok=0" if copy == 0 else ""
+        lines += [f"VL{copy} RBL{copy} 0 {vdd:g}",
+                  _device(f"RA{copy}", f"RBL{copy}", "RWL", f"S{copy}", bitcell.RA_Q) + nominal,
+                  _device(f"RD{copy}", f"S{copy}", "Q", "0", bitcell.RD_Q) + nominal]
+    lines += [*CONTROL, "op"]
+    for copy in range(copies + 1):
+        lines += [f"let stack_{copy} = -i(VL{copy})", f"print stack_{copy}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stack_samples(log: str, copies: int) -> tuple[float, Array]:
+    """Nominal current and the mismatch copies from a stack deck's log, in A."""
+    names = tuple(f"stack_{copy}" for copy in range(copies + 1))
+    found = ngspice.figures(log, names)
+    values = np.array([found[name] for name in names])
+    return float(values[0]), values[1:]
+
+
+# COMPARISON WITH NGSPICE
+def load_fits(folder: Path, names: Sequence[str]) -> dict[str, Fits]:
+    found: dict[str, Fits] = {}
+    for name in names:
+        corner, models, mismatch = fit.load(folder, name)
+        found[name] = (corner, models, mismatch)
+    return found
+
+
+@dataclass(frozen=True)
+class Check:
+    comparisons: list[compare.Comparison]
+    timing: Timing
+    prediction: CornerSplit
+    stack: StackCurrent
+    spice_seconds: float
+    total_seconds: float
+
+
+def check_split(record: Record, fits_folder: Path, run_folder: Path, workers: int) -> Check:
+    start = time.monotonic()
+    fits_by_corner = load_fits(fits_folder, list(ngspice.corners()))
+    columns = {name: read_column(record, fits) for name, fits in fits_by_corner.items()}
+    timing = choose_timing(columns, DESIGN_CAPACITANCE)
+    fixed = split_columns({SPLIT_CORNER: columns[SPLIT_CORNER]}, DESIGN_CAPACITANCE, PREDICTION_SAMPLES,
+                          PREDICTION_SEED, timing=timing, replica=False).corners[SPLIT_CORNER]
+    stack = stack_spread(record, fits_by_corner[STACK_CORNER], PREDICTION_SAMPLES, PREDICTION_SEED)
+
+    # NGSPICE RUNS
+    spice_start = time.monotonic()
+    corner = fits_by_corner[SPLIT_CORNER][0]
+    jobs = [(split_deck(record, corner, DESIGN_CAPACITANCE, timing.pulses[SPLIT_CORNER], timing.sense, seed),
+             run_folder / f"split_{SPLIT_CORNER}" / f"sample_{seed:02d}") for seed in range(1, SPICE_SAMPLES + 1)]
+    jobs.append((stack_deck(record, fits_by_corner[STACK_CORNER][0], SPICE_SAMPLES, STACK_SEED),
+                 run_folder / f"stack_{STACK_CORNER}"))
+    logs = ngspice.run_all(jobs, workers)
+    spice_seconds = time.monotonic() - spice_start
+
+    simulated = np.array([split_sample(log) for log in logs[:-1]])
+    nominal, copies = stack_samples(logs[-1], SPICE_SAMPLES)
+    where = f"{SPLIT_CORNER} {DESIGN_CAPACITANCE * 1e15:g} fF"
+    comparisons = [
+        compare.Comparison(f"read.split_mv {where} fixed pulse mean", "mV", fixed.mean * 1e3,
+                           float(np.mean(simulated)) * 1e3, compare.MEAN_FACTOR),
+        compare.Comparison(f"read.split_mv {where} fixed pulse sigma", "mV", fixed.sigma * 1e3,
+                           float(np.std(simulated, ddof=1)) * 1e3, compare.SIGMA_FACTOR),
+        compare.Comparison(f"stack current {STACK_CORNER} nominal", "uA", stack.nominal * 1e6, nominal * 1e6,
+                           compare.MEAN_FACTOR),
+        compare.Comparison(f"stack current {STACK_CORNER} mean", "uA", stack.mean * 1e6,
+                           float(np.mean(copies)) * 1e6, compare.MEAN_FACTOR),
+        compare.Comparison(f"stack current {STACK_CORNER} sigma", "uA", stack.sigma * 1e6,
+                           float(np.std(copies, ddof=1)) * 1e6, compare.SIGMA_FACTOR),
+    ]
+    return Check(comparisons, timing, fixed, stack, spice_seconds, time.monotonic() - start)
+
+
+def compare_split(record: Record, fits_folder: Path, run_folder: Path, workers: int) -> list[compare.Comparison]:
+    return check_split(record, fits_folder, run_folder, workers).comparisons
+
+
+# COMMAND LINE
+def _table_lines(found: Split) -> list[str]:
+    lines = [f"line {found.capacitance * 1e15:g} fF, imbalance {found.imbalance:+.2%}, {found.samples} samples, "
+             f"seed {found.seed}, {'replica' if found.replica else 'fixed'} pulse",
+             f"replica multiple k = {found.timing.multiple:.5f}, set by {found.timing.limiting}, "
+             f"SE at {found.timing.sense * 1e12:.1f} ps",
+             "corner   pulse_ps  pulse_sigma_ps  split_mv  cm_97_mv  cm_split_mv  mean_mv  sigma_mv  "
+             "worst_mv  floor_mv"]
+    for row in found.corners.values():
+        lines.append(f"{row.corner:8} {row.pulse * 1e12:8.1f} {row.pulse_sigma * 1e12:15.2f} "
+                     f"{row.nominal * 1e3:9.2f} {row.majority_common_mode * 1e3:9.1f} "
+                     f"{row.common_mode * 1e3:12.1f} {row.mean * 1e3:8.2f} {row.sigma * 1e3:9.2f} "
+                     f"{row.worst * 1e3:9.2f} {row.floor * 1e3:9.2f}")
+    return lines
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m tarlo.split")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("predict", help="the one-count split at every corner from the fits")
+    command.add_argument("--capacitance", type=float, action="append", help="fF a line; default the design point")
+    command.add_argument("--imbalance", type=float, default=0.0, help="(RBL - RBLB) over the mean")
+    command.add_argument("--samples", type=int, default=PREDICTION_SAMPLES)
+    command.add_argument("--seed", type=int, default=PREDICTION_SEED)
+    command = commands.add_parser("compare", help="prediction against ngspice at sf_cold and tt")
+    command.add_argument("--out", default="build/split")
+    command.add_argument("--jobs", type=int, default=0)
+    for command in commands.choices.values():
+        command.add_argument("--record", default="records/column.toml")
+        command.add_argument("--fits", default="data/fits")
+    arguments = parser.parse_args(argv)
+
+    try:
+        cell = load_record(Path(arguments.record))
+        if arguments.command == "predict":
+            fits_by_corner = load_fits(Path(arguments.fits), list(ngspice.corners()))
+            for femtofarads in arguments.capacitance or [DESIGN_CAPACITANCE * 1e15]:
+                start = time.monotonic()
+                found = split(cell, fits_by_corner, femtofarads * 1e-15, arguments.samples, arguments.seed,
+                              imbalance=arguments.imbalance)
+                print("\n".join(_table_lines(found)))
+                print(f"run time {time.monotonic() - start:.1f} s\n")
+            return 0
+        done = check_split(cell, Path(arguments.fits), Path(arguments.out), arguments.jobs or ngspice.workers())
+    except (RecordError, ngspice.SpiceError, fit.FitError, SplitError) as error:
+        print(f"split: {error}", file=sys.stderr)
+        return 2
+    lines, passed = compare.report(done.comparisons)
+    print(f"replica multiple k = {done.timing.multiple:.5f} set by {done.timing.limiting}, "
+          f"{SPLIT_CORNER} pulse {done.timing.pulses[SPLIT_CORNER] * 1e12:.1f} ps, "
+          f"SE at {done.timing.sense * 1e12:.1f} ps")
+    print("\n".join(lines))
+    print(f"ngspice {done.spice_seconds:.1f} s, whole comparison {done.total_seconds:.1f} s")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

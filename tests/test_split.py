@@ -1,0 +1,313 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from numpy.typing import ArrayLike, NDArray
+
+from conftest import case
+from tarlo import compare, fit, ngspice, split
+from tarlo.record import Record, load
+
+Array = NDArray[np.float64]
+
+ROOT = Path(__file__).parent.parent
+RECORD = load(ROOT / "records" / "column.toml")
+FEMTO = 1e-15
+CAPACITANCE = 100 * FEMTO
+VDD = 1.08
+
+
+# SYNTHETIC DEVICES
+@dataclasses.dataclass(frozen=True)
+class Ekv:
+    threshold: float = 0.45  # V
+    factor: float = 5e-7  # A a square
+    slope: float = 1.3
+    thermal: float = 0.02585  # V
+
+    def current(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike,
+                dvt: ArrayLike = 0.0, dbeta: ArrayLike = 0.0) -> Array:
+        pinch = (np.asarray(vg, dtype=np.float64) - self.threshold - np.asarray(dvt)) / self.slope
+
+        def charge(voltage: ArrayLike) -> Array:
+            return np.asarray(np.logaddexp(0.0, (pinch - np.asarray(voltage)) / (2 * self.thermal)) ** 2)
+
+        scale = self.factor * width / length * (1 + np.asarray(dbeta, dtype=np.float64))
+        return np.asarray(scale * (charge(vs) - charge(vd)))
+
+
+@dataclasses.dataclass(frozen=True)
+class Pelgrom:
+    vt_v_um: float = 4e-3
+    beta_um: float = 6e-3
+
+    def sigma_vt(self, width: float, length: float) -> float:
+        return self.vt_v_um / math.sqrt(width * length)
+
+    def sigma_beta(self, width: float, length: float) -> float:
+        return self.beta_um / math.sqrt(width * length)
+
+
+def synthetic(name: str = "tt", pull_up: float = 1.0) -> split.Fits:
+    corner = ngspice.Corner(name, "tt", VDD, 27.0)
+    return corner, {"nmos": Ekv(), "pmos": Ekv(factor=5e-7 * pull_up)}, {"nmos": Pelgrom()}
+
+
+@pytest.fixture(scope="module")
+def column() -> split.ReadColumn:
+    return split.read_column(RECORD, synthetic())
+
+
+def weaker(device: str, width: float = 0.45) -> Record:
+    cell = RECORD.bitcell
+    changed = dataclasses.replace(getattr(cell, device), w=width)
+    return Record(RECORD.kit, dataclasses.replace(cell, **{device: changed}))
+
+
+def word(ones: int, zeros: int, spare: int) -> split.Word:
+    unselected = split.ROWS - ones - zeros
+    return split.Word(f"{ones}_{zeros}", (1,) * ones + (0,) * zeros + (spare,) * unselected,
+                      (True,) * (ones + zeros) + (False,) * unselected)
+
+
+def nominal_figure(column: split.ReadColumn, chosen: split.Word) -> float:
+    lines = split.read_lines(column, [chosen], CAPACITANCE, 0.0, 180e-12, 380e-12, np.zeros((1, split.ROWS, 2, 4)))
+    return float(split.figure(chosen, lines[0])[0])
+
+
+# READ STACK
+@pytest.mark.parametrize("line", [0.1, 0.4, VDD])
+def test_equal_devices_stack_like_one_of_double_length(line: float) -> None:
+    models = synthetic()[1]
+    device = RECORD.bitcell.RA_Q
+    stack = float(split.stack_current(models, device, device, line, VDD)[()])
+    single = float(models["nmos"].current(device.w, 2 * device.l, VDD, line, 0.0)[()])
+    assert stack == pytest.approx(single, rel=1e-6)
+
+
+def test_stack_spread_is_reproducible() -> None:
+    first = split.stack_spread(RECORD, synthetic(), 2000, 5)
+    assert first == split.stack_spread(RECORD, synthetic(), 2000, 5)
+    assert first.mean == pytest.approx(first.nominal, rel=0.01)
+    assert 0.005 < first.sigma / first.mean < 0.1
+
+
+def test_one_stack_sample_gives_no_sigma() -> None:
+    with pytest.raises(split.SplitError, match="no sigma"):
+        split.stack_spread(RECORD, synthetic(), 1, 5)
+
+
+@pytest.mark.parametrize("gate, stored, table, largest, total", [
+    (VDD, VDD, 0, 0.02, 0.002), (0.6, VDD, 0, None, 0.01), (VDD, 0.0, 1, None, 0.15)])
+def test_table_follows_the_exact_stack(column: split.ReadColumn, gate: float, stored: float, table: int,
+                                       largest: float | None, total: float) -> None:
+    # An edge (0.6 V on RA) or a leaking stack (RD off) is read coarsely, and only its sum counts.
+    cell = RECORD.bitcell
+    terms = np.random.default_rng(3).standard_normal((4, 2000)) * column.sigmas[0][:, None]
+    for line in (0.15, 0.47, 0.93):
+        exact = split.stack_current(synthetic()[1], cell.RA_Q, cell.RD_Q, line, VDD, word=gate, stored=stored,
+                                    dvt_ra=terms[0], dbeta_ra=terms[1], dvt_rd=terms[2], dbeta_rd=terms[3])
+        weights = np.concatenate([np.ones((1, 2000)), terms])
+        found = column.current(table, np.full(2000, gate), np.full(2000, line), weights)
+        assert abs(found.sum() / exact.sum() - 1) < total
+        if largest is not None:
+            assert np.max(np.abs(found / exact - 1)) < largest
+            assert found.std() == pytest.approx(exact.std(), rel=0.002)
+
+
+# SPLIT WORDS
+def test_split_words_are_the_fifteen_row_words() -> None:
+    first, second = split.SPLIT_WORDS
+    assert (first.ones, first.zeros, first.stored[15], first.selected[15]) == (8, 7, 0, False)
+    assert (second.ones, second.zeros, second.stored[15], second.selected[15]) == (7, 8, 1, False)
+    assert all(chosen.ones + chosen.zeros == 16 for chosen in split.MAJORITY_WORDS)
+
+
+@pytest.mark.parametrize("stored, selected, cause", [
+    ((1,) * 8 + (0,) * 8, (True,) * 16, "tie"),
+    ((1,) * 8 + (0,) * 7, (True,) * 15, "16 rows"),
+])
+def test_bad_word_is_refused(stored: tuple[int, ...], selected: tuple[bool, ...], cause: str) -> None:
+    with pytest.raises(split.SplitError, match=cause):
+        split.Word("bad", stored, selected)
+
+
+def test_equal_stacks_give_equal_words() -> None:
+    found = split.split(RECORD, {"tt": synthetic()}, CAPACITANCE, 20, 1).corners["tt"]
+    eight, seven = found.nominal_words
+    assert eight == pytest.approx(seven, abs=1e-9)
+    assert found.nominal == min(eight, seven)
+    assert 0.02 < found.nominal < 0.2
+
+
+def test_one_stack_fewer_moves_the_split(column: split.ReadColumn) -> None:
+    base = nominal_figure(column, word(9, 6, 0))
+    assert nominal_figure(column, word(8, 6, 0)) < base < nominal_figure(column, word(9, 5, 0))
+
+
+@pytest.mark.parametrize("record, imbalance, smaller", [
+    (RECORD, 0.05, 0), (RECORD, -0.05, 1), (weaker("RD_Q"), 0.0, 0), (weaker("RD_QB"), 0.0, 1)])
+def test_smaller_word_is_taken(record: Record, imbalance: float, smaller: int) -> None:
+    found = split.split(record, {"tt": synthetic()}, CAPACITANCE, 20, 1, imbalance=imbalance).corners["tt"]
+    words = found.nominal_words
+    assert words[smaller] < words[1 - smaller]
+    assert found.nominal == words[smaller]
+
+
+def test_swapped_sense_prints_a_negative_figure() -> None:
+    found = split.split(RECORD, {"tt": synthetic()}, CAPACITANCE, 50, 1, imbalance=0.3).corners["tt"]
+    assert found.nominal_words[0] < 0 < found.nominal_words[1]
+    assert found.nominal == found.nominal_words[0]
+    assert found.mean < 0 and found.worst < found.mean
+
+
+def test_sampling_is_reproducible() -> None:
+    fits = {"tt": synthetic()}
+    first = split.split(RECORD, fits, CAPACITANCE, 200, 11)
+    assert first == split.split(RECORD, fits, CAPACITANCE, 200, 11)
+    other = split.split(RECORD, fits, CAPACITANCE, 200, 12).corners["tt"]
+    assert other.mean != first.corners["tt"].mean
+    assert first.corners["tt"].sigma > 0 and first.corners["tt"].pulse_sigma > 0
+
+
+def test_fixed_pulse_has_no_pulse_spread() -> None:
+    fits = {"tt": synthetic()}
+    timing = split.split(RECORD, fits, CAPACITANCE, 2, 1).timing
+    fixed = split.split(RECORD, fits, CAPACITANCE, 50, 1, timing=timing, replica=False).corners["tt"]
+    assert fixed.pulse_sigma == 0.0
+    assert fixed.pulse == timing.pulses["tt"]
+
+
+def test_timing_without_the_corner_is_refused() -> None:
+    timing = split.Timing(0.2, "tt", {"tt": 2e-10}, 3.5e-10)
+    with pytest.raises(split.SplitError, match="no pulse at fs_hot"):
+        split.split(RECORD, {"fs_hot": synthetic("fs_hot")}, CAPACITANCE, 10, 1, timing=timing)
+
+
+# REPLICA AND TIMING
+def test_replica_pulse_matches_fine_time_steps(column: split.ReadColumn) -> None:
+    farads = 0.3 * CAPACITANCE
+    found = float(split.replica_pulse(column, farads, np.zeros((1, 4)))[0])
+    step = 0.05e-12
+    line, now = VDD, 0.0
+    one = np.ones((split.TERMS, 1))
+    one[1:] = 0.0
+    while line > column.trip:
+        gate = VDD * min((now + step / 2) / split.EDGE, 1.0)
+        half = line - step / 2 * float(column.current(0, np.full(1, VDD * min(now / split.EDGE, 1.0)),
+                                                     np.full(1, line), one)[0]) / farads
+        after = line - step * float(column.current(0, np.full(1, gate), np.full(1, half), one)[0]) / farads
+        if after <= column.trip:
+            now += step * (line - column.trip) / (line - after)
+            break
+        line, now = after, now + step
+    assert found == pytest.approx(now, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("pull_ups, limiting", [((1.0, 0.6), "b"), ((0.6, 1.0), "a")])
+def test_multiple_sits_on_the_common_mode_bound(pull_ups: tuple[float, float], limiting: str) -> None:
+    columns = {name: split.read_column(RECORD, synthetic(name, pull_up)) for name, pull_up in zip("ab", pull_ups)}
+    timing = split.choose_timing(columns, CAPACITANCE)
+    assert timing.limiting == limiting
+    assert timing.sense == pytest.approx(max(timing.pulses.values()) + split.EDGE + split.SENSE_MARGIN)
+
+    modes = split.majority_common_mode(columns, timing.multiple, CAPACITANCE)
+    assert min(modes.values()) >= split.COMMON_MODE_FLOOR
+    assert min(modes, key=lambda name: modes[name]) == limiting
+    past = split.majority_common_mode(columns, timing.multiple * (1 + 1e-5), CAPACITANCE)
+    assert min(past.values()) < split.COMMON_MODE_FLOOR
+
+
+def test_unreachable_common_mode_fails(column: split.ReadColumn) -> None:
+    with pytest.raises(split.SplitError, match="under 200 mV"):
+        split.choose_timing({"tt": column}, CAPACITANCE / 2000)
+
+
+def test_unbounded_multiple_fails(column: split.ReadColumn, monkeypatch: pytest.MonkeyPatch) -> None:
+    monkeypatch.setattr(split, "MULTIPLE_WINDOW", (0.001, 0.01))
+    monkeypatch.setattr(split, "MULTIPLE_CEILING", 0.01)
+    with pytest.raises(split.SplitError, match="stays at or above 200 mV"):
+        split.choose_timing({"tt": column}, CAPACITANCE)
+
+
+# INPUTS
+def test_missing_fit_file_fails_with_a_message(tmp_path: Path) -> None:
+    with pytest.raises(fit.FitError, match="missing; run make fits"):
+        split.load_fits(tmp_path, ["tt"])
+
+
+def test_garbled_fit_file_fails_with_a_message(tmp_path: Path) -> None:
+    (tmp_path / "tt.toml").write_text('corner = "tt"\ndegree = [4, 4\n')
+    with pytest.raises(fit.FitError, match="tt.toml"):
+        split.load_fits(tmp_path, ["tt"])
+
+
+def test_sample_log_gives_the_smaller_word(tmp_path: Path) -> None:
+    log = case("split_sample_01.txt", tmp_path).read_text()
+    assert split.split_sample(log) == pytest.approx(min(0.35379517789 - 0.26460860531,
+                                                        0.34866819546 - 0.27118748684))
+
+
+@pytest.mark.parametrize("old, new, cause", [
+    ("rblb_seven_ones = 2.7118748684e-01", "rblb_seven_ones = 2.71187486e-0l", "not a number"),
+    ("rblb_seven_ones = 2.7118748684e-01", "", "rblb_seven_ones not printed"),
+    ("rbl_eight_ones = 2.6460860531e-01", "rbl_eight_ones = nan", "not finite"),
+    ("rbl_eight_ones = 2.6460860531e-01", "rbl_eight_ones = 2.6460860531e-01\nrbl_eight_ones = 0", "twice"),
+])
+def test_garbled_sample_log_fails(tmp_path: Path, old: str, new: str, cause: str) -> None:
+    log = case("split_sample_01.txt", tmp_path).read_text()
+    assert old in log
+    with pytest.raises(ngspice.SpiceError, match=cause):
+        split.split_sample(log.replace(old, new))
+
+
+def test_garbled_stack_log_fails() -> None:
+    log = "stack_0 = 7.1e-05\nstack_1 = 7.0e-05\nstack_2 = 7.2e-0.5\n"
+    with pytest.raises(ngspice.SpiceError, match="stack_2"):
+        split.stack_samples(log, 2)
+    assert split.stack_samples(log.replace("e-0.5", "e-05"), 2)[0] == 7.1e-05
+
+
+# DECKS
+def test_split_deck_holds_both_words() -> None:
+    corner = ngspice.Corner("sf_cold", "sf", VDD, -40.0)
+    deck = split.split_deck(RECORD, corner, CAPACITANCE, 180e-12, 375e-12, 3)
+    lines = deck.splitlines()
+    assert lines[0] == "one-count split at sf_cold, sample 3"
+    assert "mos_sf_mismatch" in lines[1] and ".option seed=3" in lines
+    assert sum(line.split()[2] == "RWL" for line in lines if line.startswith("XRA_")) == 30
+    assert [line.split()[2] for line in lines if line.startswith(("XRA_Q15 ", "XRA_QB15 "))] == ["0", "0"]
+    assert ["alterparam q7=0", "alterparam q15=1", "reset"] == [line for line in lines
+                                                                if line.startswith(("alterparam", "reset"))]
+    assert "set num_threads=1" in lines and "CRBL RBL 0 100f" in lines
+    nominal = split.split_deck(RECORD, corner, CAPACITANCE, 180e-12, 375e-12, None)
+    assert "mos_sf\n" in nominal and "seed" not in nominal
+
+
+# REAL FITS
+@pytest.fixture(scope="module")
+def sf_cold() -> split.ReadColumn:
+    return split.read_column(RECORD, split.load_fits(ROOT / "data" / "fits", ["sf_cold"])["sf_cold"])
+
+
+def test_halved_step_keeps_the_lines(sf_cold: split.ReadColumn) -> None:
+    spread = split.draw(50, 4)[0] * sf_cold.sigmas[None, None]
+    found = [split.read_lines(sf_cold, split.SPLIT_WORDS, CAPACITANCE, 0.0, 180e-12, 375e-12, spread, step=step)
+             for step in (split.STEP, split.STEP / 2)]
+    assert np.max(np.abs(found[0] - found[1])) < 0.2e-3
+    figures = [np.stack([split.figure(chosen, lines[index]) for index, chosen in enumerate(split.SPLIT_WORDS)])
+               for lines in found]
+    assert np.max(np.abs(figures[0] - figures[1])) < 0.05e-3
+
+
+def test_nominal_split_against_ngspice(sf_cold: split.ReadColumn, tmp_path: Path) -> None:
+    pulse, sense = 180e-12, 375e-12
+    log = ngspice.run(split.split_deck(RECORD, sf_cold.corner, CAPACITANCE, pulse, sense, None), tmp_path)
+    predicted = split.read_lines(sf_cold, split.SPLIT_WORDS, CAPACITANCE, 0.0, pulse, sense,
+                                 np.zeros((1, split.ROWS, 2, 4)))
+    figure = min(float(split.figure(chosen, predicted[index])[0]) for index, chosen in enumerate(split.SPLIT_WORDS))
+    found = compare.Comparison("split sf_cold nominal", "mV", figure * 1e3, split.split_sample(log) * 1e3,
+                               compare.MEAN_FACTOR)
+    assert found.problem() is None, found.line()
