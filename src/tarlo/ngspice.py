@@ -79,9 +79,9 @@ def run(deck: str, folder: Path, name: str = "run") -> str:
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SpiceError(f"{path}: ngspice exited with {done.returncode}, see {name}.log")
-    error = ERRORS.search(log)
-    if error:
-        line = log[error.start():].splitlines()[0]
+    found = ERRORS.search(log)
+    if found:
+        line = log[found.start():].splitlines()[0]
         raise SpiceError(f"{path}: {line.strip()}")
     return log
 
