@@ -15,6 +15,7 @@ Array = NDArray[np.float64]
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 FLOOR_FRACTION = 1e-4  # of the largest current, below which the fit weighs a point less
 ERROR_FRACTION = 1e-3  # of the largest current, above which the fit error is quoted in %
+LEAKAGE_FLOOR = 1e-12  # A, below which no line of the column moves in a read
 DEGREE = (6, 6, 2)  # of the correction in vgs, vds and vsb
 CORE = ("vt0", "body", "dibl", "log_n1", "log_is", "log_theta", "log_vsat", "clm")
 
@@ -124,8 +125,8 @@ def _errors(model: Array, simulated: Array) -> tuple[float, float, float]:
     largest = float(np.max(simulated))
     strong = simulated > ERROR_FRACTION * largest
     relative = model[strong] / simulated[strong] - 1
-    weak = ~strong & (simulated > 0) & (model > 0)
-    decades = np.log10(model[weak] / simulated[weak]) if np.any(weak) else np.zeros(1)
+    weak = ~strong & (simulated > LEAKAGE_FLOOR)
+    decades = np.log10(np.maximum(model[weak], 1e-300) / simulated[weak]) if np.any(weak) else np.zeros(1)
     return (100 * float(np.sqrt(np.mean(relative ** 2))), 100 * float(np.max(np.abs(relative))),
             float(np.sqrt(np.mean(decades ** 2))))
 
