@@ -33,6 +33,7 @@ signoff: all
 check: all
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests
 	$(PYTHON) -m mypy --strict
+	PYTHONPATH=src $(PYTHON) -m tarlo check
 	signoff run signoff/column.toml
 
 # PLACEMENT RUN

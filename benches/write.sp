@@ -13,6 +13,13 @@ VRBLB RBLB 0 {vdd}
 VWWL WWL 0 {vdd}
 VRWL RWL 0 0
 
+* SOLVER
+* When Newton fails at one cell's fold, ngspice falls back on gmin or source stepping,
+* which solves the whole tile afresh and flips the other cells that are still high, so
+* they all print the first cell's trip point. Both aids are off and Newton gets more
+* iterations instead, so each cell trips on its own.
+.option itl1=10000 itl2=1000 gminsteps=0 srcsteps=0
+
 * START STATE
 .param q_start={vdd} qb_start=0
 .nodeset v(xdut.x00.q)={q_start} v(xdut.x00.qb)={qb_start}

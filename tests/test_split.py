@@ -281,7 +281,7 @@ def test_split_deck_holds_both_words() -> None:
     assert [line.split()[2] for line in lines if line.startswith(("XRA_Q15 ", "XRA_QB15 "))] == ["0", "0"]
     assert ["alterparam q7=0", "alterparam q15=1", "reset"] == [line for line in lines
                                                                 if line.startswith(("alterparam", "reset"))]
-    assert "set num_threads=1" in lines and "CRBL RBL 0 100f" in lines
+    assert "CRBL RBL 0 100f" in lines
     nominal = split.split_deck(RECORD, corner, CAPACITANCE, 180e-12, 375e-12, None)
     assert "mos_sf\n" in nominal and "seed" not in nominal
 

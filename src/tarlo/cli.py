@@ -1,8 +1,9 @@
 import argparse
 import sys
+import time
 from pathlib import Path
 
-from tarlo import devices, fit, ngspice, record, rules, spice
+from tarlo import compare, devices, fit, ngspice, post, predict, record, rules, spice, split
 from tarlo.layout.bitcell import LayoutError
 
 
@@ -63,6 +64,50 @@ def fit_sweeps(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def predictions(arguments: argparse.Namespace) -> int:
+    start = time.monotonic()
+    sizing = record.load(Path(arguments.record))
+    fits_folder = Path(arguments.fits)
+    fits_by_corner = split.load_fits(fits_folder, list(ngspice.corners()))
+    print(f"tile area {predict.tile_area(sizing):.4f} um2 from the floorplan of the drawing")
+    print(f"{arguments.samples} samples, seed {arguments.seed}; figures in mV, mean less 3 sigma as floor")
+    print("corner   hold_nom  hold_mean  hold_sigma  hold_floor  write_nom  write_mean  write_sigma  write_floor  "
+          "stack_ua  stack_sigma_pct")
+    for name, (corner, models, mismatch) in fits_by_corner.items():
+        cell = sizing.bitcell
+        rows = []
+        for predictor in (predict.hold, predict.write):
+            nominal = predictor(cell, models, mismatch, corner.vdd, 0, arguments.seed).figure
+            sampled = predictor(cell, models, mismatch, corner.vdd, arguments.samples, arguments.seed).figure
+            rows.append((nominal.worst, sampled.mean, sampled.sigma, sampled.mean - 3 * sampled.sigma))
+        stack = split.stack_spread(sizing, fits_by_corner[name], arguments.samples, arguments.seed)
+        (hold, write) = rows
+        print(f"{name:8} {hold[0]:8.1f} {hold[1]:10.1f} {hold[2]:11.2f} {hold[3]:11.1f} {write[0]:10.1f} "
+              f"{write[1]:11.1f} {write[2]:12.2f} {write[3]:12.1f} {stack.nominal * 1e6:9.2f} "
+              f"{100 * stack.sigma / stack.mean:16.2f}")
+    for femtofarads in arguments.capacitance or [split.DESIGN_CAPACITANCE * 1e15]:
+        found = split.split(sizing, fits_by_corner, femtofarads * 1e-15, arguments.samples, arguments.seed)
+        print()
+        print("\n".join(split.table_lines(found)))
+    print(f"\npredict: {time.monotonic() - start:.1f} s")
+    return 0
+
+
+def check(arguments: argparse.Namespace) -> int:
+    start = time.monotonic()
+    sizing = record.load(Path(arguments.record))
+    fits_folder, out = Path(arguments.fits), Path(arguments.out)
+    workers = arguments.jobs or ngspice.workers()
+    found = predict.compare_cells(sizing, fits_folder, out / "cells", workers)
+    found += split.compare_split(sizing, fits_folder, out / "split", workers)
+    lines, passed = compare.report(found)
+    print("\n".join(lines))
+    print(f"check: {len(found)} comparisons with ngspice on {workers} workers in {time.monotonic() - start:.1f} s")
+    if not passed:
+        print("check: a prediction disagrees with ngspice", file=sys.stderr)
+    return 0 if passed else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tarlo")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -87,11 +132,26 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--corner", action="append")
     command.set_defaults(run=fit_sweeps)
 
+    command = commands.add_parser("predict", help="every cell margin and the split at every corner from the fits")
+    command.add_argument("--samples", type=int, default=2000)
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--capacitance", type=float, action="append", help="fF a read bitline; default 100")
+    command.set_defaults(run=predictions)
+
+    command = commands.add_parser("check", help="each kind of prediction against a second ngspice run")
+    command.add_argument("--out", default="build/check")
+    command.add_argument("--jobs", type=int, default=0, help="ngspice runs at a time; default the usable cores")
+    command.set_defaults(run=check)
+
+    for name in ("predict", "check"):
+        commands.choices[name].add_argument("--record", default="records/column.toml")
+        commands.choices[name].add_argument("--fits", default="data/fits")
+
     arguments = parser.parse_args(argv)
     try:
         result: int = arguments.run(arguments)
-    except (record.RecordError, rules.RuleError, LayoutError, ngspice.SpiceError,
-            devices.SweepError, fit.FitError) as error:
+    except (record.RecordError, rules.RuleError, LayoutError, ngspice.SpiceError, devices.SweepError,
+            fit.FitError, predict.PredictError, split.SplitError, post.DataError) as error:
         print(f"tarlo: {error}", file=sys.stderr)
         return 2
     return result

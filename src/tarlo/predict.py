@@ -1,7 +1,4 @@
-import argparse
 import shutil
-import sys
-import time
 from collections.abc import Callable, Mapping
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,9 +7,9 @@ from typing import Protocol
 import numpy as np
 from numpy.typing import ArrayLike, NDArray
 
-from tarlo import butterfly, compare, fit, ngspice, post, spice
+from tarlo import butterfly, compare, fit, ngspice, post, rules, spice
+from tarlo.layout import bitcell as layout
 from tarlo.record import NMOS, PMOS, Bitcell, Device, Record, RecordError
-from tarlo.record import load as load_record
 
 Array = NDArray[np.float64]
 
@@ -338,17 +335,6 @@ PREDICTED_SEED = 1
 TILE = "bitcell_2x2"
 BENCHES = Path("benches")
 
-# When Newton fails at one cell's fold, ngspice falls back on gmin or source stepping,
-# which solves the whole tile afresh and flips the other cells that are still high but
-# near their own folds. The write runs turn both aids off, so that each cell trips on its
-# own and a point that still fails to converge stops the run.
-WRITE_OPTIONS = ".option itl2=1000 gminsteps=0 srcsteps=0\n"
-
-# ngspice takes its OpenMP thread count from its own num_threads variable, 2 unless set,
-# and not from OMP_NUM_THREADS. Two runs on two cores then spin against each other
-# and take 30 times as long, so every deck sets one thread first.
-ONE_THREAD = ".control\nset num_threads=1\n.endc\n"
-
 
 @dataclass(frozen=True)
 class Bench:
@@ -357,21 +343,20 @@ class Bench:
     prefix: str  # of the per-cell figures that post prints
     parts: tuple[str, str]
     read: Callable[[Path, float], list[tuple[str, float]]]
-    options: str
 
 
 Predictor = Callable[[Bitcell, Mapping[str, CurrentModel], Mapping[str, Spread], float, int, int], Margin]
 
-HOLD_BENCH = Bench("snm", "hold_snm", "hold", LOBES, post.snm, "")
-WRITE_BENCH = Bench("write", "write_trip", "trip", SIDES, post.write, WRITE_OPTIONS)
+HOLD_BENCH = Bench("snm", "hold_snm", "hold", LOBES, post.snm)
+WRITE_BENCH = Bench("write", "write_trip", "trip", SIDES, post.write)
 
 
-def deck(bench: Bench, corner: ngspice.Corner, netlist: Path, seed: int | None) -> str:
-    title, *body = (BENCHES / f"{bench.name}.sp").read_text().splitlines(keepends=True)
-    header = ONE_THREAD + ngspice.model_library(corner, seed is not None)
+def deck(bench: Bench, corner: ngspice.Corner, netlist: Path, seed: int | None, folder: Path = BENCHES) -> str:
+    title, *body = (folder / f"{bench.name}.sp").read_text().splitlines(keepends=True)
+    header = ngspice.model_library(corner, seed is not None)
     if seed is not None:
         header += f".option seed={seed}\n"
-    header += bench.options + f".param vdd={corner.vdd:g}\n.include {netlist.resolve()}\n"
+    header += f".param vdd={corner.vdd:g}\n.include {netlist.resolve()}\n"
     return title + header + "".join(body)
 
 
@@ -454,26 +439,8 @@ def compare_cells(record: Record, fits_folder: Path, run_folder: Path, workers: 
     return found
 
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="tarlo.predict")
-    parser.add_argument("--record", default="records/column.toml")
-    parser.add_argument("--fits", default="data/fits")
-    parser.add_argument("--out", default="build/predict")
-    parser.add_argument("--workers", type=int, default=0)
-    arguments = parser.parse_args(argv)
-
-    began = time.monotonic()
-    try:
-        found = compare_cells(load_record(Path(arguments.record)), Path(arguments.fits), Path(arguments.out),
-                              arguments.workers or ngspice.workers())
-    except (PredictError, fit.FitError, RecordError, ngspice.SpiceError, post.DataError) as error:
-        print(f"tarlo.predict: {error}", file=sys.stderr)
-        return 1
-    lines, passed = compare.report(found)
-    print("\n".join(lines))
-    print(f"compare_cells: {time.monotonic() - began:.1f} s")
-    return 0 if passed else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+# AREA
+def tile_area(record: Record) -> float:
+    """Area of the mirrored 2x2 tile in um2, from the drawing's own floorplan."""
+    plan = layout.Floorplan(record.bitcell, rules.load())
+    return 4 * plan.width * plan.height * 1e-6

@@ -1,6 +1,4 @@
-import argparse
 import math
-import sys
 import time
 from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
@@ -11,8 +9,7 @@ import numpy as np
 from numpy.typing import ArrayLike, NDArray
 
 from tarlo import compare, fit, ngspice
-from tarlo.record import NMOS, Device, Record, RecordError
-from tarlo.record import load as load_record
+from tarlo.record import NMOS, Device, Record
 
 Array = NDArray[np.float64]
 Indices = NDArray[np.int64]
@@ -533,7 +530,7 @@ def split_columns(columns: Mapping[str, ReadColumn], capacitance: float, samples
 # The kit's .spiceinit leaves ngspice at its default of two OpenMP threads, whatever
 # OMP_NUM_THREADS says, and two such runs on two cores spin against each other and take
 # twenty times as long, so every deck sets one thread itself.
-CONTROL = (".control", "set num_threads=1", "option numdgt=10")
+CONTROL = (".control", "option numdgt=10")
 
 
 def _device(name: str, drain: str, gate: str, source: str, device: Device) -> str:
@@ -676,8 +673,8 @@ def compare_split(record: Record, fits_folder: Path, run_folder: Path, workers: 
     return check_split(record, fits_folder, run_folder, workers).comparisons
 
 
-# COMMAND LINE
-def _table_lines(found: Split) -> list[str]:
+# REPORT
+def table_lines(found: Split) -> list[str]:
     lines = [f"line {found.capacitance * 1e15:g} fF, imbalance {found.imbalance:+.2%}, {found.samples} samples, "
              f"seed {found.seed}, {'replica' if found.replica else 'fixed'} pulse",
              f"replica multiple k = {found.timing.multiple:.5f}, set by {found.timing.limiting}, "
@@ -690,47 +687,3 @@ def _table_lines(found: Split) -> list[str]:
                      f"{row.common_mode * 1e3:12.1f} {row.mean * 1e3:8.2f} {row.sigma * 1e3:9.2f} "
                      f"{row.worst * 1e3:9.2f} {row.floor * 1e3:9.2f}")
     return lines
-
-
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m tarlo.split")
-    commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("predict", help="the one-count split at every corner from the fits")
-    command.add_argument("--capacitance", type=float, action="append", help="fF a line; default the design point")
-    command.add_argument("--imbalance", type=float, default=0.0, help="(RBL - RBLB) over the mean")
-    command.add_argument("--samples", type=int, default=PREDICTION_SAMPLES)
-    command.add_argument("--seed", type=int, default=PREDICTION_SEED)
-    command = commands.add_parser("compare", help="prediction against ngspice at sf_cold and tt")
-    command.add_argument("--out", default="build/split")
-    command.add_argument("--jobs", type=int, default=0)
-    for command in commands.choices.values():
-        command.add_argument("--record", default="records/column.toml")
-        command.add_argument("--fits", default="data/fits")
-    arguments = parser.parse_args(argv)
-
-    try:
-        cell = load_record(Path(arguments.record))
-        if arguments.command == "predict":
-            fits_by_corner = load_fits(Path(arguments.fits), list(ngspice.corners()))
-            for femtofarads in arguments.capacitance or [DESIGN_CAPACITANCE * 1e15]:
-                start = time.monotonic()
-                found = split(cell, fits_by_corner, femtofarads * 1e-15, arguments.samples, arguments.seed,
-                              imbalance=arguments.imbalance)
-                print("\n".join(_table_lines(found)))
-                print(f"run time {time.monotonic() - start:.1f} s\n")
-            return 0
-        done = check_split(cell, Path(arguments.fits), Path(arguments.out), arguments.jobs or ngspice.workers())
-    except (RecordError, ngspice.SpiceError, fit.FitError, SplitError) as error:
-        print(f"split: {error}", file=sys.stderr)
-        return 2
-    lines, passed = compare.report(done.comparisons)
-    print(f"replica multiple k = {done.timing.multiple:.5f} set by {done.timing.limiting}, "
-          f"{SPLIT_CORNER} pulse {done.timing.pulses[SPLIT_CORNER] * 1e12:.1f} ps, "
-          f"SE at {done.timing.sense * 1e12:.1f} ps")
-    print("\n".join(lines))
-    print(f"ngspice {done.spice_seconds:.1f} s, whole comparison {done.total_seconds:.1f} s")
-    return 0 if passed else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())
