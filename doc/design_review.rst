@@ -46,9 +46,14 @@ schematic-level decks of the kit devices gave rows 13 to 16.
      - Mismatch sweeps, Pelgrom fits and predictions with sigma. The search
        holds the mean minus 3 sigma.
      - The record's cell sizes meet hold_snm_mc and write_trip, the Monte
-       Carlo rows that signoff runs on the kit's mismatch models. The
-       prediction and its comparison with ngspice come with the search, not
-       built yet (pending rows tarlo:sizing:\*).
+       Carlo rows that signoff runs on the kit's mismatch models. Pelgrom
+       coefficients are fitted to 200 mismatch copies at eight sizes a
+       corner, and ``tarlo check`` in CI compares the predicted mean and
+       sigma of the hold margin at fs_hot, the write trip point at sf_cold,
+       the read-stack current at tt and the split at sf_cold with 40-sample
+       ngspice runs (Device models and margin predictions, Comparison with
+       ngspice). The search that holds mean minus 3 sigma is not built yet
+       (pending row tarlo:sizing:search).
    * - 4
      - The one-count split fails under mismatch with minimum read stacks.
        At 8/7 and 7/8 the spread of minimum stacks is comparable to one
@@ -57,7 +62,10 @@ schematic-level decks of the kit devices gave rows 13 to 16.
      - Read devices of about 0.1 um2 of gate each.
      - The record sizes RD_Q, RA_Q, RD_QB and RA_QB at W 0.50 um and
        L 0.20 um (Hand sizing of the bitcell, Read stacks).
-       The split itself is not measured yet (pending rows
+       The split is predicted from the fits at every corner: with these
+       devices its mean minus 3 sigma is 55 to 59 mV against 60 mV
+       (Device models and margin predictions, Predictions). The read bench
+       that measures it is not built yet (pending rows
        column:spec:rbl_split and column:spec:rbl_split_mc).
    * - 5
      - The bitcell area does not close with a naive floorplan.
@@ -221,7 +229,11 @@ schematic-level decks of the kit devices gave rows 13 to 16.
        stays pending (Hand sizing of the bitcell, Read bitline balance).
        On the 16-row stack rbl_balance_stack measures +0.15%, met.
        The tile areas for three records with 0.2 um2 read devices are in
-       the same note, Other records. The split itself is not built yet (pending rows
+       the same note, Other records. The split under mismatch is predicted
+       from the fits and compared in CI with a 40-sample deck of the 16
+       read stacks at sf_cold (78.9 against 74.0 mV mean, 6.80 against
+       6.15 mV sigma). Sizing the read devices from it is the search, and
+       the read bench is not built yet (pending rows
        column:spec:rbl_split, column:spec:rbl_split_mc and
        tarlo:sizing:search).
    * - 15
@@ -244,5 +256,9 @@ schematic-level decks of the kit devices gave rows 13 to 16.
      - low
      - Read devices with a small W/L at the larger gate area lower the
        stack current, so the same capacitance gives a longer pulse.
-     - Not built yet (pending rows tarlo:sizing:search and
-       column:spec:rbl_split).
+     - The split prediction gives the replica pulse at every corner: with
+       0.50/0.20 read devices it is 111 to 154 ps at 60 fF and 213 to
+       303 ps at 120 fF, so only ss_hot at 120 fF meets the floor (Device
+       models and margin predictions, Predictions). The search that trades
+       it against area is not built yet (pending rows tarlo:sizing:search
+       and column:spec:rbl_split).

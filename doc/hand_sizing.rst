@@ -42,8 +42,13 @@ sigma(I)/I of the stack           2.0 %            5.1 %
 
 The stack sigma is sqrt(2 (a^2 + b^2)) with a and b the two per-device terms. Read devices of 0.1 um2 each
 keep the stack near 2 %, inside the 3 % target, where minimum devices give about 5 %. The length of 0.20 um
-rather than a wider device keeps the top band of the cell no taller than the width of 0.50 um. Nothing in
-the sign-off measures the stack current yet; the read bench and the prediction check are pending.
+rather than a wider device keeps the top band of the cell no taller than the width of 0.50 um.
+
+The fitted device models later put the stack's current sigma at 2.72 % at tt, and 40 ngspice copies in
+``tarlo check`` gave 2.14 % (Device models and margin predictions). The calculation above leaves out the
+kit's absolute spread of 4 nm in width and 2 nm in length, 0.8 % and 1.0 % of each read device's current
+factor at 0.50 by 0.20 um. The read
+bench that measures the stack in the column is pending.
 
 Write ratio
 -----------
@@ -198,8 +203,8 @@ the cell 0.14 um wider, 8.34 um2. We tried five changes, each measured with the 
 =====  ==============================================================  ==========
 try    change                                                          tile
 =====  ==============================================================  ==========
-0      first drawing of floorplan 3, read bitlines jog on metal 2 near  +3.00 %
-       their contacts
+0      first drawing of floorplan 3, read bitlines jog on metal 2      +3.00 %
+       near their contacts
 1      read bitlines run in on metal 1 and climb at their tracks onto  +1.78 %
        metal 2 squares, VSS tabs on metal 2 at the side edges
 2      VDD plate, mirrored strap risers, QB strap off RBL's track,     +0.94 %

@@ -1,0 +1,317 @@
+Device models and margin predictions
+====================================
+
+The sizing search must know every cell margin and the one-count split, each
+with its spread under mismatch, without running ngspice for every candidate.
+We sweep sg13_lv_nmos and sg13_lv_pmos at the four corners of the
+specification, fit an equation to each swept size, fit Pelgrom coefficients
+to mismatch copies of single devices, and predict the margins from the fits
+alone. ``make fits`` writes data/fits/, ``tarlo predict`` prints every
+prediction, and ``tarlo check``, which ``make check`` runs, compares each
+kind of prediction with a second ngspice run.
+
+Sweeps
+------
+
+One ngspice deck a corner holds every size of both kinds on shared gate,
+drain and bulk nodes, each device behind its own ammeter, so
+cornerMOSlv.lib is loaded once a corner. The pmos sees the same sweep through
+unity-gain sources, so both kinds are swept in magnitudes. A nested dc
+analysis sweeps V_DS and V_GS, and the body bias is stepped by alterparam and
+reset.
+
+==================  ==================================================
+quantity            values
+==================  ==================================================
+W (um)              0.15, 0.2, 0.3, 0.5, 0.7, 1.0
+L (um)              0.13, 0.15, 0.2, 0.3, 0.5, 0.7, 1.0
+check sizes (um)    0.25/0.17, 0.4/0.4, 0.17/0.8, 0.8/0.25
+V_GS (V)            -0.1 to 1.2 in 20 mV
+V_DS (V)            0 to 1.2 in 20 mV
+V_SB (V)            0, 0.2, 0.4, 0.6
+==================  ==================================================
+
+The check sizes lie between the grid sizes and are not fitted. They measure
+the error of blending between sizes.
+
+A second deck a corner, from the mismatch section of the same library
+(mos_tt_mismatch and so on) with a fixed seed (8101 to 8104), holds 200
+copies of each kind at each of eight sizes, from 0.15/0.13 to 1.0/1.0 um,
+and one copy with mm_ok=0 as the nominal device. Each copy draws its own
+threshold, mobility, width and length. V_GS is swept from 0 to VDD in 10 mV
+at V_DS = 50 mV.
+
+Every run has its own folder with one thread, and the runs are shared over
+the usable cores. ngspice starts two OpenMP threads whatever OMP_NUM_THREADS
+says, so each run's copy of the kit's init file sets ``num_threads=1``.
+Before that was done, two sweeps sharing two cores took 418 s in place of
+80 s.
+
+The table below compares the sweeps with the same sweeps run with the
+library loaded again for every device and size (``tarlo sweep --per-point``,
+400 runs). Both were run back to back on two cores of this machine at commit
+1b81be5, with ``--jobs 2``, while other runs used the remaining cores. The
+per-point sweeps agree with the per-corner ones within 0.19 % in a spot check
+of six sizes at sf_cold.
+
+==========================================  =========  ========
+sweeps                                      runs       wall (s)
+==========================================  =========  ========
+library once a corner (``tarlo sweep``)     8          79.5
+library once a device and size              400        99.5
+==========================================  =========  ========
+
+The ratio is 1.25. Loading the library takes about 0.1 s in ngspice 45, so
+most of the extra time goes to process start and parsing. The whole
+``make fits`` (sweeps 76.0 s and fits 65 s) took 141.5 s on two cores at
+commit 6f94c79.
+
+Equation
+--------
+
+Each size at each corner has its own fit: an EKV core with a correction in
+the log of the current. Voltages are referred to the source, with the lower
+of the two terminals taken as source, so the current reverses with V_DS.
+
+* V_T = V_T0 + b V_SB - sigma V_DS
+* i_f = F((V_GS - V_T) / (n U_T)) and i_r = F((V_GS - V_T) / (n U_T) - V_DS / U_T),
+  with F(x) = ln^2(1 + exp(x / 2))
+* q = sqrt(1/4 + i) - 1/2 for each of i_f and i_r, giving q_s and q_d
+* I_core = I_S (i_f - i_r) (1 + lambda V_DS q_s / (1 + q_s)) / ((1 + theta (q_s + q_d)) (1 + nu (q_s - q_d)))
+* I = I_core exp(C(V_GS, V_DS, V_SB))
+
+The core has eight parameters (V_T0, b, sigma, n, I_S, theta, nu, lambda),
+fitted by Levenberg-Marquardt to the log of the current with a floor of 1e-4
+of the largest current. C is a Chebyshev series of degree 6 in V_GS, 6 in
+V_DS and 2 in V_SB over the swept box (147 coefficients), fitted by weighted
+least squares to the log of what the core leaves, with weights I / (I + 1e-4
+I_max). A size between the grid sizes is blended from three grid sizes on
+each axis by Lagrange weights in log W and log L, applied to the log of the
+current, which is exact where the current goes as a power of the size. A
+threshold shift is taken off V_GS and a current-factor shift scales the
+current, which is how the kit's delvto and factuo act.
+
+We chose this form over a table because the core alone leaves 3.1 to 7.3 %
+rms at the worst size of each corner. One slope factor and a linear DIBL
+term cannot follow the kit's PSP model from weak to strong inversion over
+lengths of 0.13 to 1 um. A table of the same sweeps would be exact at its
+points, but it holds 1.4 million currents a corner, while the core and its
+correction keep 155 numbers a size, about 170 kB a corner.
+
+Fit errors
+----------
+
+From ``make fits`` at commit 6f94c79. The rms and largest errors are over
+the points above 1e-3 of the largest current of each size, and the leakage
+error is the rms of the log ratio over the points from 1 pA up to that. The
+grid columns give the worst size of the 42, and the off-grid columns the
+worst of the four check sizes.
+
+=======  ====  ========  ============  ===========  ========  ===============  ==============
+corner   kind  grid rms  grid largest  core alone   leakage   off-grid rms     off-grid
+                                       rms          decades                    largest
+=======  ====  ========  ============  ===========  ========  ===============  ==============
+tt       nmos  1.68 %    6.1 %         6.34 %       0.87      1.82 %           7.5 %
+tt       pmos  0.88 %    2.9 %         3.52 %       1.09      1.99 %           4.5 %
+fs_hot   nmos  1.42 %    5.0 %         5.36 %       0.32      1.76 %           6.8 %
+fs_hot   pmos  0.96 %    3.4 %         3.12 %       0.36      1.40 %           3.4 %
+sf_cold  nmos  1.67 %    6.7 %         7.30 %       1.44      1.80 %           7.8 %
+sf_cold  pmos  0.95 %    3.1 %         4.27 %       1.26      2.56 %           5.7 %
+ss_hot   nmos  1.45 %    4.8 %         5.72 %       1.37      1.91 %           6.9 %
+ss_hot   pmos  0.97 %    3.9 %         3.12 %       0.44      1.20 %           3.0 %
+=======  ====  ========  ============  ===========  ========  ===============  ==============
+
+The largest errors sit at the edges of the box (V_GS near -0.1 V or V_DS
+near 1.2 V). Below about 1 fA at sf_cold the kit's current flattens onto a
+floor that the exponential core does not have, so the model underestimates
+such currents by many decades. Such a current moves no line of the column.
+At fs_hot, where stack leakage decays the floating bitlines, the leakage
+error is 0.32 decades (a factor of 2.1).
+
+Mismatch
+--------
+
+Each copy's threshold shift is read at a constant current of 100 nA W/L,
+and its current-factor shift from the current at V_GS = VDD less what the
+threshold shift explains there (g_m/I times the shift). The spreads over 200
+copies at eight sizes give sigma(V_T) = A_VT / sqrt(WL), fitted by least
+squares on the variances, and sigma(beta)^2 = A_beta^2 / (WL) + (s_W / W)^2
++ (s_L / L)^2. The kit draws width and length of every device with an
+absolute spread, so a narrow device's current factor spreads more than its
+area alone gives. A term that comes out negative is dropped. The kit's own
+coefficients are in its mismatch library: delvto 3.9 mV um (nmos) and
+2.2 mV um (pmos), factuo 0.5 and 0.33 % um, and 4 nm of width and 2 nm of
+length for both kinds.
+
+=======  ========  ========  ====================  ====================
+corner   nmos      pmos      nmos beta             pmos beta
+         A_VT      A_VT      (% um, nm, nm)        (% um, nm, nm)
+=======  ========  ========  ====================  ====================
+tt       3.77      2.44      0.58, 2.72, 0         0.33, 2.94, 2.03
+fs_hot   3.92      2.23      0.51, 2.94, 0         0, 3.93, 2.50
+sf_cold  4.11      2.29      0.53, 3.38, 0         0.48, 2.39, 1.02
+ss_hot   3.95      2.31      0.60, 2.50, 0         0, 3.70, 2.38
+=======  ========  ========  ====================  ====================
+
+A_VT is in mV um. The threshold coefficients lie within 6 % of the kit's
+for the nmos and within 11 % for the pmos. The three current-factor terms
+are nearly collinear over eight sizes, so they trade against each other
+between corners (the pmos area term is dropped at fs_hot and ss_hot), while
+the spread they give at each measured size stays close. At 0.15/0.13 um the
+nmos current factor spreads by 4.8 % at tt, of which the area term gives
+3.5 %. The correlation of threshold and current-factor shifts stays within
+plus and minus 0.28 and is not modelled.
+
+Predictions
+-----------
+
+Every prediction takes the record's sizes and a corner's fits, and samples a
+threshold and a current-factor shift for each device from the fitted
+spreads with a seeded generator.
+
+* Hold margin: both word lines low and the bitlines at VDD. Each inverter's
+  transfer curve is solved by bisection on its output node, with its pull-up,
+  pull-down and the leaking access device, and the smaller lobe of the
+  butterfly is the figure, as in the snm bench.
+* Write trip point: each side as the write bench sweeps it, from VDD down to
+  -0.4 V. The far node is solved for each near-node voltage, and the high
+  state is followed down until it folds or its node meets the other. The
+  figure is the smaller side. A cell that does not flip by -0.4 V, or starts
+  below 0.9 VDD, is an error.
+* Read-stack current: RA over RD with RWL, Q and the line at VDD, the middle
+  node found by bisection.
+* One-count split: a transient of both read bitlines on ideal capacitors
+  from VDD. The selected rows' word lines rise over 20 ps, and the pulse is
+  ended where a replica stack of the cell's read devices, discharging k times
+  the bitline capacitance, crosses the trip point of an inverter of
+  0.30/0.13 and 0.60/0.13 um devices. k is the largest multiple that keeps
+  the 9/7 word's common mode at SE at or above 200 mV at its worst corner.
+  SE comes at the slowest nominal pulse over the corners plus one edge plus
+  100 ps. The split words select 15 rows, 8 ones and 7 zeros and the
+  reverse, and the 16th row stores the value whose stack leaks onto the
+  losing line. Each stack's current is tabled against word line and line
+  voltage with linear slopes to its four mismatch terms, and 32 stacks and
+  the replica are sampled together, so thousands of samples take seconds.
+
+Tile area is taken from the floorplan of the drawing (31.6416 um2 for the
+record), never estimated.
+
+From ``tarlo predict --capacitance 60 --capacitance 100 --capacitance 120``
+at commit 1ddda18, 2000 samples, seed 1. Figures in mV, and floor is mean
+minus 3 sigma.
+
+=======  ========  ========  ========  ========  ========  ========  =========  ==========
+corner   hold      hold      hold      write     write     write     stack      stack
+         nominal   sigma     floor     nominal   sigma     floor     (uA)       sigma (%)
+=======  ========  ========  ========  ========  ========  ========  =========  ==========
+tt       449.0     6.15      423.4     385.7     15.80     331.9     71.01      2.72
+fs_hot   404.7     7.62      374.3     469.1     16.38     413.8     66.48      2.46
+sf_cold  466.0     5.73      440.9     314.0     17.41     254.7     68.16      3.15
+ss_hot   441.7     6.23      415.2     388.3     16.35     332.7     49.86      2.80
+=======  ========  ========  ========  ========  ========  ========  =========  ==========
+
+The split, at three line capacitances (k is set by fs_hot at each):
+
+========  =======  ===========  ==========  =========  ===============  ========  ========  ========
+C (fF)    corner   pulse (ps)   SE (ps)     nominal    9/7 common mode  mean      sigma     floor
+========  =======  ===========  ==========  =========  ===============  ========  ========  ========
+60        tt       112.9        273.9       81.83      216.1            74.89     5.45      58.53
+60        fs_hot   126.4        273.9       73.62      200.0            68.26     4.37      55.16
+60        sf_cold  110.8        273.9       88.04      245.6            79.11     6.93      58.31
+60        ss_hot   153.9        273.9       81.56      230.4            74.54     5.49      58.08
+100       tt       182.7        372.9       81.01      215.3            74.33     5.28      58.48
+100       fs_hot   206.5        372.9       72.88      200.0            67.73     4.22      55.07
+100       sf_cold  178.8        372.9       87.40      242.9            78.74     6.72      58.57
+100       ss_hot   252.9        372.9       80.77      225.9            73.96     5.35      57.90
+120       tt       217.6        422.5       80.81      215.1            74.19     5.24      58.46
+120       fs_hot   246.5        422.5       72.71      200.0            67.60     4.19      55.03
+120       sf_cold  212.8        422.5       87.22      242.2            78.65     6.67      58.62
+120       ss_hot   302.5        422.5       80.57      224.7            73.81     5.32      57.85
+========  =======  ===========  ==========  =========  ===============  ========  ========  ========
+
+k is 0.21528 at 60 fF, 0.22088 at 100 fF and 0.22229 at 120 fF. The common
+mode of the split words at SE is 228 to 282 mV. The run took 110 s for the
+hold and write margins at four corners and the split at three capacitances,
+each with 2000 samples; one margin of 2000 samples takes 6 to 7 s on one
+core.
+
+The nominal split of the record's 0.50/0.20 um read devices is 81 mV at tt
+and ss_hot, 87 mV at sf_cold and 73 mV at fs_hot, where the 9/7 common mode
+sets k. Its mean minus 3 sigma is 55 to 59 mV at every corner, under the
+60 mV of the rbl_split_mc row. This is the case of review finding 14, which
+the search has to close with larger read devices. Only ss_hot at 120 fF
+reaches the 0.3 ns pulse floor, as finding 16 expects.
+
+Comparison with ngspice
+-----------------------
+
+``tarlo check`` runs, on two workers:
+
+* the snm bench at fs_hot and the write bench at sf_cold on the schematic
+  tile, nominal and 40 mismatch samples (seeds 1 to 40, mos_fs_mismatch and
+  mos_sf_mismatch), each of the four cells of every run counted as a
+  sample, against 2000 predicted samples;
+* a deck of the 16 rows' read stacks on two ideal 100 fF line capacitors at
+  sf_cold, with an ideal word-line pulse of the predicted sf_cold width and
+  SE at the predicted time, 40 samples of mos_sf_mismatch, against the
+  prediction with the same fixed pulse;
+* one read stack at tt, nominal and 40 mismatch copies.
+
+A mean must agree within a factor of 1.15 and a sigma within 1.5, either
+way. A swapped side or sense gives a negative figure, which fails. From
+``tarlo check`` at commit 1ddda18 (84.2 s on two cores), figures in mV or uA:
+
+==========================================  ==========  ==========
+comparison                                  predicted   simulated
+==========================================  ==========  ==========
+hold_snm fs_hot nominal                     404.7       405.0
+hold_snm fs_hot mean                        397.2       398.0
+hold_snm fs_hot sigma                       7.63        8.00
+hold lobe Q=1 fs_hot mean                   404.0       405.3
+hold lobe Q=1 fs_hot sigma                  10.47       10.72
+hold lobe Q=0 fs_hot mean                   404.7       405.4
+hold lobe Q=0 fs_hot sigma                  10.58       10.52
+write_trip sf_cold nominal                  314.0       315.2
+write_trip sf_cold mean                     307.0       308.5
+write_trip sf_cold sigma                    17.41       16.46
+write side Q sf_cold mean                   314.3       316.9
+write side Q sf_cold sigma                  18.74       18.14
+write side QB sf_cold mean                  314.1       314.8
+write side QB sf_cold sigma                 18.87       17.72
+split sf_cold 100 fF, fixed pulse, mean     78.92       73.95
+split sf_cold 100 fF, fixed pulse, sigma    6.80        6.15
+stack current tt nominal                    71.01       71.11
+stack current tt mean                       70.98       70.87
+stack current tt sigma                      1.906       1.521
+==========================================  ==========  ==========
+
+The predicted split is 6.7 % above the deck's. At ten times the line
+capacitance and pulse the two agree within 1 mV, so the gap is put down to
+the devices' own junction and gate capacitance on the lines and the middle
+nodes, which the behavioural transient leaves out. This was not isolated
+further. The 40-copy stack sigma reads low: a separate run of 400 copies gave
+2.84 % and 2.63 %, against 2.72 % predicted.
+
+Write bench solver
+------------------
+
+The first write comparison found that the write bench itself was biased.
+When one cell of the tile folds, Newton fails at that sweep point and
+ngspice falls back on gmin or source stepping, which solves the whole tile
+afresh and flips the other cells that were still high. They then print the
+first cell's trip point, which is the highest of the four. The bench now
+sets ``.option itl1=10000 itl2=1000 gminsteps=0 srcsteps=0``.
+
+We checked this on the 44 extracted write runs of a full signoff run (four
+corners and 40 samples at sf_cold), each rerun three ways with the same
+netlist and seed: the bench with these options, the bench without them, and
+a deck that writes one cell at a time (only its word line high and only its
+bitline swept). The bench with the options agreed with the single-cell deck
+in all 352 per-cell figures. Without them, 138 of the 352 figures moved by
+more than 0.5 mV, by up to 65.9 mV, in 39 of the 44 runs. The worst of the
+40 samples, which the write_trip row judges, moved from 271.3 to 271.2 mV,
+because the first cell to flip in a run is never carried. These reruns are
+not part of CI. tests/test_write_bench.py repeats the single-cell check on
+one schematic sample at sf_cold, and applies the planted fault
+tests/faults/write_solver_aids.patch, which removes the options, to a copy
+of the bench to show that the check catches it.

@@ -2,14 +2,14 @@
 
 Tarlo sizes, draws and signs off a 16-row SRAM compute-in-memory column on the open IHP SG13G2 kit. The column stores one bit a row in a 10T cell, the two-port 8T cell of the Kobe thesis with a second read stack on the complement node, and a latch flags in one read whether the stored ones outnumber the zeros among the selected rows. Every circuit is drawn by the project from the 1.2 V core devices sg13_lv_nmos and sg13_lv_pmos.
 
-A sizing record (records/column.toml) drives everything. `tarlo build` writes the SPICE subcircuits and the GDS of each cell from it, and `signoff` judges what was built.
+A sizing record (records/column.toml) drives everything. `tarlo build` writes the SPICE subcircuits and the GDS of each cell from it, and `signoff` judges what was built. Device fits in data/fits/, written by `make fits` from ngspice sweeps of the kit devices, predict every cell margin and the one-count split with its spread (`tarlo predict`), and `tarlo check` compares each kind of prediction with a second ngspice run.
 
 ## On a fresh machine
 
     make          # installs the Python package, builds SPICE and GDS of every cell from the record
-    make check    # the above, then pytest, mypy --strict and the whole signoff run
+    make check    # the above, then pytest, mypy --strict, tarlo check and the whole signoff run
 
-`make placement`, outside CI, builds 31 other records (scripts/placement_records.py), each in its own copy of the tree, and runs DRC and LVS of the tile and the stack on each. It needs rsync and git.
+`make fits`, outside CI, sweeps both kinds of device at the four corners, one ngspice run a corner, and fits data/fits/ (about 2.5 minutes on two cores). `make placement`, outside CI, builds 31 other records (scripts/placement_records.py), each in its own copy of the tree, and runs DRC and LVS of the tile and the stack on each. It needs rsync and git.
 
 .ci/run does the same from a clean clone and prints signoff/pending and its run time.
 
@@ -19,7 +19,8 @@ A sizing record (records/column.toml) drives everything. `tarlo build` writes th
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches at every corner and mismatch sample, and the planted faults |
 | ngspice 45, Magic, Netgen, KLayout | run by signoff |
-| Python 3.11 with numpy, klayout, pytest, mypy | `tarlo build`, the bench post-processing and the tests |
+| Python 3.11 with numpy, klayout, pytest, mypy | `tarlo build`, the fits and predictions, the bench post-processing and the tests |
+| patch | applies the planted faults of tests/faults to copies in the tests |
 | IHP SG13G2 under $PDK_ROOT (default /opt/pdk) | models, rule table and decks |
 
 Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, the one list of unmet figures, cells, views and faults.
@@ -29,16 +30,19 @@ Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 | path | contents |
 |---|---|
 | records/column.toml | the sizing record |
-| src/tarlo | record, rules, SPICE writer, layout (layout/), bench post-processing, read bitline balance of the tile and the stack (balance.py), CLI |
+| src/tarlo | record, rules, SPICE writer, layout (layout/), bench post-processing, read bitline balance of the tile and the stack (balance.py), ngspice runner, device sweeps (devices.py), fits (fit.py), predictions of the cell margins (predict.py) and of the read path (split.py), CLI |
+| data/fits | fitted device equations and mismatch coefficients per corner, written by `tarlo fit` |
 | benches/ | ngspice decks that signoff runs (snm, write) |
 | scripts/ | the records of the placement run |
 | signoff/ | column.toml, the locked specification column.limits.toml, pending |
 | tests/ | pytest, tests/cases (own inputs), tests/faults (planted bugs) |
-| doc/ | hand sizing note, design review table, column description |
+| doc/ | hand sizing note, device models and predictions, design review table, column description |
 | build/ | GDS, SPICE and signoff runs, not committed |
 
 ## Status
 
 The mirrored 2x2 tile of the 10T cell is the signed-off unit of the cell rows; the bitcell on its own is a fragment whose substrate tie the mirrored row completes across the top edge. The tile is DRC and LVS clean and extracted, meets the hold and write rows in all four cells at every corner and mismatch sample, and measures 31.642 um2 (7.91 um2 a cell) against the 32.0 um2 row. The 24.0 um2 stretch row is missed. The read bitlines are mirror images: their coupling to the write bitlines is equal, and their capacitances differ by 0.73% in each column of the tile against the 0.5% of our own balance row, which stays open, because the tile's other column couples to RBL only (doc/hand_sizing.rst, Read bitline balance). In the 16-row stack they differ by 0.15%, within the stack's own row. The 16-row stack of the cell, bitcell_16x1, carries VSS and VDD up the column on metal 3 and is signed off with the tile in DRC, LVS and extraction.
+
+The margins of the record are predicted from the device fits, and every comparison with ngspice holds a mean within a factor of 1.15 and a sigma within 1.5 (Device models and margin predictions). With the record's 0.50/0.20 um read devices the predicted one-count split has a mean minus 3 sigma of 55 to 59 mV against the 60 mV row, which the sizing search must close. The write bench turns off ngspice's gmin and source stepping, which had carried every cell of the tile over at the first cell's flip.
 
 The sense amplifier, the column, the array, the views and the sizing search are not built yet; signoff/pending lists each.
