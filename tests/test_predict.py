@@ -316,3 +316,15 @@ def test_nominal_margins_agree_with_ngspice(tmp_path: Path, monkeypatch: pytest.
                                             predict.summary(simulated[part]).worst, compare.MEAN_FACTOR))
     lines, passed = compare.report(found)
     assert passed, "\n".join(lines)
+
+
+# AREA
+def test_tile_area_is_the_drawn_tile() -> None:
+    from tarlo.layout import cells
+
+    sizing = record.load(Path("records/column.toml"))
+    layout, _ = cells.tile_layout(sizing)
+    box = layout.top_cell().bbox()
+    drawn = box.width() * box.height() * layout.dbu ** 2
+    assert predict.tile_area(sizing) == pytest.approx(drawn, rel=1e-12)
+    assert predict.tile_area(sizing) == pytest.approx(31.6416)
