@@ -113,14 +113,15 @@ def read_sweep(folder: Path, corner: str, kinds: tuple[str, ...],
     return Sweep(corner, chosen, vgs, vds, np.array(VSB), current)
 
 
-def save(sweep: Sweep, path: Path) -> None:
+def _save(path: Path, sizes_saved: list[tuple[float, float]], current: dict[str, Array], **axes: Array) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
-    arrays: dict[str, Array] = {"sizes": np.array(sweep.sizes), "vgs": sweep.vgs, "vds": sweep.vds, "vsb": sweep.vsb}
-    arrays.update({f"current_{kind}": value for kind, value in sweep.current.items()})
+    arrays: dict[str, Array] = {"sizes": np.array(sizes_saved), **axes}
+    arrays.update({f"current_{kind}": value for kind, value in current.items()})
     np.savez(path, **arrays)  # type: ignore[arg-type]
 
 
-def load(path: Path, corner: str) -> Sweep:
+def _load(path: Path, names: tuple[str, ...]) -> tuple[list[tuple[float, float]], dict[str, Array], dict[str, Array]]:
+    """Sizes, currents by kind and the named arrays of a saved sweep."""
     try:
         archive = np.load(path)
     except FileNotFoundError:
@@ -130,10 +131,19 @@ def load(path: Path, corner: str) -> Sweep:
     with archive:
         try:
             current = {kind: archive[f"current_{kind}"] for kind in KINDS}
-            sizes_found = [(float(width), float(length)) for width, length in archive["sizes"]]
-            return Sweep(corner, sizes_found, archive["vgs"], archive["vds"], archive["vsb"], current)
+            found = [(float(width), float(length)) for width, length in archive["sizes"]]
+            return found, current, {name: archive[name] for name in names}
         except KeyError as error:
             raise SweepError(f"{path}: no array {error}") from None
+
+
+def save(sweep: Sweep, path: Path) -> None:
+    _save(path, sweep.sizes, sweep.current, vgs=sweep.vgs, vds=sweep.vds, vsb=sweep.vsb)
+
+
+def load(path: Path, corner: str) -> Sweep:
+    found, current, axes = _load(path, ("vgs", "vds", "vsb"))
+    return Sweep(corner, found, axes["vgs"], axes["vds"], axes["vsb"], current)
 
 
 # MISMATCH DECK
@@ -184,26 +194,12 @@ def read_mismatch(folder: Path, corner: ngspice.Corner) -> Samples:
 
 
 def save_samples(samples: Samples, path: Path) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    arrays: dict[str, Array] = {"sizes": np.array(samples.sizes), "vgs": samples.vgs, "vdd": np.array(samples.vdd)}
-    arrays.update({f"current_{kind}": value for kind, value in samples.current.items()})
-    np.savez(path, **arrays)  # type: ignore[arg-type]
+    _save(path, samples.sizes, samples.current, vgs=samples.vgs, vdd=np.array(samples.vdd))
 
 
 def load_samples(path: Path, corner: str) -> Samples:
-    try:
-        archive = np.load(path)
-    except FileNotFoundError:
-        raise SweepError(f"{path}: missing; run tarlo sweep first") from None
-    except (OSError, ValueError) as error:
-        raise SweepError(f"{path}: unreadable ({error})") from None
-    with archive:
-        try:
-            current = {kind: archive[f"current_{kind}"] for kind in KINDS}
-            found = [(float(width), float(length)) for width, length in archive["sizes"]]
-            return Samples(corner, float(archive["vdd"]), found, archive["vgs"], current)
-        except KeyError as error:
-            raise SweepError(f"{path}: no array {error}") from None
+    found, current, axes = _load(path, ("vgs", "vdd"))
+    return Samples(corner, float(axes["vdd"]), found, axes["vgs"], current)
 
 
 # RUNS
