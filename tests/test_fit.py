@@ -114,12 +114,12 @@ def test_a_copy_that_does_not_rise_fails() -> None:
         fit.spreads(samples, "nmos")
 
 
-def exact_spreads(vt: float, area: float, width_nm: float, length_nm: float) -> list[fit.Spread]:
+def exact_spreads(vt: float, area: float, width_nm: float, length_nm: float) -> list[fit.Measured]:
     found = []
     for width, length in devices.MISMATCH_SIZES:
         sigma_beta = math.sqrt((area / 100) ** 2 / (width * length) + (width_nm * 1e-3 / width) ** 2
                                + (length_nm * 1e-3 / length) ** 2)
-        found.append(fit.Spread(width, length, vt / math.sqrt(width * length), 100 * sigma_beta, 0.0))
+        found.append(fit.Measured(width, length, vt / math.sqrt(width * length), 100 * sigma_beta, 0.0))
     return found
 
 
@@ -134,7 +134,7 @@ def test_pelgrom_coefficients_of_exact_spreads() -> None:
 
 def test_a_negative_beta_term_is_dropped() -> None:
     # wide devices that spread less than their area says ask for negative edge terms
-    found = [fit.Spread(s.width, s.length, s.sigma_vt_mv, s.sigma_beta_pct * (0.7 if s.width > 0.9 else 1.0), 0.0)
+    found = [fit.Measured(s.width, s.length, s.sigma_vt_mv, s.sigma_beta_pct * (0.7 if s.width > 0.9 else 1.0), 0.0)
              for s in exact_spreads(3.9, 0.5, 0.0, 0.0)]
     match = fit.pelgrom(found, "nmos")
     assert match.beta["length"] == 0.0

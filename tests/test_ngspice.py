@@ -69,3 +69,18 @@ def test_no_kit_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(ngspice.SpiceError, match="init file"):
         ngspice.run("empty\n.end\n", tmp_path / "run")
+
+
+def test_an_earlier_run_is_cleared(tmp_path: Path) -> None:
+    deck = "divider\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    ngspice.run(deck, tmp_path / "run")
+    (tmp_path / "run" / "stale.dat").write_text("1 2\n")
+    ngspice.run(deck, tmp_path / "run")
+    assert not (tmp_path / "run" / "stale.dat").exists()
+
+
+def test_a_folder_that_is_not_a_run_is_kept(tmp_path: Path) -> None:
+    (tmp_path / "notes.txt").write_text("keep\n")
+    with pytest.raises(ngspice.SpiceError, match="not cleared"):
+        ngspice.run("empty\n.end\n", tmp_path)
+    assert (tmp_path / "notes.txt").exists()

@@ -108,7 +108,7 @@ def test_stronger_pull_up_lowers_its_own_side(stronger: str, weaker: str, other:
     assert found["figure"] == found[weaker]
 
 
-def high_states(bitcell: Bitcell, bitline: float, access: predict.CurrentModel | None = None) -> int:
+def high_states(bitcell: Bitcell, bitline: float, access: fit.CurrentModel | None = None) -> int:
     """States of side Q with Q above QB at one bitline voltage, counted on a dense grid
     without the search that predict uses."""
     nmos, pmos = MODELS["nmos"], MODELS["pmos"]
@@ -188,7 +188,7 @@ def test_start_state_just_past_the_floor(monkeypatch: pytest.MonkeyPatch) -> Non
 
 # GARBLED INPUTS
 def test_model_that_is_not_finite_fails() -> None:
-    models: dict[str, predict.CurrentModel] = {"nmos": Broken(), "pmos": MODELS["pmos"]}
+    models: dict[str, fit.CurrentModel] = {"nmos": Broken(), "pmos": MODELS["pmos"]}
     with pytest.raises(predict.PredictError, match="not finite"):
         predict.hold(cell(), models, SPREADS, VDD)
     with pytest.raises(predict.PredictError, match="not finite"):
@@ -218,8 +218,8 @@ def test_fit_of_another_corner_fails(tmp_path: Path, monkeypatch: pytest.MonkeyP
     folder.mkdir()
     text = (ROOT / "data" / "fits" / "fs_hot.toml").read_text()
     (folder / "fs_hot.toml").write_text(text.replace("temperature = 125", "temperature = 27"))
-    with pytest.raises(predict.PredictError, match="fitted at fs, 1.08 V, 27 C"):
-        predict.corner_fits(folder, "fs_hot")
+    with pytest.raises(fit.FitError, match="fitted at fs, 1.08 V, 27 C"):
+        fit.load(folder, "fs_hot")
 
 
 # MISMATCH SAMPLES
@@ -307,7 +307,7 @@ def test_nominal_margins_agree_with_ngspice(tmp_path: Path, monkeypatch: pytest.
     found = []
     for bench, figure, name in ((predict.HOLD_BENCH, predict.hold, predict.HOLD_CORNER),
                                 (predict.WRITE_BENCH, predict.write, predict.WRITE_CORNER)):
-        corner, models, mismatch = predict.corner_fits(Path("data/fits"), name)
+        corner, models, mismatch = fit.load(Path("data/fits"), name)
         folders = predict.run_benches([(bench, corner, None)], netlist, tmp_path, 1)
         simulated = predict.read_cells(bench, corner, folders)
         predicted = figure(sizing.bitcell, models, mismatch, corner.vdd, 0, 1)

@@ -235,13 +235,13 @@ def test_unbounded_multiple_fails(column: split.ReadColumn, monkeypatch: pytest.
 # INPUTS
 def test_missing_fit_file_fails_with_a_message(tmp_path: Path) -> None:
     with pytest.raises(fit.FitError, match="missing; run make fits"):
-        split.load_fits(tmp_path, ["tt"])
+        fit.load_corners(tmp_path, ["tt"])
 
 
 def test_garbled_fit_file_fails_with_a_message(tmp_path: Path) -> None:
     (tmp_path / "tt.toml").write_text('corner = "tt"\ndegree = [4, 4\n')
     with pytest.raises(fit.FitError, match="tt.toml"):
-        split.load_fits(tmp_path, ["tt"])
+        fit.load_corners(tmp_path, ["tt"])
 
 
 def test_sample_log_gives_the_smaller_word(tmp_path: Path) -> None:
@@ -289,7 +289,7 @@ def test_split_deck_holds_both_words() -> None:
 # REAL FITS
 @pytest.fixture(scope="module")
 def sf_cold() -> split.ReadColumn:
-    return split.read_column(RECORD, split.load_fits(ROOT / "data" / "fits", ["sf_cold"])["sf_cold"])
+    return split.read_column(RECORD, fit.load_corners(ROOT / "data" / "fits", ["sf_cold"])["sf_cold"])
 
 
 def test_halved_step_keeps_the_lines(sf_cold: split.ReadColumn) -> None:

@@ -68,7 +68,7 @@ def predictions(arguments: argparse.Namespace) -> int:
     start = time.monotonic()
     sizing = record.load(Path(arguments.record))
     fits_folder = Path(arguments.fits)
-    fits_by_corner = split.load_fits(fits_folder, list(ngspice.corners()))
+    fits_by_corner = fit.load_corners(fits_folder, list(ngspice.corners()))
     print(f"tile area {predict.tile_area(sizing):.4f} um2 from the floorplan of the drawing")
     print(f"{arguments.samples} samples, seed {arguments.seed}; figures in mV, mean less 3 sigma as floor")
     print("corner   hold_nom  hold_mean  hold_sigma  hold_floor  write_nom  write_mean  write_sigma  write_floor  "

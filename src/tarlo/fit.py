@@ -2,7 +2,8 @@ import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Any
+from collections.abc import Mapping, Sequence
+from typing import Any, Protocol
 
 import numpy as np
 from numpy.polynomial import chebyshev
@@ -29,6 +30,18 @@ BETA_TERMS = ("area", "width", "length")
 
 class FitError(ValueError):
     pass
+
+
+# What a prediction needs of a device model and of its mismatch; tests stand in for both.
+class CurrentModel(Protocol):
+    def current(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike,
+                dvt: ArrayLike = 0.0, dbeta: ArrayLike = 0.0) -> NDArray[np.float64]: ...
+
+
+class Spread(Protocol):
+    def sigma_vt(self, width: float, length: float) -> float: ...
+
+    def sigma_beta(self, width: float, length: float) -> float: ...
 
 
 # CORE EQUATION
@@ -268,7 +281,7 @@ class Mismatch:
 
 
 @dataclass(frozen=True)
-class Spread:
+class Measured:
     width: float
     length: float
     sigma_vt_mv: float
@@ -276,7 +289,7 @@ class Spread:
     correlation: float
 
 
-def spreads(samples: devices.Samples, kind: str) -> list[Spread]:
+def spreads(samples: devices.Samples, kind: str) -> list[Measured]:
     """Threshold and current factor of each copy against the nominal copy: the threshold
     at a constant current near turn-on, the current factor from the on-current less
     what the threshold explains."""
@@ -298,12 +311,12 @@ def spreads(samples: devices.Samples, kind: str) -> list[Spread]:
         shift = np.array(thresholds[1:]) - thresholds[0]
         gm_over_i = float((log_current[0, -1] - log_current[0, -2]) / (vgs[-1] - vgs[-2]))
         beta = current[1:, -1] / current[0, -1] - 1 + gm_over_i * shift
-        found.append(Spread(width, length, 1e3 * float(np.std(shift, ddof=1)),
+        found.append(Measured(width, length, 1e3 * float(np.std(shift, ddof=1)),
                             100 * float(np.std(beta, ddof=1)), float(np.corrcoef(shift, beta)[0, 1])))
     return found
 
 
-def pelgrom(found: list[Spread], kind: str) -> Mismatch:
+def pelgrom(found: list[Measured], kind: str) -> Mismatch:
     area = np.array([1 / (spread.width * spread.length) for spread in found])
     vt = np.array([spread.sigma_vt_mv for spread in found])
     vt_coefficient = math.sqrt(float(area @ vt ** 2) / float(area @ area))
@@ -332,7 +345,7 @@ class Fits:
     corner: ngspice.Corner
     models: dict[str, Model]
     mismatch: dict[str, Mismatch]
-    spreads: dict[str, list[Spread]]
+    spreads: dict[str, list[Measured]]
     checks: dict[str, list[tuple[float, float, float, float]]]  # width, length, rms %, max %
 
 
@@ -341,7 +354,7 @@ def fit_corner(sweep: devices.Sweep, samples: devices.Samples, corner: ngspice.C
     grid = set(devices.grid_sizes())
     models: dict[str, Model] = {}
     mismatch: dict[str, Mismatch] = {}
-    found: dict[str, list[Spread]] = {}
+    found: dict[str, list[Measured]] = {}
     checks: dict[str, list[tuple[float, float, float, float]]] = {}
     for kind in devices.KINDS:
         fits = {}
@@ -437,6 +450,13 @@ def load(folder: Path, corner: str) -> tuple[ngspice.Corner, dict[str, Model], d
         found = ngspice.Corner(corner, str(table["process"]), float(table["vdd"]), float(table["temperature"]))
     except (KeyError, TypeError, ValueError) as error:
         raise FitError(f"{where}: corner is incomplete ({error})") from None
+    known = ngspice.corners()
+    if corner not in known:
+        raise FitError(f"{where}: {corner} is not a corner of the specification")
+    wanted = known[corner]
+    if found != wanted:
+        raise FitError(f"{where}: fitted at {found.process}, {found.vdd:g} V, {found.temperature:g} C, not at the "
+                       f"corner's {wanted.process}, {wanted.vdd:g} V, {wanted.temperature:g} C")
     count = int(np.prod(_shape()))
     models, mismatch = {}, {}
     for kind in devices.KINDS:
@@ -458,3 +478,10 @@ def load(folder: Path, corner: str) -> tuple[ngspice.Corner, dict[str, Model], d
                                   {name: float(_get(match, f"beta_{name}", f"{where}: {kind}.mismatch"))
                                    for name in BETA_TERMS})
     return found, models, mismatch
+
+
+CornerFits = tuple[ngspice.Corner, Mapping[str, CurrentModel], Mapping[str, Spread]]
+
+
+def load_corners(folder: Path, names: Sequence[str]) -> dict[str, CornerFits]:
+    return {name: load(folder, name) for name in names}

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -57,7 +58,13 @@ def model_library(corner: Corner, mismatch: bool = False) -> str:
 
 def run(deck: str, folder: Path, name: str = "run") -> str:
     """Run one deck in its own folder with one thread; return the log."""
-    folder.mkdir(parents=True, exist_ok=True)
+    # An earlier run's tables are cleared first, so that a table the deck failed to
+    # write is missing rather than stale.
+    if folder.exists():
+        if any(folder.iterdir()) and not (folder / ".spiceinit").exists():
+            raise SpiceError(f"{folder}: holds files but no earlier run, so it is not cleared")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, so the run's own
     # copy of the kit's init file holds it to one
     try:

@@ -1,8 +1,6 @@
-import shutil
 from collections.abc import Callable, Mapping
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Protocol
 
 import numpy as np
 from numpy.typing import ArrayLike, NDArray
@@ -30,17 +28,6 @@ SIDES = ("q", "qb")
 
 class PredictError(ValueError):
     pass
-
-
-class CurrentModel(Protocol):
-    def current(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike,
-                dvt: ArrayLike = ..., dbeta: ArrayLike = ...) -> Array: ...
-
-
-class Spread(Protocol):
-    def sigma_vt(self, width: float, length: float) -> float: ...
-
-    def sigma_beta(self, width: float, length: float) -> float: ...
 
 
 # RESULTS
@@ -90,7 +77,7 @@ class Margin:
 @dataclass(frozen=True)
 class Transistor:
     device: Device
-    model: CurrentModel
+    model: fit.CurrentModel
     pmos: bool
     vdd: float
     dvt: Array  # V, a column with one row per sample
@@ -113,7 +100,7 @@ def _kind(device: Device) -> str:
     raise PredictError(f"{device.name}: model {device.model} has no fit")
 
 
-def storage_loop(bitcell: Bitcell, models: Mapping[str, CurrentModel], mismatch: Mapping[str, Spread],
+def storage_loop(bitcell: Bitcell, models: Mapping[str, fit.CurrentModel], mismatch: Mapping[str, fit.Spread],
                  vdd: float, samples: int, seed: int) -> dict[str, Transistor]:
     if samples < 0:
         raise PredictError(f"{samples} samples: the count must be 0 (nominal) or more")
@@ -183,7 +170,7 @@ def _node(loop: dict[str, Transistor], node: str, other: Array, bitline: float |
 
 
 # HOLD MARGIN
-def hold(bitcell: Bitcell, models: Mapping[str, CurrentModel], mismatch: Mapping[str, Spread],
+def hold(bitcell: Bitcell, models: Mapping[str, fit.CurrentModel], mismatch: Mapping[str, fit.Spread],
          vdd: float, samples: int = 0, seed: int = 1) -> Margin:
     loop = storage_loop(bitcell, models, mismatch, vdd, samples, seed)
     driven = np.linspace(0.0, vdd, round(vdd / HOLD_STEP) + 1)[None, :]
@@ -318,7 +305,7 @@ class Side:
         return np.asarray(point)
 
 
-def write(bitcell: Bitcell, models: Mapping[str, CurrentModel], mismatch: Mapping[str, Spread],
+def write(bitcell: Bitcell, models: Mapping[str, fit.CurrentModel], mismatch: Mapping[str, fit.Spread],
           vdd: float, samples: int = 0, seed: int = 1, low_end: float = BITLINE_LOW) -> Margin:
     loop = storage_loop(bitcell, models, mismatch, vdd, samples, seed)
     sides = {"q": 1e3 * Side(loop, "Q", "QB", vdd, low_end).trip(),
@@ -345,7 +332,7 @@ class Bench:
     read: Callable[[Path, float], list[tuple[str, float]]]
 
 
-Predictor = Callable[[Bitcell, Mapping[str, CurrentModel], Mapping[str, Spread], float, int, int], Margin]
+Predictor = Callable[[Bitcell, Mapping[str, fit.CurrentModel], Mapping[str, fit.Spread], float, int, int], Margin]
 
 HOLD_BENCH = Bench("snm", "hold_snm", "hold", LOBES, post.snm)
 WRITE_BENCH = Bench("write", "write_trip", "trip", SIDES, post.write)
@@ -368,11 +355,6 @@ def run_benches(runs: list[tuple[Bench, ngspice.Corner, int | None]], netlist: P
                 workers: int) -> list[Path]:
     jobs = [(deck(bench, corner, netlist, seed), run_folder / folder_name(bench, corner, seed))
             for bench, corner, seed in runs]
-
-    # Empty each run folder first, so that a table left by an earlier run is never read
-    for _, folder in jobs:
-        if folder.exists():
-            shutil.rmtree(folder)
     ngspice.run_all(jobs, workers)
     return [folder for _, folder in jobs]
 
@@ -407,19 +389,9 @@ def comparisons(bench: Bench, corner: str, nominal: Margin, sampled: Margin,
     return found
 
 
-def corner_fits(fits_folder: Path, name: str) -> tuple[ngspice.Corner, dict[str, fit.Model], dict[str, fit.Mismatch]]:
-    found, models, mismatch = fit.load(fits_folder, name)
-    corner = ngspice.corners()[name]
-    if (found.process, found.vdd, found.temperature) != (corner.process, corner.vdd, corner.temperature):
-        raise PredictError(f"{fit.path_for(fits_folder, name)}: fitted at {found.process}, {found.vdd:g} V, "
-                           f"{found.temperature:g} C, not at the corner's {corner.process}, {corner.vdd:g} V, "
-                           f"{corner.temperature:g} C")
-    return corner, models, mismatch
-
-
 def compare_cells(record: Record, fits_folder: Path, run_folder: Path, workers: int) -> list[compare.Comparison]:
     predictors: list[tuple[Bench, Predictor, str]] = [(HOLD_BENCH, hold, HOLD_CORNER), (WRITE_BENCH, write, WRITE_CORNER)]
-    chosen = [(bench, predictor, corner_fits(fits_folder, name)) for bench, predictor, name in predictors]
+    chosen = [(bench, predictor, fit.load(fits_folder, name)) for bench, predictor, name in predictors]
     paths = spice.write(record, run_folder / "spice", "the sizing record given to tarlo.predict")
     netlist = next(path for path in paths if path.stem == TILE)
 

@@ -30,9 +30,10 @@ def _size(value: float) -> str:
     return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
 
 
-def device_line(device: Device, drain: str, gate: str, source: str) -> str:
-    bulk = "VDD" if device.model.endswith("pmos") else "VSS"
-    return (f"X{device.name} {drain} {gate} {source} {bulk} {device.model} "
+def device_line(device: Device, drain: str, gate: str, source: str, *, name: str | None = None,
+                bulk: str | None = None) -> str:
+    bulk = bulk or ("VDD" if device.model.endswith("pmos") else "VSS")
+    return (f"X{name or device.name} {drain} {gate} {source} {bulk} {device.model} "
             f"w={_size(device.w)} l={_size(device.l)} ng={device.fingers}")
 
 

@@ -3,13 +3,12 @@ import time
 from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Protocol
 
 import numpy as np
 from numpy.typing import ArrayLike, NDArray
 
-from tarlo import compare, fit, ngspice
-from tarlo.record import NMOS, Device, Record
+from tarlo import compare, fit, ngspice, spice
+from tarlo.record import Device, Record
 
 Array = NDArray[np.float64]
 Indices = NDArray[np.int64]
@@ -50,22 +49,11 @@ class SplitError(ValueError):
     pass
 
 
-class Transistor(Protocol):
-    def current(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike,
-                dvt: ArrayLike = 0.0, dbeta: ArrayLike = 0.0) -> Array: ...
-
-
-class Spread(Protocol):
-    def sigma_vt(self, width: float, length: float) -> float: ...
-
-    def sigma_beta(self, width: float, length: float) -> float: ...
-
-
-Fits = tuple[ngspice.Corner, Mapping[str, Transistor], Mapping[str, Spread]]
+Fits = fit.CornerFits
 
 
 # READ STACK
-def stack_current(models: Mapping[str, Transistor], ra: Device, rd: Device, v_line: ArrayLike, vdd: float, *,
+def stack_current(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, v_line: ArrayLike, vdd: float, *,
                   word: ArrayLike | None = None, stored: ArrayLike | None = None,
                   dvt_ra: ArrayLike = 0.0, dbeta_ra: ArrayLike = 0.0,
                   dvt_rd: ArrayLike = 0.0, dbeta_rd: ArrayLike = 0.0) -> Array:
@@ -90,7 +78,7 @@ def stack_current(models: Mapping[str, Transistor], ra: Device, rd: Device, v_li
     return nmos.current(rd.w, rd.l, gate_rd, (low + high) / 2, 0.0, dvt_rd, dbeta_rd)
 
 
-def sigmas(spread: Spread, ra: Device, rd: Device) -> Array:
+def sigmas(spread: fit.Spread, ra: Device, rd: Device) -> Array:
     return np.array([spread.sigma_vt(ra.w, ra.l), spread.sigma_beta(ra.w, ra.l),
                      spread.sigma_vt(rd.w, rd.l), spread.sigma_beta(rd.w, rd.l)])
 
@@ -138,7 +126,7 @@ class ReadColumn:
         return np.asarray(np.maximum((terms * weights).sum(axis=0), 0.0))
 
 
-def trip_point(models: Mapping[str, Transistor], vdd: float) -> float:
+def trip_point(models: Mapping[str, fit.CurrentModel], vdd: float) -> float:
     """Input of the replica inverter at which its output equals its input."""
     low, high = 0.0, vdd
     (wn, ln), (wp, lp) = INVERTER["nmos"], INVERTER["pmos"]
@@ -150,7 +138,7 @@ def trip_point(models: Mapping[str, Transistor], vdd: float) -> float:
     return (low + high) / 2
 
 
-def _table(models: Mapping[str, Transistor], ra: Device, rd: Device, deltas: Array, vdd: float) -> Array:
+def _table(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, deltas: Array, vdd: float) -> Array:
     # Slopes are secants over plus and minus one sigma, so they hold the curvature that a
     # sample near one sigma sees. Both driver states are solved in the same call.
     gate = np.linspace(0.0, vdd, GATE_POINTS)[:, None]
@@ -534,8 +522,7 @@ CONTROL = (".control", "option numdgt=10")
 
 
 def _device(name: str, drain: str, gate: str, source: str, device: Device) -> str:
-    fingers = f" ng={device.fingers}" if device.fingers > 1 else ""
-    return f"X{name} {drain} {gate} {source} 0 {NMOS} w={device.w:g}u l={device.l:g}u{fingers}"
+    return spice.device_line(device, drain, gate, source, name=name, bulk="0")
 
 
 def _ps(seconds: float) -> str:
@@ -614,14 +601,6 @@ def stack_samples(log: str, copies: int) -> tuple[float, Array]:
 
 
 # COMPARISON WITH NGSPICE
-def load_fits(folder: Path, names: Sequence[str]) -> dict[str, Fits]:
-    found: dict[str, Fits] = {}
-    for name in names:
-        corner, models, mismatch = fit.load(folder, name)
-        found[name] = (corner, models, mismatch)
-    return found
-
-
 @dataclass(frozen=True)
 class Check:
     comparisons: list[compare.Comparison]
@@ -634,7 +613,7 @@ class Check:
 
 def check_split(record: Record, fits_folder: Path, run_folder: Path, workers: int) -> Check:
     start = time.monotonic()
-    fits_by_corner = load_fits(fits_folder, list(ngspice.corners()))
+    fits_by_corner = fit.load_corners(fits_folder, list(ngspice.corners()))
     columns = {name: read_column(record, fits) for name, fits in fits_by_corner.items()}
     timing = choose_timing(columns, DESIGN_CAPACITANCE)
     fixed = split_columns({SPLIT_CORNER: columns[SPLIT_CORNER]}, DESIGN_CAPACITANCE, PREDICTION_SAMPLES,
