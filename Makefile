@@ -8,7 +8,7 @@ SOURCES := $(shell find src/tarlo -name '*.py')
 CELLS := bitcell bitcell_2x2 bitcell_16x1
 VIEWS := $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all signoff check placement fits
+.PHONY: all signoff check placement fits size trade
 
 all: $(VIEWS)
 
@@ -26,6 +26,22 @@ build/.deps: pyproject.toml
 fits: build/.deps
 	PYTHONPATH=src $(PYTHON) -m tarlo sweep --out build/sweeps
 	PYTHONPATH=src $(PYTHON) -m tarlo fit --sweeps build/sweeps --out data/fits
+
+# LEAST-AREA SEARCH
+# Differential evolution over the grid-legal sizes, from data/fits; the record it writes is
+# the one that make all builds. SIZE_JOBS predictions run at a time.
+SIZE_JOBS ?= 0
+
+size: build/.deps
+	PYTHONPATH=src $(PYTHON) -m tarlo size --fits data/fits --out $(RECORD) --jobs $(SIZE_JOBS)
+
+# SPLIT AGAINST AREA
+# One search for each split floor, highest first, records and table.txt in build/trade; outside CI
+SPLIT_FLOORS := 80 70 65 62 60 58 55 50
+
+trade: build/.deps
+	PYTHONPATH=src $(PYTHON) -m tarlo trade --fits data/fits --out build/trade --jobs $(SIZE_JOBS) \
+	  $(SPLIT_FLOORS:%=--split %)
 
 signoff: all
 	signoff run signoff/column.toml

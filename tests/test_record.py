@@ -124,3 +124,45 @@ def test_broken_toml_fails(tmp_path: Path) -> None:
     path.write_text('kit = "ihp-sg13g2\n[bitcell\n')
     with pytest.raises(RecordError, match="column.toml: .+"):
         record.load(path)
+
+
+# READ PATH SECTION
+READ = {"bitline_ff": 104.0, "replica_multiple": 0.22911, "sense_ps": 692}
+
+
+def with_read(**changes: object) -> dict[str, Any]:
+    table = committed()
+    section = {**READ, **changes}
+    table["read"] = {key: value for key, value in section.items() if value is not None}
+    return table
+
+
+def test_read_section_reads() -> None:
+    sizing = record.from_table(with_read())
+    assert sizing.read == record.Read(104.0, 0.22911, 692.0)
+
+
+def test_read_section_may_be_absent() -> None:
+    table = committed()
+    table.pop("read", None)
+    assert record.from_table(table).read is None
+
+
+@pytest.mark.parametrize("key", sorted(READ))
+def test_read_section_missing_a_key_fails(key: str) -> None:
+    refused(with_read(**{key: None}), f"read.{key}")
+
+
+@pytest.mark.parametrize("key", sorted(READ))
+def test_read_section_value_not_positive_fails(key: str) -> None:
+    refused(with_read(**{key: 0}), f"read.{key}")
+
+
+def test_read_section_unknown_key_fails() -> None:
+    refused(with_read(pulse_ps=300), "read.pulse_ps")
+
+
+def test_unknown_section_fails() -> None:
+    table = committed()
+    table["periphery"] = {}
+    refused(table, "periphery")

@@ -1,9 +1,10 @@
 import argparse
+import hashlib
 import sys
 import time
 from pathlib import Path
 
-from tarlo import compare, devices, fit, ngspice, post, predict, record, rules, spice, split
+from tarlo import compare, devices, fit, ngspice, post, predict, record, rules, search, spice, split
 from tarlo.layout.bitcell import LayoutError
 
 
@@ -85,7 +86,13 @@ def predictions(arguments: argparse.Namespace) -> int:
         print(f"{name:8} {hold[0]:8.1f} {hold[1]:10.1f} {hold[2]:11.2f} {hold[3]:11.1f} {write[0]:10.1f} "
               f"{write[1]:11.1f} {write[2]:12.2f} {write[3]:12.1f} {stack.nominal * 1e6:9.2f} "
               f"{100 * stack.sigma / stack.mean:16.2f}")
-    for femtofarads in arguments.capacitance or [split.DESIGN_CAPACITANCE * 1e15]:
+    if arguments.capacitance is None:
+        columns = {name: split.read_column(sizing, fits) for name, fits in fits_by_corner.items()}
+        found = split.split_columns(columns, split.line_capacitance(sizing), arguments.samples, arguments.seed,
+                                    timing=split.record_timing(sizing, columns))
+        print()
+        print("\n".join(split.table_lines(found)))
+    for femtofarads in arguments.capacitance or []:
         found = split.split(sizing, fits_by_corner, femtofarads * 1e-15, arguments.samples, arguments.seed)
         print()
         print("\n".join(split.table_lines(found)))
@@ -106,6 +113,90 @@ def check(arguments: argparse.Namespace) -> int:
     if not passed:
         print("check: a prediction disagrees with ngspice", file=sys.stderr)
     return 0 if passed else 1
+
+
+def _searched(found: search.Result, evaluator: search.Evaluator, template: record.Record, source: str,
+              out: Path) -> list[str]:
+    sizing = search.chosen(found, template.bitcell)
+    checks = [check for half in (found.evaluation.storage, found.evaluation.read) if half is not None
+              for check in half.checks]
+    lines = [f"tile area {found.evaluation.area:.4f} um2; hold and write {evaluator.storage_samples} samples, "
+             f"split {evaluator.split_samples}", *search.report(checks)]
+    lines.append("every row held" if found.feasible else
+                 "NOT every row held; the record is the sizing of least shortfall")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(search.record_text(sizing, source, lines))
+    return lines
+
+
+def _fits_digest(folder: Path) -> str:
+    digest = hashlib.sha256()
+    for name in ngspice.corners():
+        digest.update(fit.path_for(folder, name).read_bytes())
+    return digest.hexdigest()
+
+
+def _search(evaluator: search.Evaluator, fits_by_corner: dict[str, fit.CornerFits], start: dict[str, int],
+            arguments: argparse.Namespace, workers: int) -> search.Result:
+    # Figures are kept between runs in the cache, so that a search repeated on the same fits
+    # predicts only what it has not seen.
+    cache, source = Path(arguments.cache), _fits_digest(Path(arguments.fits))
+    known = evaluator.load(cache, source)
+
+    def progress(line: str) -> None:
+        evaluator.save(cache, source)
+        print(line, flush=True)
+
+    goal = evaluator.goal
+    print(f"targets: hold and write {goal.hold:g} and {goal.write:g} mV, split {goal.split:g} mV, "
+          f"9/7 common mode {goal.common_mode:g} mV, pulse {goal.pulse * 1e12:g} ps, "
+          f"line {goal.capacitance[0] * 1e15:g} to {goal.capacitance[1] * 1e15:g} fF", flush=True)
+    if known:
+        print(f"cache: {known} earlier predictions from {cache}", flush=True)
+    found = search.search(evaluator, search.bounds(fits_by_corner), start, workers=workers,
+                          population=arguments.population, generations=arguments.generations, progress=progress)
+    evaluator.save(cache, source)
+    print(f"search: {found.predictions} predictions ({found.storage_predictions} of the storage loop, "
+          f"{found.read_predictions} of the read path) for {found.candidates} candidates, {found.skipped} skipped, "
+          f"{found.generations} generations on {workers} workers in {found.seconds:.1f} s", flush=True)
+    return found
+
+
+def size(arguments: argparse.Namespace) -> int:
+    template = record.load(Path(arguments.start))
+    fits_by_corner = search.load_fits(Path(arguments.fits))
+    workers = arguments.jobs or ngspice.workers()
+    evaluator = search.Evaluator(fits_by_corner, search.targets(split_floor=arguments.split), template.bitcell,
+                                 arguments.samples)
+    found = _search(evaluator, fits_by_corner, search.steps_of(template.bitcell), arguments, workers)
+    out = Path(arguments.out)
+    print("\n".join(_searched(found, evaluator, template, arguments.fits, out)))
+    print(f"size: wrote {out}")
+    return 0
+
+
+def trade(arguments: argparse.Namespace) -> int:
+    """One search a split floor, highest first, each starting from the sizing of the one before;
+    the predictions are shared, because no figure depends on the split floor."""
+    template = record.load(Path(arguments.start))
+    fits_by_corner = search.load_fits(Path(arguments.fits))
+    workers = arguments.jobs or ngspice.workers()
+    floors = sorted(set(arguments.split), reverse=True)
+    evaluator = search.Evaluator(fits_by_corner, search.targets(split_floor=floors[0]), template.bitcell,
+                                 arguments.samples)
+    start = search.steps_of(template.bitcell)
+    out = Path(arguments.out)
+    rows = []
+    for floor in floors:
+        evaluator.goal = search.targets(split_floor=floor)
+        found = _search(evaluator, fits_by_corner, start, arguments, workers)
+        _searched(found, evaluator, template, arguments.fits, out / f"split_{floor:g}.toml")
+        start = found.steps
+        rows.append(search.trade_row(floor, found))
+    table = [search.TRADE_HEADER, *rows]
+    (out / "table.txt").write_text("\n".join(table) + "\n")
+    print("\n".join(table))
+    return 0
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -135,13 +226,33 @@ def main(argv: list[str] | None = None) -> int:
     command = commands.add_parser("predict", help="every cell margin and the split at every corner from the fits")
     command.add_argument("--samples", type=int, default=2000)
     command.add_argument("--seed", type=int, default=1)
-    command.add_argument("--capacitance", type=float, action="append", help="fF a read bitline; default 100")
+    command.add_argument("--capacitance", type=float, action="append", help="fF a read bitline, k chosen again; default the record's line and timing")
     command.set_defaults(run=predictions)
 
     command = commands.add_parser("check", help="each kind of prediction against a second ngspice run")
     command.add_argument("--out", default="build/check")
     command.add_argument("--jobs", type=int, default=0, help="ngspice runs at a time; default the usable cores")
     command.set_defaults(run=check)
+
+    command = commands.add_parser("size", help="least-area search of the bitcell from the fits")
+    command.add_argument("--out", default="records/column.toml")
+    command.add_argument("--split", type=float, help="mV, least split under mismatch in place of the row's")
+    command.set_defaults(run=size)
+
+    command = commands.add_parser("trade", help="least-area searches over a range of split floors")
+    command.add_argument("--out", default="build/trade")
+    command.add_argument("--split", type=float, action="append", required=True, help="mV; give it once a floor")
+    command.set_defaults(run=trade)
+
+    for name in ("size", "trade"):
+        command = commands.choices[name]
+        command.add_argument("--start", default="records/hand.toml", help="record whose sizes start the search")
+        command.add_argument("--fits", default="data/fits")
+        command.add_argument("--jobs", type=int, default=0, help="predictions at a time; default the usable cores")
+        command.add_argument("--population", type=int, default=search.POPULATION, help="times the variables")
+        command.add_argument("--generations", type=int, default=search.GENERATIONS)
+        command.add_argument("--samples", type=int, default=search.STORAGE_SAMPLES, help="hold and write samples")
+        command.add_argument("--cache", default="build/size/figures.pickle", help="figures kept between searches")
 
     for name in ("predict", "check"):
         commands.choices[name].add_argument("--record", default="records/column.toml")
@@ -151,7 +262,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         result: int = arguments.run(arguments)
     except (record.RecordError, rules.RuleError, LayoutError, ngspice.SpiceError, devices.SweepError,
-            fit.FitError, predict.PredictError, split.SplitError, post.DataError) as error:
+            fit.FitError, predict.PredictError, split.SplitError, post.DataError, search.SearchError) as error:
         print(f"tarlo: {error}", file=sys.stderr)
         return 2
     return result

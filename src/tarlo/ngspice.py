@@ -7,6 +7,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Any
 
 from tarlo import rules
 
@@ -31,13 +32,17 @@ class Corner:
     temperature: float  # C
 
 
-def corners(path: Path = LIMITS) -> dict[str, Corner]:
+def limits_table(path: Path = LIMITS) -> dict[str, Any]:
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as error:
         raise SpiceError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise SpiceError(f"{path}: {error}") from None
+
+
+def corners(path: Path = LIMITS) -> dict[str, Corner]:
+    table = limits_table(path)
     found = {}
     for entry in table.get("corner", []):
         try:

@@ -59,9 +59,17 @@ class Bitcell:
 
 
 @dataclass(frozen=True)
+class Read:
+    bitline_ff: float  # each read bitline, with its load and the cells on it
+    replica_multiple: float  # replica line over bitline capacitance
+    sense_ps: float  # SE after RWL rises, at every corner
+
+
+@dataclass(frozen=True)
 class Record:
     kit: str
     bitcell: Bitcell
+    read: Read | None = None  # absent from a record sized without the search
 
 
 def _nm(value: float) -> int | None:
@@ -125,7 +133,26 @@ def from_table(table: dict[str, Any], limits: rules.Rules | None = None) -> Reco
         raise RecordError(f"bitcell.{sorted(unknown)[0]}: not a device of the bitcell")
     devices = {name: _device(name, model, cell.get(name), limits)
                for name, model in BITCELL_MODELS.items()}
-    return Record(kit=kit, bitcell=Bitcell(**devices))
+    unknown = set(table) - {"kit", "bitcell", "read"}
+    if unknown:
+        raise RecordError(f"{sorted(unknown)[0]}: not a section of the sizing record")
+    return Record(kit=kit, bitcell=Bitcell(**devices), read=_read(table.get("read")))
+
+
+def _read(table: Any) -> Read | None:
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise RecordError("read: not a table")
+    unknown = set(table) - {"bitline_ff", "replica_multiple", "sense_ps"}
+    if unknown:
+        raise RecordError(f"read.{sorted(unknown)[0]}: unknown key")
+    found = Read(_number(table, "bitline_ff", "read"), _number(table, "replica_multiple", "read"),
+                 _number(table, "sense_ps", "read"))
+    for name in ("bitline_ff", "replica_multiple", "sense_ps"):
+        if getattr(found, name) <= 0:
+            raise RecordError(f"read.{name}: {getattr(found, name)} is not positive")
+    return found
 
 
 def load(path: Path) -> Record:

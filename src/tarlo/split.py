@@ -33,7 +33,7 @@ DISCHARGE_POINTS = 257
 # MULTIPLE SEARCH
 MULTIPLE_WINDOW = (0.01, 1.0)  # first geometric scan, widened tenfold upward while every candidate passes
 MULTIPLE_CEILING = 100.0
-MULTIPLE_CANDIDATES = 1025
+MULTIPLE_CANDIDATES = 65  # a scan; each linear scan narrows the bracket 64 times
 MULTIPLE_TOLERANCE = 1e-6  # relative
 
 # COMPARISON
@@ -123,7 +123,12 @@ class ReadColumn:
 
         # Linear slopes can take a leaking group below zero a few sigma out, and a stack
         # never charges its line, so the current is held at zero or above.
-        return np.asarray(np.maximum((terms * weights).sum(axis=0), 0.0))
+        return np.asarray(np.maximum((terms * weights[:len(terms)]).sum(axis=0), 0.0))
+
+    @property
+    def nominal(self) -> bool:
+        """True for a column that holds the nominal current only, without mismatch slopes."""
+        return bool(self.tables.shape[0] == 1)
 
 
 def trip_point(models: Mapping[str, fit.CurrentModel], vdd: float) -> float:
@@ -138,13 +143,14 @@ def trip_point(models: Mapping[str, fit.CurrentModel], vdd: float) -> float:
     return (low + high) / 2
 
 
-def _table(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, deltas: Array, vdd: float) -> Array:
+def _table(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, deltas: Array, vdd: float,
+           slopes: bool = True) -> Array:
     # Slopes are secants over plus and minus one sigma, so they hold the curvature that a
     # sample near one sigma sees. Both driver states are solved in the same call.
     gate = np.linspace(0.0, vdd, GATE_POINTS)[:, None]
     line = np.linspace(0.0, vdd, LINE_POINTS)[None, :]
-    shifts = np.zeros((2 * len(deltas) + 1, len(deltas)))
-    for index, delta in enumerate(deltas):
+    shifts = np.zeros((2 * len(deltas) + 1 if slopes else 1, len(deltas)))
+    for index, delta in enumerate(deltas if slopes else []):
         shifts[1 + 2 * index, index] = delta
         shifts[2 + 2 * index, index] = -delta
     shifts = np.concatenate([shifts, shifts])
@@ -153,24 +159,27 @@ def _table(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, delta
     found = stack_current(models, ra, rd, line[None], vdd, word=gate[None], stored=stored,
                           dvt_ra=shift[:, 0], dbeta_ra=shift[:, 1], dvt_rd=shift[:, 2], dbeta_rd=shift[:, 3])
     found = found.reshape(2, -1, GATE_POINTS, LINE_POINTS)
-    slopes = (found[:, 1::2] - found[:, 2::2]) / (2 * deltas[None, :, None, None])
-    return np.ascontiguousarray(np.moveaxis(np.concatenate([found[:, :1], slopes], axis=1), 0, 1))
+    if not slopes:
+        return np.ascontiguousarray(np.moveaxis(found, 0, 1))
+    secants = (found[:, 1::2] - found[:, 2::2]) / (2 * deltas[None, :, None, None])
+    return np.ascontiguousarray(np.moveaxis(np.concatenate([found[:, :1], secants], axis=1), 0, 1))
 
 
 def _sizes(pair: tuple[Device, Device]) -> tuple[float, ...]:
     return tuple(size for device in pair for size in (device.w, device.l))
 
 
-def read_column(record: Record, fits: Fits) -> ReadColumn:
+def read_column(record: Record, fits: Fits, slopes: bool = True) -> ReadColumn:
+    """Stack current tables of both sides; without slopes, a column for nominal reads only."""
     corner, models, mismatch = fits
     bitcell = record.bitcell
     sides = ((bitcell.RA_Q, bitcell.RD_Q), (bitcell.RA_QB, bitcell.RD_QB))
     spreads = np.stack([sigmas(mismatch["nmos"], ra, rd) for ra, rd in sides])
-    tables = [_table(models, *sides[0], spreads[0], corner.vdd)]
+    tables = [_table(models, *sides[0], spreads[0], corner.vdd, slopes)]
     if _sizes(sides[1]) == _sizes(sides[0]):
         tables.append(tables[0])
     else:
-        tables.append(_table(models, *sides[1], spreads[1], corner.vdd))
+        tables.append(_table(models, *sides[1], spreads[1], corner.vdd, slopes))
     return ReadColumn(corner, np.concatenate(tables, axis=1), spreads, trip_point(models, corner.vdd))
 
 
@@ -183,7 +192,7 @@ def _lookup(tables: Array, vdd: float, sets: Indices | int, gate: Array, line: A
     x0 = np.minimum(x.astype(np.int64), lines - 2)
     fg = g - g0
     fx = x - x0
-    flat = tables.reshape(TERMS, -1)
+    flat = tables.reshape(tables.shape[0], -1)
     base = (sets * gates + g0) * lines + x0
     low = np.take(flat, base, axis=1) * (1 - fg) + np.take(flat, base + lines, axis=1) * fg
     high = np.take(flat, base + 1, axis=1) * (1 - fg) + np.take(flat, base + lines + 1, axis=1) * fg
@@ -398,18 +407,18 @@ def majority_common_mode(columns: Mapping[str, ReadColumn], multiple: float, cap
 
 
 def choose_timing(columns: Mapping[str, ReadColumn], capacitance: float, imbalance: float = 0.0,
-                  edge: float = EDGE, step: float = STEP) -> Timing:
+                  edge: float = EDGE, step: float = STEP, floor: float = COMMON_MODE_FLOOR) -> Timing:
     if not columns:
         raise SplitError("no corner to time the pulse at")
 
     # Geometric scans bracket the crossing, then linear scans narrow it. A long window is
     # only scanned when the short one passes throughout, because its SE time sets the steps.
-    floor_mv = COMMON_MODE_FLOOR * 1e3
+    floor_mv = floor * 1e3
     low, high = MULTIPLE_WINDOW
-    multiples = np.geomspace(low, high, MULTIPLE_CANDIDATES // 16 + 1)
+    multiples = np.geomspace(low, high, MULTIPLE_CANDIDATES)
     while True:
         worst = _majority(columns, multiples, capacitance, imbalance, edge, step)[2].min(axis=0)
-        passing = worst >= COMMON_MODE_FLOOR
+        passing = worst >= floor
         if not passing[0]:
             raise SplitError(f"the 9/7 common mode is {worst[0] * 1e3:.1f} mV at a replica multiple of "
                              f"{multiples[0]:.6g}, under {floor_mv:.0f} mV")
@@ -611,19 +620,37 @@ class Check:
     total_seconds: float
 
 
+def line_capacitance(record: Record) -> float:
+    """Read bitline of the record in F, or the design value for a record without a read section."""
+    return record.read.bitline_ff * 1e-15 if record.read is not None else DESIGN_CAPACITANCE
+
+
+def record_timing(record: Record, columns: Mapping[str, ReadColumn], edge: float = EDGE) -> Timing:
+    """Pulses of the record's replica multiple and its SE time; k is chosen for a record without them."""
+    capacitance = line_capacitance(record)
+    if record.read is None:
+        return choose_timing(columns, capacitance)
+    multiple = record.read.replica_multiple
+    pulses = {name: float(replica_pulse(column, multiple * capacitance, np.zeros((1, 4)), edge)[0])
+              for name, column in columns.items()}
+    modes = majority_common_mode(columns, multiple, capacitance)
+    return Timing(multiple, min(modes, key=lambda name: modes[name]), pulses, record.read.sense_ps * 1e-12)
+
+
 def check_split(record: Record, fits_folder: Path, run_folder: Path, workers: int) -> Check:
     start = time.monotonic()
     fits_by_corner = fit.load_corners(fits_folder, list(ngspice.corners()))
     columns = {name: read_column(record, fits) for name, fits in fits_by_corner.items()}
-    timing = choose_timing(columns, DESIGN_CAPACITANCE)
-    fixed = split_columns({SPLIT_CORNER: columns[SPLIT_CORNER]}, DESIGN_CAPACITANCE, PREDICTION_SAMPLES,
+    capacitance = line_capacitance(record)
+    timing = record_timing(record, columns)
+    fixed = split_columns({SPLIT_CORNER: columns[SPLIT_CORNER]}, capacitance, PREDICTION_SAMPLES,
                           PREDICTION_SEED, timing=timing, replica=False).corners[SPLIT_CORNER]
     stack = stack_spread(record, fits_by_corner[STACK_CORNER], PREDICTION_SAMPLES, PREDICTION_SEED)
 
     # NGSPICE RUNS
     spice_start = time.monotonic()
     corner = fits_by_corner[SPLIT_CORNER][0]
-    jobs = [(split_deck(record, corner, DESIGN_CAPACITANCE, timing.pulses[SPLIT_CORNER], timing.sense, seed),
+    jobs = [(split_deck(record, corner, capacitance, timing.pulses[SPLIT_CORNER], timing.sense, seed),
              run_folder / f"split_{SPLIT_CORNER}" / f"sample_{seed:02d}") for seed in range(1, SPICE_SAMPLES + 1)]
     jobs.append((stack_deck(record, fits_by_corner[STACK_CORNER][0], SPICE_SAMPLES, STACK_SEED),
                  run_folder / f"stack_{STACK_CORNER}"))
@@ -632,7 +659,7 @@ def check_split(record: Record, fits_folder: Path, run_folder: Path, workers: in
 
     simulated = np.array([split_sample(log) for log in logs[:-1]])
     nominal, copies = stack_samples(logs[-1], SPICE_SAMPLES)
-    where = f"{SPLIT_CORNER} {DESIGN_CAPACITANCE * 1e15:g} fF"
+    where = f"{SPLIT_CORNER} {capacitance * 1e15:g} fF"
     comparisons = [
         compare.Comparison(f"read.split_mv {where} fixed pulse mean", "mV", fixed.mean * 1e3,
                            float(np.mean(simulated)) * 1e3, compare.MEAN_FACTOR),

@@ -1,0 +1,269 @@
+from collections.abc import Mapping
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tarlo import cli, record, search, split
+from tarlo.record import Bitcell
+
+ROOT = Path(__file__).parent.parent
+GOAL = search.Targets(hold=210.0, write=210.0, split=65.0, common_mode=210.0, pulse=330e-12,
+                      capacitance=(60e-15, 120e-15), imbalance=0.005)
+CORNERS = ("tt", "fs_hot", "sf_cold", "ss_hot")
+
+
+def hand_cell() -> Bitcell:
+    return record.load(ROOT / "records" / "column.toml").bitcell
+
+
+# TARGETS
+def test_targets_come_from_the_specification_rows() -> None:
+    goal = search.targets(ROOT / "signoff" / "column.limits.toml")
+    assert (goal.hold, goal.write) == (200 + search.HOLD_GUARD, 200 + search.WRITE_GUARD)
+    assert goal.split == 60 + search.SPLIT_GUARD
+    assert goal.common_mode == 200 + search.COMMON_MODE_GUARD
+    assert goal.pulse == pytest.approx(search.PULSE_FLOOR + search.PULSE_GUARD)
+    assert search.targets(ROOT / "signoff" / "column.limits.toml", split_floor=72.5).split == 72.5
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "No such file"),
+    ("[[spec]\nname = ", "column.limits.toml"),
+    ('[[spec]]\nname = "hold_snm"\nmin = 200\n', "no row hold_snm_mc"),
+    ('[[spec]]\nname = "hold_snm"\nmax = 200\n', "hold_snm has no least value"),
+])
+def test_targets_refuse_a_missing_or_garbled_specification(tmp_path: Path, text: str | None, message: str) -> None:
+    path = tmp_path / "column.limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(search.SearchError, match=message):
+        search.targets(path)
+
+
+# LIMITS
+def storage(hold: float = 300.0, write: float = 300.0, hold_floor: float = 300.0,
+            write_floor: float = 300.0, corner: str = "sf_cold") -> search.Stages:
+    nominal = {name: (300.0, 300.0) for name in CORNERS}
+    nominal[corner] = (hold, write)
+    return search.storage_stages(search.StorageFigures(nominal, (hold_floor, write_floor)), GOAL)
+
+
+def read(pulse: float = 400e-12, nominal: float = 70.0, tt: float = 70.0, sf_cold: float = 70.0) -> search.Stages:
+    pulses = {name: 500e-12 for name in CORNERS} | {"sf_cold": pulse}
+    splits = {name: 75.0 for name in CORNERS} | {"fs_hot": nominal}
+    return search.read_stages(search.ReadFigures(pulses, splits, {"tt": tt, "sf_cold": sf_cold}, {}), GOAL)
+
+
+def held(stages: search.Stages) -> bool:
+    return stages.passed == stages.total
+
+
+@pytest.mark.parametrize("name, build", [
+    ("hold nominal", lambda value: storage(hold=value)),
+    ("write nominal", lambda value: storage(write=value)),
+    ("hold floor", lambda value: storage(hold_floor=value)),
+    ("write floor", lambda value: storage(write_floor=value)),
+])
+def test_a_storage_loop_just_past_a_limit_is_refused(name: str, build: object) -> None:
+    assert callable(build)
+    assert held(build(210.0))
+    assert not held(build(209.99)), name
+
+
+@pytest.mark.parametrize("name, build, limit, past", [
+    ("pulse", lambda value: read(pulse=value), 330e-12, 329.9e-12),
+    ("nominal split", lambda value: read(nominal=value), 65.0, 64.99),
+    ("tt floor", lambda value: read(tt=value), 65.0, 64.99),
+    ("sf_cold floor", lambda value: read(sf_cold=value), 65.0, 64.99),
+])
+def test_a_read_path_just_past_a_limit_is_refused(name: str, build: object, limit: float, past: float) -> None:
+    assert callable(build)
+    assert held(build(limit))
+    assert not held(build(past)), name
+
+
+def test_the_sampled_stage_stands_behind_the_nominal_one() -> None:
+    nominal_miss = storage(write=200.0)
+    floor_miss = storage(write_floor=100.0)
+    assert len(nominal_miss.stages) == 1
+    assert nominal_miss.objective() > floor_miss.objective()
+
+
+def test_a_sizing_that_misses_a_row_ranks_behind_every_one_that_holds() -> None:
+    good = search.Evaluation(80.0, storage(), read())
+    short = search.Evaluation(30.0, storage(), read(tt=64.9))
+    assert good.feasible and good.objective() == 80.0
+    assert not short.feasible and short.objective() > good.objective()
+    assert search.Evaluation(None, None, None).objective() == search.UNDRAWN
+    assert search.Evaluation(30.0, None, read()).objective() == search.SKIPPED
+
+
+# SEARCH ON A STAND-IN
+LEAST_WIDTHS = {"storage": 120, "read": 80}  # steps, the widths of each half must add to this
+
+
+@dataclass
+class StandIn(search.Evaluator):
+    """Area and rows from sums of the steps, so that the least area is known: lengths at
+    their lower bound and the widths of each half adding to exactly LEAST_WIDTHS."""
+    computed: list[tuple[str, tuple[int, ...]]] = field(default_factory=list)
+    missed: set[tuple[int, ...]] = field(default_factory=set)  # keys of halves that miss their rows
+
+    def area(self, steps: Mapping[str, int]) -> float | None:
+        return float(sum(steps.values()))
+
+    def compute(self, half: str, key: tuple[int, ...]) -> search.Figures:
+        self.computed.append((half, key))
+        margin = -100.0 if key in self.missed else float(sum(key[0::2])) - LEAST_WIDTHS[half]
+        if half == "storage":
+            value = GOAL.hold + margin
+            return search.StorageFigures({"tt": (value, value)}, (value, value))
+        value = GOAL.split + margin
+        return search.ReadFigures({"tt": 1e-9}, {"tt": value}, {"tt": value, "sf_cold": value}, {})
+
+
+def stand_in() -> StandIn:
+    return StandIn({}, GOAL, hand_cell())
+
+
+def stand_in_bounds() -> search.Bounds:
+    return search.Bounds({name: 30 for name in search.variables()}, {name: 60 for name in search.variables()})
+
+
+def candidates(*rows: dict[str, int]) -> np.ndarray:
+    names = search.variables()
+    return np.array([[row[name] for name in names] for row in rows], dtype=float).T
+
+
+def row(value: int) -> dict[str, int]:
+    return {name: value for name in search.variables()}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_unequal_candidates_in_either_order_keep_the_smaller_area(order: tuple[int, int]) -> None:
+    small, large = row(45), row(50)
+    state = search.Search(stand_in(), stand_in_bounds(), 1)
+    pair = [small, large]
+    values = state.population(candidates(pair[order[0]], pair[order[1]]))
+    assert state.best is not None and state.best[1] == small
+    assert sorted(values) == [450.0, 500.0]
+
+
+def test_a_smaller_candidate_that_misses_a_row_does_not_win() -> None:
+    evaluator = stand_in()
+    evaluator.missed = {tuple([45] * 4)}
+    state = search.Search(evaluator, stand_in_bounds(), 1)
+    values = state.population(candidates(row(45), row(50)))
+    assert state.best is not None and state.best[1] == row(50)
+    assert values[0] > values[1]
+
+
+def test_a_later_population_skips_candidates_that_cannot_beat_the_best() -> None:
+    evaluator = stand_in()
+    state = search.Search(evaluator, stand_in_bounds(), 1)
+    state.population(candidates(row(45)))
+    before = len(evaluator.computed)
+    values = state.population(candidates(row(46), row(44)))
+    assert values[0] == search.SKIPPED
+    assert values[1] == 440.0
+    assert len(evaluator.computed) == before + 2
+    assert state.skipped == 1
+
+
+def test_the_search_finds_the_least_area_of_the_stand_in_with_any_number_of_workers() -> None:
+    found = [search.search(stand_in(), stand_in_bounds(), row(60), workers=workers, population=4, generations=6)
+             for workers in (1, 2)]
+    assert found[0].steps == found[1].steps
+    assert found[0].feasible
+    assert found[0].evaluation.area == 5 * 30 + sum(LEAST_WIDTHS.values())
+
+
+# RECORD
+def test_a_searched_record_reads_back(tmp_path: Path) -> None:
+    cell = search.bitcell(row(40), hand_cell())
+    written = record.Record("ihp-sg13g2", cell, record.Read(104.0, 0.22911, 692))
+    path = tmp_path / "column.toml"
+    path.write_text(search.record_text(written, "data/fits", ["tile area 40.0 um2"]))
+    assert record.load(path) == written
+    assert path.read_text().startswith("# Written by tarlo size")
+
+
+def test_steps_refuse_unequal_sides() -> None:
+    cell = hand_cell()
+    uneven = search.bitcell(row(40), cell)
+    uneven = Bitcell(**{device.name: device for device in uneven.devices()} |
+                     {"PU_QB": uneven.PU_Q.__class__("PU_QB", uneven.PU_Q.model, 0.25, 0.2, 1)})
+    with pytest.raises(search.SearchError, match="PU_Q and PU_QB differ"):
+        search.steps_of(uneven)
+
+
+def test_a_missing_fit_file_fails_with_a_message(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    status = cli.main(["size", "--fits", str(tmp_path), "--out", str(tmp_path / "column.toml")])
+    assert status == 2
+    assert "missing; run make fits" in capsys.readouterr().err
+    assert not (tmp_path / "column.toml").exists()
+
+
+# MOVES
+def test_moves_take_one_and_two_variables_inside_the_bounds() -> None:
+    limits = stand_in_bounds()
+    names = search.variables()
+    centre = row(45)
+    found = search.moves(centre, limits, 2, names)
+    singles = 2 * len(names)
+    pairs = 4 * len(names) * (len(names) - 1) // 2
+    assert len(found) == singles + pairs
+    assert all(sum(move[name] != 45 for name in names) in (1, 2) for move in found)
+    edge = row(30)
+    assert all(min(move.values()) >= 30 for move in search.moves(edge, limits, 2, names))
+    assert len(search.moves(edge, limits, 2, names)) == len(names) + len(names) * (len(names) - 1) // 2
+    read = [name for name in names if name.startswith(("RD", "RA"))]
+    assert all(move[name] == 45 for move in search.moves(centre, limits, 1, read) for name in names
+               if name not in read)
+
+
+# LINE CAPACITANCE
+def test_the_line_is_the_least_that_gives_the_pulse(tmp_path: Path) -> None:
+    fits_by_corner = search.load_fits(ROOT / "data" / "fits")
+    sizing = record.Record("ihp-sg13g2", search.bitcell(
+        {**search.steps_of(hand_cell()), "RD_Q.w": 60, "RD_Q.l": 60, "RA_Q.w": 60, "RA_Q.l": 60}, hand_cell()))
+    columns = {name: split.read_column(sizing, fits, slopes=False) for name, fits in fits_by_corner.items()}
+    capacitance, timing = search.least_capacitance(columns, GOAL)
+    assert GOAL.capacitance[0] < capacitance < GOAL.capacitance[1]
+    assert min(timing.pulses.values()) >= GOAL.pulse
+    smaller = capacitance - search.CAPACITANCE_STEP
+    pulses = [split.replica_pulse(column, timing.multiple * smaller, np.zeros((1, 4)))[0]
+              for column in columns.values()]
+    assert min(pulses) < GOAL.pulse
+
+
+def test_a_trade_row_gives_area_floors_and_sizes() -> None:
+    steps = {**row(40), "RD_Q.w": 65, "RD_Q.l": 200}
+    figures = search.ReadFigures({"tt": 4e-10}, {"tt": 70.0}, {"tt": 61.25, "sf_cold": 63.5}, {"capacitance": 1.1e-13})
+    storage_figures = search.StorageFigures({"tt": (300.0, 300.0)}, (250.0, 250.0))
+    evaluation = search.Evaluation(40.0, search.storage_stages(storage_figures, GOAL), search.read_stages(figures, GOAL))
+    result = search.Result(steps, evaluation, False, 1, 1, 2, 0, 0, 1.0)
+    line = search.trade_row(65.0, result).split()
+    assert line[:8] == ["65", "no", "40.0000", "10.0000", "61.25", "63.50", "110.0", "0.325/1.000"]
+
+
+# FIGURES KEPT BETWEEN SEARCHES
+def test_figures_are_kept_for_the_same_fits_only(tmp_path: Path) -> None:
+    path = tmp_path / "figures.pickle"
+    first = stand_in()
+    first.store("read", (1, 2, 3, 4), first.compute("read", (1, 2, 3, 4)))
+    first.save(path, "fits one")
+    again = stand_in()
+    assert again.load(path, "fits one") == 1
+    assert again.read == first.read
+    assert stand_in().load(path, "fits two") == 0
+    assert stand_in().load(tmp_path / "none.pickle", "fits one") == 0
+
+
+def test_a_garbled_figure_file_fails(tmp_path: Path) -> None:
+    path = tmp_path / "figures.pickle"
+    path.write_bytes(b"not a pickle")
+    with pytest.raises(search.SearchError, match="unreadable"):
+        stand_in().load(path, "fits one")

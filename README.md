@@ -2,14 +2,14 @@
 
 Tarlo sizes, draws and signs off a 16-row SRAM compute-in-memory column on the open IHP SG13G2 kit. The column stores one bit a row in a 10T cell, the two-port 8T cell of the Kobe thesis with a second read stack on the complement node, and a latch flags in one read whether the stored ones outnumber the zeros among the selected rows. Every circuit is drawn by the project from the 1.2 V core devices sg13_lv_nmos and sg13_lv_pmos.
 
-A sizing record (records/column.toml) drives everything. `tarlo build` writes the SPICE subcircuits and the GDS of each cell from it, and `signoff` judges what was built. Device fits in data/fits/, written by `make fits` from ngspice sweeps of the kit devices, predict every cell margin and the one-count split with its spread (`tarlo predict`), and `tarlo check` compares each kind of prediction with a second ngspice run.
+A sizing record (records/column.toml) drives everything. `tarlo build` writes the SPICE subcircuits and the GDS of each cell from it, and `signoff` judges what was built. Device fits in data/fits/, written by `make fits` from ngspice sweeps of the kit devices, predict every cell margin and the one-count split with its spread (`tarlo predict`), and `tarlo check` compares each kind of prediction with a second ngspice run. `make size` searches the grid-legal sizes of the cell for the least tile area that holds each row at its predicted mean less 3 sigma plus a guard band, and writes the record.
 
 ## On a fresh machine
 
     make          # installs the Python package, builds SPICE and GDS of every cell from the record
     make check    # the above, then pytest, mypy --strict, tarlo check and the whole signoff run
 
-`make fits`, outside CI, sweeps both kinds of device at the four corners, one ngspice run a corner, and fits data/fits/ (about 2.5 minutes on two cores). `make placement`, outside CI, builds 31 other records (scripts/placement_records.py), each in its own copy of the tree, and runs DRC and LVS of the tile and the stack on each. It needs rsync and git.
+`make size`, outside CI, runs the least-area search from data/fits and the hand sizing in records/hand.toml and writes records/column.toml (Least-area search of the bitcell). `make trade` runs the search at split floors from 80 to 50 mV and writes build/trade/table.txt. `make fits`, outside CI, sweeps both kinds of device at the four corners, one ngspice run a corner, and fits data/fits/ (about 2.5 minutes on two cores). `make placement`, outside CI, builds 31 other records (scripts/placement_records.py), each in its own copy of the tree, and runs DRC and LVS of the tile and the stack on each. It needs rsync and git.
 
 .ci/run does the same from a clean clone and prints signoff/pending and its run time.
 
@@ -19,24 +19,29 @@ A sizing record (records/column.toml) drives everything. `tarlo build` writes th
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches at every corner and mismatch sample, and the planted faults |
 | ngspice 45, Magic, Netgen, KLayout | run by signoff |
-| Python 3.11 with numpy, klayout, pytest, mypy | `tarlo build`, the fits and predictions, the bench post-processing and the tests |
+| Python 3.11 with numpy, scipy, klayout, pytest, mypy | `tarlo build`, the fits and predictions, the search, the bench post-processing and the tests |
 | patch | applies the planted faults of tests/faults to copies in the tests |
 | IHP SG13G2 under $PDK_ROOT (default /opt/pdk) | models, rule table and decks |
 
 Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, the one list of unmet figures, cells, views and faults.
 
+## Search
+
+The search uses differential evolution from scipy (scipy.optimize.differential_evolution). It takes integer variables directly, so every candidate is a size on the kit's 5 nm grid, it evaluates a whole population in one call, which lets the predictions run in parallel and lets candidates that cannot beat the best area be skipped, and it needs no gradient of a tile area that moves in steps. scipy is the one package added for it. Optuna would also serve, but it brings a trial store and a sampler of its own for what one function of scipy does.
+
 ## Layout
 
 | path | contents |
 |---|---|
-| records/column.toml | the sizing record |
-| src/tarlo | record, rules, SPICE writer, layout (layout/), bench post-processing, read bitline balance of the tile and the stack (balance.py), ngspice runner, device sweeps (devices.py), fits (fit.py), predictions of the cell margins (predict.py) and of the read path (split.py), CLI |
+| records/column.toml | the sizing record, written by `make size` |
+| records/hand.toml | the hand sizing that starts the search |
+| src/tarlo | record, rules, SPICE writer, layout (layout/), bench post-processing, read bitline balance of the tile and the stack (balance.py), ngspice runner, device sweeps (devices.py), fits (fit.py), predictions of the cell margins (predict.py) and of the read path (split.py), least-area search (search.py), CLI |
 | data/fits | fitted device equations and mismatch coefficients per corner, written by `tarlo fit` |
 | benches/ | ngspice decks that signoff runs (snm, write) |
 | scripts/ | the records of the placement run |
 | signoff/ | column.toml, the locked specification column.limits.toml, pending |
 | tests/ | pytest, tests/cases (own inputs), tests/faults (planted bugs) |
-| doc/ | hand sizing note, device models and predictions, design review table, column description |
+| doc/ | hand sizing note, device models and predictions, least-area search and the split-area trade, read band floorplans, design review table, column description |
 | build/ | GDS, SPICE and signoff runs, not committed |
 
 ## Status
