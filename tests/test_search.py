@@ -267,3 +267,26 @@ def test_a_garbled_figure_file_fails(tmp_path: Path) -> None:
     path.write_bytes(b"not a pickle")
     with pytest.raises(search.SearchError, match="unreadable"):
         stand_in().load(path, "fits one")
+
+
+def test_a_read_path_whose_pulse_stays_short_is_not_sampled() -> None:
+    fits_by_corner = search.load_fits(ROOT / "data" / "fits")
+    cell = search.bitcell({**search.steps_of(hand_cell()), "RD_Q.w": 200, "RD_Q.l": 26, "RA_Q.w": 200,
+                           "RA_Q.l": 26}, hand_cell())
+    figures = search.read_figures(cell, fits_by_corner, GOAL, 10, 1)
+    assert figures.facts["capacitance"] == GOAL.capacitance[1]
+    assert min(figures.pulses.values()) < GOAL.pulse
+    assert figures.sampled is None
+    stages = search.read_stages(figures, GOAL)
+    assert stages.passed == 0 and len(stages.stages) == 1
+
+
+def test_the_record_of_a_search_carries_its_line_and_timing() -> None:
+    steps = row(40)
+    figures = search.ReadFigures({"tt": 4e-10}, {"tt": 70.0}, {"tt": 66.0, "sf_cold": 67.0},
+                                 {"capacitance": 104.0004e-15, "multiple": 0.2291149, "sense": 691.2e-12})
+    storage_figures = search.StorageFigures({"tt": (300.0, 300.0)}, (250.0, 250.0))
+    evaluation = search.Evaluation(40.0, search.storage_stages(storage_figures, GOAL), search.read_stages(figures, GOAL))
+    written = search.chosen(search.Result(steps, evaluation, True, 1, 1, 2, 0, 0, 1.0), hand_cell())
+    assert written.read == record.Read(104.0, 0.22911, 692)
+    assert written.bitcell.RD_QB.w == written.bitcell.RD_Q.w == 0.2

@@ -1,3 +1,4 @@
+import hashlib
 import itertools
 import math
 import multiprocessing
@@ -383,10 +384,11 @@ class Evaluator:
         return read_figures(cell, self.fits_by_corner, self.goal, self.split_samples, self.seed)
 
     def tag(self, source: str) -> str:
-        """What every figure depends on besides the sizes: the fits and the fixed targets."""
+        """What every figure depends on besides the sizes: the fits, the code that predicts and
+        the fixed targets."""
         goal = self.goal
-        return repr((source, goal.pulse, goal.common_mode, goal.imbalance, goal.capacitance, self.storage_samples,
-                     self.split_samples, self.seed))
+        return repr((source, code_digest(), goal.pulse, goal.common_mode, goal.imbalance, goal.capacitance,
+                     self.storage_samples, self.split_samples, self.seed))
 
     def load(self, path: Path, source: str) -> int:
         """Figures of earlier searches with the same tag; gives how many were read."""
@@ -426,6 +428,13 @@ class Evaluator:
         read = self.read.get(_key(steps, READ))
         return Evaluation(area, None if storage is None else self.judge(storage),
                           None if read is None else self.judge(read))
+
+
+def code_digest() -> str:
+    digest = hashlib.sha256()
+    for path in sorted(Path(__file__).parent.rglob("*.py")):
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
 
 
 # Worker processes inherit the evaluator from the parent at fork and send back stages.
