@@ -52,30 +52,34 @@ schematic-level decks of the kit devices gave rows 13 to 16.
        sigma of the hold margin at fs_hot, the write trip point at sf_cold,
        the read-stack current at tt and the split at sf_cold with 40-sample
        ngspice runs (Device models and margin predictions, Comparison with
-       ngspice). The search that holds mean minus 3 sigma is not built yet
-       (pending row tarlo:sizing:search).
+       ngspice). ``make size`` holds each sampled row's mean minus 3 sigma
+       above its limit plus a guard band (Least-area search of the bitcell,
+       Rows and guard bands); tests/test_search.py refuses a candidate just
+       past each limit.
    * - 4
      - The one-count split fails under mismatch with minimum read stacks.
        At 8/7 and 7/8 the spread of minimum stacks is comparable to one
        unit of current.
      - high
      - Read devices of about 0.1 um2 of gate each.
-     - The record sizes RD_Q, RA_Q, RD_QB and RA_QB at W 0.50 um and
-       L 0.20 um (Hand sizing of the bitcell, Read stacks).
-       The split is predicted from the fits at every corner: with these
-       devices its mean minus 3 sigma is 55 to 59 mV against 60 mV
-       (Device models and margin predictions, Predictions). The read bench
-       that measures it is not built yet (pending rows
-       column:spec:rbl_split and column:spec:rbl_split_mc).
+     - The searched record sizes RD at 0.48/1.00 um and RA at
+       1.00/0.13 um, 0.48 and 0.13 um2 of gate. Its predicted split floor
+       is 64.3 mV at tt and 67.3 mV at sf_cold, short of the 65 mV target
+       with the guard band, and the 16-stack deck gives 59.6 mV at sf_cold
+       (Least-area search of the bitcell). The read bench is not built yet
+       (pending rows column:spec:rbl_split and column:spec:rbl_split_mc).
    * - 5
      - The bitcell area does not close with a naive floorplan.
      - high
      - n-well strip in the middle, nothing outside the pitch, and a
        floorplan worked at rule level before drawing.
      - tests/test_layout.py checks that the tile's bounding box is exactly
-       two cell pitches in each direction. The bitcell_area row measures
-       31.642 um2 for the tile (7.91 um2 a cell), met. The floorplans
-       worked rule by rule are in Hand sizing of the bitcell, Floorplan.
+       two cell pitches in each direction. The hand sizing's tile measures
+       31.642 um2 (7.91 um2 a cell). The searched record's long read
+       devices take it to 62.446 um2, so bitcell_area is open again (pending
+       row column:spec:bitcell_area); three read band floorplans worked
+       rule by rule reach 45.30 um2 at best (Read band floorplans for long
+       read devices).
    * - 6
      - A 10 fF bitline makes the read pulse shorter than a gate delay. A
        pulse that short cannot be made reliably, and a longer one drains
@@ -232,10 +236,15 @@ schematic-level decks of the kit devices gave rows 13 to 16.
        the same note, Other records. The split under mismatch is predicted
        from the fits and compared in CI with a 40-sample deck of the 16
        read stacks at sf_cold (78.9 against 74.0 mV mean, 6.80 against
-       6.15 mV sigma). Sizing the read devices from it is the search, and
-       the read bench is not built yet (pending rows
-       column:spec:rbl_split, column:spec:rbl_split_mc and
-       tarlo:sizing:search).
+       6.15 mV sigma). The search sizes the read devices from it and finds
+       no sizing that holds the split with a 5 mV guard band. Its record
+       draws RBL and RBLB -3.33% apart in the tile and -4.27% in the stack,
+       which would cost most of the split, so both balance rows are open
+       again (pending rows column:spec:rbl_balance and
+       column:spec:rbl_balance_stack; Least-area search of the bitcell,
+       Read bitline balance of the searched record). The read bench is not
+       built yet (pending rows column:spec:rbl_split and
+       column:spec:rbl_split_mc).
    * - 15
      - RSEL may change during the pulse, and D during a read. With 5 fF of
        read-to-write bitline coupling a D edge 30 ps after the pulse turned
@@ -259,6 +268,7 @@ schematic-level decks of the kit devices gave rows 13 to 16.
      - The split prediction gives the replica pulse at every corner: with
        0.50/0.20 read devices it is 111 to 154 ps at 60 fF and 213 to
        303 ps at 120 fF, so only ss_hot at 120 fF meets the floor (Device
-       models and margin predictions, Predictions). The search that trades
-       it against area is not built yet (pending rows tarlo:sizing:search
-       and column:spec:rbl_split).
+       models and margin predictions, Predictions). The search holds the
+       pulse at 330 ps at every corner: the searched record's long driver
+       gives 331 to 597 ps on 120 fF. The pulse bench is not built yet
+       (pending row tarlo:cells:column).

@@ -1,8 +1,9 @@
 Hand sizing of the bitcell
 ==========================
 
-Until the least-area search exists, the ten devices of the cell are sized by the calculation below and a
-handful of bench runs. The record is records/column.toml.
+The ten devices of the cell were first sized by the calculation below and a handful of bench runs. That
+record is kept as records/hand.toml, where the least-area search starts (Least-area search of the
+bitcell), and the figures below belong to it.
 
 =========================  ==============  ==============  ==========
 device                     W (um)          L (um)          gate (um2)

@@ -259,7 +259,9 @@ Comparison with ngspice
 
 A mean must agree within a factor of 1.15 and a sigma within 1.5, either
 way. A swapped side or sense gives a negative figure, which fails. From
-``tarlo check`` at commit 1ddda18 (84.2 s on two cores), figures in mV or uA:
+``tarlo check`` at commit 1ddda18 (84.2 s on two cores), on the hand sizing that
+is now records/hand.toml, figures in mV or uA (the searched record's split is
+compared in Least-area search of the bitcell):
 
 ==========================================  ==========  ==========
 comparison                                  predicted   simulated
@@ -288,8 +290,8 @@ stack current tt sigma                      1.906       1.521
 The predicted split is 6.7 % above the deck's. At ten times the line
 capacitance and pulse the two agree within 1 mV, so the gap is put down to
 the devices' own junction and gate capacitance on the lines and the middle
-nodes, which the behavioural transient leaves out. This was not isolated
-further. The 40-copy stack sigma reads low: a separate run of 400 copies gave
+nodes, which the behavioural transient leaves out. Least-area search of the
+bitcell isolates part of it in the middle nodes. The 40-copy stack sigma reads low: a separate run of 400 copies gave
 2.84 % and 2.63 %, against 2.72 % predicted.
 
 Write bench solver

@@ -319,12 +319,14 @@ def test_nominal_margins_agree_with_ngspice(tmp_path: Path, monkeypatch: pytest.
 
 
 # AREA
-def test_tile_area_is_the_drawn_tile() -> None:
+@pytest.mark.parametrize("path, area", [("records/hand.toml", 31.6416), ("records/column.toml", None)])
+def test_tile_area_is_the_drawn_tile(path: str, area: float | None) -> None:
     from tarlo.layout import cells
 
-    sizing = record.load(Path("records/column.toml"))
+    sizing = record.load(ROOT / path)
     layout, _ = cells.tile_layout(sizing)
     box = layout.top_cell().bbox()
     drawn = box.width() * box.height() * layout.dbu ** 2
     assert predict.tile_area(sizing) == pytest.approx(drawn, rel=1e-12)
-    assert predict.tile_area(sizing) == pytest.approx(31.6416)
+    if area is not None:
+        assert predict.tile_area(sizing) == pytest.approx(area)

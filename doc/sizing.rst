@@ -1,0 +1,201 @@
+Least-area search of the bitcell
+================================
+
+The sizing record is written by ``tarlo size`` (``make size``). It searches the widths and lengths of
+the ten cell devices for the least area of the 2x2 tile that still holds every row of the cell and the
+read path at its predicted mean less 3 sigma plus a guard band. The area is the tile's bounding box from
+the floorplan code of the drawing (``predict.tile_area``), so a candidate that the floorplan cannot draw
+is refused, and no estimate of the area enters the search. The margins come from the device fits of
+Device models and margin predictions.
+
+Variables
+---------
+
+Each pair of devices that the drawing mirrors takes one size: PU_Q and PU_QB, PD_Q and PD_QB, AX_Q and
+AX_QB, RD_Q and RD_QB, RA_Q and RA_QB. That leaves ten variables, each a whole number of 5 nm grid
+steps inside the sizes that the fits cover at every corner (W 0.15 to 1.0 um, L 0.13 to 1.0 um), so
+every candidate is grid legal and no prediction extrapolates a fit.
+
+The read bitline capacitance is not a variable of the evolution, because the tile area does not depend
+on it. Each read path takes the least line in whole femtofarads between 60 and 120 fF whose nominal read
+pulse reaches the pulse floor at every corner. The replica multiple k is chosen at 120 fF by the 9/7
+common mode, and the pulses are then scaled down to the floor and taken again at the smaller line with
+the same k (a new k is chosen there if the common mode would fall under its floor). The line is the
+whole capacitance of each read bitline, with its load, the precharge and sense amplifier inputs and the
+drain capacitance of the 16 cells on it.
+
+Rows and guard bands
+--------------------
+
+================================  =====================  ===========  ====================================
+row                               figure held            least        guard band and its reason
+================================  =====================  ===========  ====================================
+hold_snm, hold_snm_mc             nominal at every        210 mV       10 mV over the 200 mV limit; the
+                                  corner, mean less 3                  hold floor at fs_hot was predicted
+                                  sigma at fs_hot                      within 0.3 mV of 40 ngspice samples
+write_trip, write_trip_corners    nominal at every        210 mV       10 mV; the write floor at sf_cold
+                                  corner, mean less 3                  was predicted 4.3 mV under ngspice
+                                  sigma at sf_cold
+rbl_split, rbl_split_mc           nominal at every        65 mV        5 mV over the 60 mV limit; the
+                                  corner, mean less 3                  predicted mean at sf_cold reads
+                                  sigma at tt and                      5 mV over the 16-stack ngspice deck
+                                  sf_cold                              (Comparison below)
+rbl_common_mode                   9/7 words at SE,        210 mV       10 mV, on the replica multiple
+                                  nominal, every corner
+read pulse (plan)                 nominal, every corner   330 ps       30 ps over the 0.3 ns floor; the
+                                                                       replica is not built yet
+================================  =====================  ===========  ====================================
+
+The split is predicted with RBL and RBLB 0.5% apart, the limit of the balance row, and the smaller of
+the two one-count words is taken. Hold and write take 300 mismatch samples and the split 2000, all from
+seed 1, so every candidate sees the same draws and two candidates differ only by their sizes.
+
+Search
+------
+
+``scipy.optimize.differential_evolution`` evolves the read path (RD and RA, four variables) and the
+storage loop (PU, PD and AX, six variables) in turn, each with the other held, for up to three rounds.
+Each block runs 20 generations of a population of eight times its variables from a Latin hypercube with
+the present sizes as its first member, from fixed seeds. The constraints of the two halves do not
+depend on each other, since the read port never loads the storage nodes in a prediction, so each half
+is predicted once for each of its own sizes and kept. A last stage moves one or two variables at a
+time by 8, 4, 2 and 1 grid steps while a move lowers the objective.
+
+The objective of a sizing that holds every row is its tile area. A sizing that misses a row ranks
+behind all that hold, by the stage at which it fails (nominal rows first, then the rows under mismatch)
+and then by its shortfall, so when no sizing holds every row the search ends at the least shortfall. A
+candidate whose area cannot beat the least area found before its population is not predicted, which
+saves most of the predictions once a sizing holds. The same candidates are predicted whatever the
+number of workers, so the record depends only on the fits, the start and the seeds.
+
+Predictions are kept in build/size/figures.pickle with the digest of the fits, and a later search on
+the same fits predicts only what it has not seen. None of the figures depends on the split target, so
+``tarlo trade`` runs one search for each split floor in one process and shares them all.
+
+The searched record
+-------------------
+
+``make size`` from the hand sizing (records/hand.toml) made 1435 predictions (1 of the storage loop,
+1434 of the read path) for 1465 candidates in 2986 s on two workers, while another search used six of
+the machine's eight cores. No sizing holds the split at 65 mV, so the record is the sizing of least
+shortfall. Its storage loop stays the hand sizing, because a storage loop that holds its rows beside a
+read path that misses one is not evolved, and no smaller storage loop would shrink the tile.
+
+=====================  ===============  ===============
+device pair            hand sizing      searched
+=====================  ===============  ===============
+PU (W/L, um)           0.30/0.20        0.30/0.20
+PD                     0.30/0.13        0.30/0.13
+AX                     0.35/0.13        0.35/0.13
+RD                     0.50/0.20        0.48/1.00
+RA                     0.50/0.20        1.00/0.13
+read bitline           100 fF (design)  120 fF
+replica multiple k     0.22088          0.21999
+SE after RWL           372.9 ps         717 ps
+tile area              31.6416 um2      62.4456 um2
+area a cell            7.91 um2         15.61 um2
+=====================  ===============  ===============
+
+The long, narrow driver sets the current and so the pulse (331 ps at sf_cold on 120 fF), and the wide,
+short access device keeps the stack out of its knee as the line falls, which holds up the split. The
+predicted split floor at tt is 64.34 mV against the 65 mV target (60 mV and the guard band), and
+67.25 mV at sf_cold. Every other row holds.
+
+Predictions against signoff
+---------------------------
+
+Signoff measures the hold and write rows and the area on the extracted tile of the searched record
+(``signoff run signoff/column.toml`` on this record, the run that CI repeats). The predictions are from
+``tarlo predict`` with 2000 samples. The worst of 160 signoff values (40 samples, four cells) lies
+between 2 and 3 sigma under the mean, so it is set beside the predicted floor rather than compared with
+it.
+
+=============================  ==================  ==================
+figure                         predicted           signoff
+=============================  ==================  ==================
+hold fs_hot, nominal           404.7 mV            405.0 mV
+hold fs_hot, 40 samples        floor 374.3 mV      worst 376.3 mV
+write sf_cold, nominal         314.0 mV            315.2 mV
+write sf_cold, 40 samples      floor 254.7 mV      worst 271.2 mV
+tile area                      62.4456 um2         62.4456 um2
+=============================  ==================  ==================
+
+``tarlo check`` on the searched record compares the split at sf_cold with the 16-stack deck of Device
+models and margin predictions, at the record's 120 fF, pulse and SE time, with ideal lines and 40
+samples. The predicted mean is 82.31 mV against 73.92 mV simulated, and the sigma 4.51 against
+4.79 mV, both inside the factors that the check allows. The bias of the mean is 8.4 mV, against 4.9 mV
+for the hand sizing, and it exceeds the 5 mV guard band. The simulated floor is 59.6 mV, just under
+the 60 mV row.
+
+The model leaves out the charge that the stacks' internal nodes and the cells' drain junctions take
+from the lines. In the nominal deck of the hand sizing at sf_cold, cutting the junction of the internal
+node to nothing raised the split from 80.9 to 84.1 mV, and the drain junctions of the 16 cells add
+7.3 fF to each line. Both grow with the width of RA, which the search drives to its bound, so the search
+leans on exactly the part that the model lacks. Until the model carries these charges, the split of a
+searched record is to be read with the comparison above and not with its guard band.
+
+Read bitline balance of the searched record
+-------------------------------------------
+
+The drawn floorplan does not keep RBL and RBLB equal with these read devices. The extracted tile gives
+-3.33% and the 16-row stack -4.27% (RBL 34.10 fF against RBLB 35.59 fF), where the hand sizing gave
++0.73% and +0.15%. In the tile RBLB couples 0.20 fF a cell to QB and RBL 0.07 fF to Q. Drawing line
+2's link as the mirror image of line 1's pad, in a scratch copy of the layout code, left the tile at -3.29%, so the poly of the two lines is
+not the cause, and the rest lies in the metal around line 1's contact. At -4.27% the predicted split
+floor at tt falls from 64.3 to 38.7 mV, so the floorplan of long read devices must be balanced before
+the column is drawn. Records from lower split targets stay closer: the 60 mV record from the hand
+sizing gives -0.47% in the stack (met) and +0.58% in the tile.
+
+The trade between the split and the area
+----------------------------------------
+
+``make trade`` runs one search for each split floor, highest first, each from the sizing of the one
+before, in one process that shares its predictions (6938 predictions, 6 workers). The table holds the
+floors at tt and sf_cold of the search's result. Two searches from the hand sizing are added where
+they found less area than the chained one.
+
+==========  =====  ==========  ==========  ==========  ===========  =======  ===========  ===========
+floor (mV)  held   tile (um2)  cell (um2)  tt (mV)     sf_cold      line     RD W/L       RA W/L
+                                                       (mV)         (fF)
+==========  =====  ==========  ==========  ==========  ===========  =======  ===========  ===========
+80          no     32.2560     8.06        none        none         120      0.155/0.135  0.560/0.130
+70          no     50.8032     12.70       62.43       65.12        120      0.340/0.615  1.000/0.130
+65          no     62.4456     15.61       64.34       67.25        120      0.480/1.000  1.000/0.130
+62          yes    46.5264     11.63       62.01       63.47        120      0.405/0.715  0.700/0.145
+60          yes    42.4560     10.61       60.01       61.84        120      0.385/0.605  0.505/0.200
+60, hand    yes    40.1892     10.05       60.02       61.16        120      0.335/0.510  0.590/0.160
+58          yes    40.3712     10.09       58.33       58.01        108      0.345/0.565  0.465/0.160
+55          yes    34.7776     8.69        56.31       55.14        120      0.285/0.305  0.465/0.160
+55, hand    yes    32.1024     8.03        55.02       55.94        119      0.320/0.195  0.320/0.310
+50          yes    32.2240     8.06        51.91       50.12        120      0.325/0.175  0.300/0.215
+==========  =====  ==========  ==========  ==========  ===========  =======  ===========  ===========
+
+At 80 and 70 mV no read path passes the nominal split at every corner or the floors, so those rows
+give the least shortfall. At 80 mV that is a minimum-size stack whose nominal split is highest, and its
+floors were never predicted. The least area for a floor rises from about 32.1 um2 at 50 to 55 mV to
+40.2 um2 at 60 mV and 46.5 um2 at 62 mV, and 64.3 mV at tt is the most that any read path reached, at
+62.4 um2. Neither 8.0 um2 a cell nor the split row with its guard band holds, and with the 5 mV guard
+band they cannot hold together.
+
+The search does not find the least area every time. The chained search at 55 mV ended at 34.78 um2
+where the one from the hand sizing found 32.10 um2, and the 50 mV result is larger than the 55 mV one
+from the hand sizing. The evolution of each block runs from fixed seeds for a fixed count, and a
+single run of it can stop in a local minimum of a tile area that moves in steps.
+
+Area
+----
+
+The searched tile is 62.4456 um2 against the 32.0 um2 row, which stays in signoff/pending with this
+figure. Read band floorplans for long read devices works three other floorplans of the read band rule
+by rule for these read devices. The best, with the read devices turned so that RD's length runs up
+the cell, gives 45.30 um2, still over the row, and none was drawn. With the P and N bands as drawn the
+cell is at least 2.56 um wide, so the row allows 3.125 um of height, and a turned 1.0 um driver alone
+needs 3.18 um.
+
+Not run
+-------
+
+* The search at targets other than those in the table, and a second seed of any search.
+* Any of the three worked floorplans through DRC, LVS or extraction.
+* The read bench, which does not exist yet; the split of the searched record is a prediction and one
+  schematic-level deck on ideal lines.

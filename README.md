@@ -46,8 +46,8 @@ The search uses differential evolution from scipy (scipy.optimize.differential_e
 
 ## Status
 
-The mirrored 2x2 tile of the 10T cell is the signed-off unit of the cell rows; the bitcell on its own is a fragment whose substrate tie the mirrored row completes across the top edge. The tile is DRC and LVS clean and extracted, meets the hold and write rows in all four cells at every corner and mismatch sample, and measures 31.642 um2 (7.91 um2 a cell) against the 32.0 um2 row. The 24.0 um2 stretch row is missed. The read bitlines are mirror images: their coupling to the write bitlines is equal, and their capacitances differ by 0.73% in each column of the tile against the 0.5% of our own balance row, which stays open, because the tile's other column couples to RBL only (doc/hand_sizing.rst, Read bitline balance). In the 16-row stack they differ by 0.15%, within the stack's own row. The 16-row stack of the cell, bitcell_16x1, carries VSS and VDD up the column on metal 3 and is signed off with the tile in DRC, LVS and extraction.
+The mirrored 2x2 tile of the 10T cell is the signed-off unit of the cell rows; the bitcell on its own is a fragment whose substrate tie the mirrored row completes across the top edge. The record is the one the least-area search writes (Least-area search of the bitcell). No sizing holds the one-count split at its 60 mV row plus the 5 mV guard band, so the record is the sizing of least shortfall: a long driver and a wide access device in each read stack (RD 0.48/1.00 um, RA 1.00/0.13 um), a predicted split floor of 64.3 mV at tt and 67.3 mV at sf_cold, and a 120 fF read bitline. The tile is DRC and LVS clean and extracted and meets the hold and write rows in all four cells at every corner and mismatch sample, but it measures 62.446 um2 (15.61 um2 a cell) against the 32.0 um2 row, which stays open with three floorplans worked rule by rule (Read band floorplans for long read devices). With these read devices the drawn read bitlines differ by -3.33% in the tile and -4.27% in the 16-row stack, against 0.5%, which would cost most of the split, and the 16-stack ngspice deck puts the split mean at sf_cold 8.4 mV under the prediction and its floor at 59.6 mV. Both stay open in signoff/pending. The hand sizing, 31.642 um2 a tile, remains in records/hand.toml as the start of the search.
 
-The margins of the record are predicted from the device fits, and every comparison with ngspice holds a mean within a factor of 1.15 and a sigma within 1.5 (Device models and margin predictions). With the record's 0.50/0.20 um read devices the predicted one-count split has a mean minus 3 sigma of 55 to 59 mV against the 60 mV row, which the sizing search must close. The write bench turns off ngspice's gmin and source stepping, which had carried every cell of the tile over at the first cell's flip.
+The write bench turns off ngspice's gmin and source stepping, which had carried every cell of the tile over at the first cell's flip.
 
-The sense amplifier, the column, the array, the views and the sizing search are not built yet; signoff/pending lists each.
+The sense amplifier, the column, the array and the views are not built yet; signoff/pending lists each.
