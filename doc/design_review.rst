@@ -238,11 +238,11 @@ schematic-level decks of the kit devices gave rows 13 to 16.
        read stacks at sf_cold (78.9 against 74.0 mV mean, 6.80 against
        6.15 mV sigma). The search sizes the read devices from it and finds
        no sizing that holds the split with a 5 mV guard band. Its record
-       draws RBL and RBLB -3.33% apart in the tile and -4.27% in the stack,
-       which would cost most of the split, so both balance rows are open
-       again (pending rows column:spec:rbl_balance and
-       column:spec:rbl_balance_stack; Least-area search of the bitcell,
-       Read bitline balance of the searched record). The read bench is not
+       first drew RBL and RBLB -4.27% apart in the stack, through the QB
+       contact at the outer end of pad 1; with that contact at the pad's
+       inner end the stack measures +0.34%, met, and the tile +1.27%, still
+       pending (Least-area search of the bitcell, Read bitline balance of
+       the searched record). The read bench is not
        built yet (pending rows column:spec:rbl_split and
        column:spec:rbl_split_mc).
    * - 15

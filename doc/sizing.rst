@@ -137,14 +137,20 @@ searched record is to be read with the comparison above and not with its guard b
 Read bitline balance of the searched record
 -------------------------------------------
 
-The drawn floorplan does not keep RBL and RBLB equal with these read devices. The extracted tile gives
--3.33% and the 16-row stack -4.27% (RBL 34.10 fF against RBLB 35.59 fF), where the hand sizing gave
-+0.73% and +0.15%. In the tile RBLB couples 0.20 fF a cell to QB and RBL 0.07 fF to Q. Drawing line
-2's link as the mirror image of line 1's pad, in a scratch copy of the layout code, left the tile at -3.29%, so the poly of the two lines is
-not the cause, and the rest lies in the metal around line 1's contact. At -4.27% the predicted split
-floor at tt falls from 64.3 to 38.7 mV, so the floorplan of long read devices must be balanced before
-the column is drawn. Records from lower split targets stay closer: the 60 mV record from the hand
-sizing gives -0.47% in the stack (met) and +0.58% in the tile.
+The first drawing of the searched record put RBL and RBLB -3.33% apart in the extracted tile and -4.27%
+in the 16-row stack (RBL 34.10 fF against RBLB 35.59 fF), where the hand sizing gave +0.73% and
++0.15%. In the tile RBLB coupled 0.20 fF a cell to QB and RBL 0.07 fF to Q. Pad 1, which joins PD_Q
+to RD_QB, spans the whole of RD_QB's 1.0 um gate, and its QB contact sat at the pad's outer end, so
+the QB strap came down beside RBLB. At -4.27% the predicted split floor at tt falls from 64.3 to
+38.7 mV. Drawing line 2's link as the mirror image of pad 1, in a scratch copy of the layout code,
+left the tile at -3.29%, so the poly was not the cause.
+
+The QB contact now takes the pad's inner end, beside PD_Q. RBLB's coupling to QB falls to 0.070 fF a
+cell, against RBL's 0.066 fF to Q, and the stack measures +0.34%, inside the rbl_balance_stack row,
+with the tile at +1.27% (the tile's own row stays open, as it was for the hand sizing). At +0.34% the
+predicted split floor is 65.3 mV at tt and 68.1 mV at sf_cold. The change leaves the hand sizing as it
+was (+0.73% and +0.15%, DRC and LVS clean), and ``make placement`` passed DRC and LVS on all 31 of its
+records with it.
 
 The trade between the split and the area
 ----------------------------------------

@@ -610,7 +610,9 @@ def _draw_lines(painter: Painter) -> None:
     painter.add(GATPOLY, Box(pd[0], plan.y_n[0], pd[1], plan.pad1_y[1]))
     painter.add(GATPOLY, Box(plan.pad1_x[0], plan.pad1_y[0], plan.pad1_x[1], plan.pad1_y[1]))
     painter.add(GATPOLY, Box(rd[0], plan.pad1_y[0], rd[1], top))
-    painter.contact(("gap", "QB"), plan.pad1_x[0] + rule.cnt_poly_enc, plan.c1_y)
+    # the QB contact takes the pad's inner end, because at its outer end under a long RD_QB the QB strap
+    # comes near RBLB and unbalances the read bitlines
+    painter.contact(("gap", "QB"), plan.pad1_x[1] - rule.cnt_poly_enc - rule.cnt, plan.c1_y)
 
     # LINE 2: PU_QB, PD_QB and RD_Q, with pad 2 between P and N that takes the Q strap
     pu, pd, rd = plan.gates["PU_QB"], plan.gates["PD_QB"], plan.gates["RD_Q"]

@@ -46,7 +46,7 @@ The search uses differential evolution from scipy (scipy.optimize.differential_e
 
 ## Status
 
-The mirrored 2x2 tile of the 10T cell is the signed-off unit of the cell rows; the bitcell on its own is a fragment whose substrate tie the mirrored row completes across the top edge. The record is the one the least-area search writes (Least-area search of the bitcell). No sizing holds the one-count split at its 60 mV row plus the 5 mV guard band, so the record is the sizing of least shortfall: a long driver and a wide access device in each read stack (RD 0.48/1.00 um, RA 1.00/0.13 um), a predicted split floor of 64.3 mV at tt and 67.3 mV at sf_cold, and a 120 fF read bitline. The tile is DRC and LVS clean and extracted and meets the hold and write rows in all four cells at every corner and mismatch sample, but it measures 62.446 um2 (15.61 um2 a cell) against the 32.0 um2 row, which stays open with three floorplans worked rule by rule (Read band floorplans for long read devices). With these read devices the drawn read bitlines differ by -3.33% in the tile and -4.27% in the 16-row stack, against 0.5%, which would cost most of the split, and the 16-stack ngspice deck puts the split mean at sf_cold 8.4 mV under the prediction and its floor at 59.6 mV. Both stay open in signoff/pending. The hand sizing, 31.642 um2 a tile, remains in records/hand.toml as the start of the search.
+The mirrored 2x2 tile of the 10T cell is the signed-off unit of the cell rows; the bitcell on its own is a fragment whose substrate tie the mirrored row completes across the top edge. The record is the one the least-area search writes (Least-area search of the bitcell). No sizing holds the one-count split at its 60 mV row plus the 5 mV guard band, so the record is the sizing of least shortfall: a long driver and a wide access device in each read stack (RD 0.48/1.00 um, RA 1.00/0.13 um), a predicted split floor of 64.3 mV at tt and 67.3 mV at sf_cold, and a 120 fF read bitline. The tile is DRC and LVS clean and extracted and meets the hold and write rows in all four cells at every corner and mismatch sample, but it measures 62.446 um2 (15.61 um2 a cell) against the 32.0 um2 row, which stays open with three floorplans worked rule by rule (Read band floorplans for long read devices). The read bitlines differ by +0.34% in the 16-row stack, within its row, and by +1.27% in the tile, whose own row stays open. The 16-stack ngspice deck puts the split mean at sf_cold 8.4 mV under the prediction and its floor at 59.6 mV, so the split row, measured once the column exists, is not expected to hold. The hand sizing, 31.642 um2 a tile, remains in records/hand.toml as the start of the search.
 
 The write bench turns off ngspice's gmin and source stepping, which had carried every cell of the tile over at the first cell's flip.
 
