@@ -13,7 +13,7 @@ import numpy as np
 from numpy.typing import NDArray
 from scipy import optimize, stats
 
-from tarlo import fit, ngspice, predict, split
+from tarlo import fit, ngspice, predict, rules, split
 from tarlo.layout.bitcell import LayoutError
 from tarlo.record import BITCELL_MODELS, GRID_NM, Bitcell, Device, Read, Record
 
@@ -198,7 +198,6 @@ class Evaluation:
     area: float | None  # um2, tile; None when the floorplan cannot draw the cell
     storage: Stages | None
     read: Stages | None
-    problem: str = ""
 
     @property
     def feasible(self) -> bool:
@@ -284,7 +283,7 @@ def read_stages(figures: ReadFigures, goal: Targets) -> Stages:
 
 
 def _record(cell: Bitcell) -> Record:
-    return Record(kit="ihp-sg13g2", bitcell=cell)
+    return Record(kit=rules.KIT, bitcell=cell)
 
 
 def least_capacitance(columns: Mapping[str, split.ReadColumn], goal: Targets) -> tuple[float, split.Timing]:
@@ -295,25 +294,25 @@ def least_capacitance(columns: Mapping[str, split.ReadColumn], goal: Targets) ->
     common mode and the pulses are then taken again at the smaller line."""
     low, high = goal.capacitance
     floor = goal.common_mode * 1e-3
-    timing = split.choose_timing(columns, high, goal.imbalance, floor=floor)
-    shortest = min(timing.pulses.values())
+    widest = split.choose_timing(columns, high, goal.imbalance, floor=floor)
+    shortest = min(widest.pulses.values())
     if shortest < goal.pulse:
-        return high, timing
+        return high, widest
     steps = math.ceil(round(high * goal.pulse / shortest / CAPACITANCE_STEP, 6))
     capacitance = max(low, steps * CAPACITANCE_STEP)
+    timing = widest
     while capacitance < high:
         modes = split.majority_common_mode(columns, timing.multiple, capacitance, goal.imbalance)
         if min(modes.values()) < floor:
             timing = split.choose_timing(columns, capacitance, goal.imbalance, floor=floor)
         else:
-            pulses = np.array([split.replica_pulse(column, timing.multiple * capacitance, np.zeros((1, 4)))[0]
-                               for column in columns.values()])
-            timing = split.Timing(timing.multiple, timing.limiting, dict(zip(columns, map(float, pulses))),
-                                  float(split.sense_time(pulses[:, None])[0]))
+            pulses = split.nominal_pulses(columns, timing.multiple * capacitance)
+            timing = split.Timing(timing.multiple, timing.limiting, pulses,
+                                  float(split.sense_time(np.array(list(pulses.values()))[:, None])[0]))
         if min(timing.pulses.values()) >= goal.pulse:
             return capacitance, timing
         capacitance = min(high, capacitance + CAPACITANCE_STEP)
-    return high, split.choose_timing(columns, high, goal.imbalance, floor=floor)
+    return high, widest
 
 
 def read_figures(cell: Bitcell, fits_by_corner: Mapping[str, fit.CornerFits], goal: Targets,
@@ -423,7 +422,7 @@ class Evaluator:
     def evaluation(self, steps: Mapping[str, int]) -> Evaluation:
         area = self.area(steps)
         if area is None:
-            return Evaluation(None, None, None, "the floorplan cannot draw it")
+            return Evaluation(None, None, None)
         storage = self.storage.get(_key(steps, STORAGE))
         read = self.read.get(_key(steps, READ))
         return Evaluation(area, None if storage is None else self.judge(storage),
@@ -649,7 +648,7 @@ def chosen(result: Result, template: Bitcell) -> Record:
     if facts:
         reading = Read(bitline_ff=round(facts["capacitance"] * 1e15, 3), replica_multiple=round(facts["multiple"], 5),
                        sense_ps=math.ceil(facts["sense"] * 1e12))
-    return Record(kit="ihp-sg13g2", bitcell=bitcell(result.steps, template), read=reading)
+    return Record(kit=rules.KIT, bitcell=bitcell(result.steps, template), read=reading)
 
 
 TRADE_HEADER = ("split_floor_mv  held  tile_um2  cell_um2  tt_floor_mv  sf_cold_floor_mv  line_ff  "
@@ -688,8 +687,5 @@ def report(checks: Iterable[Check]) -> list[str]:
 
 
 def load_fits(folder: Path) -> dict[str, fit.CornerFits]:
-    try:
-        return fit.load_corners(folder, list(ngspice.corners()))
-    except OSError as error:
-        raise SearchError(f"{folder}: {error}") from None
+    return fit.load_corners(folder, list(ngspice.corners()))
 

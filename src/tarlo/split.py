@@ -125,11 +125,6 @@ class ReadColumn:
         # never charges its line, so the current is held at zero or above.
         return np.asarray(np.maximum((terms * weights[:len(terms)]).sum(axis=0), 0.0))
 
-    @property
-    def nominal(self) -> bool:
-        """True for a column that holds the nominal current only, without mismatch slopes."""
-        return bool(self.tables.shape[0] == 1)
-
 
 def trip_point(models: Mapping[str, fit.CurrentModel], vdd: float) -> float:
     """Input of the replica inverter at which its output equals its input."""
@@ -365,6 +360,11 @@ def replica_pulse(column: ReadColumn, capacitance: ArrayLike, mismatch: Array, e
     span = (line[rest] - trip) / (DISCHARGE_POINTS - 1)
     crossed[rest] = edge + farads[rest] * span * (inverse.sum(axis=1) - 0.5 * (inverse[:, 0] + inverse[:, -1]))
     return crossed
+
+
+def nominal_pulses(columns: Mapping[str, ReadColumn], replica: float, edge: float = EDGE) -> dict[str, float]:
+    """Nominal pulse by corner in s for a replica line of `replica` F."""
+    return {name: float(replica_pulse(column, replica, np.zeros((1, 4)), edge)[0]) for name, column in columns.items()}
 
 
 # TIMING
@@ -631,8 +631,7 @@ def record_timing(record: Record, columns: Mapping[str, ReadColumn], edge: float
     if record.read is None:
         return choose_timing(columns, capacitance)
     multiple = record.read.replica_multiple
-    pulses = {name: float(replica_pulse(column, multiple * capacitance, np.zeros((1, 4)), edge)[0])
-              for name, column in columns.items()}
+    pulses = nominal_pulses(columns, multiple * capacitance, edge)
     modes = majority_common_mode(columns, multiple, capacitance)
     return Timing(multiple, min(modes, key=lambda name: modes[name]), pulses, record.read.sense_ps * 1e-12)
 
