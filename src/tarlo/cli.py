@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from tarlo import compare, devices, fit, ngspice, post, predict, record, rules, search, spice, split
+from tarlo import charge, compare, devices, fit, ngspice, post, predict, record, rules, search, spice, split
 from tarlo.layout.bitcell import LayoutError
 
 
@@ -48,6 +48,11 @@ def fit_sweeps(arguments: argparse.Namespace) -> int:
         found = fit.fit_corner(devices.load(folder / "sweep.npz", corner.name),
                                devices.load_samples(folder / "mismatch.npz", corner.name), corner)
         fit.path_for(out, corner.name).write_text(fit.dump(found, f"{folder}"))
+        fitted = charge.fit(devices.load_charges(folder / "charge.npz"), corner)
+        charge.path_for(out, corner.name).write_text(charge.dump(fitted, corner, f"{folder}"))
+        print(f"{corner.name} nmos charge: oxide {fitted.oxide * 1e15:.3f} fF/um2, channel length "
+              f"{fitted.length_offset * 1e3:+.1f} nm from drawn, overlap {fitted.overlap[0] * 1e15:.3f} fF/um, "
+              f"junction {fitted.bottom[0] * 1e15:.3f} fF/um2 at 0 V")
         for kind, model in found.models.items():
             sizes = list(model.fits.values())
             worst = max(sizes, key=lambda size: size.error_rms_pct)
@@ -262,7 +267,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         result: int = arguments.run(arguments)
     except (record.RecordError, rules.RuleError, LayoutError, ngspice.SpiceError, devices.SweepError,
-            fit.FitError, predict.PredictError, split.SplitError, post.DataError, search.SearchError) as error:
+            fit.FitError, charge.ChargeError, predict.PredictError, split.SplitError, post.DataError,
+            search.SearchError) as error:
         print(f"tarlo: {error}", file=sys.stderr)
         return 2
     return result

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from numpy.typing import NDArray
 
-from tarlo import ngspice, post
+from tarlo import charge, ngspice, post
 from tarlo.record import NMOS, PMOS
 
 Array = NDArray[np.float64]
@@ -210,12 +210,31 @@ def sweep(out: Path, chosen_corners: list[ngspice.Corner], workers: int) -> floa
     for corner in chosen_corners:
         jobs.append((sweep_deck(corner, tuple(KINDS), sizes()), out / corner.name / "nominal"))
         jobs.append((mismatch_deck(corner), out / corner.name / "mismatch"))
-    ngspice.run_all(jobs, workers)
-    for corner in chosen_corners:
+        jobs.append((charge.deck(corner), out / corner.name / "charge"))
+    logs = ngspice.run_all(jobs, workers)
+    for number, corner in enumerate(chosen_corners):
         folder = out / corner.name
         save(read_sweep(folder / "nominal", corner.name, tuple(KINDS), sizes()), folder / "sweep.npz")
         save_samples(read_mismatch(folder / "mismatch", corner), folder / "mismatch.npz")
+        try:
+            values = charge.read(logs[3 * number + 2])
+        except charge.ChargeError as error:
+            raise SweepError(f"{corner.name}: {error}") from None
+        np.savez(folder / "charge.npz", **values)  # type: ignore[arg-type]
     return time.monotonic() - start
+
+
+def load_charges(path: Path) -> dict[str, Array]:
+    try:
+        with np.load(path) as archive:
+            values = {name: archive[name] for name in charge.DEVICES}
+    except FileNotFoundError:
+        raise SweepError(f"{path}: missing; run tarlo sweep first") from None
+    except KeyError as error:
+        raise SweepError(f"{path}: no array {error}") from None
+    except (OSError, ValueError) as error:
+        raise SweepError(f"{path}: unreadable ({error})") from None
+    return values
 
 
 def sweep_per_point(out: Path, chosen_corners: list[ngspice.Corner], workers: int) -> float:

@@ -9,7 +9,7 @@ import numpy as np
 from numpy.polynomial import chebyshev
 from numpy.typing import ArrayLike, NDArray
 
-from tarlo import devices, ngspice
+from tarlo import charge, devices, ngspice
 
 Array = NDArray[np.float64]
 
@@ -36,6 +36,11 @@ class FitError(ValueError):
 class CurrentModel(Protocol):
     def current(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike,
                 dvt: ArrayLike = 0.0, dbeta: ArrayLike = 0.0) -> NDArray[np.float64]: ...
+
+    def charges(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike,
+                vs: ArrayLike) -> tuple[NDArray[np.float64], NDArray[np.float64]]: ...
+
+    def junction(self, area: float, perimeter: float, width: float, voltage: ArrayLike) -> NDArray[np.float64]: ...
 
 
 class Spread(Protocol):
@@ -224,6 +229,29 @@ class Sized:
         magnitude = np.where(vds > 0, magnitude, 0.0)
         return np.asarray(np.where(reverse, -magnitude, magnitude))
 
+    def channel(self, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike) -> tuple[Array, Array]:
+        """Drain and source shares of the inversion charge over the oxide capacitance, in V,
+        from the EKV charges of the blended cores."""
+        gate, drain, source = np.broadcast_arrays(np.asarray(vg, dtype=np.float64),
+                                                  np.asarray(vd, dtype=np.float64),
+                                                  np.asarray(vs, dtype=np.float64))
+        reverse = drain < source
+        low = np.where(reverse, drain, source)
+        vds = np.where(reverse, source, drain) - low
+        vgs = gate - low
+        far = np.zeros(gate.shape)
+        near = np.zeros(gate.shape)
+        for parameters, weight in self.cores:
+            vt0, body, dibl, log_n1 = parameters[:4]
+            slope = 1 + np.exp(log_n1)
+            forward = (vgs - (vt0 + body * low - dibl * vds)) / (slope * self.thermal)
+            q_source = np.sqrt(0.25 + _interpolation(forward)) - 0.5
+            q_drain = np.sqrt(0.25 + _interpolation(forward - vds / self.thermal)) - 0.5
+            drain_share, source_share = charge.partition(q_source, q_drain)
+            far = far + weight * 2 * slope * self.thermal * drain_share
+            near = near + weight * 2 * slope * self.thermal * source_share
+        return np.where(reverse, near, far), np.where(reverse, far, near)
+
 
 @dataclass(frozen=True)
 class Model:
@@ -231,6 +259,7 @@ class Model:
     corner: str
     temperature: float  # C
     fits: dict[tuple[float, float], SizeFit]
+    charge_fit: charge.ChargeFit | None = field(default=None, compare=False, repr=False)
     sized: dict[tuple[float, float], Sized] = field(default_factory=dict, compare=False, repr=False)
 
     @property
@@ -262,6 +291,24 @@ class Model:
         """Drain to source current in A. Voltages are taken from the bulk, and for the pmos
         from the bulk down, so both kinds conduct from drain to source when vd > vs."""
         return self.device(width, length).current(vg, vd, vs, dvt, dbeta)
+
+    def _charge(self) -> charge.ChargeFit:
+        if self.charge_fit is None:
+            raise FitError(f"{self.kind} at {self.corner}: no charge fit; run make fits")
+        return self.charge_fit
+
+    def charges(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike,
+                vs: ArrayLike) -> tuple[Array, Array]:
+        """Drain and source charge in C of the channel and the overlaps, taken from the bulk."""
+        fitted = self._charge()
+        drain, source = self.device(width, length).channel(vg, vd, vs)
+        oxide = -fitted.oxide * width * max(length + fitted.length_offset, 0.0)
+        gate = np.asarray(vg, dtype=np.float64)
+        return (oxide * drain + fitted.overlap_charge(width, np.asarray(vd) - gate),
+                oxide * source + fitted.overlap_charge(width, np.asarray(vs) - gate))
+
+    def junction(self, area: float, perimeter: float, width: float, voltage: ArrayLike) -> Array:
+        return self._charge().junction(area, perimeter, width, voltage)
 
 
 # MISMATCH
@@ -472,7 +519,13 @@ def load(folder: Path, corner: str) -> tuple[ngspice.Corner, dict[str, Model], d
                                  float(_get(entry, "core_rms_pct", at)))
         if set(fits) != set(devices.grid_sizes()):
             raise FitError(f"{where}: {kind} does not hold every size of the grid")
-        models[kind] = Model(kind, corner, found.temperature, fits)
+        fitted = None
+        if kind == "nmos":
+            try:
+                fitted = charge.load(folder, corner)
+            except charge.ChargeError as error:
+                raise FitError(str(error)) from None
+        models[kind] = Model(kind, corner, found.temperature, fits, fitted)
         match = _get(part, "mismatch", f"{where}: {kind}")
         mismatch[kind] = Mismatch(kind, float(_get(match, "vt_mv_um", f"{where}: {kind}.mismatch")),
                                   {name: float(_get(match, f"beta_{name}", f"{where}: {kind}.mismatch"))

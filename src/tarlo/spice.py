@@ -31,10 +31,16 @@ def _size(value: float) -> str:
 
 
 def device_line(device: Device, drain: str, gate: str, source: str, *, name: str | None = None,
-                bulk: str | None = None) -> str:
+                bulk: str | None = None, drawn: tuple[float, float, float, float] | None = None) -> str:
+    """One device; `drawn` gives the drawn AD, AS (um2), PD and PS (um), which also mark the
+    device as laid out, as the extractor does."""
     bulk = bulk or ("VDD" if device.model.endswith("pmos") else "VSS")
-    return (f"X{name or device.name} {drain} {gate} {source} {bulk} {device.model} "
+    line = (f"X{name or device.name} {drain} {gate} {source} {bulk} {device.model} "
             f"w={_size(device.w)} l={_size(device.l)} ng={device.fingers}")
+    if drawn is not None:
+        ad, as_, pd, ps = drawn
+        line += f" ad={ad:.6g}p as={as_:.6g}p pd={pd:.6g}u ps={ps:.6g}u pre_layout=0"
+    return line
 
 
 def bitcell(cell: Bitcell) -> str:

@@ -8,6 +8,7 @@ import numpy as np
 from numpy.typing import ArrayLike, NDArray
 
 from tarlo import compare, fit, ngspice, spice
+from tarlo.layout.junctions import Junctions, junctions
 from tarlo.record import Device, Record
 
 Array = NDArray[np.float64]
@@ -29,6 +30,12 @@ LINE_POINTS = 55
 TERMS = 5  # current, then its slopes to dvt and dbeta of RA and of RD
 RISE_STEPS = 40
 DISCHARGE_POINTS = 257
+# A middle node that charges through its access device alone moves by about a slope
+# factor of kT/q for each e-fold of time, so within a pulse of some 0.3 ns it stops near
+# where the access device carries C * 35 mV / 150 ps, about this for 1 fF.
+NODE_FLOOR = 1e-6  # A
+SOLVE_STEPS = 2
+SOLVE_DELTA = 1e-3  # V
 
 # MULTIPLE SEARCH
 MULTIPLE_WINDOW = (0.01, 1.0)  # first geometric scan, widened tenfold upward while every candidate passes
@@ -78,6 +85,23 @@ def stack_current(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device
     return nmos.current(rd.w, rd.l, gate_rd, (low + high) / 2, 0.0, dvt_rd, dbeta_rd)
 
 
+def stack_node(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, v_line: ArrayLike,
+               word: ArrayLike, stored: ArrayLike, floor: float = 0.0) -> Array:
+    """Middle node in V at which the access device carries `floor` more than the driver."""
+    nmos = models["nmos"]
+    line, gate, driver = np.broadcast_arrays(np.asarray(v_line, dtype=np.float64),
+                                             np.asarray(word, dtype=np.float64),
+                                             np.asarray(stored, dtype=np.float64))
+    low = np.zeros(line.shape)
+    high = np.maximum(line, 0.0).copy()
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        excess = nmos.current(ra.w, ra.l, gate, line, middle) - nmos.current(rd.w, rd.l, driver, middle, 0.0) - floor
+        low = np.where(excess > 0, middle, low)
+        high = np.where(excess > 0, high, middle)
+    return (low + high) / 2
+
+
 def sigmas(spread: fit.Spread, ra: Device, rd: Device) -> Array:
     return np.array([spread.sigma_vt(ra.w, ra.l), spread.sigma_beta(ra.w, ra.l),
                      spread.sigma_vt(rd.w, rd.l), spread.sigma_beta(rd.w, rd.l)])
@@ -112,6 +136,7 @@ class ReadColumn:
     tables: Array  # A, [term, set, gate, line], set = 2 * side + (0 driver on, 1 driver off)
     sigmas: Array  # [side, term - 1]
     trip: float  # V, replica inverter
+    charges: Array  # [part, set, gate, line]: line side of a stack (C), its middle node (C), the line's share of the node's
 
     @property
     def vdd(self) -> float:
@@ -164,18 +189,63 @@ def _sizes(pair: tuple[Device, Device]) -> tuple[float, ...]:
     return tuple(size for device in pair for size in (device.w, device.l))
 
 
+def _charges(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, line_side: Junctions,
+             node_side: tuple[Junctions, Junctions], vdd: float) -> Array:
+    """Charge of one stack's line side and of its middle node in C, [part, state, gate, line],
+    nominal, with the driver on (state 0) and off.
+
+    A driver that is on holds the node at its operating point. With the driver off, the
+    node follows the access device's source until that device carries NODE_FLOOR, which
+    is where it stops within a pulse, and never goes under its level with the word line
+    low, where the two devices' leakage sets it.
+    """
+    nmos = models["nmos"]
+    gate = np.linspace(0.0, vdd, GATE_POINTS)[None, :, None]
+    line = np.linspace(0.0, vdd, LINE_POINTS)[None, None, :]
+    stored = np.array([vdd, 0.0])[:, None, None]
+    node = stack_node(models, ra, rd, line, gate, stored)
+    rising = stack_node(models, ra, rd, line, gate, stored, NODE_FLOOR)
+    resting = stack_node(models, ra, rd, line, 0.0, stored)
+    node = np.where(stored > 0, node, np.maximum(resting, rising))
+
+    drain_ra, source_ra = nmos.charges(ra.w, ra.l, gate, line, node)
+    drain_rd, _ = nmos.charges(rd.w, rd.l, stored, node, 0.0)
+    access, driver = node_side
+    line_charge = nmos.junction(line_side.ad, line_side.pd, ra.w, line) + drain_ra
+    node_charge = (nmos.junction(access.as_ + driver.ad, access.ps + driver.pd, ra.w + rd.w, node)
+                   + source_ra + drain_rd)
+
+    # A node that moves draws the charge it needs through both devices in proportion to
+    # their conductance at the node, so the line supplies only the access device's share.
+    delta = 1e-3
+    access_g = (nmos.current(ra.w, ra.l, gate, line, node - delta) - nmos.current(ra.w, ra.l, gate, line, node)) / delta
+    driver_g = (nmos.current(rd.w, rd.l, stored, node + delta, 0.0) - nmos.current(rd.w, rd.l, stored, node, 0.0)) / delta
+    share = np.where(stored > 0, access_g / np.maximum(access_g + driver_g, 1e-30), 1.0)
+    shape = (2, GATE_POINTS, LINE_POINTS)
+    return np.stack([np.broadcast_to(line_charge, shape), np.broadcast_to(node_charge, shape),
+                     np.broadcast_to(share, shape)])
+
+
 def read_column(record: Record, fits: Fits, slopes: bool = True) -> ReadColumn:
     """Stack current tables of both sides; without slopes, a column for nominal reads only."""
     corner, models, mismatch = fits
     bitcell = record.bitcell
     sides = ((bitcell.RA_Q, bitcell.RD_Q), (bitcell.RA_QB, bitcell.RD_QB))
+    drawn = junctions(bitcell)
     spreads = np.stack([sigmas(mismatch["nmos"], ra, rd) for ra, rd in sides])
     tables = [_table(models, *sides[0], spreads[0], corner.vdd, slopes)]
-    if _sizes(sides[1]) == _sizes(sides[0]):
+    charges = [_charges(models, *sides[0], drawn[sides[0][0].name], (drawn[sides[0][0].name], drawn[sides[0][1].name]),
+                        corner.vdd)]
+    if _sizes(sides[1]) == _sizes(sides[0]) and drawn[sides[1][0].name] == drawn[sides[0][0].name] \
+            and drawn[sides[1][1].name] == drawn[sides[0][1].name]:
         tables.append(tables[0])
+        charges.append(charges[0])
     else:
         tables.append(_table(models, *sides[1], spreads[1], corner.vdd, slopes))
-    return ReadColumn(corner, np.concatenate(tables, axis=1), spreads, trip_point(models, corner.vdd))
+        charges.append(_charges(models, *sides[1], drawn[sides[1][0].name],
+                                (drawn[sides[1][0].name], drawn[sides[1][1].name]), corner.vdd))
+    return ReadColumn(corner, np.concatenate(tables, axis=1), spreads, trip_point(models, corner.vdd),
+                      np.concatenate(charges, axis=1))
 
 
 def _lookup(tables: Array, vdd: float, sets: Indices | int, gate: Array, line: Array) -> Array:
@@ -291,11 +361,44 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
     starts = np.searchsorted(groups.line, np.arange(count))
     farads = capacitance * np.tile([1 + imbalance / 2, 1 - imbalance / 2], len(words))[:, None]
     vdd = column.vdd
+    stacks = groups.weights[0]  # [group, sample]
+    held = (groups.table % 2 == 1) & groups.selected  # nodes that only the access device charges
+    table = groups.table[:, None]
 
-    def slope(time_s: Array, lines: Array) -> Array:
-        gate = np.where(groups.selected[:, None], _pulse(vdd, time_s, fall_s, edge)[None, :], 0.0)
-        current = column.current(groups.table[:, None], gate, lines[groups.line], groups.weights)
-        return np.asarray(-np.add.reduceat(current, starts, axis=0) / farads)
+    def gate_of(time_s: Array) -> Array:
+        return np.where(groups.selected[:, None], _pulse(vdd, time_s, fall_s, edge)[None, :], 0.0)
+
+    def current(time_s: Array, lines: Array) -> Array:
+        found = column.current(table, gate_of(time_s), lines[groups.line], groups.weights)
+        return np.asarray(np.add.reduceat(found, starts, axis=0))
+
+    def charge(time_s: Array, lines: Array, frozen: Array, after: Array) -> tuple[Array, Array, Array]:
+        """Charge of each line with the stacks' line sides and their held nodes [line, sample],
+        and each group's moving node and the line's share of it [group, sample]."""
+        gate = gate_of(time_s)
+        line = lines[groups.line]
+        parts = _lookup(column.charges, vdd, table, gate, line)
+        # a node that only the access device charges keeps what it had when the word line fell
+        fixed = held[:, None] & after[None, :]
+        node = np.where(fixed, _lookup(column.charges[1:2], vdd, table, np.full(gate.shape, vdd),
+                                       frozen[groups.line])[0], parts[1])
+        moving = ~held[:, None] & np.ones(node.shape, dtype=bool)
+        state = parts[0] + np.where(moving, 0.0, node)
+        total = farads * lines + np.add.reduceat(stacks * state, starts, axis=0)
+        return np.asarray(total), np.where(moving, node, 0.0), np.where(moving, parts[2], 0.0)
+
+    def moved(share: Array, before: Array, later: Array) -> Array:
+        return np.asarray(np.add.reduceat(stacks * share * (later - before), starts, axis=0))
+
+    def solve(target: Array, guess: Array, time_s: Array, frozen: Array, after: Array) -> Array:
+        # Newton on the line voltage; the stacks' charge is a small part of the line's, so
+        # two steps from the last voltage reach a few microvolts
+        lines = guess
+        for _ in range(SOLVE_STEPS):
+            now = charge(time_s, lines, frozen, after)[0]
+            slope = (charge(time_s, lines + SOLVE_DELTA, frozen, after)[0] - now) / SOLVE_DELTA
+            lines = lines + (target - now) / slope
+        return lines
 
     # PHASES
     # A runt pulse (fall before the end of the rise) peaks halfway, so its flat top has no length.
@@ -310,14 +413,37 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
     sample_index = np.arange(samples)
 
     lines = np.full((count, samples), vdd)
+    frozen = lines.copy()
+    after = np.zeros(samples, dtype=bool)
+    stored, node, share = charge(np.zeros(samples), lines, frozen, after)
     for number in range(int(np.max(ends[-1]))):
         phase = np.minimum((number >= ends).sum(axis=0), 3)
         done = np.where(phase > 0, ends[phase - 1, sample_index], 0.0)
         dt = widths[phase, sample_index]
         now = kinks[phase, sample_index] + (number - done) * dt
         taken = np.where(number < ends[-1], dt, 0.0)
-        half = lines + 0.5 * taken * slope(now, lines)
-        lines = lines + taken * slope(now + 0.5 * dt, half)
+        falling = phase >= 2
+        frozen = np.where(falling & ~after, lines, frozen)
+        after = falling
+
+        # half step, then the whole step from the slopes at its middle; the moving nodes'
+        # charge is taken again at each new line voltage
+        middle = now + 0.5 * taken
+        half = lines
+        for _ in range(SOLVE_STEPS):
+            _, node_half, share_half = charge(middle, half, frozen, after)
+            half = solve(stored - 0.5 * taken * current(now, lines) - moved(share, node, node_half), half, middle,
+                         frozen, after)
+        _, node_half, share_half = charge(middle, half, frozen, after)
+        drawn = taken * current(middle, half)
+        later = half
+        for _ in range(SOLVE_STEPS):
+            _, node_later, _ = charge(now + taken, later, frozen, after)
+            later = solve(stored - drawn - moved(share_half, node, node_later), later, now + taken, frozen, after)
+        _, node_later, share_later = charge(now + taken, later, frozen, after)
+        stored = stored - drawn - moved(share_half, node, node_later)
+        lines, node, share = later, node_later, share_later
+        stored = charge(now + taken, lines, frozen, after)[0]
     return lines.reshape(len(words), 2, samples)
 
 
@@ -530,8 +656,9 @@ def split_columns(columns: Mapping[str, ReadColumn], capacitance: float, samples
 CONTROL = (".control", "option numdgt=10")
 
 
-def _device(name: str, drain: str, gate: str, source: str, device: Device) -> str:
-    return spice.device_line(device, drain, gate, source, name=name, bulk="0")
+def _device(name: str, drain: str, gate: str, source: str, device: Device, drawn: Junctions) -> str:
+    return spice.device_line(device, drain, gate, source, name=name, bulk="0",
+                             drawn=(drawn.ad, drawn.as_, drawn.pd, drawn.ps))
 
 
 def _ps(seconds: float) -> str:
@@ -542,6 +669,7 @@ def split_deck(record: Record, corner: ngspice.Corner, capacitance: float, pulse
                seed: int | None, edge: float = EDGE) -> str:
     """Both split words on the 16 read stacks with ideal lines, one mismatch sample (seed None: nominal)."""
     bitcell = record.bitcell
+    drawn = junctions(bitcell)
     vdd = corner.vdd
     first, second = SPLIT_WORDS
     changed = [row for row in range(ROWS) if first.stored[row] != second.stored[row]]
@@ -556,10 +684,10 @@ def split_deck(record: Record, corner: ngspice.Corner, capacitance: float, pulse
         complement = f"{{{vdd:g}*(1-q{row})}}" if row in changed else f"{vdd * (1 - first.stored[row]):g}"
         gate = "RWL" if first.selected[row] else "0"
         lines += [f"VQ{row} Q{row} 0 {value}", f"VQB{row} QB{row} 0 {complement}",
-                  _device(f"RA_Q{row}", "RBL", gate, f"SQ{row}", bitcell.RA_Q),
-                  _device(f"RD_Q{row}", f"SQ{row}", f"Q{row}", "0", bitcell.RD_Q),
-                  _device(f"RA_QB{row}", "RBLB", gate, f"SQB{row}", bitcell.RA_QB),
-                  _device(f"RD_QB{row}", f"SQB{row}", f"QB{row}", "0", bitcell.RD_QB)]
+                  _device(f"RA_Q{row}", "RBL", gate, f"SQ{row}", bitcell.RA_Q, drawn["RA_Q"]),
+                  _device(f"RD_Q{row}", f"SQ{row}", f"Q{row}", "0", bitcell.RD_Q, drawn["RD_Q"]),
+                  _device(f"RA_QB{row}", "RBLB", gate, f"SQB{row}", bitcell.RA_QB, drawn["RA_QB"]),
+                  _device(f"RD_QB{row}", f"SQB{row}", f"QB{row}", "0", bitcell.RD_QB, drawn["RD_QB"])]
     lines += [f"CRBL RBL 0 {capacitance * 1e15:g}f", f"CRBLB RBLB 0 {capacitance * 1e15:g}f",
               f".ic v(RBL)={vdd:g} v(RBLB)={vdd:g}",
               *CONTROL]
@@ -586,14 +714,15 @@ def split_sample(log: str) -> float:
 def stack_deck(record: Record, corner: ngspice.Corner, copies: int, seed: int) -> str:
     """Operating point of one nominal read stack (copy 0) and `copies` mismatch copies."""
     bitcell = record.bitcell
+    drawn = junctions(bitcell)
     vdd = corner.vdd
     lines = [f"read stack current at {corner.name}", ngspice.model_library(corner, mismatch=True).rstrip(),
              f".option seed={seed}", f"VWORD RWL 0 {vdd:g}", f"VQ Q 0 {vdd:g}"]
     for copy in range(copies + 1):
         nominal = " mm_ok=0" if copy == 0 else ""
         lines += [f"VL{copy} RBL{copy} 0 {vdd:g}",
-                  _device(f"RA{copy}", f"RBL{copy}", "RWL", f"S{copy}", bitcell.RA_Q) + nominal,
-                  _device(f"RD{copy}", f"S{copy}", "Q", "0", bitcell.RD_Q) + nominal]
+                  _device(f"RA{copy}", f"RBL{copy}", "RWL", f"S{copy}", bitcell.RA_Q, drawn["RA_Q"]) + nominal,
+                  _device(f"RD{copy}", f"S{copy}", "Q", "0", bitcell.RD_Q, drawn["RD_Q"]) + nominal]
     lines += [*CONTROL, "op"]
     for copy in range(copies + 1):
         lines += [f"let stack_{copy} = -i(VL{copy})", f"print stack_{copy}"]
