@@ -251,15 +251,23 @@ Comparison with ngspice
   tile, nominal and 40 mismatch samples (seeds 1 to 40, mos_fs_mismatch and
   mos_sf_mismatch), each of the four cells of every run counted as a
   sample, against 2000 predicted samples;
-* a deck of the 16 rows' read stacks on two ideal 100 fF line capacitors at
-  sf_cold, with an ideal word-line pulse of the predicted sf_cold width and
-  SE at the predicted time, 40 samples of mos_sf_mismatch, against the
-  prediction with the same fixed pulse;
+* a deck of the 16 rows' read stacks on two ideal line capacitors of the
+  record's bitline (100 fF for a record without a read section) at sf_cold,
+  with an ideal word-line pulse of the predicted sf_cold width and SE at the
+  predicted time, 40 samples of mos_sf_mismatch, against the prediction with
+  the same fixed pulse, the mean and sigma of each split word on its own;
+* the same deck without mismatch at sf_cold and at tt, each word against the
+  nominal prediction;
 * one read stack at tt, nominal and 40 mismatch copies.
 
 A mean must agree within a factor of 1.15 and a sigma within 1.5, either
-way. A swapped side or sense gives a negative figure, which fails. From
-``tarlo check`` at commit 1ddda18 (84.2 s on two cores), on the hand sizing that
+way. The nominal split decks give the same figures on every run, so each
+word must agree within 2 mV. A swapped side or sense gives a negative
+figure, which fails. The worst of the smaller word over the 40 deck samples
+is printed beside the predicted worst, and is not judged.
+
+At commit 1ddda18 the split rows of the check were the smaller word of each
+sample rather than each word. From ``tarlo check`` at that commit (84.2 s on two cores), on the hand sizing that
 is now records/hand.toml, figures in mV or uA (the searched record's split is
 compared in Least-area search of the bitcell):
 

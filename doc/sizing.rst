@@ -44,11 +44,39 @@ rbl_common_mode                   9/7 words at SE,        210 mV       10 mV, on
                                   nominal, every corner
 read pulse (plan)                 nominal, every corner   330 ps       30 ps over the 0.3 ns floor; the
                                                                        replica is not built yet
+bitcell_area, goal                tile area               at most      none; the area is the drawing's own
+bitcell_area_um2                                          32.0 um2     floorplan
 ================================  =====================  ===========  ====================================
 
-The split is predicted with RBL and RBLB 0.5% apart, the limit of the balance row, and the smaller of
-the two one-count words is taken. Hold and write take 300 mismatch samples and the split 2000, all from
-seed 1, so every candidate sees the same draws and two candidates differ only by their sizes.
+The split is predicted with RBL and RBLB 0.5% apart, the limit of the balance row. The nominal split
+is the smaller of the two one-count words (8/7 and 7/8). Under mismatch each word takes its own mean
+and sigma, and the floor is the lower of the two words' mean less 3 sigma. The two words share 14
+rows and move against each other (a correlation of about -0.93), so the smaller of the pair in each
+sample has about 0.6 of either word's sigma, and a floor taken from it would read high. Hold and
+write take 300 mismatch samples and the split 2000, all from seed 1, so every candidate sees the same
+draws and two candidates differ only by their sizes.
+
+Rows met in signoff
+-------------------
+
+A row that signoff has met must stay met, so the search holds it as a constraint rather than trading
+it. A [[spec]] row of signoff/column.limits.toml is met when no key of signoff/pending matches
+``column:spec:NAME`` (keys may hold ``*``), and a [[goal]] when none matches ``column:goals:NAME``.
+Stretch rows are never held. ``search.met_rows`` reads both files, and a missing or garbled one stops
+the search. Of the rows in the table above, these are held when met:
+
+* hold_snm, hold_snm_mc, write_trip and write_trip_corners, each by its own checks;
+* rbl_split, rbl_split_mc and rbl_common_mode, in the same way (all three are pending today, so the
+  split is traded);
+* bitcell_area and the goal bitcell_area_um2 (tile area over four), which bound the tile at 32.0 um2.
+
+A candidate whose tile misses a met area row is never predicted and never adopted, like a sizing that
+the floorplan cannot draw. A candidate that misses a met storage or read row, or whose predictions
+stop before the stage that holds the row, ranks behind every candidate that holds every met row,
+whatever the shortfall of the rows that are traded. When a pending row covers the area rows the area
+is only the objective again. ``tarlo size`` and ``tarlo trade`` refuse a result that misses a met row
+and write no record, which can only happen when the start misses one. The comment lines of a written
+record name the met rows that were held.
 
 Search
 ------
@@ -63,8 +91,21 @@ time by 8, 4, 2 and 1 grid steps while a move lowers the objective.
 
 The objective of a sizing that holds every row is its tile area. A sizing that misses a row ranks
 behind all that hold, by the stage at which it fails (nominal rows first, then the rows under mismatch)
-and then by its shortfall, so when no sizing holds every row the search ends at the least shortfall. A
-candidate whose area cannot beat the least area found before its population is not predicted, which
+and then by its shortfall, so when no sizing holds every row the search ends at the least shortfall
+among the sizings that hold every met row. The objective is set in tiers, from the front:
+
+=========================================  ====================================================
+tier                                       objective
+=========================================  ====================================================
+holds every row                            tile area (um2)
+misses a traded row only                   1000 a failed stage plus the shortfall, under 99 000
+misses a met row                           100 000 and the same sum
+tile misses a met area row, not predicted  200 000 and the area
+floorplan cannot draw it                   300 000
+area cannot beat the best, not predicted   400 000
+=========================================  ====================================================
+
+A candidate whose area cannot beat the least area found before its population is not predicted, which
 saves most of the predictions once a sizing holds. The same candidates are predicted whatever the
 number of workers, so the record depends only on the fits, the start and the seeds.
 
@@ -74,6 +115,9 @@ the same fits predicts only what it has not seen. None of the figures depends on
 
 The searched record
 -------------------
+
+The record and the trade table below were searched before the met rows were held and with a split floor
+taken from the smaller word of each sample, which reads high.
 
 ``make size`` from the hand sizing (records/hand.toml) made 1435 predictions (1 of the storage loop,
 1434 of the read path) for 1465 candidates in 2986 s on two workers, while another search used six of
@@ -99,7 +143,8 @@ area a cell            7.91 um2         15.61 um2
 The long, narrow driver sets the current and so the pulse (331 ps at sf_cold on 120 fF), and the wide,
 short access device keeps the stack out of its knee as the line falls, which holds up the split. The
 predicted split floor at tt is 64.34 mV against the 65 mV target (60 mV and the guard band), and
-67.25 mV at sf_cold. Every other row holds.
+67.25 mV at sf_cold. Every other row holds. With the floor taken from each word, the same 2000 samples
+give 61.44 mV at tt and 63.15 mV at sf_cold for this record, the 8/7 word being the lower at both.
 
 Predictions against signoff
 ---------------------------

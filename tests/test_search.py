@@ -110,6 +110,7 @@ class StandIn(search.Evaluator):
     their lower bound and the widths of each half adding to exactly LEAST_WIDTHS."""
     computed: list[tuple[str, tuple[int, ...]]] = field(default_factory=list)
     missed: set[tuple[int, ...]] = field(default_factory=set)  # keys of halves that miss their rows
+    margins: dict[tuple[str, tuple[int, ...]], float] = field(default_factory=dict)  # mV, by half and key
 
     def area(self, steps: Mapping[str, int]) -> float | None:
         return float(sum(steps.values()))
@@ -117,6 +118,7 @@ class StandIn(search.Evaluator):
     def compute(self, half: str, key: tuple[int, ...]) -> search.Figures:
         self.computed.append((half, key))
         margin = -100.0 if key in self.missed else float(sum(key[0::2])) - LEAST_WIDTHS[half]
+        margin = self.margins.get((half, key), margin)
         if half == "storage":
             value = GOAL.hold + margin
             return search.StorageFigures({"tt": (value, value)}, (value, value))
@@ -124,8 +126,8 @@ class StandIn(search.Evaluator):
         return search.ReadFigures({"tt": 1e-9}, {"tt": value}, {"tt": value, "sf_cold": value}, {})
 
 
-def stand_in() -> StandIn:
-    return StandIn({}, GOAL, hand_cell())
+def stand_in(met: search.MetRows = search.NO_ROWS) -> StandIn:
+    return StandIn({}, GOAL, hand_cell(), met)
 
 
 def stand_in_bounds() -> search.Bounds:
@@ -185,9 +187,10 @@ def test_a_searched_record_reads_back(tmp_path: Path) -> None:
     cell = search.bitcell(row(40), hand_cell())
     written = record.Record("ihp-sg13g2", cell, record.Read(104.0, 0.22911, 692))
     path = tmp_path / "column.toml"
-    path.write_text(search.record_text(written, "data/fits", ["tile area 40.0 um2"]))
+    path.write_text(search.record_text(written, "data/fits", ["tile area 40.0 um2"], search.NO_ROWS))
     assert record.load(path) == written
     assert path.read_text().startswith("# Written by tarlo size")
+    assert "# no met row held\n" in path.read_text()
 
 
 def test_steps_refuse_unequal_sides() -> None:
@@ -290,3 +293,188 @@ def test_the_record_of_a_search_carries_its_line_and_timing() -> None:
     written = search.chosen(search.Result(steps, evaluation, True, 1, 1, 2, 0, 0, 1.0), hand_cell())
     assert written.read == record.Read(104.0, 0.22911, 692)
     assert written.bitcell.RD_QB.w == written.bitcell.RD_Q.w == 0.2
+
+
+# MET ROWS
+LIMITS = ROOT / "signoff" / "column.limits.toml"
+STORAGE_ROWS = {"hold_snm", "hold_snm_mc", "write_trip", "write_trip_corners"}
+AREA_ROWS = (("bitcell_area", 32.0), ("goal bitcell_area_um2", 32.0))
+
+
+def pending(folder: Path, *keys: str) -> Path:
+    path = folder / "pending"
+    path.write_text("".join(f"{key}  not met in this test\n" for key in keys))
+    return path
+
+
+def met(folder: Path, *keys: str) -> search.MetRows:
+    return search.met_rows(LIMITS, pending(folder, *keys))
+
+
+def test_rows_that_no_pending_key_covers_are_met(tmp_path: Path) -> None:
+    found = met(tmp_path, "column:spec:rbl_*", "column:spec:sa_offset", "tarlo:cells:column")
+    assert found.rows == STORAGE_ROWS
+    assert found.areas == AREA_ROWS and found.largest_tile == 32.0
+    everything = met(tmp_path)
+    assert everything.rows == STORAGE_ROWS | {"rbl_split", "rbl_split_mc", "rbl_common_mode"}
+    assert everything.areas == AREA_ROWS
+
+
+@pytest.mark.parametrize("keys, areas", [
+    (("column:spec:bitcell_area", "column:goals:bitcell_area_um2"), ()),
+    (("column:spec:bitcell_*", "column:goals:*"), ()),
+    (("column:spec:bitcell_area",), (("goal bitcell_area_um2", 32.0),)),
+    (("column:goals:bitcell_area_um2",), (("bitcell_area", 32.0),)),
+])
+def test_a_pending_area_row_is_not_held(tmp_path: Path, keys: tuple[str, ...], areas: tuple[object, ...]) -> None:
+    found = met(tmp_path, *keys)
+    assert found.areas == areas
+    assert found.rows == STORAGE_ROWS | {"rbl_split", "rbl_split_mc", "rbl_common_mode"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "No such file"),
+    ("column:spec:rbl_split\n", "pending:1: not a key and its reason"),
+    ("# open rows\n\ncolumn  read bench not built\n", "pending:3: not a key and its reason"),
+    ("column:spec:rbl_split  not built\ncolumn:spec:rbl_split  not built\n", "pending:2: .* listed twice"),
+])
+def test_a_missing_or_garbled_pending_file_fails(tmp_path: Path, text: str | None, message: str) -> None:
+    path = tmp_path / "pending"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(search.SearchError, match=message):
+        search.met_rows(LIMITS, path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (None, None, "No such file"),
+    ("[[goal]]", "[[goal]", "column.limits.toml"),
+    ('name = "bitcell_area"\n', 'name = "tile_area"\n', "no row bitcell_area$"),
+    ('max = 32.0', 'max = "32.0"', "bitcell_area has no largest value"),
+    ('value = "bitcell_2x2.area_um2 / 4"', 'value = "bitcell_2x2.area_um2 * 4"', "not bitcell_2x2.area_um2 over"),
+    ('figure = "bitcell_2x2.area_um2"\nmax = 32.0', 'figure = "bitcell.area_um2"\nmax = 32.0', "is not of"),
+    ('name = "hold_snm_mc"', 'title = "hold_snm_mc"', "a \\[\\[spec\\]\\] row has no name"),
+])
+def test_a_missing_or_garbled_limits_file_fails(tmp_path: Path, old: str | None, new: str | None,
+                                                message: str) -> None:
+    path = tmp_path / "column.limits.toml"
+    if old is not None and new is not None:
+        text = LIMITS.read_text()
+        assert text.count(old) == 1
+        path.write_text(text.replace(old, new))
+    with pytest.raises(search.SearchError, match=message):
+        search.met_rows(path, pending(tmp_path, "column:spec:rbl_*"))
+
+
+@dataclass
+class Tiles(StandIn):
+    tiles: dict[int, float] = field(default_factory=dict)  # um2, by the steps of PU_Q.w
+
+    def area(self, steps: Mapping[str, int]) -> float | None:
+        return self.tiles[steps["PU_Q.w"]]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_tile_just_past_the_area_row_is_never_predicted(tmp_path: Path, order: tuple[int, int]) -> None:
+    evaluator = Tiles({}, GOAL, hand_cell(), met(tmp_path, "column:spec:rbl_*"), tiles={45: 32.000001, 50: 32.0})
+    state = search.Search(evaluator, stand_in_bounds(), 1)
+    pair = [row(45), row(50)]
+    values = state.population(candidates(pair[order[0]], pair[order[1]]))
+    past, exact = (values[0], values[1]) if order == (0, 1) else (values[1], values[0])
+    assert exact == 32.0 and past >= search.OVERSIZED
+    assert state.best == (32.0, row(50)) and state.least == (32.0, row(50))
+    assert {key for _, key in evaluator.computed} == {(50,) * 6, (50,) * 4}
+    assert state.skipped == 0
+
+
+def test_a_tile_past_the_area_row_is_never_adopted(tmp_path: Path) -> None:
+    evaluator = Tiles({}, GOAL, hand_cell(), met(tmp_path, "column:spec:rbl_*"), tiles={45: 32.5, 50: 40.0})
+    state = search.Search(evaluator, stand_in_bounds(), 1)
+    values = state.population(candidates(row(45), row(50)))
+    assert state.least is None and state.best is None and not evaluator.computed
+    assert values[0] < values[1] < search.UNDRAWN
+    found = evaluator.evaluation(row(45))
+    assert not found.feasible
+    assert found.missed == ["bitcell_area (32 um2 a tile)", "goal bitcell_area_um2 (32 um2 a tile)",
+                            "hold_snm", "write_trip_corners", "hold_snm_mc", "write_trip"]
+
+
+def test_an_open_area_row_leaves_the_area_traded(tmp_path: Path) -> None:
+    rows = met(tmp_path, "column:spec:rbl_*", "column:spec:bitcell_area", "column:goals:bitcell_area_um2")
+    evaluator = Tiles({}, GOAL, hand_cell(), rows, tiles={45: 40.0, 50: 41.0})
+    state = search.Search(evaluator, stand_in_bounds(), 1)
+    values = state.population(candidates(row(50), row(45)))
+    assert list(values) == [41.0, 40.0]
+    assert state.best == (40.0, row(45))
+
+
+# A storage loop that misses its rows by 5 mV beside a read path that holds, and a storage
+# loop that holds beside a read path that misses the split by 3 V
+MARGINS: dict[tuple[str, tuple[int, ...]], float] = {("storage", (45,) * 6): -5.0, ("read", (50,) * 4): -3000.0}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_missed_met_storage_row_ranks_behind_any_read_shortfall(tmp_path: Path, order: tuple[int, int]) -> None:
+    rows = met(tmp_path, "column:spec:rbl_*", "column:spec:bitcell_area", "column:goals:*")
+    evaluator = stand_in(rows)
+    evaluator.margins = dict(MARGINS)
+    state = search.Search(evaluator, stand_in_bounds(), 1)
+    pair = [row(45), row(50)]
+    values = state.population(candidates(pair[order[0]], pair[order[1]]))
+    storage_miss, read_miss = (values[0], values[1]) if order == (0, 1) else (values[1], values[0])
+    assert read_miss < search.MISSED <= storage_miss < search.OVERSIZED
+    assert state.least is not None and state.least[1] == row(50) and state.best is None
+    assert evaluator.evaluation(row(45)).missed == ["hold_snm", "write_trip_corners", "hold_snm_mc", "write_trip"]
+    assert evaluator.evaluation(row(50)).missed == []
+
+    # without the met rows the two shortfalls add as before, and the storage miss ranks ahead
+    plain = stand_in()
+    plain.margins = dict(MARGINS)
+    values = search.Search(plain, stand_in_bounds(), 1).population(candidates(row(45), row(50)))
+    assert values[0] < values[1] < search.MISSED
+
+
+def test_a_met_read_row_is_held_and_a_pending_one_traded(tmp_path: Path) -> None:
+    rows = met(tmp_path, "column:spec:rbl_split_mc", "column:spec:bitcell_area", "column:goals:*")
+    short = search.Evaluation(30.0, storage(), read(nominal=64.0), rows)
+    floor = search.Evaluation(30.0, storage(), read(tt=64.0), rows)
+    assert short.missed == ["rbl_split"]
+    assert floor.missed == [] and floor.objective() < search.MISSED <= short.objective()
+    no_pulse = search.read_stages(search.ReadFigures({}, {}, None, {}), GOAL)
+    assert search.Evaluation(30.0, storage(), no_pulse, rows).missed == ["rbl_split", "rbl_common_mode"]
+
+
+def test_a_result_that_misses_a_met_row_is_not_written(tmp_path: Path) -> None:
+    rows = met(tmp_path, "column:spec:rbl_*")
+    template = record.load(ROOT / "records" / "column.toml")
+    evaluator = stand_in(rows)
+    out = tmp_path / "column.toml"
+    missed = search.Result(row(40), search.Evaluation(30.0, storage(write=200.0), read(), rows), False,
+                           1, 1, 2, 0, 0, 1.0)
+    with pytest.raises(search.SearchError, match="misses the met rows write_trip_corners"):
+        cli._searched(missed, evaluator, template, "data/fits", out)
+    assert not out.exists()
+
+    held = search.Result(row(40), search.Evaluation(30.0, storage(), read(tt=64.0), rows), False,
+                         1, 1, 2, 0, 0, 1.0)
+    cli._searched(held, evaluator, template, "data/fits", out)
+    assert ("# rows met in signoff and held: hold_snm, write_trip_corners, hold_snm_mc, write_trip, "
+            "bitcell_area (32 um2 a tile), goal bitcell_area_um2 (32 um2 a tile)\n") in out.read_text()
+
+
+@pytest.mark.parametrize("command", [["size"], ["trade", "--split", "65"]])
+def test_size_and_trade_refuse_a_result_that_misses_a_met_row(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
+                                                              capsys: pytest.CaptureFixture[str],
+                                                              command: list[str]) -> None:
+    rows = met(tmp_path, "column:spec:rbl_*")
+    result = search.Result(row(40), search.Evaluation(30.0, storage(hold_floor=150.0), read(), rows), False,
+                           1, 1, 2, 0, 0, 1.0)
+    monkeypatch.setattr(search, "met_rows", lambda *arguments: rows)
+    monkeypatch.setattr(search, "bounds", lambda *arguments: stand_in_bounds())
+    monkeypatch.setattr(search, "search", lambda *arguments, **keywords: result)
+    out = tmp_path / "out"
+    assert cli.main([*command, "--out", str(out), "--cache", str(tmp_path / "figures.pickle")]) == 2
+    printed = capsys.readouterr()
+    assert "met rows held: hold_snm, write_trip_corners, hold_snm_mc, write_trip" in printed.out
+    assert "misses the met rows hold_snm_mc" in printed.err
+    assert not out.exists()

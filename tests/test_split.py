@@ -160,7 +160,8 @@ def test_swapped_sense_prints_a_negative_figure() -> None:
     found = split.split(RECORD, {"tt": synthetic()}, CAPACITANCE, 50, 1, imbalance=0.3).corners["tt"]
     assert found.nominal_words[0] < 0 < found.nominal_words[1]
     assert found.nominal == found.nominal_words[0]
-    assert found.mean < 0 and found.worst < found.mean
+    assert found.word_means[0] < 0 < found.word_means[1]
+    assert found.worst < found.word_means[0] and found.floor < found.worst
 
 
 def test_sampling_is_reproducible() -> None:
@@ -168,8 +169,46 @@ def test_sampling_is_reproducible() -> None:
     first = split.split(RECORD, fits, CAPACITANCE, 200, 11)
     assert first == split.split(RECORD, fits, CAPACITANCE, 200, 11)
     other = split.split(RECORD, fits, CAPACITANCE, 200, 12).corners["tt"]
-    assert other.mean != first.corners["tt"].mean
-    assert first.corners["tt"].sigma > 0 and first.corners["tt"].pulse_sigma > 0
+    assert other.word_means != first.corners["tt"].word_means
+    assert min(first.corners["tt"].word_sigmas) > 0 and first.corners["tt"].pulse_sigma > 0
+
+
+def test_sampled_floor_follows_the_words() -> None:
+    found = split.split(RECORD, {"tt": synthetic()}, CAPACITANCE, 200, 11).corners["tt"]
+    assert found.floor == min(mean - 3 * sigma for mean, sigma in zip(found.word_means, found.word_sigmas))
+    assert found.worst < min(found.word_means)
+
+
+# SPLIT FLOOR
+def corner_split(means: tuple[float, float], sigmas: tuple[float, float], worst: float = 0.05) -> split.CornerSplit:
+    return split.CornerSplit("tt", 2e-10, 0.0, 3.5e-10, 0.08, (0.08, 0.08), 0.25, 0.3, 0.28, means, sigmas, worst)
+
+
+@pytest.mark.parametrize("means, sigmas", [((0.080, 0.075), (0.005, 0.004)), ((0.075, 0.080), (0.004, 0.005))])
+def test_floor_takes_the_lower_word_in_either_order(means: tuple[float, float], sigmas: tuple[float, float]) -> None:
+    assert corner_split(means, sigmas).floor == pytest.approx(0.063)
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_floor_of_anticorrelated_words_is_not_the_fold(first: int) -> None:
+    # Two words that move exactly against each other: the smaller of the pair has a
+    # sigma of 0.6 of each word's, so its own mean less 3 sigma reads 2.4 mV high.
+    spread = np.random.default_rng(5).standard_normal(20000)
+    spread = (spread - spread.mean()) / spread.std(ddof=1)
+    words = np.stack([0.080 + 0.006 * spread, 0.080 - 0.006 * spread])[[first, 1 - first]]
+    means, sigmas, worst = split.word_spread(words)
+    fold = words.min(axis=0)
+    assert float(np.std(fold, ddof=1)) < 0.65 * min(sigmas)
+    found = corner_split(means, sigmas, worst)
+    assert found.floor == pytest.approx(0.080 - 3 * 0.006, abs=1e-9)
+    assert found.floor < float(np.mean(fold) - 3 * np.std(fold, ddof=1)) - 2e-3
+    assert found.worst == float(fold.min())
+
+
+@pytest.mark.parametrize("shape", [(1, 10), (3, 10), (2, 1)])
+def test_word_spread_refuses_other_shapes(shape: tuple[int, int]) -> None:
+    with pytest.raises(split.SplitError, match="not two words"):
+        split.word_spread(np.zeros(shape))
 
 
 def test_fixed_pulse_has_no_pulse_spread() -> None:
@@ -244,10 +283,18 @@ def test_garbled_fit_file_fails_with_a_message(tmp_path: Path) -> None:
         fit.load_corners(tmp_path, ["tt"])
 
 
-def test_sample_log_gives_the_smaller_word(tmp_path: Path) -> None:
+def test_sample_log_gives_both_words(tmp_path: Path) -> None:
     log = case("split_sample_01.txt", tmp_path).read_text()
-    assert split.split_sample(log) == pytest.approx(min(0.35379517789 - 0.26460860531,
-                                                        0.34866819546 - 0.27118748684))
+    assert split.split_sample(log) == pytest.approx((0.35379517789 - 0.26460860531, 0.34866819546 - 0.27118748684))
+
+
+@pytest.mark.parametrize("name", ["eight_ones", "seven_ones"])
+def test_sample_log_without_a_word_fails(tmp_path: Path, name: str) -> None:
+    log = case("split_sample_01.txt", tmp_path).read_text()
+    kept = [line for line in log.splitlines() if not line.startswith((f"rbl_{name} ", f"rblb_{name} "))]
+    assert len(kept) == len(log.splitlines()) - 2
+    with pytest.raises(ngspice.SpiceError, match=f"rbl_{name} not printed"):
+        split.split_sample("\n".join(kept))
 
 
 @pytest.mark.parametrize("old, new, cause", [
@@ -305,9 +352,42 @@ def test_halved_step_keeps_the_lines(sf_cold: split.ReadColumn) -> None:
 def test_nominal_split_against_ngspice(sf_cold: split.ReadColumn, tmp_path: Path) -> None:
     pulse, sense = 180e-12, 375e-12
     log = ngspice.run(split.split_deck(RECORD, sf_cold.corner, CAPACITANCE, pulse, sense, None), tmp_path)
-    predicted = split.read_lines(sf_cold, split.SPLIT_WORDS, CAPACITANCE, 0.0, pulse, sense,
-                                 np.zeros((1, split.ROWS, 2, 4)))
-    figure = min(float(split.figure(chosen, predicted[index])[0]) for index, chosen in enumerate(split.SPLIT_WORDS))
-    found = compare.Comparison("split sf_cold nominal", "mV", figure * 1e3, split.split_sample(log) * 1e3,
-                               compare.MEAN_FACTOR)
-    assert found.problem() is None, found.line()
+    predicted = split.nominal_words(sf_cold, CAPACITANCE, pulse, sense)
+    simulated = split.split_sample(log)
+    for index, chosen in enumerate(split.SPLIT_WORDS):
+        found = compare.Comparison(f"split sf_cold nominal {chosen.name}", "mV", predicted[index] * 1e3,
+                                   simulated[index] * 1e3, compare.MEAN_FACTOR)
+        assert found.problem() is None, found.line()
+
+
+def test_check_compares_each_word_and_the_nominal_decks(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    sample = case("split_sample_01.txt", tmp_path).read_text()
+    stack = "".join(f"stack_{copy} = 7.0e-05\n" for copy in range(split.SPICE_SAMPLES + 1))
+    decks: list[str] = []
+
+    def run_all(jobs: list[tuple[str, Path]], workers: int) -> list[str]:
+        decks.extend(deck for deck, _ in jobs)
+        return [sample] * (len(jobs) - 1) + [stack]
+
+    monkeypatch.setattr(ngspice, "run_all", run_all)
+    monkeypatch.setattr(split, "PREDICTION_SAMPLES", 50)
+    found = split.check_split(RECORD, ROOT / "data" / "fits", tmp_path / "run", 1)
+    titles = [deck.splitlines()[0] for deck in decks]
+    assert titles[:split.SPICE_SAMPLES] == [f"one-count split at sf_cold, sample {seed}"
+                                            for seed in range(1, split.SPICE_SAMPLES + 1)]
+    assert titles[split.SPICE_SAMPLES:] == ["one-count split at sf_cold, nominal", "one-count split at tt, nominal",
+                                            "read stack current at tt"]
+    names = [comparison.name.split(" fF ")[-1] for comparison in found.comparisons]
+    assert names[:8] == ["fixed pulse eight_ones mean", "fixed pulse eight_ones sigma", "fixed pulse seven_ones mean",
+                         "fixed pulse seven_ones sigma", "nominal eight_ones", "nominal seven_ones",
+                         "nominal eight_ones", "nominal seven_ones"]
+    assert [comparison.name.split()[1] for comparison in found.comparisons[4:8]] == ["sf_cold"] * 2 + ["tt"] * 2
+    assert all(comparison.tolerance == split.NOMINAL_TOLERANCE and comparison.factor is None
+               for comparison in found.comparisons[4:8])
+    assert found.comparisons[5].simulated == pytest.approx((0.34866819546 - 0.27118748684) * 1e3)
+    assert found.comparisons[5].predicted == pytest.approx(found.prediction.nominal_words[1] * 1e3)
+    assert len(found.comparisons) == 11
+    line = f"{split.line_capacitance(RECORD) * 1e15:g} fF"
+    assert found.notes == [f"read.split_mv sf_cold {line} fixed pulse worst of the smaller word: predicted "
+                           f"{found.prediction.worst * 1e3:.4g} mV over 50 samples, simulated "
+                           f"{(0.34866819546 - 0.27118748684) * 1e3:.4g} mV over 40 samples, not judged"]

@@ -106,9 +106,10 @@ def check(arguments: argparse.Namespace) -> int:
     fits_folder, out = Path(arguments.fits), Path(arguments.out)
     workers = arguments.jobs or ngspice.workers()
     found = predict.compare_cells(sizing, fits_folder, out / "cells", workers)
-    found += split.compare_split(sizing, fits_folder, out / "split", workers)
+    compared, notes = split.compare_split(sizing, fits_folder, out / "split", workers)
+    found += compared
     lines, passed = compare.report(found)
-    print("\n".join(lines))
+    print("\n".join([*lines, *notes]))
     print(f"check: {len(found)} comparisons with ngspice on {workers} workers in {time.monotonic() - start:.1f} s")
     if not passed:
         print("check: a prediction disagrees with ngspice", file=sys.stderr)
@@ -117,15 +118,20 @@ def check(arguments: argparse.Namespace) -> int:
 
 def _searched(found: search.Result, evaluator: search.Evaluator, template: record.Record, source: str,
               out: Path) -> list[str]:
+    # A result can miss a met row only when the start does, and it is never written.
+    missed = found.evaluation.missed
+    if missed:
+        raise search.SearchError(f"the search ended on a sizing that misses the met rows {', '.join(missed)}, "
+                                 f"so {out} is not written; start from a sizing that holds them")
     sizing = search.chosen(found, template.bitcell)
     checks = [check for half in (found.evaluation.storage, found.evaluation.read) if half is not None
               for check in half.checks]
     lines = [f"tile area {found.evaluation.area:.4f} um2; hold and write {evaluator.storage_samples} samples, "
              f"split {evaluator.split_samples}", *search.report(checks)]
     lines.append("every row held" if found.feasible else
-                 "NOT every row held; the record is the sizing of least shortfall")
+                 "NOT every row held; the record is the sizing of least shortfall of those that hold the met rows")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(search.record_text(sizing, source, lines))
+    out.write_text(search.record_text(sizing, source, lines, evaluator.met))
     return lines
 
 
@@ -151,6 +157,8 @@ def _search(evaluator: search.Evaluator, fits_by_corner: dict[str, fit.CornerFit
     print(f"targets: hold and write {goal.hold:g} and {goal.write:g} mV, split {goal.split:g} mV, "
           f"9/7 common mode {goal.common_mode:g} mV, pulse {goal.pulse * 1e12:g} ps, "
           f"line {goal.capacitance[0] * 1e15:g} to {goal.capacitance[1] * 1e15:g} fF", flush=True)
+    held = evaluator.met.labels()
+    print(f"met rows held: {', '.join(held) if held else 'none'}", flush=True)
     if known:
         print(f"cache: {known} earlier predictions from {cache}", flush=True)
     found = search.search(evaluator, search.bounds(fits_by_corner), start, workers=workers,
@@ -167,7 +175,7 @@ def size(arguments: argparse.Namespace) -> int:
     fits_by_corner = search.load_fits(Path(arguments.fits))
     workers = arguments.jobs or ngspice.workers()
     evaluator = search.Evaluator(fits_by_corner, search.targets(split_floor=arguments.split), template.bitcell,
-                                 arguments.samples)
+                                 search.met_rows(), arguments.samples)
     found = _search(evaluator, fits_by_corner, search.steps_of(template.bitcell), arguments, workers)
     out = Path(arguments.out)
     print("\n".join(_searched(found, evaluator, template, arguments.fits, out)))
@@ -183,7 +191,7 @@ def trade(arguments: argparse.Namespace) -> int:
     workers = arguments.jobs or ngspice.workers()
     floors = sorted(set(arguments.split), reverse=True)
     evaluator = search.Evaluator(fits_by_corner, search.targets(split_floor=floors[0]), template.bitcell,
-                                 arguments.samples)
+                                 search.met_rows(), arguments.samples)
     start = search.steps_of(template.bitcell)
     out = Path(arguments.out)
     rows = []

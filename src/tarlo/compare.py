@@ -11,7 +11,8 @@ class Comparison:
     unit: str
     predicted: float
     simulated: float
-    factor: float  # largest ratio either way that passes
+    factor: float | None = None  # largest ratio either way that passes
+    tolerance: float | None = None  # largest difference either way that passes, in unit
 
     def problem(self) -> str | None:
         for label, value in (("predicted", self.predicted), ("simulated", self.simulated)):
@@ -19,9 +20,18 @@ class Comparison:
                 return f"{label} value is not finite"
             if value <= 0:
                 return f"{label} value {value:.4g} {self.unit} is not positive"
-        ratio = max(self.predicted / self.simulated, self.simulated / self.predicted)
-        if ratio > self.factor:
-            return f"off by a factor of {ratio:.3f}, more than {self.factor:g}"
+        if self.factor is None and self.tolerance is None:
+            return "no factor or tolerance to judge by"
+        if self.tolerance is not None:
+            if not (math.isfinite(self.tolerance) and self.tolerance >= 0):
+                return f"tolerance {self.tolerance!r} {self.unit} is not a finite, non-negative number"
+            difference = abs(self.predicted - self.simulated)
+            if difference > self.tolerance:
+                return f"off by {difference:.3g} {self.unit}, more than {self.tolerance:g} {self.unit}"
+        if self.factor is not None:
+            ratio = max(self.predicted / self.simulated, self.simulated / self.predicted)
+            if not ratio <= self.factor:
+                return f"off by a factor of {ratio:.3f}, more than {self.factor:g}"
         return None
 
     def line(self) -> str:

@@ -1,8 +1,10 @@
+import fnmatch
 import hashlib
 import itertools
 import math
 import multiprocessing
 import pickle
+import re
 import time
 from collections.abc import Callable, Iterable, Mapping, Sequence
 from concurrent.futures import ProcessPoolExecutor
@@ -51,8 +53,26 @@ REFINE_ROUNDS = 40
 # A candidate that fails a stage stands behind every candidate that passed it, so each
 # stage adds this much to the objective and the shortfalls within a stage rank the rest.
 STAGE = 1000.0
-UNDRAWN = 10 * STAGE  # the floorplan cannot draw it
-SKIPPED = 20 * STAGE  # its area cannot beat the best sizing found so far
+MISSED = 100 * STAGE  # misses a row that signoff has met
+OVERSIZED = 200 * STAGE  # its tile misses a met area row, so it is not predicted
+UNDRAWN = 300 * STAGE  # the floorplan cannot draw it
+SKIPPED = 400 * STAGE  # its area cannot beat the best sizing found so far
+
+# MET ROWS
+PENDING = Path("signoff/pending")
+BLOCK = "column"  # signoff configuration of the limits, signoff/column.toml
+TILE_FIGURE = "bitcell_2x2.area_um2"
+AREA_ROW = "bitcell_area"
+AREA_GOAL = "bitcell_area_um2"
+# The half of the cell and the stage whose checks stand for each predicted row
+ROW_STAGES = {"hold_snm": ("storage", 0), "write_trip_corners": ("storage", 0),
+              "hold_snm_mc": ("storage", 1), "write_trip": ("storage", 1),
+              "rbl_split": ("read", 0), "rbl_common_mode": ("read", 0), "rbl_split_mc": ("read", 1)}
+# The replica multiple is chosen to hold the 9/7 common mode, so a read path that has
+# its pulses holds that row without a check of its own.
+IMPLICIT_ROWS = ("rbl_common_mode",)
+PENDING_KEY = re.compile(r"[^\s:]+(:[^\s:]+)+")
+TILE_OVER = re.compile(re.escape(TILE_FIGURE) + r"\s*/\s*([0-9]+(?:\.[0-9]*)?)")
 
 
 class SearchError(ValueError):
@@ -94,6 +114,101 @@ def targets(path: Path = ngspice.LIMITS, split_floor: float | None = None) -> Ta
     return Targets(hold + HOLD_GUARD, write + WRITE_GUARD,
                    split_mv + SPLIT_GUARD if split_floor is None else split_floor,
                    mode + COMMON_MODE_GUARD, PULSE_FLOOR + PULSE_GUARD, CAPACITANCE, IMBALANCE)
+
+
+@dataclass(frozen=True)
+class MetRows:
+    """Rows of the specification that signoff has met and the search predicts."""
+    rows: frozenset[str]  # of ROW_STAGES
+    areas: tuple[tuple[str, float], ...]  # row and the largest tile it allows, um2
+
+    @property
+    def largest_tile(self) -> float:
+        return min((limit for _, limit in self.areas), default=math.inf)
+
+    def admits(self, area: float) -> bool:
+        # The tile is a whole number of nm2, so the rounding sheds only the float error
+        # of the product and never admits a larger tile.
+        return round(area, 6) <= self.largest_tile
+
+    def labels(self) -> list[str]:
+        return [*(name for name in ROW_STAGES if name in self.rows),
+                *(f"{name} ({limit:g} um2 a tile)" for name, limit in self.areas)]
+
+
+NO_ROWS = MetRows(frozenset(), ())
+
+
+def pending_keys(path: Path = PENDING) -> list[str]:
+    """Keys of the rows not met yet, one 'KEY  reason' a line."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SearchError(f"{path}: {error.strerror}") from None
+    keys: list[str] = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or not PENDING_KEY.fullmatch(parts[0]):
+            raise SearchError(f"{path}:{number}: not a key and its reason: {line.strip()!r}")
+        if parts[0] in keys:
+            raise SearchError(f"{path}:{number}: {parts[0]} is listed twice")
+        keys.append(parts[0])
+    return keys
+
+
+def _named(table: Mapping[str, object], kind: str, label: str, path: Path) -> dict[str, Mapping[str, object]]:
+    entries = table.get(kind, [])
+    if not isinstance(entries, list):
+        raise SearchError(f"{path}: [[{kind}]] is not a list of rows")
+    found: dict[str, Mapping[str, object]] = {}
+    for entry in entries:
+        name = entry.get(label) if isinstance(entry, dict) else None
+        if not isinstance(name, str):
+            raise SearchError(f"{path}: a [[{kind}]] row has no {label}")
+        found[name] = entry
+    return found
+
+
+def _largest(row: Mapping[str, object], name: str, path: Path) -> float:
+    value = row.get("max")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SearchError(f"{path}: row {name} has no largest value")
+    return float(value)
+
+
+def met_rows(limits: Path = ngspice.LIMITS, pending: Path = PENDING) -> MetRows:
+    """Rows that the search predicts and that no pending key covers; a stretch row is never held."""
+    try:
+        table = ngspice.limits_table(limits)
+    except ngspice.SpiceError as error:
+        raise SearchError(str(error)) from None
+    keys = pending_keys(pending)
+    specs = _named(table, "spec", "name", limits)
+    goals = _named(table, "goal", "figure", limits)
+    missing = [name for name in (*ROW_STAGES, AREA_ROW) if name not in specs]
+    missing += [f"goal {AREA_GOAL}"] if AREA_GOAL not in goals else []
+    if missing:
+        raise SearchError(f"{limits}: no row {missing[0]}")
+
+    def met(kind: str, name: str, row: Mapping[str, object]) -> bool:
+        return not row.get("stretch") and not any(fnmatch.fnmatchcase(f"{BLOCK}:{kind}:{name}", key)
+                                                  for key in keys)
+
+    rows = frozenset(name for name in ROW_STAGES if met("spec", name, specs[name]))
+    areas = []
+    if met("spec", AREA_ROW, specs[AREA_ROW]):
+        if specs[AREA_ROW].get("figure") != TILE_FIGURE:
+            raise SearchError(f"{limits}: row {AREA_ROW} is not of {TILE_FIGURE}")
+        areas.append((AREA_ROW, _largest(specs[AREA_ROW], AREA_ROW, limits)))
+    if met("goals", AREA_GOAL, goals[AREA_GOAL]):
+        value = goals[AREA_GOAL].get("value")
+        over = TILE_OVER.fullmatch(value.strip()) if isinstance(value, str) else None
+        if over is None or float(over.group(1)) <= 0:
+            raise SearchError(f"{limits}: goal {AREA_GOAL} is {value!r}, not {TILE_FIGURE} over a count")
+        areas.append((f"goal {AREA_GOAL}", _largest(goals[AREA_GOAL], AREA_GOAL, limits) * float(over.group(1))))
+    return MetRows(rows, tuple(areas))
 
 
 # CANDIDATES
@@ -163,6 +278,7 @@ class Check:
     value: float
     least: float
     scale: float  # of the shortfall in the objective
+    row: str = ""  # of the specification; empty for a row of the plan
 
     @property
     def passed(self) -> bool:
@@ -198,20 +314,52 @@ class Evaluation:
     area: float | None  # um2, tile; None when the floorplan cannot draw the cell
     storage: Stages | None
     read: Stages | None
+    met: MetRows = NO_ROWS  # held as constraints
+
+    @property
+    def admitted(self) -> bool:
+        return self.area is not None and self.met.admits(self.area)
 
     @property
     def feasible(self) -> bool:
-        return (self.area is not None and self.storage is not None and self.read is not None
+        return (self.admitted and self.storage is not None and self.read is not None
                 and self.storage.passed == self.storage.total and self.read.passed == self.read.total)
+
+    @property
+    def missed(self) -> list[str]:
+        """Met rows that the sizing misses or that its predictions never reached."""
+        if self.area is None:
+            return self.met.labels()
+        found = [] if self.admitted else [f"{name} ({limit:g} um2 a tile)" for name, limit in self.met.areas
+                                          if round(self.area, 6) > limit]
+        for name, (half, index) in ROW_STAGES.items():
+            stages = self.storage if half == "storage" else self.read
+            if name not in self.met.rows:
+                continue
+            if stages is None or index >= len(stages.stages):
+                found.append(name)
+                continue
+            checks = [check for check in stages.stages[index] if check.row == name]
+            if not all(check.passed for check in checks) or not (checks or name in IMPLICIT_ROWS):
+                found.append(name)
+        return found
 
     def objective(self) -> float:
         if self.area is None:
             return UNDRAWN
+        if not self.admitted:
+            return OVERSIZED + min(self.area, STAGE)
         if self.storage is None or self.read is None:
             return SKIPPED
-        # Among sizings that miss a row, the smaller area breaks a tie of shortfalls.
         penalty = self.storage.objective() + self.read.objective()
-        return self.area if penalty == 0 else penalty + 1e-3 * self.area
+        if penalty == 0:
+            return self.area
+
+        # Among sizings that miss a row, the smaller area breaks a tie of shortfalls. The sum
+        # is capped under the next tier, so that no shortfall of a traded row can outrank a
+        # missed met row; a split is bounded by the supply, so the cap is never reached.
+        traded = min(penalty + 1e-3 * self.area, MISSED - STAGE)
+        return traded + (MISSED if self.missed else 0.0)
 
 
 NONE = -1000.0  # mV, a margin that the prediction could not find (the cell does not hold or flip)
@@ -238,12 +386,13 @@ Figures = StorageFigures | ReadFigures
 def storage_stages(figures: StorageFigures, goal: Targets) -> Stages:
     """Nominal hold and write at every corner, then their floors (mean less 3 sigma) at the sampled corners."""
     first = tuple(check for name, (hold, write) in figures.nominal.items()
-                  for check in (Check(f"hold {name}", hold, goal.hold, 10.0),
-                                Check(f"write {name}", write, goal.write, 10.0)))
+                  for check in (Check(f"hold {name}", hold, goal.hold, 10.0, "hold_snm"),
+                                Check(f"write {name}", write, goal.write, 10.0, "write_trip_corners")))
     if not all(check.passed for check in first) or figures.sampled is None:
         return Stages((first,), 2)
-    second = (Check(f"hold {predict.HOLD_CORNER} mean-3sigma", figures.sampled[0], goal.hold, 10.0),
-              Check(f"write {predict.WRITE_CORNER} mean-3sigma", figures.sampled[1], goal.write, 10.0))
+    second = (Check(f"hold {predict.HOLD_CORNER} mean-3sigma", figures.sampled[0], goal.hold, 10.0, "hold_snm_mc"),
+              Check(f"write {predict.WRITE_CORNER} mean-3sigma", figures.sampled[1], goal.write, 10.0,
+                    "write_trip"))
     return Stages((first, second), 2)
 
 
@@ -272,12 +421,13 @@ def storage_figures(cell: Bitcell, fits_by_corner: Mapping[str, fit.CornerFits],
 def read_stages(figures: ReadFigures, goal: Targets) -> Stages:
     """Pulse and nominal split at every corner, then the split floors (mean less 3 sigma) at tt and sf_cold."""
     if not figures.pulses:
-        return Stages(((Check("9/7 common mode", 0.0, goal.common_mode, 10.0),),), 2)
+        return Stages(((Check("9/7 common mode", 0.0, goal.common_mode, 10.0, "rbl_common_mode"),),), 2)
     first = (Check("shortest pulse", min(figures.pulses.values()) * 1e12, goal.pulse * 1e12, 10.0),
-             *(Check(f"split {name} nominal", value, goal.split, 1.0) for name, value in figures.splits.items()))
+             *(Check(f"split {name} nominal", value, goal.split, 1.0, "rbl_split")
+               for name, value in figures.splits.items()))
     if not all(check.passed for check in first) or figures.sampled is None:
         return Stages((first,), 2, dict(figures.facts))
-    second = tuple(Check(f"split {name} mean-3sigma", value, goal.split, 1.0)
+    second = tuple(Check(f"split {name} mean-3sigma", value, goal.split, 1.0, "rbl_split_mc")
                    for name, value in figures.sampled.items())
     return Stages((first, second), 2, dict(figures.facts))
 
@@ -345,6 +495,7 @@ class Evaluator:
     fits_by_corner: Mapping[str, fit.CornerFits]
     goal: Targets
     template: Bitcell
+    met: MetRows
     storage_samples: int = STORAGE_SAMPLES
     split_samples: int = SPLIT_SAMPLES
     seed: int = SEED
@@ -422,11 +573,11 @@ class Evaluator:
     def evaluation(self, steps: Mapping[str, int]) -> Evaluation:
         area = self.area(steps)
         if area is None:
-            return Evaluation(None, None, None)
+            return Evaluation(None, None, None, self.met)
         storage = self.storage.get(_key(steps, STORAGE))
         read = self.read.get(_key(steps, READ))
         return Evaluation(area, None if storage is None else self.judge(storage),
-                          None if read is None else self.judge(read))
+                          None if read is None else self.judge(read), self.met)
 
 
 def code_digest() -> str:
@@ -469,25 +620,27 @@ class Search:
             self.evaluator.store(*job, figures)
 
     def population(self, population: Array) -> Array:
-        """Objective of every candidate (columns of population). A candidate whose area is
-        under the least feasible area found before this population is predicted; any other
-        is skipped unless both its halves were predicted already. Which candidates are
-        predicted thus depends on neither the order of the workers nor their number."""
+        """Objective of every candidate (columns of population). A candidate whose tile holds
+        every met area row and is under the least feasible area found before this population
+        is predicted; any other is skipped unless both its halves were predicted already.
+        Which candidates are predicted thus depends on neither the order of the workers nor
+        their number. Only a predicted candidate can become the least."""
         names = variables()
         candidates = [dict(zip(names, (int(round(value)) for value in column))) for column in population.T]
         self.candidates += len(candidates)
         areas = [self.evaluator.area(steps) for steps in candidates]
         bound = self.best[0] if self.best else math.inf
-        self.run_jobs([job for steps, area in zip(candidates, areas) if area is not None and area < bound
+        self.run_jobs([job for steps, area in zip(candidates, areas)
+                       if area is not None and area < bound and self.evaluator.met.admits(area)
                        for job in self.evaluator.missing(steps)])
 
         values = np.empty(len(candidates))
         for index, steps in enumerate(candidates):
             found = self.evaluator.evaluation(steps)
-            if found.area is not None and (found.storage is None or found.read is None):
+            if found.admitted and (found.storage is None or found.read is None):
                 self.skipped += 1
             values[index] = found.objective()
-            if values[index] < SKIPPED and (self.least is None or values[index] < self.least[0]):
+            if values[index] < OVERSIZED and (self.least is None or values[index] < self.least[0]):
                 self.least = (float(values[index]), steps)
             if found.feasible and found.area is not None and (self.best is None or found.area < self.best[0]):
                 self.best = (found.area, steps)
@@ -524,7 +677,7 @@ def refine(state: Search, steps: dict[str, int]) -> dict[str, int]:
             trials = moves(current, state.bounds, size, free)
             values = state.population(_rows(trials, names))
             best = int(np.argmin(values))
-            if values[best] >= score:
+            if values[best] >= min(score, OVERSIZED):
                 break
             current, score = trials[best], float(values[best])
     return current
@@ -592,7 +745,8 @@ def search(evaluator: Evaluator, limits: Bounds, start: Mapping[str, int], *, wo
            seed: int = SEARCH_SEED, progress: Callable[[str], None] | None = None) -> Result:
     """Least tile area over grid-legal sizes: the read path and the storage loop are evolved
     in turn, each with the other held, and single moves of every variable finish the search.
-    With no sizing that holds every row, the result is the sizing of least shortfall."""
+    With no sizing that holds every row, the result is the sizing of least shortfall among
+    those that hold every met row."""
     global _WORKER
     begin = time.monotonic()
     names = variables()
@@ -668,9 +822,11 @@ def trade_row(floor: float, result: Result) -> str:
             f"{sizes[0]:12}  {sizes[1]}")
 
 
-def record_text(record: Record, source: str, lines: Sequence[str]) -> str:
-    text = [f"# Written by tarlo size from {source}; do not edit, run make size.", *(f"# {line}" for line in lines),
-            f'kit = "{record.kit}"', "", "[bitcell]"]
+def record_text(record: Record, source: str, lines: Sequence[str], met: MetRows) -> str:
+    held = met.labels()
+    constraints = f"rows met in signoff and held: {', '.join(held)}" if held else "no met row held"
+    text = [f"# Written by tarlo size from {source}; do not edit, run make size.",
+            *(f"# {line}" for line in [*lines, constraints]), f'kit = "{record.kit}"', "", "[bitcell]"]
     for device in record.bitcell.devices():
         text.append(f"{device.name} = {{ w = {device.w:.3f}, l = {device.l:.3f} }}")
     if record.read is not None:

@@ -452,10 +452,18 @@ class CornerSplit:
     majority_common_mode: float  # V, lower of the 9/7 and 7/9 words, nominal
     common_mode: float  # V, lower of the split words at SE, nominal
     common_mode_worst: float  # V, over samples
-    mean: float  # V
-    sigma: float
-    worst: float
-    floor: float  # mean minus 3 sigma
+    word_means: tuple[float, float]  # V, eight ones and seven ones, over samples
+    word_sigmas: tuple[float, float]  # V
+    worst: float  # V, least over samples of the smaller word
+
+    @property
+    def floor(self) -> float:
+        """Smaller of the two words' mean less 3 sigma, in V.
+
+        The two words share 14 rows and move against each other, so the smaller of the
+        pair per sample has much less spread than either word, and its own mean less
+        3 sigma would read high."""
+        return min(mean - 3 * sigma for mean, sigma in zip(self.word_means, self.word_sigmas))
 
 
 @dataclass(frozen=True)
@@ -484,6 +492,16 @@ def split(record: Record, fits_by_corner: Mapping[str, Fits], capacitance: float
                          timing=timing, replica=replica)
 
 
+def word_spread(figures: Array) -> tuple[tuple[float, float], tuple[float, float], float]:
+    """Mean and sigma of each split word over samples ([word, sample] in V), and the least
+    of the smaller word."""
+    if figures.shape[0] != 2 or figures.shape[1] < 2:
+        raise SplitError(f"split figures of shape {figures.shape} are not two words of two samples or more")
+    means = figures.mean(axis=1)
+    spreads = figures.std(axis=1, ddof=1)
+    return (float(means[0]), float(means[1])), (float(spreads[0]), float(spreads[1])), float(figures.min())
+
+
 def split_columns(columns: Mapping[str, ReadColumn], capacitance: float, samples: int, seed: int, *,
                   imbalance: float = 0.0, edge: float = EDGE, step: float = STEP, timing: Timing | None = None,
                   replica: bool = True) -> Split:
@@ -508,18 +526,17 @@ def split_columns(columns: Mapping[str, ReadColumn], capacitance: float, samples
         spread = cells * column.sigmas[None, None, :, :]
         lines = read_lines(column, SPLIT_WORDS, capacitance, imbalance, pulse, timing.sense, spread, edge, step)
         both = np.stack([figure(word, lines[index]) for index, word in enumerate(SPLIT_WORDS)])
-        figures = both.min(axis=0)
+        means, spreads, worst = word_spread(both)
         modes = lines.mean(axis=1).min(axis=0)
 
         nominal = read_lines(column, SPLIT_WORDS + MAJORITY_WORDS, capacitance, imbalance, nominal_pulse,
                              timing.sense, _nominal(1), edge, step)
         words = tuple(float(figure(word, nominal[index])[0]) for index, word in enumerate(SPLIT_WORDS))
-        mean, sigma = float(np.mean(figures)), float(np.std(figures, ddof=1))
         spread_s = float(np.std(pulse, ddof=1)) if replica else 0.0
         found[name] = CornerSplit(name, nominal_pulse, spread_s, timing.sense,
                                   min(words), (words[0], words[1]), float(nominal[2:].mean(axis=1).min()),
                                   float(nominal[:2].mean(axis=1).min()), float(np.min(modes)),
-                                  mean, sigma, float(np.min(figures)), mean - 3 * sigma)
+                                  means, spreads, worst)
     return Split(capacitance, imbalance, samples, seed, replica, timing, found)
 
 
@@ -577,10 +594,11 @@ def split_names() -> tuple[str, ...]:
     return tuple(f"{line}_{word.name}" for word in SPLIT_WORDS for line in ("rbl", "rblb"))
 
 
-def split_sample(log: str) -> float:
-    """The smaller signed figure of the two split words in one sample's log, in V."""
+def split_sample(log: str) -> tuple[float, float]:
+    """Signed figures of the two split words in one deck's log in V, eight ones first."""
     found = ngspice.figures(log, split_names())
-    return min(word.sign * (found[f"rblb_{word.name}"] - found[f"rbl_{word.name}"]) for word in SPLIT_WORDS)
+    first, second = (word.sign * (found[f"rblb_{word.name}"] - found[f"rbl_{word.name}"]) for word in SPLIT_WORDS)
+    return first, second
 
 
 def stack_deck(record: Record, corner: ngspice.Corner, copies: int, seed: int) -> str:
@@ -610,9 +628,16 @@ def stack_samples(log: str, copies: int) -> tuple[float, Array]:
 
 
 # COMPARISON WITH NGSPICE
+# The nominal decks hold no mismatch and give the same figures on every run, so their
+# words are held to a fixed difference rather than a ratio.
+NOMINAL_CORNERS = ("sf_cold", "tt")
+NOMINAL_TOLERANCE = 2.0  # mV, each nominal word
+
+
 @dataclass(frozen=True)
 class Check:
     comparisons: list[compare.Comparison]
+    notes: list[str]  # printed beside the comparisons, not judged
     timing: Timing
     prediction: CornerSplit
     stack: StackCurrent
@@ -636,6 +661,13 @@ def record_timing(record: Record, columns: Mapping[str, ReadColumn], edge: float
     return Timing(multiple, min(modes, key=lambda name: modes[name]), pulses, record.read.sense_ps * 1e-12)
 
 
+def nominal_words(column: ReadColumn, capacitance: float, pulse: float, sense: float) -> tuple[float, float]:
+    """Both split words without mismatch on balanced lines, in V, eight ones first."""
+    lines = read_lines(column, SPLIT_WORDS, capacitance, 0.0, pulse, sense, _nominal(1))
+    first, second = (float(figure(word, lines[index])[0]) for index, word in enumerate(SPLIT_WORDS))
+    return first, second
+
+
 def check_split(record: Record, fits_folder: Path, run_folder: Path, workers: int) -> Check:
     start = time.monotonic()
     fits_by_corner = fit.load_corners(fits_folder, list(ngspice.corners()))
@@ -644,6 +676,8 @@ def check_split(record: Record, fits_folder: Path, run_folder: Path, workers: in
     timing = record_timing(record, columns)
     fixed = split_columns({SPLIT_CORNER: columns[SPLIT_CORNER]}, capacitance, PREDICTION_SAMPLES,
                           PREDICTION_SEED, timing=timing, replica=False).corners[SPLIT_CORNER]
+    expected = {name: nominal_words(columns[name], capacitance, timing.pulses[name], timing.sense)
+                for name in NOMINAL_CORNERS}
     stack = stack_spread(record, fits_by_corner[STACK_CORNER], PREDICTION_SAMPLES, PREDICTION_SEED)
 
     # NGSPICE RUNS
@@ -651,19 +685,40 @@ def check_split(record: Record, fits_folder: Path, run_folder: Path, workers: in
     corner = fits_by_corner[SPLIT_CORNER][0]
     jobs = [(split_deck(record, corner, capacitance, timing.pulses[SPLIT_CORNER], timing.sense, seed),
              run_folder / f"split_{SPLIT_CORNER}" / f"sample_{seed:02d}") for seed in range(1, SPICE_SAMPLES + 1)]
+    jobs += [(split_deck(record, fits_by_corner[name][0], capacitance, timing.pulses[name], timing.sense, None),
+              run_folder / f"split_{name}" / "nominal") for name in NOMINAL_CORNERS]
     jobs.append((stack_deck(record, fits_by_corner[STACK_CORNER][0], SPICE_SAMPLES, STACK_SEED),
                  run_folder / f"stack_{STACK_CORNER}"))
     logs = ngspice.run_all(jobs, workers)
     spice_seconds = time.monotonic() - spice_start
 
-    simulated = np.array([split_sample(log) for log in logs[:-1]])
+    simulated = np.array([split_sample(log) for log in logs[:SPICE_SAMPLES]])
+    simulated_nominal = dict(zip(NOMINAL_CORNERS, (split_sample(log) for log in logs[SPICE_SAMPLES:-1])))
     nominal, copies = stack_samples(logs[-1], SPICE_SAMPLES)
+
+    # SPLIT WORDS
+    comparisons = []
     where = f"{SPLIT_CORNER} {capacitance * 1e15:g} fF"
-    comparisons = [
-        compare.Comparison(f"read.split_mv {where} fixed pulse mean", "mV", fixed.mean * 1e3,
-                           float(np.mean(simulated)) * 1e3, compare.MEAN_FACTOR),
-        compare.Comparison(f"read.split_mv {where} fixed pulse sigma", "mV", fixed.sigma * 1e3,
-                           float(np.std(simulated, ddof=1)) * 1e3, compare.SIGMA_FACTOR),
+    for index, word in enumerate(SPLIT_WORDS):
+        comparisons += [
+            compare.Comparison(f"read.split_mv {where} fixed pulse {word.name} mean", "mV",
+                               fixed.word_means[index] * 1e3, float(np.mean(simulated[:, index])) * 1e3,
+                               compare.MEAN_FACTOR),
+            compare.Comparison(f"read.split_mv {where} fixed pulse {word.name} sigma", "mV",
+                               fixed.word_sigmas[index] * 1e3, float(np.std(simulated[:, index], ddof=1)) * 1e3,
+                               compare.SIGMA_FACTOR)]
+    for name in NOMINAL_CORNERS:
+        for index, word in enumerate(SPLIT_WORDS):
+            comparisons.append(compare.Comparison(
+                f"read.split_mv {name} {capacitance * 1e15:g} fF nominal {word.name}", "mV",
+                expected[name][index] * 1e3, simulated_nominal[name][index] * 1e3,
+                tolerance=NOMINAL_TOLERANCE))
+    notes = [f"read.split_mv {where} fixed pulse worst of the smaller word: predicted {fixed.worst * 1e3:.4g} mV "
+             f"over {PREDICTION_SAMPLES} samples, simulated {float(np.min(simulated)) * 1e3:.4g} mV over "
+             f"{SPICE_SAMPLES} samples, not judged"]
+
+    # READ STACK
+    comparisons += [
         compare.Comparison(f"stack current {STACK_CORNER} nominal", "uA", stack.nominal * 1e6, nominal * 1e6,
                            compare.MEAN_FACTOR),
         compare.Comparison(f"stack current {STACK_CORNER} mean", "uA", stack.mean * 1e6,
@@ -671,11 +726,14 @@ def check_split(record: Record, fits_folder: Path, run_folder: Path, workers: in
         compare.Comparison(f"stack current {STACK_CORNER} sigma", "uA", stack.sigma * 1e6,
                            float(np.std(copies, ddof=1)) * 1e6, compare.SIGMA_FACTOR),
     ]
-    return Check(comparisons, timing, fixed, stack, spice_seconds, time.monotonic() - start)
+    return Check(comparisons, notes, timing, fixed, stack, spice_seconds, time.monotonic() - start)
 
 
-def compare_split(record: Record, fits_folder: Path, run_folder: Path, workers: int) -> list[compare.Comparison]:
-    return check_split(record, fits_folder, run_folder, workers).comparisons
+def compare_split(record: Record, fits_folder: Path, run_folder: Path,
+                  workers: int) -> tuple[list[compare.Comparison], list[str]]:
+    """Comparisons with ngspice and the lines printed beside them."""
+    found = check_split(record, fits_folder, run_folder, workers)
+    return found.comparisons, found.notes
 
 
 # REPORT
@@ -684,11 +742,13 @@ def table_lines(found: Split) -> list[str]:
              f"seed {found.seed}, {'replica' if found.replica else 'fixed'} pulse",
              f"replica multiple k = {found.timing.multiple:.5f}, set by {found.timing.limiting}, "
              f"SE at {found.timing.sense * 1e12:.1f} ps",
-             "corner   pulse_ps  pulse_sigma_ps  split_mv  cm_97_mv  cm_split_mv  mean_mv  sigma_mv  "
-             "worst_mv  floor_mv"]
+             "corner   pulse_ps  pulse_sigma_ps  split_mv  cm_97_mv  cm_split_mv  mean_8/7_mv  sigma_8/7_mv  "
+             "mean_7/8_mv  sigma_7/8_mv  worst_mv  floor_mv"]
     for row in found.corners.values():
+        (eight, seven), (eight_sigma, seven_sigma) = row.word_means, row.word_sigmas
         lines.append(f"{row.corner:8} {row.pulse * 1e12:8.1f} {row.pulse_sigma * 1e12:15.2f} "
                      f"{row.nominal * 1e3:9.2f} {row.majority_common_mode * 1e3:9.1f} "
-                     f"{row.common_mode * 1e3:12.1f} {row.mean * 1e3:8.2f} {row.sigma * 1e3:9.2f} "
-                     f"{row.worst * 1e3:9.2f} {row.floor * 1e3:9.2f}")
+                     f"{row.common_mode * 1e3:12.1f} {eight * 1e3:12.2f} {eight_sigma * 1e3:13.2f} "
+                     f"{seven * 1e3:12.2f} {seven_sigma * 1e3:13.2f} {row.worst * 1e3:9.2f} "
+                     f"{row.floor * 1e3:9.2f}")
     return lines
