@@ -372,31 +372,32 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
         found = column.current(table, gate_of(time_s), lines[groups.line], groups.weights)
         return np.asarray(np.add.reduceat(found, starts, axis=0))
 
-    def charge(time_s: Array, lines: Array, frozen: Array, after: Array) -> tuple[Array, Array, Array]:
+    def charge(time_s: Array, lines: Array, peak: Array, after: Array) -> tuple[Array, Array, Array, Array]:
         """Charge of each line with the stacks' line sides and their held nodes [line, sample],
-        and each group's moving node and the line's share of it [group, sample]."""
+        and each group's moving node, the line's share of it and the table's node [group, sample].
+
+        A node that only its access device charges takes charge from the line but never
+        gives it back, because the access device turns off as its source passes the line
+        or the word line falls; it keeps the most it has had (peak) and, once the word
+        line falls, exactly that."""
         gate = gate_of(time_s)
-        line = lines[groups.line]
-        parts = _lookup(column.charges, vdd, table, gate, line)
-        # a node that only the access device charges keeps what it had when the word line fell
-        fixed = held[:, None] & after[None, :]
-        node = np.where(fixed, _lookup(column.charges[1:2], vdd, table, np.full(gate.shape, vdd),
-                                       frozen[groups.line])[0], parts[1])
-        moving = ~held[:, None] & np.ones(node.shape, dtype=bool)
-        state = parts[0] + np.where(moving, 0.0, node)
+        parts = _lookup(column.charges, vdd, table, gate, lines[groups.line])
+        node = np.where(after[None, :], peak, np.maximum(peak, parts[1]))
+        state = parts[0] + np.where(held[:, None], node, 0.0)
         total = farads * lines + np.add.reduceat(stacks * state, starts, axis=0)
-        return np.asarray(total), np.where(moving, node, 0.0), np.where(moving, parts[2], 0.0)
+        return (np.asarray(total), np.where(held[:, None], 0.0, parts[1]), np.where(held[:, None], 0.0, parts[2]),
+                parts[1])
 
     def moved(share: Array, before: Array, later: Array) -> Array:
         return np.asarray(np.add.reduceat(stacks * share * (later - before), starts, axis=0))
 
-    def solve(target: Array, guess: Array, time_s: Array, frozen: Array, after: Array) -> Array:
+    def solve(target: Array, guess: Array, time_s: Array, peak: Array, after: Array) -> Array:
         # Newton on the line voltage; the stacks' charge is a small part of the line's, so
         # two steps from the last voltage reach a few microvolts
         lines = guess
         for _ in range(SOLVE_STEPS):
-            now = charge(time_s, lines, frozen, after)[0]
-            slope = (charge(time_s, lines + SOLVE_DELTA, frozen, after)[0] - now) / SOLVE_DELTA
+            now = charge(time_s, lines, peak, after)[0]
+            slope = (charge(time_s, lines + SOLVE_DELTA, peak, after)[0] - now) / SOLVE_DELTA
             lines = lines + (target - now) / slope
         return lines
 
@@ -413,37 +414,35 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
     sample_index = np.arange(samples)
 
     lines = np.full((count, samples), vdd)
-    frozen = lines.copy()
     after = np.zeros(samples, dtype=bool)
-    stored, node, share = charge(np.zeros(samples), lines, frozen, after)
+    peak = charge(np.zeros(samples), lines, np.full((len(groups.table), samples), -np.inf), after)[3]
+    stored, node, share, _ = charge(np.zeros(samples), lines, peak, after)
     for number in range(int(np.max(ends[-1]))):
         phase = np.minimum((number >= ends).sum(axis=0), 3)
         done = np.where(phase > 0, ends[phase - 1, sample_index], 0.0)
         dt = widths[phase, sample_index]
         now = kinks[phase, sample_index] + (number - done) * dt
         taken = np.where(number < ends[-1], dt, 0.0)
-        falling = phase >= 2
-        frozen = np.where(falling & ~after, lines, frozen)
-        after = falling
+        after = phase >= 2
 
         # half step, then the whole step from the slopes at its middle; the moving nodes'
         # charge is taken again at each new line voltage
         middle = now + 0.5 * taken
         half = lines
         for _ in range(SOLVE_STEPS):
-            _, node_half, share_half = charge(middle, half, frozen, after)
+            _, node_half, _, _ = charge(middle, half, peak, after)
             half = solve(stored - 0.5 * taken * current(now, lines) - moved(share, node, node_half), half, middle,
-                         frozen, after)
-        _, node_half, share_half = charge(middle, half, frozen, after)
+                         peak, after)
+        _, node_half, share_half, _ = charge(middle, half, peak, after)
         drawn = taken * current(middle, half)
         later = half
         for _ in range(SOLVE_STEPS):
-            _, node_later, _ = charge(now + taken, later, frozen, after)
-            later = solve(stored - drawn - moved(share_half, node, node_later), later, now + taken, frozen, after)
-        _, node_later, share_later = charge(now + taken, later, frozen, after)
-        stored = stored - drawn - moved(share_half, node, node_later)
-        lines, node, share = later, node_later, share_later
-        stored = charge(now + taken, lines, frozen, after)[0]
+            _, node_later, _, _ = charge(now + taken, later, peak, after)
+            later = solve(stored - drawn - moved(share_half, node, node_later), later, now + taken, peak, after)
+        _, node, share, reached = charge(now + taken, later, peak, after)
+        peak = np.where(after[None, :], peak, np.maximum(peak, reached))
+        lines = later
+        stored = charge(now + taken, lines, peak, after)[0]
     return lines.reshape(len(words), 2, samples)
 
 
