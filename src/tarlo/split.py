@@ -33,7 +33,7 @@ DISCHARGE_POINTS = 257
 # A middle node that charges through its access device alone moves by about a slope
 # factor of kT/q for each e-fold of time, so within a pulse of some 0.3 ns it stops near
 # where the access device carries C * 35 mV / 150 ps, about this for 1 fF.
-NODE_FLOOR = 1e-6  # A
+NODE_FLOOR = 0.2e-6  # A
 SOLVE_STEPS = 2
 SOLVE_DELTA = 1e-3  # V
 
