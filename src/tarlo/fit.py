@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 from collections.abc import Mapping, Sequence
-from typing import Any, Protocol
+from typing import Any, Protocol, runtime_checkable
 
 import numpy as np
 from numpy.polynomial import chebyshev
@@ -37,6 +37,9 @@ class CurrentModel(Protocol):
     def current(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike,
                 dvt: ArrayLike = 0.0, dbeta: ArrayLike = 0.0) -> NDArray[np.float64]: ...
 
+
+@runtime_checkable
+class ChargeModel(CurrentModel, Protocol):
     def charges(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike,
                 vs: ArrayLike) -> tuple[NDArray[np.float64], NDArray[np.float64]]: ...
 

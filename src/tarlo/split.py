@@ -30,12 +30,12 @@ LINE_POINTS = 55
 TERMS = 5  # current, then its slopes to dvt and dbeta of RA and of RD
 RISE_STEPS = 40
 DISCHARGE_POINTS = 257
-# A middle node that charges through its access device alone moves by about a slope
-# factor of kT/q for each e-fold of time, so within a pulse of some 0.3 ns it stops near
-# where the access device carries C * 35 mV / 150 ps, about this for 1 fF.
-NODE_FLOOR = 0.2e-6  # A
-SOLVE_STEPS = 2
-SOLVE_DELTA = 1e-3  # V
+NODE_LOW = -0.1  # V, a middle node dips under ground as the word line falls
+NODE_POINTS = 30
+NODE_STEPS = 3  # Newton steps on the middle nodes
+LINE_STEPS = 2  # on the lines
+PASSES = 2  # of the nodes and then the lines in each time step
+DELTA = 1e-3  # V, for slopes
 
 # MULTIPLE SEARCH
 MULTIPLE_WINDOW = (0.01, 1.0)  # first geometric scan, widened tenfold upward while every candidate passes
@@ -86,8 +86,8 @@ def stack_current(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device
 
 
 def stack_node(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, v_line: ArrayLike,
-               word: ArrayLike, stored: ArrayLike, floor: float = 0.0) -> Array:
-    """Middle node in V at which the access device carries `floor` more than the driver."""
+               word: ArrayLike, stored: ArrayLike) -> Array:
+    """Middle node in V at which both devices carry the same current."""
     nmos = models["nmos"]
     line, gate, driver = np.broadcast_arrays(np.asarray(v_line, dtype=np.float64),
                                              np.asarray(word, dtype=np.float64),
@@ -96,10 +96,10 @@ def stack_node(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, v
     high = np.maximum(line, 0.0).copy()
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
-        excess = nmos.current(ra.w, ra.l, gate, line, middle) - nmos.current(rd.w, rd.l, driver, middle, 0.0) - floor
+        excess = nmos.current(ra.w, ra.l, gate, line, middle) - nmos.current(rd.w, rd.l, driver, middle, 0.0)
         low = np.where(excess > 0, middle, low)
         high = np.where(excess > 0, high, middle)
-    return (low + high) / 2
+    return np.asarray((low + high) / 2)
 
 
 def sigmas(spread: fit.Spread, ra: Device, rd: Device) -> Array:
@@ -136,7 +136,7 @@ class ReadColumn:
     tables: Array  # A, [term, set, gate, line], set = 2 * side + (0 driver on, 1 driver off)
     sigmas: Array  # [side, term - 1]
     trip: float  # V, replica inverter
-    charges: Array  # [part, set, gate, line]: line side of a stack (C), its middle node (C), the line's share of the node's
+    nodes: "NodeTables"
 
     @property
     def vdd(self) -> float:
@@ -189,41 +189,63 @@ def _sizes(pair: tuple[Device, Device]) -> tuple[float, ...]:
     return tuple(size for device in pair for size in (device.w, device.l))
 
 
-def _charges(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, line_side: Junctions,
-             node_side: tuple[Junctions, Junctions], vdd: float) -> Array:
-    """Charge of one stack's line side and of its middle node in C, [part, state, gate, line],
-    nominal, with the driver on (state 0) and off.
+@dataclass(frozen=True)
+class NodeTables:
+    """Both devices of each stack apart, about their middle node, nominal with mismatch slopes."""
+    access: Array  # [term, set, gate, line, node]: access current (A) and its slopes, line side charge and node charge (C)
+    driver: Array  # A, [term, set, node], driver current and its slopes
+    rest: Array  # V, [set, line], the middle node with the word line low
 
-    A driver that is on holds the node at its operating point. With the driver off, the
-    node follows the access device's source until that device carries NODE_FLOOR, which
-    is where it stops within a pulse, and never goes under its level with the word line
-    low, where the two devices' leakage sets it.
-    """
+
+def _charge_model(models: Mapping[str, fit.CurrentModel]) -> fit.ChargeModel:
     nmos = models["nmos"]
-    gate = np.linspace(0.0, vdd, GATE_POINTS)[None, :, None]
-    line = np.linspace(0.0, vdd, LINE_POINTS)[None, None, :]
-    stored = np.array([vdd, 0.0])[:, None, None]
-    node = stack_node(models, ra, rd, line, gate, stored)
-    rising = stack_node(models, ra, rd, line, gate, stored, NODE_FLOOR)
-    resting = stack_node(models, ra, rd, line, 0.0, stored)
-    node = np.where(stored > 0, node, np.maximum(resting, rising))
+    if not isinstance(nmos, fit.ChargeModel):
+        raise SplitError("the nmos model gives no charges, which the read stacks need")
+    return nmos
 
+
+def _node_tables(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, deltas: Array,
+                 line_side: Junctions, node_side: tuple[Junctions, Junctions], vdd: float, slopes: bool) -> Array:
+    nmos = _charge_model(models)
+    gate = np.linspace(0.0, vdd, GATE_POINTS)[:, None, None]
+    line = np.linspace(0.0, vdd, LINE_POINTS)[None, :, None]
+    node = np.linspace(NODE_LOW, vdd, NODE_POINTS)[None, None, :]
+    shifts = [(0.0, 0.0)] + ([(deltas[0], 0.0), (-deltas[0], 0.0), (0.0, deltas[1]), (0.0, -deltas[1])]
+                             if slopes else [])
+    found = [nmos.current(ra.w, ra.l, gate, line, node, shift, change) for shift, change in shifts]
+    access = [found[0]] + ([(found[1] - found[2]) / (2 * deltas[0]), (found[3] - found[4]) / (2 * deltas[1])]
+                           if slopes else [])
     drain_ra, source_ra = nmos.charges(ra.w, ra.l, gate, line, node)
-    drain_rd, _ = nmos.charges(rd.w, rd.l, stored, node, 0.0)
-    access, driver = node_side
     line_charge = nmos.junction(line_side.ad, line_side.pd, ra.w, line) + drain_ra
-    node_charge = (nmos.junction(access.as_ + driver.ad, access.ps + driver.pd, ra.w + rd.w, node)
-                   + source_ra + drain_rd)
+    access_side, driver_side = node_side
+    shape = (GATE_POINTS, LINE_POINTS, NODE_POINTS)
+    states = []
+    for stored in (vdd, 0.0):
+        drain_rd, _ = nmos.charges(rd.w, rd.l, stored, node, 0.0)
+        node_charge = (nmos.junction(access_side.as_ + driver_side.ad, access_side.ps + driver_side.pd,
+                                     ra.w + rd.w, node) + source_ra + drain_rd)
+        states.append(np.stack([np.broadcast_to(part, shape) for part in (*access, line_charge, node_charge)]))
+    return np.stack(states, axis=1)
 
-    # A node that moves draws the charge it needs through both devices in proportion to
-    # their conductance at the node, so the line supplies only the access device's share.
-    delta = 1e-3
-    access_g = (nmos.current(ra.w, ra.l, gate, line, node - delta) - nmos.current(ra.w, ra.l, gate, line, node)) / delta
-    driver_g = (nmos.current(rd.w, rd.l, stored, node + delta, 0.0) - nmos.current(rd.w, rd.l, stored, node, 0.0)) / delta
-    share = np.where(stored > 0, access_g / np.maximum(access_g + driver_g, 1e-30), 1.0)
-    shape = (2, GATE_POINTS, LINE_POINTS)
-    return np.stack([np.broadcast_to(line_charge, shape), np.broadcast_to(node_charge, shape),
-                     np.broadcast_to(share, shape)])
+
+def _driver_tables(models: Mapping[str, fit.CurrentModel], rd: Device, deltas: Array, vdd: float,
+                   slopes: bool) -> Array:
+    nmos = models["nmos"]
+    node = np.linspace(NODE_LOW, vdd, NODE_POINTS)
+    shifts = [(0.0, 0.0)] + ([(deltas[2], 0.0), (-deltas[2], 0.0), (0.0, deltas[3]), (0.0, -deltas[3])]
+                             if slopes else [])
+    states = []
+    for stored in (vdd, 0.0):
+        found = [nmos.current(rd.w, rd.l, stored, node, 0.0, shift, change) for shift, change in shifts]
+        terms = [found[0]] + ([(found[1] - found[2]) / (2 * deltas[2]), (found[3] - found[4]) / (2 * deltas[3])]
+                              if slopes else [])
+        states.append(np.stack(terms))
+    return np.stack(states, axis=1)
+
+
+def _rest(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, vdd: float) -> Array:
+    line = np.linspace(0.0, vdd, LINE_POINTS)
+    return np.stack([stack_node(models, ra, rd, line, 0.0, stored) for stored in (vdd, 0.0)])
 
 
 def read_column(record: Record, fits: Fits, slopes: bool = True) -> ReadColumn:
@@ -233,19 +255,25 @@ def read_column(record: Record, fits: Fits, slopes: bool = True) -> ReadColumn:
     sides = ((bitcell.RA_Q, bitcell.RD_Q), (bitcell.RA_QB, bitcell.RD_QB))
     drawn = junctions(bitcell)
     spreads = np.stack([sigmas(mismatch["nmos"], ra, rd) for ra, rd in sides])
-    tables = [_table(models, *sides[0], spreads[0], corner.vdd, slopes)]
-    charges = [_charges(models, *sides[0], drawn[sides[0][0].name], (drawn[sides[0][0].name], drawn[sides[0][1].name]),
-                        corner.vdd)]
-    if _sizes(sides[1]) == _sizes(sides[0]) and drawn[sides[1][0].name] == drawn[sides[0][0].name] \
-            and drawn[sides[1][1].name] == drawn[sides[0][1].name]:
-        tables.append(tables[0])
-        charges.append(charges[0])
-    else:
-        tables.append(_table(models, *sides[1], spreads[1], corner.vdd, slopes))
-        charges.append(_charges(models, *sides[1], drawn[sides[1][0].name],
-                                (drawn[sides[1][0].name], drawn[sides[1][1].name]), corner.vdd))
-    return ReadColumn(corner, np.concatenate(tables, axis=1), spreads, trip_point(models, corner.vdd),
-                      np.concatenate(charges, axis=1))
+    vdd = corner.vdd
+    tables: list[Array] = []
+    access: list[Array] = []
+    driver: list[Array] = []
+    rest: list[Array] = []
+    for index, (ra, rd) in enumerate(sides):
+        first_ra, first_rd = sides[0]
+        if index and _sizes(sides[1]) == _sizes(sides[0]) and drawn[ra.name] == drawn[first_ra.name] \
+                and drawn[rd.name] == drawn[first_rd.name]:
+            for found in (tables, access, driver, rest):
+                found.append(found[0])
+            continue
+        tables.append(_table(models, ra, rd, spreads[index], vdd, slopes))
+        access.append(_node_tables(models, ra, rd, spreads[index], drawn[ra.name], (drawn[ra.name], drawn[rd.name]),
+                                   vdd, slopes))
+        driver.append(_driver_tables(models, rd, spreads[index], vdd, slopes))
+        rest.append(_rest(models, ra, rd, vdd))
+    nodes = NodeTables(np.concatenate(access, axis=1), np.concatenate(driver, axis=1), np.concatenate(rest))
+    return ReadColumn(corner, np.concatenate(tables, axis=1), spreads, trip_point(models, vdd), nodes)
 
 
 def _lookup(tables: Array, vdd: float, sets: Indices | int, gate: Array, line: Array) -> Array:
@@ -262,6 +290,37 @@ def _lookup(tables: Array, vdd: float, sets: Indices | int, gate: Array, line: A
     low = np.take(flat, base, axis=1) * (1 - fg) + np.take(flat, base + lines, axis=1) * fg
     high = np.take(flat, base + 1, axis=1) * (1 - fg) + np.take(flat, base + lines + 1, axis=1) * fg
     return np.asarray(low * (1 - fx) + high * fx)
+
+
+def _position(value: Array, low: float, high: float, points: int) -> tuple[Array, Array]:
+    scaled = np.clip((value - low) * ((points - 1) / (high - low)), 0.0, points - 1.0)
+    first = np.minimum(scaled.astype(np.int64), points - 2)
+    return first, scaled - first
+
+
+def _lookup_nodes(tables: Array, vdd: float, sets: Indices, gate: Array, line: Array, node: Array) -> Array:
+    """Trilinear reading of every term of the access tables at each (set, gate, line, node); gives [term, ...]."""
+    gates, lines, nodes = tables.shape[2:]
+    g0, fg = _position(gate, 0.0, vdd, gates)
+    x0, fx = _position(line, 0.0, vdd, lines)
+    n0, fn = _position(node, NODE_LOW, vdd, nodes)
+    flat = tables.reshape(tables.shape[0], -1)
+    base = ((sets * gates + g0) * lines + x0) * nodes + n0
+    found = np.zeros((tables.shape[0], *base.shape))
+    for dg, wg in ((0, 1 - fg), (1, fg)):
+        for dx, wx in ((0, 1 - fx), (1, fx)):
+            for dn, wn in ((0, 1 - fn), (1, fn)):
+                found += np.take(flat, base + (dg * lines + dx) * nodes + dn, axis=1) * (wg * wx * wn)
+    return found
+
+
+def _lookup_driver(tables: Array, vdd: float, sets: Indices, node: Array) -> Array:
+    """Linear reading of every term of the driver tables at each (set, node); gives [term, ...]."""
+    nodes = tables.shape[2]
+    n0, fn = _position(node, NODE_LOW, vdd, nodes)
+    flat = tables.reshape(tables.shape[0], -1)
+    base = sets * nodes + n0
+    return np.asarray(np.take(flat, base, axis=1) * (1 - fn) + np.take(flat, base + 1, axis=1) * fn)
 
 
 # WORDS
@@ -361,45 +420,58 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
     starts = np.searchsorted(groups.line, np.arange(count))
     farads = capacitance * np.tile([1 + imbalance / 2, 1 - imbalance / 2], len(words))[:, None]
     vdd = column.vdd
+    nodes = column.nodes
+    terms = nodes.access.shape[0] - 2
     stacks = groups.weights[0]  # [group, sample]
-    held = (groups.table % 2 == 1) & groups.selected  # nodes that only the access device charges
+    access_weights = groups.weights[[0, 1, 2][:terms]]
+    driver_weights = groups.weights[[0, 3, 4][:terms]]
     table = groups.table[:, None]
 
     def gate_of(time_s: Array) -> Array:
         return np.where(groups.selected[:, None], _pulse(vdd, time_s, fall_s, edge)[None, :], 0.0)
 
-    def current(time_s: Array, lines: Array) -> Array:
-        found = column.current(table, gate_of(time_s), lines[groups.line], groups.weights)
-        return np.asarray(np.add.reduceat(found, starts, axis=0))
+    def access(gate: Array, lines: Array, node: Array) -> tuple[Array, Array, Array]:
+        """Access current of each group (A), its line side charge and its node charge (C)."""
+        found = _lookup_nodes(nodes.access, vdd, table, gate, lines[groups.line], node)
+        return (np.asarray((found[:terms] * access_weights).sum(axis=0)), stacks * found[terms],
+                stacks * found[terms + 1])
 
-    def charge(time_s: Array, lines: Array, peak: Array, after: Array) -> tuple[Array, Array, Array, Array]:
-        """Charge of each line with the stacks' line sides and their held nodes [line, sample],
-        and each group's moving node, the line's share of it and the table's node [group, sample].
+    def driver(node: Array) -> Array:
+        found = _lookup_driver(nodes.driver, vdd, table, node)
+        return np.asarray((found * driver_weights).sum(axis=0))
 
-        A node that only its access device charges takes charge from the line but never
-        gives it back, because the access device turns off as its source passes the line
-        or the word line falls; it keeps the most it has had (peak) and, once the word
-        line falls, exactly that."""
-        gate = gate_of(time_s)
-        parts = _lookup(column.charges, vdd, table, gate, lines[groups.line])
-        node = np.where(after[None, :], peak, np.maximum(peak, parts[1]))
-        state = parts[0] + np.where(held[:, None], node, 0.0)
-        total = farads * lines + np.add.reduceat(stacks * state, starts, axis=0)
-        return (np.asarray(total), np.where(held[:, None], 0.0, parts[1]), np.where(held[:, None], 0.0, parts[2]),
-                parts[1])
+    def total(values: Array) -> Array:
+        return np.asarray(np.add.reduceat(values, starts, axis=0))
 
-    def moved(share: Array, before: Array, later: Array) -> Array:
-        return np.asarray(np.add.reduceat(stacks * share * (later - before), starts, axis=0))
-
-    def solve(target: Array, guess: Array, time_s: Array, peak: Array, after: Array) -> Array:
-        # Newton on the line voltage; the stacks' charge is a small part of the line's, so
-        # two steps from the last voltage reach a few microvolts
-        lines = guess
-        for _ in range(SOLVE_STEPS):
-            now = charge(time_s, lines, peak, after)[0]
-            slope = (charge(time_s, lines + SOLVE_DELTA, peak, after)[0] - now) / SOLVE_DELTA
-            lines = lines + (target - now) / slope
-        return lines
+    def advance(before: tuple[Array, Array, Array], gates: tuple[Array, Array, Array], dt: Array,
+                guess: Array) -> tuple[Array, Array]:
+        """Lines and nodes at the end of a step: each node's charge moves by what its two devices
+        carry at the middle of the step, then each line's by what its access devices carry."""
+        lines, node, _ = before
+        start_gate, middle_gate, end_gate = gates
+        current_0, line_charge_0, node_charge_0 = access(start_gate, lines, node)
+        held_0 = farads * lines + total(line_charge_0)
+        later_lines, later_node = guess, node
+        for _ in range(PASSES):
+            middle_lines = (lines + later_lines) / 2
+            for _ in range(NODE_STEPS):
+                middle_node = (node + later_node) / 2
+                flow, _, _ = access(middle_gate, middle_lines, middle_node)
+                flow_up, _, _ = access(middle_gate, middle_lines, middle_node + DELTA)
+                sink, sink_up = driver(middle_node), driver(middle_node + DELTA)
+                _, _, charge_end = access(end_gate, later_lines, later_node)
+                _, _, charge_up = access(end_gate, later_lines, later_node + DELTA)
+                excess = charge_end - node_charge_0 - dt * (flow - sink)
+                slope = (charge_up - charge_end) / DELTA - dt * ((flow_up - flow) - (sink_up - sink)) / (2 * DELTA)
+                later_node = np.clip(later_node - excess / np.maximum(slope, 1e-21), NODE_LOW, vdd)
+            flow, _, _ = access(middle_gate, middle_lines, (node + later_node) / 2)
+            target = held_0 - dt * total(flow)
+            for _ in range(LINE_STEPS):
+                _, line_charge, _ = access(end_gate, later_lines, later_node)
+                _, line_charge_up, _ = access(end_gate, later_lines + DELTA, later_node)
+                now = farads * later_lines + total(line_charge)
+                later_lines = later_lines + (target - now) / (farads + total(line_charge_up - line_charge) / DELTA)
+        return later_lines, later_node
 
     # PHASES
     # A runt pulse (fall before the end of the rise) peaks halfway, so its flat top has no length.
@@ -414,35 +486,16 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
     sample_index = np.arange(samples)
 
     lines = np.full((count, samples), vdd)
-    after = np.zeros(samples, dtype=bool)
-    peak = charge(np.zeros(samples), lines, np.full((len(groups.table), samples), -np.inf), after)[3]
-    stored, node, share, _ = charge(np.zeros(samples), lines, peak, after)
+    rest = nodes.rest[groups.table, -1]
+    node = np.repeat(rest[:, None], samples, axis=1)
     for number in range(int(np.max(ends[-1]))):
         phase = np.minimum((number >= ends).sum(axis=0), 3)
         done = np.where(phase > 0, ends[phase - 1, sample_index], 0.0)
         dt = widths[phase, sample_index]
         now = kinks[phase, sample_index] + (number - done) * dt
         taken = np.where(number < ends[-1], dt, 0.0)
-        after = phase >= 2
-
-        # half step, then the whole step from the slopes at its middle; the moving nodes'
-        # charge is taken again at each new line voltage
-        middle = now + 0.5 * taken
-        half = lines
-        for _ in range(SOLVE_STEPS):
-            _, node_half, _, _ = charge(middle, half, peak, after)
-            half = solve(stored - 0.5 * taken * current(now, lines) - moved(share, node, node_half), half, middle,
-                         peak, after)
-        _, node_half, share_half, _ = charge(middle, half, peak, after)
-        drawn = taken * current(middle, half)
-        later = half
-        for _ in range(SOLVE_STEPS):
-            _, node_later, _, _ = charge(now + taken, later, peak, after)
-            later = solve(stored - drawn - moved(share_half, node, node_later), later, now + taken, peak, after)
-        _, node, share, reached = charge(now + taken, later, peak, after)
-        peak = np.where(after[None, :], peak, np.maximum(peak, reached))
-        lines = later
-        stored = charge(now + taken, lines, peak, after)[0]
+        gates = (gate_of(now), gate_of(now + 0.5 * taken), gate_of(now + taken))
+        lines, node = advance((lines, node, now), gates, taken, lines)
     return lines.reshape(len(words), 2, samples)
 
 
