@@ -32,9 +32,8 @@ RISE_STEPS = 40
 DISCHARGE_POINTS = 257
 NODE_LOW = -0.1  # V, a middle node dips under ground as the word line falls
 NODE_POINTS = 30
-NODE_STEPS = 3  # Newton steps on the middle nodes
+NODE_STEPS = 2  # Newton steps on the middle nodes
 LINE_STEPS = 2  # on the lines
-PASSES = 2  # of the nodes and then the lines in each time step
 DELTA = 1e-3  # V, for slopes
 
 # MULTIPLE SEARCH
@@ -298,29 +297,37 @@ def _position(value: Array, low: float, high: float, points: int) -> tuple[Array
     return first, scaled - first
 
 
-def _lookup_nodes(tables: Array, vdd: float, sets: Indices, gate: Array, line: Array, node: Array) -> Array:
-    """Trilinear reading of every term of the access tables at each (set, gate, line, node); gives [term, ...]."""
+def _lookup_nodes(tables: Array, vdd: float, sets: Indices, gate: Array, line: Array,
+                  node: Array) -> tuple[Array, Array, Array]:
+    """Trilinear reading of every term of the access tables at each (set, gate, line, node),
+    with its slopes to the line and to the node; each is [term, ...]."""
     gates, lines, nodes = tables.shape[2:]
     g0, fg = _position(gate, 0.0, vdd, gates)
     x0, fx = _position(line, 0.0, vdd, lines)
     n0, fn = _position(node, NODE_LOW, vdd, nodes)
     flat = tables.reshape(tables.shape[0], -1)
     base = ((sets * gates + g0) * lines + x0) * nodes + n0
-    found = np.zeros((tables.shape[0], *base.shape))
-    for dg, wg in ((0, 1 - fg), (1, fg)):
-        for dx, wx in ((0, 1 - fx), (1, fx)):
-            for dn, wn in ((0, 1 - fn), (1, fn)):
-                found += np.take(flat, base + (dg * lines + dx) * nodes + dn, axis=1) * (wg * wx * wn)
-    return found
+    corner = {(dg, dx, dn): np.take(flat, base + (dg * lines + dx) * nodes + dn, axis=1)
+              for dg in (0, 1) for dx in (0, 1) for dn in (0, 1)}
+    on_gate = {(dx, dn): corner[(0, dx, dn)] * (1 - fg) + corner[(1, dx, dn)] * fg for dx in (0, 1) for dn in (0, 1)}
+    low_line = on_gate[(0, 0)] * (1 - fn) + on_gate[(0, 1)] * fn
+    high_line = on_gate[(1, 0)] * (1 - fn) + on_gate[(1, 1)] * fn
+    low_node = on_gate[(0, 0)] * (1 - fx) + on_gate[(1, 0)] * fx
+    high_node = on_gate[(0, 1)] * (1 - fx) + on_gate[(1, 1)] * fx
+    value = low_line * (1 - fx) + high_line * fx
+    line_slope = (high_line - low_line) * ((lines - 1) / vdd)
+    node_slope = (high_node - low_node) * ((nodes - 1) / (vdd - NODE_LOW))
+    return np.asarray(value), np.asarray(line_slope), np.asarray(node_slope)
 
 
-def _lookup_driver(tables: Array, vdd: float, sets: Indices, node: Array) -> Array:
-    """Linear reading of every term of the driver tables at each (set, node); gives [term, ...]."""
+def _lookup_driver(tables: Array, vdd: float, sets: Indices, node: Array) -> tuple[Array, Array]:
+    """Linear reading of every term of the driver tables at each (set, node), with its slope; [term, ...]."""
     nodes = tables.shape[2]
     n0, fn = _position(node, NODE_LOW, vdd, nodes)
     flat = tables.reshape(tables.shape[0], -1)
     base = sets * nodes + n0
-    return np.asarray(np.take(flat, base, axis=1) * (1 - fn) + np.take(flat, base + 1, axis=1) * fn)
+    low, high = np.take(flat, base, axis=1), np.take(flat, base + 1, axis=1)
+    return np.asarray(low * (1 - fn) + high * fn), np.asarray((high - low) * ((nodes - 1) / (vdd - NODE_LOW)))
 
 
 # WORDS
@@ -430,47 +437,47 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
     def gate_of(time_s: Array) -> Array:
         return np.where(groups.selected[:, None], _pulse(vdd, time_s, fall_s, edge)[None, :], 0.0)
 
-    def access(gate: Array, lines: Array, node: Array) -> tuple[Array, Array, Array]:
-        """Access current of each group (A), its line side charge and its node charge (C)."""
-        found = _lookup_nodes(nodes.access, vdd, table, gate, lines[groups.line], node)
-        return (np.asarray((found[:terms] * access_weights).sum(axis=0)), stacks * found[terms],
-                stacks * found[terms + 1])
-
-    def driver(node: Array) -> Array:
-        found = _lookup_driver(nodes.driver, vdd, table, node)
-        return np.asarray((found * driver_weights).sum(axis=0))
+    def weighted(found: Array, weights: Array) -> Array:
+        return np.asarray((found * weights).sum(axis=0))
 
     def total(values: Array) -> Array:
         return np.asarray(np.add.reduceat(values, starts, axis=0))
 
-    def advance(before: tuple[Array, Array, Array], gates: tuple[Array, Array, Array], dt: Array,
-                guess: Array) -> tuple[Array, Array]:
+    def advance(lines: Array, node: Array, gates: tuple[Array, Array, Array], dt: Array) -> tuple[Array, Array]:
         """Lines and nodes at the end of a step: each node's charge moves by what its two devices
         carry at the middle of the step, then each line's by what its access devices carry."""
-        lines, node, _ = before
         start_gate, middle_gate, end_gate = gates
-        current_0, line_charge_0, node_charge_0 = access(start_gate, lines, node)
-        held_0 = farads * lines + total(line_charge_0)
-        later_lines, later_node = guess, node
-        for _ in range(PASSES):
-            middle_lines = (lines + later_lines) / 2
-            for _ in range(NODE_STEPS):
-                middle_node = (node + later_node) / 2
-                flow, _, _ = access(middle_gate, middle_lines, middle_node)
-                flow_up, _, _ = access(middle_gate, middle_lines, middle_node + DELTA)
-                sink, sink_up = driver(middle_node), driver(middle_node + DELTA)
-                _, _, charge_end = access(end_gate, later_lines, later_node)
-                _, _, charge_up = access(end_gate, later_lines, later_node + DELTA)
-                excess = charge_end - node_charge_0 - dt * (flow - sink)
-                slope = (charge_up - charge_end) / DELTA - dt * ((flow_up - flow) - (sink_up - sink)) / (2 * DELTA)
-                later_node = np.clip(later_node - excess / np.maximum(slope, 1e-21), NODE_LOW, vdd)
-            flow, _, _ = access(middle_gate, middle_lines, (node + later_node) / 2)
-            target = held_0 - dt * total(flow)
-            for _ in range(LINE_STEPS):
-                _, line_charge, _ = access(end_gate, later_lines, later_node)
-                _, line_charge_up, _ = access(end_gate, later_lines + DELTA, later_node)
-                now = farads * later_lines + total(line_charge)
-                later_lines = later_lines + (target - now) / (farads + total(line_charge_up - line_charge) / DELTA)
+        value, _, _ = _lookup_nodes(nodes.access, vdd, table, start_gate, lines[groups.line], node)
+        flow = weighted(value[:terms], access_weights)
+        line_0 = farads * lines + total(stacks * value[terms])
+        node_0 = stacks * value[terms + 1]
+        sink, _ = _lookup_driver(nodes.driver, vdd, table, node)
+
+        # first guess from the currents at the start of the step
+        later_lines = lines - dt * total(flow) / farads
+        later_node = node
+        middle_lines = (lines + later_lines) / 2
+        for _ in range(NODE_STEPS):
+            middle_node = (node + later_node) / 2
+            value, _, slope = _lookup_nodes(nodes.access, vdd, table, middle_gate, middle_lines[groups.line],
+                                            middle_node)
+            sink, sink_slope = _lookup_driver(nodes.driver, vdd, table, middle_node)
+            flow = weighted(value[:terms], access_weights)
+            flow_slope = weighted(slope[:terms], access_weights)
+            ending, _, ending_slope = _lookup_nodes(nodes.access, vdd, table, end_gate, later_lines[groups.line],
+                                                    later_node)
+            excess = stacks * ending[terms + 1] - node_0 - dt * (flow - weighted(sink, driver_weights))
+            change = (stacks * ending_slope[terms + 1]
+                      - dt * (flow_slope - weighted(sink_slope, driver_weights)) / 2)
+            later_node = np.clip(later_node - excess / np.maximum(change, 1e-21), NODE_LOW, vdd)
+        value, _, _ = _lookup_nodes(nodes.access, vdd, table, middle_gate, middle_lines[groups.line],
+                                    (node + later_node) / 2)
+        target = line_0 - dt * total(weighted(value[:terms], access_weights))
+        for _ in range(LINE_STEPS):
+            ending, line_slope, _ = _lookup_nodes(nodes.access, vdd, table, end_gate, later_lines[groups.line],
+                                                  later_node)
+            now = farads * later_lines + total(stacks * ending[terms])
+            later_lines = later_lines + (target - now) / (farads + total(stacks * line_slope[terms]))
         return later_lines, later_node
 
     # PHASES
@@ -495,7 +502,7 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
         now = kinks[phase, sample_index] + (number - done) * dt
         taken = np.where(number < ends[-1], dt, 0.0)
         gates = (gate_of(now), gate_of(now + 0.5 * taken), gate_of(now + taken))
-        lines, node = advance((lines, node, now), gates, taken, lines)
+        lines, node = advance(lines, node, gates, taken)
     return lines.reshape(len(words), 2, samples)
 
 
