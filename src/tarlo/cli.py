@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import hashlib
 import sys
 import time
@@ -121,6 +122,19 @@ def check(arguments: argparse.Namespace) -> int:
     return 0 if passed else 1
 
 
+def spread(arguments: argparse.Namespace) -> int:
+    start = time.monotonic()
+    sizing = record.load(Path(arguments.record))
+    workers = arguments.jobs or ngspice.workers()
+    print(f"record {arguments.record}")
+    for name in arguments.corner:
+        found = split.spread(sizing, Path(arguments.fits), Path(arguments.out) / Path(arguments.record).stem, name,
+                             arguments.seeds, workers)
+        print("\n".join(found.lines()))
+    print(f"spread: {time.monotonic() - start:.0f} s on {workers} workers")
+    return 0
+
+
 def _searched(found: search.Result, evaluator: search.Evaluator, template: record.Record, source: str,
               out: Path) -> list[str]:
     # A result can miss a met row only when the start does, and it is never written.
@@ -195,8 +209,11 @@ def trade(arguments: argparse.Namespace) -> int:
     fits_by_corner = search.load_fits(Path(arguments.fits))
     workers = arguments.jobs or ngspice.workers()
     floors = sorted(set(arguments.split), reverse=True)
+    # The trade is the study of split against area, so the area rows are its axis and the
+    # storage rows alone are held; its records are never adopted.
+    held = dataclasses.replace(search.met_rows(), areas=())
     evaluator = search.Evaluator(fits_by_corner, search.targets(split_floor=floors[0]), template.bitcell,
-                                 search.met_rows(), arguments.samples)
+                                 held, arguments.samples)
     start = search.steps_of(template.bitcell)
     out = Path(arguments.out)
     rows = []
@@ -247,6 +264,13 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--jobs", type=int, default=0, help="ngspice runs at a time; default the usable cores")
     command.set_defaults(run=check)
 
+    command = commands.add_parser("spread", help="each split word's mean and sigma against many ngspice seeds")
+    command.add_argument("--out", default="build/spread")
+    command.add_argument("--corner", action="append", required=True, help="a corner of the specification")
+    command.add_argument("--seeds", type=int, default=200)
+    command.add_argument("--jobs", type=int, default=0, help="ngspice runs at a time; default the usable cores")
+    command.set_defaults(run=spread)
+
     command = commands.add_parser("size", help="least-area search of the bitcell from the fits")
     command.add_argument("--out", default="records/column.toml")
     command.add_argument("--split", type=float, help="mV, least split under mismatch in place of the row's")
@@ -267,7 +291,7 @@ def main(argv: list[str] | None = None) -> int:
         command.add_argument("--samples", type=int, default=search.STORAGE_SAMPLES, help="hold and write samples")
         command.add_argument("--cache", default="build/size/figures.pickle", help="figures kept between searches")
 
-    for name in ("predict", "check"):
+    for name in ("predict", "check", "spread"):
         commands.choices[name].add_argument("--record", default="records/column.toml")
         commands.choices[name].add_argument("--fits", default="data/fits")
 

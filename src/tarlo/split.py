@@ -18,6 +18,7 @@ ROWS = 16
 EDGE = 20e-12  # s, word-line rise and fall
 STEP = 5e-12  # s, largest bitline integration step
 EDGE_REFINEMENT = 5  # steps on a word-line edge are this much shorter
+SETTLED_REFINEMENT = 4  # and steps after the pulse this much longer, since only leakage moves the lines
 SENSE_MARGIN = 100e-12  # s, from the end of the slowest nominal pulse to SE
 COMMON_MODE_FLOOR = 0.2  # V, 9/7 words at SE
 DESIGN_CAPACITANCE = 100e-15  # F a line
@@ -40,7 +41,7 @@ DELTA = 1e-3  # V, for slopes
 MULTIPLE_WINDOW = (0.01, 1.0)  # first geometric scan, widened tenfold upward while every candidate passes
 MULTIPLE_CEILING = 100.0
 MULTIPLE_CANDIDATES = 65  # a scan; each linear scan narrows the bracket 64 times
-MULTIPLE_TOLERANCE = 1e-6  # relative
+MULTIPLE_TOLERANCE = 1e-5  # relative, the record's rounding of the multiple
 
 # COMPARISON
 PREDICTION_SAMPLES = 4000
@@ -307,16 +308,15 @@ def _lookup_nodes(tables: Array, vdd: float, sets: Indices, gate: Array, line: A
     n0, fn = _position(node, NODE_LOW, vdd, nodes)
     flat = tables.reshape(tables.shape[0], -1)
     base = ((sets * gates + g0) * lines + x0) * nodes + n0
-    corner = {(dg, dx, dn): np.take(flat, base + (dg * lines + dx) * nodes + dn, axis=1)
-              for dg in (0, 1) for dx in (0, 1) for dn in (0, 1)}
-    on_gate = {(dx, dn): corner[(0, dx, dn)] * (1 - fg) + corner[(1, dx, dn)] * fg for dx in (0, 1) for dn in (0, 1)}
-    low_line = on_gate[(0, 0)] * (1 - fn) + on_gate[(0, 1)] * fn
-    high_line = on_gate[(1, 0)] * (1 - fn) + on_gate[(1, 1)] * fn
-    low_node = on_gate[(0, 0)] * (1 - fx) + on_gate[(1, 0)] * fx
-    high_node = on_gate[(0, 1)] * (1 - fx) + on_gate[(1, 1)] * fx
-    value = low_line * (1 - fx) + high_line * fx
-    line_slope = (high_line - low_line) * ((lines - 1) / vdd)
-    node_slope = (high_node - low_node) * ((nodes - 1) / (vdd - NODE_LOW))
+    offsets = np.array([(dg * lines + dx) * nodes + dn for dg in (0, 1) for dx in (0, 1) for dn in (0, 1)])
+    corner = np.take(flat, base[None] + offsets.reshape(-1, *(1,) * base.ndim), axis=1)
+    corner = corner.reshape(tables.shape[0], 2, 2, 2, *base.shape)
+    on_gate = corner[:, 0] * (1 - fg) + corner[:, 1] * fg  # [term, line corner, node corner, ...]
+    along_line = on_gate[:, :, 0] * (1 - fn) + on_gate[:, :, 1] * fn
+    along_node = on_gate[:, 0] * (1 - fx) + on_gate[:, 1] * fx
+    value = along_line[:, 0] * (1 - fx) + along_line[:, 1] * fx
+    line_slope = (along_line[:, 1] - along_line[:, 0]) * ((lines - 1) / vdd)
+    node_slope = (along_node[:, 1] - along_node[:, 0]) * ((nodes - 1) / (vdd - NODE_LOW))
     return np.asarray(value), np.asarray(line_slope), np.asarray(node_slope)
 
 
@@ -486,7 +486,7 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
     kinks = np.stack([np.zeros(samples), np.minimum(edge, peak), np.maximum(fall_s, peak), fall_s + edge, sense_s])
     kinks = np.minimum(kinks, sense_s)
     lengths = np.diff(kinks, axis=0)
-    sizes = np.array([step / EDGE_REFINEMENT, step, step / EDGE_REFINEMENT, step])[:, None]
+    sizes = np.array([step / EDGE_REFINEMENT, step, step / EDGE_REFINEMENT, step * SETTLED_REFINEMENT])[:, None]
     counts = np.ceil(lengths / sizes - 1e-9)
     widths = np.divide(lengths, counts, out=np.zeros_like(lengths), where=counts > 0)
     ends = np.cumsum(counts, axis=0)
@@ -940,3 +940,54 @@ def table_lines(found: Split) -> list[str]:
                      f"{seven * 1e3:12.2f} {seven_sigma * 1e3:13.2f} {row.worst * 1e3:9.2f} "
                      f"{row.floor * 1e3:9.2f}")
     return lines
+
+
+# SPREAD AGAINST NGSPICE
+@dataclass(frozen=True)
+class Spread:
+    corner: str
+    seeds: int
+    predicted: CornerSplit  # fixed pulse, PREDICTION_SAMPLES samples
+    simulated: Array  # V, [seed, word]
+
+    def lines(self) -> list[str]:
+        simulated = self.simulated
+        means = simulated.mean(axis=0)
+        spreads = simulated.std(axis=0, ddof=1)
+        smaller = simulated.min(axis=1)
+        correlation = float(np.corrcoef(simulated[:, 0], simulated[:, 1])[0, 1])
+        found = [f"{self.corner}: {self.seeds} ngspice seeds against {PREDICTION_SAMPLES} predicted samples, "
+                 f"fixed pulse; figures in mV",
+                 "word          mean_model  mean_spice  sigma_model  sigma_spice  floor_model  floor_spice"]
+        for index, word in enumerate(SPLIT_WORDS):
+            model_mean, model_sigma = self.predicted.word_means[index], self.predicted.word_sigmas[index]
+            found.append(f"{word.name:12}  {model_mean * 1e3:10.2f}  {means[index] * 1e3:10.2f}  "
+                         f"{model_sigma * 1e3:11.2f}  {spreads[index] * 1e3:11.2f}  "
+                         f"{(model_mean - 3 * model_sigma) * 1e3:11.2f}  "
+                         f"{(means[index] - 3 * spreads[index]) * 1e3:11.2f}")
+        found.append(f"ngspice: correlation of the words {correlation:+.3f}, sigma of the smaller "
+                     f"{float(np.std(smaller, ddof=1)) * 1e3:.2f}, floor of the smaller "
+                     f"{float(np.mean(smaller) - 3 * np.std(smaller, ddof=1)) * 1e3:.2f}, worst "
+                     f"{float(np.min(smaller)) * 1e3:.2f}; model worst {self.predicted.worst * 1e3:.2f}")
+        return found
+
+
+def spread(record: Record, fits_folder: Path, run_folder: Path, corner_name: str, seeds: int,
+           workers: int) -> Spread:
+    """Each word's mean and sigma at one corner, predicted and from `seeds` ngspice samples
+    of split_deck with seeds 1 to `seeds`, at the record's pulse and SE time."""
+    if seeds < 2:
+        raise SplitError(f"{seeds} seeds give no sigma")
+    fits_by_corner = fit.load_corners(fits_folder, list(ngspice.corners()))
+    if corner_name not in fits_by_corner:
+        raise SplitError(f"corner {corner_name} is not in the specification")
+    columns = {name: read_column(record, fits) for name, fits in fits_by_corner.items()}
+    capacitance = line_capacitance(record)
+    timing = record_timing(record, columns)
+    predicted = split_columns({corner_name: columns[corner_name]}, capacitance, PREDICTION_SAMPLES,
+                              PREDICTION_SEED, timing=timing, replica=False).corners[corner_name]
+    corner = fits_by_corner[corner_name][0]
+    jobs = [(split_deck(record, corner, capacitance, timing.pulses[corner_name], timing.sense, seed),
+             run_folder / f"split_{corner_name}" / f"sample_{seed:03d}") for seed in range(1, seeds + 1)]
+    simulated = np.array([split_sample(log) for log in ngspice.run_all(jobs, workers)])
+    return Spread(corner_name, seeds, predicted, simulated)
