@@ -162,6 +162,62 @@ nmos current factor spreads by 4.8 % at tt, of which the area term gives
 3.5 %. The correlation of threshold and current-factor shifts stays within
 plus and minus 0.28 and is not modelled.
 
+Read stack charge
+-----------------
+
+The read stacks draw charge from the line besides their current. The drain
+diffusion of RA on the line, the middle node's diffusion, the overlaps and
+the channel of both devices all take charge as the word line and the line
+move, and with 16 stacks a line this is several femtofarads against a line
+of 100 to 120 fF. The split model carries each of them:
+
+* Junctions. The diffusion of each device is taken from the drawing
+  (src/tarlo/layout/junctions.py): each island of the device's implant that
+  borders a gate, shared equally among the gates that border it and cut at
+  the cell's edge. The searched record's RA_Q has 0.291 um2 and 2.68 um on
+  RBL and 0.1318 um2 and 1.3 um on its middle node, the figures that Magic's
+  extraction in signoff writes for the drawn tile.
+* Junction, overlap and oxide capacitance per unit of drawn size, from an ac
+  run a corner (``tarlo sweep`` runs it with the sweeps, ``tarlo fit``
+  writes data/fits/CORNER.charge.toml). Off devices of 1.0/0.13 um with two
+  drain areas, two perimeters and two widths give the bottom, sidewall and
+  gate-edge junction capacitance against reverse bias, and the drain-to-gate
+  current with the gate driven gives the overlap. Gate capacitance at VDD of
+  1 um wide devices of 0.13, 0.5 and 1.0 um length gives the oxide
+  capacitance per um2 and the channel length that the charge sees. All run
+  with pre_layout=0, as the extracted netlists do.
+* Channel charge. The inversion charge of each device is the EKV charge of
+  its fitted core (the same threshold, slope and body effect as the
+  current), scaled by the oxide capacitance and the charge length, and split
+  between drain and source by the Ward-Dutton partition.
+
+=========  ==========  ==========  ==========  ==========  ==========
+corner     bottom at   sidewall    overlap     oxide       charge
+           0 V         at 0 V      (fF/um)     (fF/um2)    length
+           (fF/um2)    (fF/um)                             less L (nm)
+=========  ==========  ==========  ==========  ==========  ==========
+tt         1.000       0.0259      0.482       12.63       -89.9
+sf_cold    0.991       0.0256      0.480       12.55       -90.0
+=========  ==========  ==========  ==========  ==========  ==========
+
+The 16-stack deck of the comparison below gives every device its drawn AD,
+AS, PD and PS with pre_layout=0, so the model and the deck carry the same
+parasitics. A record's bitline capacitance is the capacitor on each line
+beside the stacks' own charge.
+
+Three simpler forms were tried first and missed, each against the nominal
+deck at the same pulse. With the middle node held at its operating point and
+the line taking the whole charge of a node that moves, the hand sizing at
+sf_cold read 90.0 mV against 86.9 mV, because a driver that is on supplies
+most of the charge its node takes. Sharing that charge between the two
+devices by their conductance brought the hand sizing within 1.0 mV at tt and
+sf_cold, but the searched record read 86.1 mV against 83.2 mV at sf_cold:
+a node whose driver is off was taken to follow its line down, while in the
+deck it stays near VDD less a threshold once the line falls under it, and
+the word line's fall pulls it under ground. Holding such a node at the most
+charge it had gave 90.0 mV against 83.2 mV. The node as a state of the
+transient, charged and discharged by both devices, gives 83.1 mV.
+
 Predictions
 -----------
 
@@ -180,17 +236,21 @@ spreads with a seeded generator.
   below 0.9 VDD, is an error.
 * Read-stack current: RA over RD with RWL, Q and the line at VDD, the middle
   node found by bisection.
-* One-count split: a transient of both read bitlines on ideal capacitors
-  from VDD. The selected rows' word lines rise over 20 ps, and the pulse is
-  ended where a replica stack of the cell's read devices, discharging k times
-  the bitline capacitance, crosses the trip point of an inverter of
-  0.30/0.13 and 0.60/0.13 um devices. k is the largest multiple that keeps
-  the 9/7 word's common mode at SE at or above 200 mV at its worst corner.
-  SE comes at the slowest nominal pulse over the corners plus one edge plus
-  100 ps. The split words select 15 rows, 8 ones and 7 zeros and the
-  reverse, and the 16th row stores the value whose stack leaks onto the
-  losing line. Each stack's current is tabled against word line and line
-  voltage with linear slopes to its four mismatch terms, and 32 stacks and
+* One-count split: a transient of both read bitlines from VDD. The selected
+  rows' word lines rise over 20 ps, and the pulse is ended where a replica
+  stack of the cell's read devices, discharging k times the bitline
+  capacitance, crosses the trip point of an inverter of 0.30/0.13 and
+  0.60/0.13 um devices. k is the largest multiple that keeps the 9/7 word's
+  common mode at SE at or above 200 mV at its worst corner. SE comes at the
+  slowest nominal pulse over the corners plus one edge plus 100 ps. The split
+  words select 15 rows, 8 ones and 7 zeros and the reverse, and the 16th row
+  stores the value whose stack leaks onto the losing line. Each line carries
+  its capacitor and the charge of its 16 read stacks (Read stack charge
+  below), and the middle node of every stack is a state of the transient,
+  charged by its access device and discharged by its driver. Stacks of one
+  line that share a word line and a driver state form one group with one
+  node. The currents of both devices are tabled against word line, line and
+  node voltage with linear slopes to their mismatch terms, and 32 stacks and
   the replica are sampled together, so thousands of samples take seconds.
 
 Tile area is taken from the floorplan of the drawing (31.6416 um2 for the
