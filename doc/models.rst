@@ -317,3 +317,68 @@ not part of CI. tests/test_write_bench.py repeats the single-cell check on
 one schematic sample at sf_cold, and applies the planted fault
 tests/faults/write_solver_aids.patch, which removes the options, to a copy
 of the bench to show that the check catches it.
+
+With gmin and source stepping off, the transient operating point is the
+last aid ngspice has, and signoff notes every run whose log holds
+"Transient op finished". We looked for where the bench uses it and whether
+it moves a figure. Every run below is the committed bench, rerun with one
+thread beside the single-cell deck on the same netlist and seed. The
+extracted tiles are the netlists of ``signoff run signoff/column.toml
+--only spec``, and samples 41 to 140 of the searched record reuse its
+extracted netlist with only the seed changed.
+
+==============  ==========  =========================  ============  ==============
+record          tile        runs                       transient op  figures moved
+==============  ==========  =========================  ============  ==============
+searched        extracted   4 corners, 140 at sf_cold  6             0 of 1152
+hand            extracted   4 corners, 40 at sf_cold   0             0 of 352
+hand            schematic   4 corners, 40 at sf_cold   1             0 of 352
+==============  ==========  =========================  ============  ==============
+
+A figure counts as moved when it differs from the single-cell deck's by
+more than 0.5 mV. The worst difference in the seven runs that needed the
+transient op was 0.008 mV. They are samples 6, 37, 55, 77, 98 and 114 of
+the searched record and schematic sample 33 of the hand sizing, all at
+sf_cold. No nominal corner needed it.
+
+A bisection on the end of the sweep put the transient op, in each of the
+seven runs, at a sweep point where a cell flips (from 0.282 to 0.326 V on
+the bitline), never at the first point, and the six searched samples with
+both sweeps cut off at 1.07 V converged by Newton alone. At a flip, Newton
+from the previous point fails within itl2, ngspice solves that point again
+as an operating point, and with both stepping aids off it is the transient
+op that finishes it. At the fallback point of searched sample 6, the read
+stack midpoints (SQ, SQB), which sit between two off devices during a
+write, are left unsettled. X00's SQ read -54 uV there, against about 35 uV
+at the points on either side. No write figure reads them.
+
+We tried to do without the transient op on the six searched samples that
+need it, and nothing cleared it in every run:
+
+- An ``op`` with the nodesets before each sweep leaves all six falling
+  back, as does a one-point sweep at VDD before the sweep on sample 6,
+  because the first point is never the one that fails.
+- Nodesets at 0 on SQ and SQB of every cell clear five of the six, but
+  four of the 144 searched runs still fall back (samples 6, 12, 29 and 57).
+- ``noopiter`` with gminsteps left at 0 leaves all six falling back.
+- On sample 6, seven values of itl2 from 300 to 100000, gmin of 1e-10,
+  abstol of 1e-11, vntol of 1e-5 and reltol of 1e-4 each leave it falling
+  back. So does RWL held at VDD, which gives SQ and SQB a path through RA,
+  so the floating midpoints alone are not the cause.
+- ``rshunt=1e10`` clears all 44 signoff runs of the searched record, but
+  4 of samples 41 to 140 still fall back, and 2 of their 800 figures move by one sweep step
+  (1.96 mV). ``rshunt=1e11`` leaves one of the 44 falling back.
+
+The bench therefore keeps the transient op. tests/test_write_bench.py runs
+it on schematic sample 33 of the hand sizing at sf_cold, which needs the
+transient op where X10 flips, and checks that at the first point of each
+sweep every cell holds its start state, the node that starts high within
+1 % of VDD and the other under 0.25 VDD. The low node starts between 0.13
+and 0.21 V, not at 0, in all 232 runs of the table, because its access
+device pulls it towards a bitline at VDD. The test must also catch a copy of the
+tables in which X10 starts the Q-side sweep with Q and QB swapped, and one
+whose QB-side table is missing.
+
+Signoff prints the note for the searched record, whose samples 6 and 37 of
+40 need the transient op. With the hand sizing copied over
+records/column.toml, the same signoff command printed no such note.

@@ -10,6 +10,12 @@ from tarlo import ngspice, post, predict, record, spice, trip
 FAULT = Path("tests/faults/write_solver_aids.patch")
 CORNER = "sf_cold"
 SEED = 14  # a schematic sample in which the first flip used to carry other cells
+START_SEED = 33  # a schematic sample of the hand sizing that needs the transient op where X10 flips
+
+# The low node starts well above 0 because its access device pulls it towards a bitline at VDD
+# while the word line is high.
+START_HIGH = 0.99  # of VDD, floor for the node that starts high
+START_LOW = 0.25  # of VDD, ceiling for the node that starts low
 
 
 def single_cell_deck(netlist: Path, corner: ngspice.Corner, seed: int) -> str:
@@ -51,6 +57,21 @@ def bench_points(benches: Path, netlist: Path, corner: ngspice.Corner, folder: P
     return {name: value for name, value in post.write(folder, corner.vdd) if name.endswith(("_q_mv", "_qb_mv"))}
 
 
+def wrong_starts(folder: Path, vdd: float) -> list[str]:
+    wrong = []
+    for side, (name, bitline) in post.WRITE_FILES.items():
+        table = post.read_table(folder / name)
+        first = float(table.column(bitline)[0])
+        if abs(first - vdd) > trip.START_TOLERANCE:
+            wrong.append(f"side {side}: the first point is at {first:.4g} V, not at VDD")
+        for cell in post.CELLS:
+            q, qb = float(table.probe(cell, "q")[0]), float(table.probe(cell, "qb")[0])
+            high, low = (q, qb) if side == "Q" else (qb, q)
+            if high < START_HIGH * vdd or low > START_LOW * vdd:
+                wrong.append(f"side {side}: {cell} starts at Q = {q:.3f} V, QB = {qb:.3f} V")
+    return wrong
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory: pytest.TempPathFactory) -> tuple[Path, Path, dict[str, float]]:
     root = tmp_path_factory.mktemp("write_bench")
@@ -76,3 +97,36 @@ def test_solver_fallback_fault_is_caught(runs: tuple[Path, Path, dict[str, float
     subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(FAULT.resolve())], check=True)
     found = bench_points(copy / "benches", netlist, ngspice.corners()[CORNER], root / "faulty_bench")
     assert max(abs(found[name] - single[name]) for name in single) > 5
+
+
+@pytest.fixture(scope="module")
+def start_run(runs: tuple[Path, Path, dict[str, float]]) -> Path:
+    root, netlist, _ = runs
+    folder = root / "start"
+    ngspice.run(predict.deck(predict.WRITE_BENCH, ngspice.corners()[CORNER], netlist, START_SEED), folder)
+    return folder
+
+
+def test_every_cell_starts_in_its_stated_state(start_run: Path) -> None:
+    assert wrong_starts(start_run, ngspice.corners()[CORNER].vdd) == []
+
+
+def test_a_wrong_start_is_caught(start_run: Path, tmp_path: Path) -> None:
+    vdd = ngspice.corners()[CORNER].vdd
+    for name, _ in post.WRITE_FILES.values():
+        shutil.copy(start_run / name, tmp_path / name)
+
+    # X10 starts the Q-side sweep holding the opposite value
+    path = tmp_path / post.WRITE_FILES["Q"][0]
+    header, first, *rest = path.read_text().splitlines()
+    names, values = header.split(), first.split()
+    q, qb = names.index("v(xdut.x10.q)"), names.index("v(xdut.x10.qb)")
+    values[q], values[qb] = values[qb], values[q]
+    path.write_text("\n".join([header, " ".join(values), *rest]) + "\n")
+    wrong = wrong_starts(tmp_path, vdd)
+    assert len(wrong) == 1 and wrong[0].startswith("side Q: x10 starts")
+
+    # missing table
+    (tmp_path / post.WRITE_FILES["QB"][0]).unlink()
+    with pytest.raises(post.DataError, match="missing"):
+        wrong_starts(tmp_path, vdd)
