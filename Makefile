@@ -8,7 +8,7 @@ SOURCES := $(shell find src/tarlo -name '*.py')
 CELLS := bitcell bitcell_2x2 bitcell_16x1
 VIEWS := $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all signoff check placement fits size trade
+.PHONY: all signoff check placement fits size trade spread
 
 all: $(VIEWS)
 
@@ -42,6 +42,21 @@ SPLIT_FLOORS := 80 70 65 62 60 58 55 50
 trade: build/.deps
 	PYTHONPATH=src $(PYTHON) -m tarlo trade --fits data/fits --out build/trade --jobs $(SIZE_JOBS) \
 	  $(SPLIT_FLOORS:%=--split %)
+
+# SPLIT AGAINST 200 SEEDS
+# Each word's mean and sigma, predicted and from 200 seeds of the 16-stack deck, at tt and
+# sf_cold for the committed record, the hand sizing and the record of the least-area search
+# without the area row; outside CI, about 3 minutes a record on 4 workers
+SPREAD_RECORDS := $(RECORD) records/hand.toml records/searched.toml
+SPREAD_JOBS ?= 0
+
+spread: build/.deps
+	rm -f build/spread.txt
+	for record in $(SPREAD_RECORDS); do \
+	  PYTHONPATH=src $(PYTHON) -m tarlo spread --record $$record --corner sf_cold --corner tt --seeds 200 \
+	    --jobs $(SPREAD_JOBS) >> build/spread.txt || exit 1; \
+	done
+	cat build/spread.txt
 
 signoff: all
 	signoff run signoff/column.toml

@@ -10,7 +10,10 @@ review of the plan found six more cases by reading alone, with nothing
 simulated, and these follow as rows S1 to S6. Every one of them concerns a
 part that is not built yet. After the first cells were drawn, the plan made
 the tile the signed-off unit of the cell rows, and a second review round on
-schematic-level decks of the kit devices gave rows 13 to 16.
+schematic-level decks of the kit devices gave rows 13 to 16. A third round,
+on the figures of the first least-area search, gave rows 17, 19 and 20
+(the plan's finding 18 belongs to the turned read stacks and is not taken
+here).
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +275,50 @@ schematic-level decks of the kit devices gave rows 13 to 16.
        pulse at 330 ps at every corner: the searched record's long driver
        gives 331 to 597 ps on 120 fF. The pulse bench is not built yet
        (pending row tarlo:cells:column).
+   * - 17
+     - A met row went back on the pending list. The hand sizing met
+       bitcell_area at 31.64 um2 and its goal at 7.91 um2, and the search
+       adopted a sizing of 62.45 um2 to hold a predicted split, so CI stayed
+       green on a missed row.
+     - high
+     - Every row that signoff has met is a constraint of the search: a tile
+       past a met area row is never predicted or adopted, a candidate that
+       misses a met storage row ranks behind every one that holds them all,
+       and ``tarlo size`` writes no record that misses a met row. The record
+       is the sizing of least split shortfall among those that hold every
+       met row (Least-area search of the bitcell, The searched record).
+     - bitcell_area and bitcell_area_um2 are out of signoff/pending and
+       judged in every CI run. tests/test_search.py refuses a tile just past
+       32.0 um2 and keeps one at exactly 32.0, ranks a met-row miss behind a
+       large split shortfall in both orders, and fails on a missing or
+       garbled pending file.
+   * - 19
+     - The split model left out charge that the lines lose: the predicted
+       mean at sf_cold was 82.3 mV against 73.9 mV from the 16-stack deck
+       for the searched record, and 4.9 mV high for the hand sizing.
+     - medium
+     - The model carries the drawn drain and middle-node junctions, the
+       overlaps and the channel charge of both devices of every stack, each
+       from an ac run of the kit devices, with the middle node a state of
+       the transient. The deck gives every device its drawn AD, AS, PD and
+       PS (Device models and margin predictions, Read stack charge).
+     - ``tarlo check`` in CI compares each word of the nominal deck within
+       2 mV at tt and sf_cold, and each word's mean and sigma over 40
+       samples at sf_cold. ``tarlo spread`` with 200 seeds puts each word's
+       mean within 0.3 mV of the deck at tt and sf_cold for the hand sizing,
+       the searched record and the new record, and each sigma within 15%
+       (Device models and margin predictions, Split against 200 seeds).
+   * - 20
+     - The split floor folded two words into one. Each sample's 8/7 and 7/8
+       words share 14 rows and move against each other (correlation -0.93),
+       so the smaller of the two has about 0.6 of either word's sigma, and
+       its mean less 3 sigma read 62.0 mV where each word's floor was
+       59.1 mV.
+     - medium
+     - The floor is the lower of the two words' mean less 3 sigma, in the
+       predictions, the search and ``tarlo check``. Signoff's rbl_split_mc
+       row, which judges every sample's smaller word, is unchanged.
+     - tests/test_split.py: two words with unequal floors in both orders,
+       two anticorrelated words whose smaller has a small sigma, and a log
+       that lacks one word. ``tarlo check`` compares each word's mean and
+       sigma with the deck and prints the smaller word's worst beside them.

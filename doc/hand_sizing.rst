@@ -288,6 +288,16 @@ rbl_balance_stack                 +0.15 %     the stack, RBL 29.669 fF and RBLB 
 Under the fault, 69 of the 160 cell figures (40 samples of four cells) fall under 200 mV. The tile and the
 stack are clean in DRC and LVS (40 and 160 devices).
 
+Signoff's values.csv holds one row for each distinct value that a sample prints, so a run reports fewer
+values than the benches print figures (156 against 160 in one run). In a 200-sample hold run at fs_hot
+one sample's four cells printed 400.0, 403.1, 400.0 and 397.3 mV, and values.csv kept three rows for it.
+
+The write bench keeps ngspice's transient operating point, which signoff notes when a run needs it. With
+gmin and source stepping off, a run falls back on it only at the sweep point where a cell flips, and the
+figures of those runs agree with the single-cell deck within 0.008 mV. No option tried removed it in every
+run, so tests/test_write_bench.py shows instead that every cell of the tile starts each sweep in its stated
+state (Device models and margin predictions, Write bench solver).
+
 The coupling rows ask only that the two read bitlines couple equally to the write bitlines. In the stack
 each read bitline has 11.38 fF to its neighbouring write bitline, 38 % of its capacitance and more than
 the 5 fF of review finding 15's failing case, so the fix of that finding rests on the write driver, which
