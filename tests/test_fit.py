@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tarlo import devices, fit, ngspice
+from tarlo import charge, devices, fit, ngspice
 
 CORNER = ngspice.Corner("tt", "tt", 1.08, 27.0)
 THERMAL = fit.BOLTZMANN_OVER_Q * 300.15
@@ -148,20 +148,46 @@ def fits_of(model: fit.Model) -> fit.Fits:
                     {"nmos": exact_spreads(3.9, 0.5, 4.0, 2.0), "pmos": []}, {"nmos": [(0.4, 0.4, 1.0, 2.0)], "pmos": []})
 
 
+def write_charge(folder: Path) -> None:
+    voltages = charge.axis()
+    flat = np.ones(voltages.size)
+    found = charge.ChargeFit(voltages, 0.9e-15 * flat, 0.02e-15 * flat, 0.004e-15 * flat, 0.45e-15 * flat,
+                             12e-15, -0.09)
+    charge.path_for(folder, "tt").write_text(charge.dump(found, CORNER, "build/sweeps/tt"))
+
+
 def test_fit_file_round_trips(tmp_path: Path) -> None:
     text = fit.dump(fits_of(grid_model()), "build/sweeps/tt")
     assert text.startswith("# Written by tarlo fit from build/sweeps/tt.")
     fit.path_for(tmp_path, "tt").write_text(text)
+    write_charge(tmp_path)
     corner, models, mismatch = fit.load(tmp_path, "tt")
     assert corner == CORNER and mismatch["pmos"].beta["width"] == 4.0
     # the file keeps seven digits
     assert models["nmos"].current(0.4, 0.4, 0.9, 0.5, 0.0) == pytest.approx(grid_model().current(0.4, 0.4, 0.9, 0.5, 0.0),
                                                                            rel=1e-5)
+    assert models["nmos"].junction(1.0, 0.0, 0.0, 0.5) == pytest.approx(0.45e-15)
 
 
 def test_missing_fit_file_fails(tmp_path: Path) -> None:
     with pytest.raises(fit.FitError, match="missing; run make fits"):
         fit.load(tmp_path, "tt")
+
+
+def test_fit_file_without_its_charge_file_fails(tmp_path: Path) -> None:
+    fit.path_for(tmp_path, "tt").write_text(fit.dump(fits_of(grid_model()), "build/sweeps/tt"))
+    with pytest.raises(fit.FitError, match="tt.charge.toml: missing; run make fits"):
+        fit.load(tmp_path, "tt")
+    write_charge(tmp_path)
+    garbled = charge.path_for(tmp_path, "tt")
+    garbled.write_text(garbled.read_text().replace('corner = "tt"', 'corner = "ss_hot"'))
+    with pytest.raises(fit.FitError, match="holds corner 'ss_hot'"):
+        fit.load(tmp_path, "tt")
+
+
+def test_model_without_a_charge_fit_has_no_charge() -> None:
+    with pytest.raises(fit.FitError, match="no charge fit"):
+        grid_model().junction(1.0, 4.0, 1.0, 0.5)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -174,6 +200,7 @@ def test_missing_fit_file_fails(tmp_path: Path) -> None:
 def test_garbled_fit_file_fails(tmp_path: Path, edit: object, message: str) -> None:
     text = fit.dump(fits_of(grid_model()), "build/sweeps/tt")
     fit.path_for(tmp_path, "tt").write_text(edit(text))  # type: ignore[operator]
+    write_charge(tmp_path)
     with pytest.raises(fit.FitError, match=message):
         fit.load(tmp_path, "tt")
 

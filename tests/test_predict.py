@@ -16,8 +16,20 @@ THERMAL = 0.02585  # V, near 27 C
 
 
 # SYNTHETIC DEVICES
+class Uncharged:
+    """No channel or junction charge, which the storage margins never read."""
+
+    def charges(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike,
+                vs: ArrayLike) -> tuple[Array, Array]:
+        shape = np.broadcast(np.asarray(vg), np.asarray(vd), np.asarray(vs)).shape
+        return np.zeros(shape), np.zeros(shape)
+
+    def junction(self, area: float, perimeter: float, width: float, voltage: ArrayLike) -> Array:
+        return np.zeros(np.shape(voltage))
+
+
 @dataclass(frozen=True)
-class Ekv:
+class Ekv(Uncharged):
     threshold: float  # V
     slope: float
     specific: float  # A per square
@@ -45,7 +57,7 @@ class Pelgrom:
 
 
 @dataclass(frozen=True)
-class Conductance:
+class Conductance(Uncharged):
     siemens: float
 
     def current(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike,
@@ -54,7 +66,7 @@ class Conductance:
 
 
 @dataclass(frozen=True)
-class Broken:
+class Broken(Uncharged):
     def current(self, width: float, length: float, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike,
                 dvt: ArrayLike = 0.0, dbeta: ArrayLike = 0.0) -> Array:
         return np.full(np.broadcast(np.asarray(vg), np.asarray(vd), np.asarray(vs)).shape, np.nan)

@@ -57,6 +57,16 @@ def test_bulk_is_rail_of_kind(devices: dict[str, list[str]]) -> None:
         assert words[4] == ("VDD" if words[5] == "sg13_lv_pmos" else "VSS"), words[0]
 
 
+def test_drawn_device_carries_its_diffusion(sizing: Record) -> None:
+    device = sizing.bitcell.RA_Q
+    drawn = spice.device_line(device, "RBL", "RWL", "SQ", bulk="0", drawn=(0.291, 0.1318, 2.68, 1.3)).split()
+    assert drawn[:6] == ["XRA_Q", "RBL", "RWL", "SQ", "0", "sg13_lv_nmos"]
+    assert drawn[-5:] == ["ad=0.291p", "as=0.1318p", "pd=2.68u", "ps=1.3u", "pre_layout=0"]
+    plain = spice.device_line(device, "RBL", "RWL", "SQ")
+    assert not any(word.startswith(("ad=", "as=", "pd=", "ps=", "pre_layout")) for word in plain.split())
+    assert plain.split()[4] == "VSS" and plain.split()[5:] == drawn[5:-5]
+
+
 # TILE
 def test_tile_has_four_bitcells() -> None:
     lines = [line.split() for line in spice.bitcell_2x2().splitlines() if line.startswith("X")]

@@ -99,7 +99,7 @@ def stack_node(models: Mapping[str, fit.CurrentModel], ra: Device, rd: Device, v
         excess = nmos.current(ra.w, ra.l, gate, line, middle) - nmos.current(rd.w, rd.l, driver, middle, 0.0) - floor
         low = np.where(excess > 0, middle, low)
         high = np.where(excess > 0, high, middle)
-    return (low + high) / 2
+    return np.asarray((low + high) / 2)
 
 
 def sigmas(spread: fit.Spread, ra: Device, rd: Device) -> Array:

@@ -1,0 +1,334 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tarlo import charge, devices, fit, ngspice, split
+from tarlo.layout.junctions import junctions
+from tarlo.record import load
+
+ROOT = Path(__file__).parent.parent
+CORNER = ngspice.Corner("tt", "tt", 1.08, 27.0)
+FEMTO = 1e-15
+
+# Capacitances that fall linearly with bias, in F per unit of size
+SLOPES = {"bottom": (0.9, 0.2), "sidewall": (0.025, 0.15), "gate_edge": (0.004, 0.1), "overlap": (0.48, 0.1)}
+OXIDE = 12.5e-15  # F/um2
+OFFSET = -0.09  # um
+
+
+def linear(name: str, voltages: charge.Array) -> charge.Array:
+    value, fall = SLOPES[name]
+    return np.asarray(FEMTO * value * (1 - fall * voltages))
+
+
+def known_fit() -> charge.ChargeFit:
+    voltages = charge.axis()
+    return charge.ChargeFit(voltages, linear("bottom", voltages), linear("sidewall", voltages),
+                            linear("gate_edge", voltages), linear("overlap", voltages), OXIDE, OFFSET)
+
+
+def known_values() -> dict[str, charge.Array]:
+    """Capacitances each device of the deck would show for the known fit."""
+    voltages = charge.axis()
+    found = known_fit()
+    at = voltages[int(np.argmin(np.abs(voltages - CORNER.vdd)))]
+    values = {}
+    for name, (w, l, ad, pd, _, _) in charge.DEVICES.items():
+        if name == "overlap":
+            values[name] = w * found.overlap
+        elif name.startswith("oxide"):
+            # strong inversion is reached at the point nearest VDD only
+            values[name] = OXIDE * w * (l + OFFSET) * voltages / at + 2 * w * found.overlap[0]
+        else:
+            values[name] = ad * found.bottom + pd * found.sidewall + w * (found.gate_edge + found.overlap)
+    return values
+
+
+def synthetic_log(values: dict[str, charge.Array]) -> str:
+    lines = ["Circuit: nmos charge at tt", ""]
+    for index, bias in enumerate(charge.axis()):
+        lines += ["No. of Data Rows : 1"] + [f"{name} {bias:g} {table[index]:.5E}" for name, table in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+# PARTITION
+@pytest.mark.parametrize("q", [1e-3, 0.7, 40.0])
+def test_equal_ends_split_the_charge_in_half(q: float) -> None:
+    drain, source = charge.partition(q, q)
+    assert drain + source == pytest.approx(q, rel=1e-12)
+    assert drain == pytest.approx((drain + source) / 2, rel=1e-12)
+
+
+def test_saturated_channel_gives_the_drain_two_fifths() -> None:
+    fractions = []
+    for q in (1e2, 1e3, 1e4):
+        drain, source = charge.partition(q, 0.0)
+        fractions.append(float(drain / (drain + source)))
+    assert abs(fractions[-1] - 0.4) < 1e-4
+    assert abs(fractions[0] - 0.4) > abs(fractions[1] - 0.4) > abs(fractions[2] - 0.4)
+
+
+def test_swapped_ends_swap_the_shares() -> None:
+    drain, source = charge.partition(3.0, 0.5)
+    swapped_drain, swapped_source = charge.partition(0.5, 3.0)
+    assert drain < source
+    assert swapped_drain == pytest.approx(source, rel=1e-12)
+    assert swapped_source == pytest.approx(drain, rel=1e-12)
+
+
+def test_model_charge_follows_the_ends() -> None:
+    models = fit.load(ROOT / "data" / "fits", "tt")[1]
+    nmos = models["nmos"]
+    drain, source = nmos.charges(1.0, 0.13, 1.08, 0.0, 0.0)
+    assert drain < 0 and drain == pytest.approx(source, rel=1e-9)
+    saturated = nmos.charges(1.0, 0.13, 1.08, 1.08, 0.0)
+    reversed_ends = nmos.charges(1.0, 0.13, 1.08, 0.0, 1.08)
+    assert saturated[0] == pytest.approx(reversed_ends[1], rel=1e-9)
+    assert saturated[1] == pytest.approx(reversed_ends[0], rel=1e-9)
+    assert saturated[1] < saturated[0] < 0
+
+
+# JUNCTION AND OVERLAP CHARGE
+@pytest.mark.parametrize("area, perimeter, width, name", [
+    (2.0, 0.0, 0.0, "bottom"), (0.0, 3.0, 0.0, "sidewall"), (0.0, 0.0, 1.5, "gate_edge")])
+def test_junction_charge_integrates_each_term(area: float, perimeter: float, width: float, name: str) -> None:
+    found = known_fit()
+    size = area + perimeter + width
+    assert found.junction(area, perimeter, width, 0.0) == 0.0
+
+    # between sweep points the charge is exact for a capacitance linear in bias
+    bias, step = 0.525, 1e-4
+    slope = (found.junction(area, perimeter, width, bias + step)
+             - found.junction(area, perimeter, width, bias - step)) / (2 * step)
+    assert slope == pytest.approx(size * float(linear(name, np.array(bias))), rel=1e-6)
+
+    table = getattr(found, name)
+    low, high = charge.VOLTAGES[0], charge.VOLTAGES[1]
+    below = found.junction(area, perimeter, width, low - 0.3)
+    above = found.junction(area, perimeter, width, high + 0.3) - found.junction(area, perimeter, width, high)
+    assert below == pytest.approx(-0.3 * size * table[0], rel=1e-9)
+    assert above == pytest.approx(0.3 * size * table[-1], rel=1e-9)
+
+
+def test_overlap_charge_integrates_the_overlap() -> None:
+    found = known_fit()
+    assert found.overlap_charge(0.8, 0.0) == 0.0
+    bias, step = 0.825, 1e-4
+    slope = (found.overlap_charge(0.8, bias + step) - found.overlap_charge(0.8, bias - step)) / (2 * step)
+    assert slope == pytest.approx(0.8 * float(linear("overlap", np.array(bias))), rel=1e-6)
+    assert found.overlap_charge(0.8, -0.5) == pytest.approx(-0.5 * 0.8 * found.overlap[0], rel=1e-9)
+    beyond = found.overlap_charge(0.8, 1.5) - found.overlap_charge(0.8, 1.2)
+    assert beyond == pytest.approx(0.3 * 0.8 * found.overlap[-1], rel=1e-9)
+
+
+# LOG
+def test_complete_log_gives_every_device() -> None:
+    values = known_values()
+    found = charge.read(synthetic_log(values))
+    assert set(found) == set(charge.DEVICES)
+    for name, table in values.items():
+        assert found[name] == pytest.approx(table, rel=1e-5)
+
+
+def test_log_without_one_point_fails() -> None:
+    lines = synthetic_log(known_values()).splitlines()
+    kept = [line for line in lines if not line.startswith("width 0.35 ")]
+    assert len(kept) == len(lines) - 1
+    with pytest.raises(charge.ChargeError, match="width: 24 of 25 bias points"):
+        charge.read("\n".join(kept))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("area 0.5 ", "area 0.5x ", "unparsed line"),
+    ("overlap 0.7 4.464", "overlap 0.7 4,464", "unparsed line"),
+    ("perimeter 0.5 ", "perimeter 0.525 ", "off the sweep"),
+    ("perimeter 1.2 ", "perimeter 1.25 ", "off the sweep"),
+    ("base 0 ", "base -0.05 ", "off the sweep"),
+])
+def test_garbled_log_fails(old: str, new: str, message: str) -> None:
+    log = synthetic_log(known_values())
+    assert old in log
+    with pytest.raises(charge.ChargeError, match=message):
+        charge.read(log.replace(old, new))
+
+
+@pytest.mark.xfail(strict=True, reason="charge.read keeps the last of two lines at one bias point, so a log "
+                                        "with a point printed twice, with different values, is read as complete")
+def test_point_printed_twice_fails() -> None:
+    log = synthetic_log(known_values())
+    line = next(line for line in log.splitlines() if line.startswith("base 0.5 "))
+    with pytest.raises(charge.ChargeError):
+        charge.read(log.replace(line, f"{line}\nbase 0.5 9.99999E-15"))
+
+
+# FIT
+def test_fit_recovers_known_coefficients() -> None:
+    found = charge.fit(known_values(), CORNER)
+    expected = known_fit()
+    for name in ("bottom", "sidewall", "gate_edge", "overlap"):
+        assert getattr(found, name) == pytest.approx(getattr(expected, name), rel=1e-9, abs=1e-30), name
+    assert found.oxide == pytest.approx(OXIDE, rel=1e-9)
+    assert found.length_offset == pytest.approx(OFFSET, rel=1e-9)
+
+
+@pytest.mark.parametrize("device, name", [("area", "bottom"), ("perimeter", "sidewall"), ("base", "bottom")])
+def test_fit_of_a_non_positive_junction_fails(device: str, name: str) -> None:
+    values = known_values()
+    if device == "base":
+        # the base device above the area device at one point only
+        values["base"] = values["base"].copy()
+        values["base"][7] = values["area"][7]
+    else:
+        values[device] = values["base"].copy()
+    with pytest.raises(charge.ChargeError, match=f"tt: {name} capacitance is not positive"):
+        charge.fit(values, CORNER)
+
+
+def test_fit_of_a_negative_oxide_fails() -> None:
+    values = known_values()
+    values["oxide0"], values["oxide2"] = values["oxide2"], values["oxide0"]
+    with pytest.raises(charge.ChargeError, match="oxide capacitance .* is not positive"):
+        charge.fit(values, CORNER)
+
+
+def test_committed_charge_file_is_what_the_deck_gives(tmp_path: Path) -> None:
+    corner = ngspice.corners()["tt"]
+    found = charge.fit(charge.read(ngspice.run(charge.deck(corner), tmp_path)), corner)
+    committed = charge.load(ROOT / "data" / "fits", "tt")
+    for name in ("bottom", "sidewall", "gate_edge", "overlap"):
+        assert getattr(found, name) == pytest.approx(getattr(committed, name), rel=1e-4), name
+    assert found.oxide == pytest.approx(committed.oxide, rel=1e-4)
+    assert found.length_offset == pytest.approx(committed.length_offset, rel=1e-4)
+
+
+# CHARGE FILES
+def test_charge_file_round_trips(tmp_path: Path) -> None:
+    text = charge.dump(known_fit(), CORNER, "build/sweeps/tt")
+    assert text.startswith("# Written by tarlo fit from build/sweeps/tt.")
+    charge.path_for(tmp_path, "tt").write_text(text)
+    found = charge.load(tmp_path, "tt")
+    expected = known_fit()
+    for name in ("voltages", "bottom", "sidewall", "gate_edge", "overlap"):
+        assert getattr(found, name) == pytest.approx(getattr(expected, name), rel=1e-6, abs=1e-30), name
+    assert found.oxide == pytest.approx(OXIDE, rel=1e-6)
+    assert found.length_offset == pytest.approx(OFFSET, rel=1e-6)
+
+
+def test_missing_charge_file_fails(tmp_path: Path) -> None:
+    with pytest.raises(charge.ChargeError, match="tt.charge.toml: missing; run make fits"):
+        charge.load(tmp_path, "tt")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('corner = "tt"', 'corner = "ss_hot"', "holds corner 'ss_hot', not tt"),
+    ("bottom_ff_um2 = [0.9, ", "bottom_ff_um2 = [", "bottom_ff_um2 is not a list of 25 numbers"),
+    ("overlap_ff_um = [0.48, ", "overlap_ff_um = [0.48, 0.48, ", "overlap_ff_um is not a list of 25 numbers"),
+    ("voltages = [0, 0.05, ", "voltages = [0, 0.06, ", "voltages are not the sweep's"),
+    ("oxide_ff_um2 = 12.5", "oxide_ff_um2 = true", "oxide_ff_um2 is not a number"),
+    ("length_offset_um = -0.09", "length_offset_um = [", "unreadable"),
+])
+def test_garbled_charge_file_fails(tmp_path: Path, old: str, new: str, message: str) -> None:
+    text = charge.dump(known_fit(), CORNER, "build/sweeps/tt")
+    assert old in text
+    charge.path_for(tmp_path, "tt").write_text(text.replace(old, new))
+    with pytest.raises(charge.ChargeError, match=message):
+        charge.load(tmp_path, "tt")
+
+
+def test_saved_charge_sweep_round_trips(tmp_path: Path) -> None:
+    values = known_values()
+    np.savez(tmp_path / "charge.npz", **values)  # type: ignore[arg-type]
+    found = devices.load_charges(tmp_path / "charge.npz")
+    assert all(np.array_equal(found[name], values[name]) for name in charge.DEVICES)
+    del values["oxide1"]
+    np.savez(tmp_path / "short.npz", **values)  # type: ignore[arg-type]
+    with pytest.raises(devices.SweepError, match="no array 'oxide1"):
+        devices.load_charges(tmp_path / "short.npz")
+    with pytest.raises(devices.SweepError, match="missing"):
+        devices.load_charges(tmp_path / "none.npz")
+
+
+# SECOND SIMULATION
+# The stack's capacitances at one bias each, from the fits at tt and the drawn junctions,
+# against an ac run of the same devices. The junctions and overlaps are measured on the
+# kit's own model and agree within a few percent. The channel's share comes from the EKV
+# partition instead and is about an eighth of the node's capacitance, so the tolerance is
+# held at 10% to catch that term doubled or of the wrong sign, as well as any larger term.
+TOLERANCE = 0.10
+FREQUENCY = 1e6  # Hz
+
+
+@pytest.fixture(scope="module")
+def stack() -> tuple[fit.CornerFits, split.ReadColumn]:
+    fits = fit.load_corners(ROOT / "data" / "fits", ["tt"])["tt"]
+    return fits, split.read_column(load(ROOT / "records" / "column.toml"), fits, slopes=False)
+
+
+def capacitance_deck(title: str, sources: list[str], instances: list[str], driven: str) -> str:
+    corner = ngspice.corners()["tt"]
+    return "\n".join([title, ngspice.model_library(corner).rstrip(), *sources, *instances,
+                      *split.CONTROL, f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                      f"let farads = -imag(i({driven})) / {2 * math.pi * FREQUENCY:.10g}", "print farads",
+                      ".endc", ".end"]) + "\n"
+
+
+def test_middle_node_capacitance_against_ngspice(stack: tuple[fit.CornerFits, split.ReadColumn],
+                                                 tmp_path: Path) -> None:
+    # RWL at VDD, RD_Q off and RBL at 0.5 V, with the node where the access device leaves
+    # it within a pulse. The line is held while the node moves.
+    (corner, models, _), column = stack
+    nmos = models["nmos"]
+    cell = load(ROOT / "records" / "column.toml").bitcell
+    ra, rd = cell.RA_Q, cell.RD_Q
+    drawn = junctions(cell)
+    access, driver = drawn["RA_Q"], drawn["RD_Q"]
+    vdd = corner.vdd
+    lines = np.linspace(0.0, vdd, split.LINE_POINTS)
+    index = int(np.argmin(np.abs(lines - 0.5)))
+    line = float(lines[index])
+    node = float(split.stack_node(models, ra, rd, line, vdd, 0.0, split.NODE_FLOOR))
+    assert 0.45 < node < line
+
+    def node_charge(voltage: float) -> float:
+        return float(nmos.junction(access.as_ + driver.ad, access.ps + driver.pd, ra.w + rd.w, voltage)
+                     + nmos.charges(ra.w, ra.l, vdd, line, voltage)[1]
+                     + nmos.charges(rd.w, rd.l, 0.0, voltage, 0.0)[0])
+
+    # the same charge as the column's table holds for the driver off and RWL at VDD
+    assert node_charge(node) == pytest.approx(column.charges[1, 1, -1, index], rel=1e-6)
+    step = 1e-3
+    predicted = (node_charge(node + step) - node_charge(node - step)) / (2 * step)
+
+    deck = capacitance_deck("read stack middle node capacitance",
+                            [f"VL RBL 0 dc {line:.6g}", f"VW RWL 0 dc {vdd:g}", "VQ Q 0 dc 0",
+                             f"VN SQ 0 dc {node:.6g} ac 1"],
+                            [split._device("RA_Q", "RBL", "RWL", "SQ", ra, access),
+                             split._device("RD_Q", "SQ", "Q", "0", rd, driver)], "VN")
+    simulated = ngspice.figures(ngspice.run(deck, tmp_path), ("farads",))["farads"]
+    assert 0.5 * FEMTO < simulated < 3 * FEMTO
+    assert abs(predicted / simulated - 1) < TOLERANCE, (predicted, simulated)
+
+
+def test_line_side_capacitance_against_ngspice(stack: tuple[fit.CornerFits, split.ReadColumn],
+                                               tmp_path: Path) -> None:
+    # RWL low, RD_Q on and RBL at 1.0 V, from the table's slope along the line
+    (corner, models, _), column = stack
+    cell = load(ROOT / "records" / "column.toml").bitcell
+    ra, rd = cell.RA_Q, cell.RD_Q
+    drawn = junctions(cell)
+    vdd = corner.vdd
+    lines = np.linspace(0.0, vdd, split.LINE_POINTS)
+    index = int(np.argmin(np.abs(lines - 1.0)))
+    assert lines[index] == pytest.approx(1.0)
+    table = column.charges[0, 0, 0]
+    predicted = (table[index + 1] - table[index - 1]) / (lines[index + 1] - lines[index - 1])
+    node = float(split.stack_node(models, ra, rd, 1.0, 0.0, vdd))
+
+    deck = capacitance_deck("read stack line side capacitance",
+                            ["VL RBL 0 dc 1 ac 1", "VW RWL 0 dc 0", f"VN SQ 0 dc {node:.6g}"],
+                            [split._device("RA_Q", "RBL", "RWL", "SQ", ra, drawn["RA_Q"])], "VL")
+    simulated = ngspice.figures(ngspice.run(deck, tmp_path), ("farads",))["farads"]
+    assert 0.3 * FEMTO < simulated < 2 * FEMTO
+    assert abs(predicted / simulated - 1) < TOLERANCE, (predicted, simulated)
