@@ -154,8 +154,6 @@ def test_garbled_log_fails(old: str, new: str, message: str) -> None:
         charge.read(log.replace(old, new))
 
 
-@pytest.mark.xfail(strict=True, reason="charge.read keeps the last of two lines at one bias point, so a log "
-                                        "with a point printed twice, with different values, is read as complete")
 def test_point_printed_twice_fails() -> None:
     log = synthetic_log(known_values())
     line = next(line for line in log.splitlines() if line.startswith("base 0.5 "))
@@ -286,10 +284,10 @@ def test_middle_node_capacitance_against_ngspice(stack: tuple[fit.CornerFits, sp
     access, driver = drawn["RA_Q"], drawn["RD_Q"]
     vdd = corner.vdd
     lines = np.linspace(0.0, vdd, split.LINE_POINTS)
+    nodes = np.linspace(split.NODE_LOW, vdd, split.NODE_POINTS)
     index = int(np.argmin(np.abs(lines - 0.5)))
-    line = float(lines[index])
-    node = float(split.stack_node(models, ra, rd, line, vdd, 0.0, split.NODE_FLOOR))
-    assert 0.45 < node < line
+    point = int(np.argmin(np.abs(nodes - 0.49)))
+    line, node = float(lines[index]), float(nodes[point])
 
     def node_charge(voltage: float) -> float:
         return float(nmos.junction(access.as_ + driver.ad, access.ps + driver.pd, ra.w + rd.w, voltage)
@@ -297,9 +295,9 @@ def test_middle_node_capacitance_against_ngspice(stack: tuple[fit.CornerFits, sp
                      + nmos.charges(rd.w, rd.l, 0.0, voltage, 0.0)[0])
 
     # the same charge as the column's table holds for the driver off and RWL at VDD
-    assert node_charge(node) == pytest.approx(column.charges[1, 1, -1, index], rel=1e-6)
-    step = 1e-3
-    predicted = (node_charge(node + step) - node_charge(node - step)) / (2 * step)
+    table = column.nodes.access[-1, 1, -1, index]
+    assert node_charge(node) == pytest.approx(table[point], rel=1e-6)
+    predicted = (table[point + 1] - table[point - 1]) / (nodes[point + 1] - nodes[point - 1])
 
     deck = capacitance_deck("read stack middle node capacitance",
                             [f"VL RBL 0 dc {line:.6g}", f"VW RWL 0 dc {vdd:g}", "VQ Q 0 dc 0",
@@ -322,9 +320,11 @@ def test_line_side_capacitance_against_ngspice(stack: tuple[fit.CornerFits, spli
     lines = np.linspace(0.0, vdd, split.LINE_POINTS)
     index = int(np.argmin(np.abs(lines - 1.0)))
     assert lines[index] == pytest.approx(1.0)
-    table = column.charges[0, 0, 0]
+    nodes = np.linspace(split.NODE_LOW, vdd, split.NODE_POINTS)
+    point = int(np.argmin(np.abs(nodes - float(split.stack_node(models, ra, rd, 1.0, 0.0, vdd)))))
+    node = float(nodes[point])
+    table = column.nodes.access[-2, 0, 0, :, point]
     predicted = (table[index + 1] - table[index - 1]) / (lines[index + 1] - lines[index - 1])
-    node = float(split.stack_node(models, ra, rd, 1.0, 0.0, vdd))
 
     deck = capacitance_deck("read stack line side capacitance",
                             ["VL RBL 0 dc 1 ac 1", "VW RWL 0 dc 0", f"VN SQ 0 dc {node:.6g}"],

@@ -228,10 +228,6 @@ def test_moves_take_one_and_two_variables_inside_the_bounds() -> None:
 
 
 # LINE CAPACITANCE
-@pytest.mark.xfail(strict=True, reason=(
-    "least_capacitance starts its climb at the widest line times the pulse floor over that line's pulse, "
-    "as if the pulse were proportional to the line; the pulse has a fixed part of some 15 ps, so the start "
-    "(105 fF) lies above the least line (104 fF, a 331.8 ps pulse) and the climb never comes down"))
 def test_the_line_is_the_least_that_gives_the_pulse(tmp_path: Path) -> None:
     fits_by_corner = search.load_fits(ROOT / "data" / "fits")
     sizing = record.Record("ihp-sg13g2", search.bitcell(

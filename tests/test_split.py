@@ -173,10 +173,7 @@ def test_equal_stacks_give_equal_words(charged: bool) -> None:
 
 @pytest.mark.parametrize("charged", [
     False,
-    pytest.param(True, marks=pytest.mark.xfail(strict=True, reason=(
-        "read_lines takes a held node's charge at the fall from the table with RWL at VDD, whatever "
-        "the word line reached, so a word line that never rises ends the charged lines 7 to 8 mV "
-        "above VDD"))),
+    True,
 ])
 def test_word_line_that_never_rises_leaves_the_lines(charged: bool) -> None:
     # a fall one edge before RWL starts holds the word line at 0 throughout

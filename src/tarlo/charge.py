@@ -87,6 +87,8 @@ def read(log: str) -> dict[str, Array]:
         index = int(round((bias - VOLTAGES[0]) / VOLTAGES[2]))
         if not 0 <= index < points.size or abs(points[index] - bias) > 1e-6 or not math.isfinite(value):
             raise ChargeError(f"line {line!r} lies off the sweep")
+        if index in found[parts[0]]:
+            raise ChargeError(f"{parts[0]}: bias point {bias:g} V is printed twice")
         found[parts[0]][index] = value
     values = {}
     for name, table in found.items():

@@ -449,20 +449,35 @@ def least_capacitance(columns: Mapping[str, split.ReadColumn], goal: Targets) ->
     if shortest < goal.pulse:
         return high, widest
     steps = math.ceil(round(high * goal.pulse / shortest / CAPACITANCE_STEP, 6))
-    capacitance = max(low, steps * CAPACITANCE_STEP)
-    timing = widest
-    while capacitance < high:
-        modes = split.majority_common_mode(columns, timing.multiple, capacitance, goal.imbalance)
+
+    def timed(capacitance: float) -> split.Timing:
+        modes = split.majority_common_mode(columns, widest.multiple, capacitance, goal.imbalance)
         if min(modes.values()) < floor:
-            timing = split.choose_timing(columns, capacitance, goal.imbalance, floor=floor)
-        else:
-            pulses = split.nominal_pulses(columns, timing.multiple * capacitance)
-            timing = split.Timing(timing.multiple, timing.limiting, pulses,
-                                  float(split.sense_time(np.array(list(pulses.values()))[:, None])[0]))
-        if min(timing.pulses.values()) >= goal.pulse:
-            return capacitance, timing
+            return split.choose_timing(columns, capacitance, goal.imbalance, floor=floor)
+        pulses = split.nominal_pulses(columns, widest.multiple * capacitance)
+        return split.Timing(widest.multiple, widest.limiting, pulses,
+                            float(split.sense_time(np.array(list(pulses.values()))[:, None])[0]))
+
+    def holds(timing: split.Timing) -> bool:
+        return min(timing.pulses.values()) >= goal.pulse
+
+    capacitance = max(low, steps * CAPACITANCE_STEP)
+    while True:
+        timing = timed(capacitance)
+        if holds(timing):
+            break
+        if capacitance >= high:
+            return high, widest
         capacitance = min(high, capacitance + CAPACITANCE_STEP)
-    return high, widest
+
+    # The pulse has a part that does not grow with the line, so the scaled start can lie
+    # above the least line; step down while the smaller line still holds.
+    while capacitance - CAPACITANCE_STEP >= low - 1e-21:
+        smaller = timed(capacitance - CAPACITANCE_STEP)
+        if not holds(smaller):
+            break
+        capacitance, timing = capacitance - CAPACITANCE_STEP, smaller
+    return capacitance, timing
 
 
 def read_figures(cell: Bitcell, fits_by_corner: Mapping[str, fit.CornerFits], goal: Targets,

@@ -34,6 +34,9 @@ DISCHARGE_POINTS = 257
 NODE_LOW = -0.1  # V, a middle node dips under ground as the word line falls
 NODE_POINTS = 30
 NODE_STEPS = 2  # Newton steps on the middle nodes
+# The nodes' currents are taken a little past the middle of each step, which damps a node
+# that settles within a step instead of leaving it ringing about its operating point.
+NODE_WEIGHT = 0.6
 LINE_STEPS = 2  # on the lines
 DELTA = 1e-3  # V, for slopes
 
@@ -458,7 +461,7 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
         later_node = node
         middle_lines = (lines + later_lines) / 2
         for _ in range(NODE_STEPS):
-            middle_node = (node + later_node) / 2
+            middle_node = node + NODE_WEIGHT * (later_node - node)
             value, _, slope = _lookup_nodes(nodes.access, vdd, table, middle_gate, middle_lines[groups.line],
                                             middle_node)
             sink, sink_slope = _lookup_driver(nodes.driver, vdd, table, middle_node)
@@ -468,10 +471,10 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
                                                     later_node)
             excess = stacks * ending[terms + 1] - node_0 - dt * (flow - weighted(sink, driver_weights))
             change = (stacks * ending_slope[terms + 1]
-                      - dt * (flow_slope - weighted(sink_slope, driver_weights)) / 2)
+                      - dt * (flow_slope - weighted(sink_slope, driver_weights)) * NODE_WEIGHT)
             later_node = np.clip(later_node - excess / np.maximum(change, 1e-21), NODE_LOW, vdd)
         value, _, _ = _lookup_nodes(nodes.access, vdd, table, middle_gate, middle_lines[groups.line],
-                                    (node + later_node) / 2)
+                                    node + NODE_WEIGHT * (later_node - node))
         target = line_0 - dt * total(weighted(value[:terms], access_weights))
         for _ in range(LINE_STEPS):
             ending, line_slope, _ = _lookup_nodes(nodes.access, vdd, table, end_gate, later_lines[groups.line],
