@@ -274,10 +274,11 @@ def capacitance_deck(title: str, sources: list[str], instances: list[str], drive
 
 def test_middle_node_capacitance_against_ngspice(stack: tuple[fit.CornerFits, split.ReadColumn],
                                                  tmp_path: Path) -> None:
-    # RWL at VDD, RD_Q off and RBL at 0.5 V, with the node where the access device leaves
-    # it within a pulse. The line is held while the node moves.
+    # RWL at VDD, RD_Q off, RBL at 0.5 V and the node at 0.49 V, about where a pulse leaves
+    # it. The line is held while the node moves.
     (corner, models, _), column = stack
     nmos = models["nmos"]
+    assert isinstance(nmos, fit.ChargeModel)
     cell = load(ROOT / "records" / "column.toml").bitcell
     ra, rd = cell.RA_Q, cell.RD_Q
     drawn = junctions(cell)
