@@ -8,7 +8,7 @@ from tarlo.layout.junctions import Junctions, junctions
 from tarlo.layout.shapes import GATPOLY, Box, Drawing
 from tarlo.record import Bitcell
 
-RECORD = Path(__file__).parent.parent / "records" / "column.toml"
+RECORD = Path(__file__).parent.parent / "records" / "searched.toml"
 
 
 @pytest.fixture(scope="module")

@@ -31,7 +31,7 @@ READ = PAIRS[3:]
 # cover the differences that tarlo check finds between the predictions and ngspice.
 HOLD_GUARD = 10.0  # mV
 WRITE_GUARD = 10.0  # mV
-SPLIT_GUARD = 1.0  # mV
+SPLIT_GUARD = 2.0  # mV
 COMMON_MODE_GUARD = 10.0  # mV
 PULSE_FLOOR = 300e-12  # s, shortest read pulse of the plan
 PULSE_GUARD = 30e-12  # s
