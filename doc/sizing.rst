@@ -20,9 +20,12 @@ The read bitline capacitance is not a variable of the evolution, because the til
 on it. Each read path takes the least line in whole femtofarads between 60 and 120 fF whose nominal read
 pulse reaches the pulse floor at every corner. The replica multiple k is chosen at 120 fF by the 9/7
 common mode, and the pulses are then scaled down to the floor and taken again at the smaller line with
-the same k (a new k is chosen there if the common mode would fall under its floor). The line is the
-whole capacitance of each read bitline, with its load, the precharge and sense amplifier inputs and the
-drain capacitance of the 16 cells on it.
+the same k (a new k is chosen there if the common mode would fall under its floor). The pulse has a
+part that does not grow with the line, so the scaled line can lie above the least one, and the search
+steps down from it while the smaller line still reaches the floor. The line is the capacitor on each
+read bitline, for its load, the precharge and sense amplifier inputs and the wiring; the junction, overlap
+and channel charge of the 16 cells' read stacks come on top of it in the split model (Device models and
+margin predictions, Read stack charge).
 
 Rows and guard bands
 --------------------
@@ -36,10 +39,12 @@ hold_snm, hold_snm_mc             nominal at every        210 mV       10 mV ove
 write_trip, write_trip_corners    nominal at every        210 mV       10 mV; the write floor at sf_cold
                                   corner, mean less 3                  was predicted 4.3 mV under ngspice
                                   sigma at sf_cold
-rbl_split, rbl_split_mc           nominal at every        65 mV        5 mV over the 60 mV limit; the
-                                  corner, mean less 3                  predicted mean at sf_cold reads
-                                  sigma at tt and                      5 mV over the 16-stack ngspice deck
-                                  sf_cold                              (Comparison below)
+rbl_split, rbl_split_mc           nominal at every        62 mV        2 mV over the 60 mV limit; each
+                                  corner, mean less 3                  word's predicted mean lies within
+                                  sigma of each word at                0.3 mV of 200 seeds of the
+                                  tt and sf_cold                       16-stack deck, and its floor at
+                                                                       most 1.2 mV over the deck's
+                                                                       (Split against the deck)
 rbl_common_mode                   9/7 words at SE,        210 mV       10 mV, on the replica multiple
                                   nominal, every corner
 read pulse (plan)                 nominal, every corner   330 ps       30 ps over the 0.3 ns floor; the

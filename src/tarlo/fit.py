@@ -208,6 +208,15 @@ def _weights(axis: list[float], value: float) -> list[tuple[float, float]]:
     return weights
 
 
+def _terminals(vg: ArrayLike, vd: ArrayLike, vs: ArrayLike) -> tuple[NDArray[np.bool_], Array, Array, Array]:
+    """Whether drain and source swap, the lower of the two, vds and vgs taken from it."""
+    gate, drain, source = np.broadcast_arrays(np.asarray(vg, dtype=np.float64), np.asarray(vd, dtype=np.float64),
+                                              np.asarray(vs, dtype=np.float64))
+    reverse = drain < source
+    low = np.where(reverse, drain, source)
+    return reverse, low, np.where(reverse, source, drain) - low, gate - low
+
+
 @dataclass(frozen=True)
 class Sized:
     """One device size, blended from the grid fits around it."""
@@ -217,13 +226,8 @@ class Sized:
 
     def current(self, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike,
                 dvt: ArrayLike = 0.0, dbeta: ArrayLike = 0.0) -> Array:
-        gate, drain, source = np.broadcast_arrays(np.asarray(vg, dtype=np.float64),
-                                                  np.asarray(vd, dtype=np.float64),
-                                                  np.asarray(vs, dtype=np.float64))
-        reverse = drain < source
-        low = np.where(reverse, drain, source)
-        vds = np.where(reverse, source, drain) - low
-        vgs = gate - low - np.asarray(dvt, dtype=np.float64)
+        reverse, low, vds, vgs = _terminals(vg, vd, vs)
+        vgs = vgs - np.asarray(dvt, dtype=np.float64)
         log_current = correction(self.correction, vgs, vds, low)
         for parameters, weight in self.cores:
             value = core(parameters, vgs, vds, low, self.thermal)
@@ -235,15 +239,9 @@ class Sized:
     def channel(self, vg: ArrayLike, vd: ArrayLike, vs: ArrayLike) -> tuple[Array, Array]:
         """Drain and source shares of the inversion charge over the oxide capacitance, in V,
         from the EKV charges of the blended cores."""
-        gate, drain, source = np.broadcast_arrays(np.asarray(vg, dtype=np.float64),
-                                                  np.asarray(vd, dtype=np.float64),
-                                                  np.asarray(vs, dtype=np.float64))
-        reverse = drain < source
-        low = np.where(reverse, drain, source)
-        vds = np.where(reverse, source, drain) - low
-        vgs = gate - low
-        far = np.zeros(gate.shape)
-        near = np.zeros(gate.shape)
+        reverse, low, vds, vgs = _terminals(vg, vd, vs)
+        far = np.zeros(vgs.shape)
+        near = np.zeros(vgs.shape)
         for parameters, weight in self.cores:
             vt0, body, dibl, log_n1 = parameters[:4]
             slope = 1 + np.exp(log_n1)
