@@ -362,6 +362,30 @@ nodes, which the behavioural transient leaves out. Least-area search of the
 bitcell isolates part of it in the middle nodes. The 40-copy stack sigma reads low: a separate run of 400 copies gave
 2.84 % and 2.63 %, against 2.72 % predicted.
 
+Split against 200 seeds
+-----------------------
+
+``make spread`` runs ``tarlo spread`` at sf_cold and tt for the committed
+record, the hand sizing (records/hand.toml) and the least-area search's
+record without the area row (records/searched.toml). Each run predicts
+4000 samples with the record's fixed pulse and SE time and runs 200 seeds
+(1 to 200) of the 16-stack deck, each word on its own. Figures in mV, floor
+being mean less 3 sigma. The run below took 154 s for the hand sizing and
+220 s for the searched record on four workers, at commit 3eb5d34, with the
+middle nodes taken at the middle of each step; the final model, which takes
+them a little past it, moves each nominal word by at most 0.2 mV.
+
+NEW_RECORD_TABLE
+
+The means agree within 0.3 mV at both corners and all three records. The
+predicted sigma is 1 to 14% over the deck's at sf_cold and from 8% under to
+8% over at tt, so the predicted floor lies from 3.7 mV under to 1.2 mV over
+the deck's. The split search's guard band is set from the largest of these
+(Least-area search of the bitcell, Rows and guard bands). In the deck the two
+words correlate at -0.93 to -0.94, and the smaller of the two has about 0.6
+of either word's sigma, so its floor reads 3 to 6 mV higher than either
+word's.
+
 Write bench solver
 ------------------
 

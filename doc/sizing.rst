@@ -121,68 +121,23 @@ the same fits predicts only what it has not seen. None of the figures depends on
 The searched record
 -------------------
 
-The record and the trade table below were searched before the met rows were held and with a split floor
-taken from the smaller word of each sample, which reads high.
+SEARCHED_RECORD_TEXT
 
-``make size`` from the hand sizing (records/hand.toml) made 1435 predictions (1 of the storage loop,
-1434 of the read path) for 1465 candidates in 2986 s on two workers, while another search used six of
-the machine's eight cores. No sizing holds the split at 65 mV, so the record is the sizing of least
-shortfall. Its storage loop stays the hand sizing, because a storage loop that holds its rows beside a
-read path that misses one is not evolved, and no smaller storage loop would shrink the tile.
+The record of the search before the area row was held, RD 0.48/1.00 and RA 1.00/0.13 um on 120 fF with a
+62.4456 um2 tile, is kept as records/searched.toml. With the charge model and the floor of each word it
+predicts 67.8 and 62.2 mV at tt and sf_cold against 66.9 and 63.3 mV from 200 deck seeds (Device models
+and margin predictions, Split against 200 seeds).
 
-=====================  ===============  ===============
-device pair            hand sizing      searched
-=====================  ===============  ===============
-PU (W/L, um)           0.30/0.20        0.30/0.20
-PD                     0.30/0.13        0.30/0.13
-AX                     0.35/0.13        0.35/0.13
-RD                     0.50/0.20        0.48/1.00
-RA                     0.50/0.20        1.00/0.13
-read bitline           100 fF (design)  120 fF
-replica multiple k     0.22088          0.21999
-SE after RWL           372.9 ps         717 ps
-tile area              31.6416 um2      62.4456 um2
-area a cell            7.91 um2         15.61 um2
-=====================  ===============  ===============
+Split against the deck
+----------------------
 
-The long, narrow driver sets the current and so the pulse (331 ps at sf_cold on 120 fF), and the wide,
-short access device keeps the stack out of its knee as the line falls, which holds up the split. The
-predicted split floor at tt is 64.34 mV against the 65 mV target (60 mV and the guard band), and
-67.25 mV at sf_cold. Every other row holds. With the floor taken from each word, the same 2000 samples
-give 61.44 mV at tt and 63.15 mV at sf_cold for this record, the 8/7 word being the lower at both.
-
-Predictions against signoff
----------------------------
-
-Signoff measures the hold and write rows and the area on the extracted tile of the searched record
-(``signoff run signoff/column.toml`` on this record, the run that CI repeats). The predictions are from
-``tarlo predict`` with 2000 samples. The worst of 160 signoff values (40 samples, four cells) lies
-between 2 and 3 sigma under the mean, so it is set beside the predicted floor rather than compared with
-it.
-
-=============================  ==================  ==================
-figure                         predicted           signoff
-=============================  ==================  ==================
-hold fs_hot, nominal           404.7 mV            405.0 mV
-hold fs_hot, 40 samples        floor 374.3 mV      worst 376.3 mV
-write sf_cold, nominal         314.0 mV            315.2 mV
-write sf_cold, 40 samples      floor 254.7 mV      worst 271.2 mV
-tile area                      62.4456 um2         62.4456 um2
-=============================  ==================  ==================
-
-``tarlo check`` on the searched record compares the split at sf_cold with the 16-stack deck of Device
-models and margin predictions, at the record's 120 fF, pulse and SE time, with ideal lines and 40
-samples. The predicted mean is 82.31 mV against 73.92 mV simulated, and the sigma 4.51 against
-4.79 mV, both inside the factors that the check allows. The bias of the mean is 8.4 mV, against 4.9 mV
-for the hand sizing, and it exceeds the 5 mV guard band. The simulated floor is 59.6 mV, just under
-the 60 mV row.
-
-The model leaves out the charge that the stacks' internal nodes and the cells' drain junctions take
-from the lines. In the nominal deck of the hand sizing at sf_cold, cutting the junction of the internal
-node to nothing raised the split from 80.9 to 84.1 mV, and the drain junctions of the 16 cells add
-7.3 fF to each line. Both grow with the width of RA, which the search drives to its bound, so the search
-leans on exactly the part that the model lacks. Until the model carries these charges, the split of a
-searched record is to be read with the comparison above and not with its guard band.
+Before the read stacks' charge was modelled, ``tarlo check`` put the searched record's split mean at
+sf_cold at 82.31 mV against 73.92 mV from the 16-stack deck, and the hand sizing's 4.9 mV high. The model
+now carries the junctions, overlaps and channel charge of both devices of every stack, with the middle
+node a state of the transient, and the deck gives each device its drawn diffusion (Device models and
+margin predictions, Read stack charge). Each nominal word agrees within 0.3 mV at tt and sf_cold for the
+hand sizing, the searched record and the new record, and each word's mean over 200 seeds within 0.3 mV.
+The predicted floor lies from 3.7 mV under to 1.2 mV over the deck's, so the split's guard band is 2 mV.
 
 Read bitline balance of the searched record
 -------------------------------------------
@@ -206,9 +161,13 @@ The trade between the split and the area
 ----------------------------------------
 
 ``make trade`` runs one search for each split floor, highest first, each from the sizing of the one
-before, in one process that shares its predictions (6938 predictions, 6 workers). The table holds the
-floors at tt and sf_cold of the search's result. Two searches from the hand sizing are added where
-they found less area than the chained one.
+before, in one process that shares its predictions. It holds the met storage rows but not the area
+rows, which are its axis, and its records are never adopted. The table below is from the run at commit
+429663c (6938 predictions, 6 workers), before the read stacks' charge was modelled and with the floor of
+the smaller word of each sample, so its split floors read high, by some 3 mV against the words' own
+floors and by 5 to 8 mV against the deck for long drivers. It has not been run again on the corrected
+model (Not run). Two searches from the hand sizing are added where they found less area than the
+chained one.
 
 ==========  =====  ==========  ==========  ==========  ===========  =======  ===========  ===========
 floor (mV)  held   tile (um2)  cell (um2)  tt (mV)     sf_cold      line     RD W/L       RA W/L
@@ -241,17 +200,15 @@ single run of it can stop in a local minimum of a tile area that moves in steps.
 Area
 ----
 
-The searched tile is 62.4456 um2 against the 32.0 um2 row, which stays in signoff/pending with this
-figure. Read band floorplans for long read devices works three other floorplans of the read band rule
-by rule for these read devices. The best, with the read devices turned so that RD's length runs up
-the cell, gives 45.30 um2, still over the row, and none was drawn. With the P and N bands as drawn the
-cell is at least 2.56 um wide, so the row allows 3.125 um of height, and a turned 1.0 um driver alone
-needs 3.18 um.
+AREA_TEXT
 
 Not run
 -------
 
-* The search at targets other than those in the table, and a second seed of any search.
+* ``make trade`` on the corrected model: one search on it took SEARCH_TIME on six workers with the area
+  row held, and the trade's eight searches without it predict far more read paths, so the table above is
+  the old model's.
+* The search at targets other than those above, and a second seed of any search.
 * Any of the three worked floorplans through DRC, LVS or extraction.
-* The read bench, which does not exist yet; the split of the searched record is a prediction and one
-  schematic-level deck on ideal lines.
+* The read bench, which does not exist yet; the split of the record is a prediction and the 16-stack
+  deck on ideal lines.

@@ -60,7 +60,7 @@ class Bitcell:
 
 @dataclass(frozen=True)
 class Read:
-    bitline_ff: float  # each read bitline, with its load and the cells on it
+    bitline_ff: float  # capacitor of each read bitline, besides the charge of its read stacks
     replica_multiple: float  # replica line over bitline capacitance
     sense_ps: float  # SE after RWL rises, at every corner
 

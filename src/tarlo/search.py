@@ -35,7 +35,7 @@ SPLIT_GUARD = 2.0  # mV
 COMMON_MODE_GUARD = 10.0  # mV
 PULSE_FLOOR = 300e-12  # s, shortest read pulse of the plan
 PULSE_GUARD = 30e-12  # s
-CAPACITANCE = (60e-15, 120e-15)  # F, read bitline with its load and the cells on it
+CAPACITANCE = (60e-15, 120e-15)  # F, read bitline capacitor, besides the charge of its read stacks
 CAPACITANCE_STEP = 1e-15  # F
 IMBALANCE = 0.005  # RBL against RBLB, the balance row's limit
 
@@ -846,7 +846,7 @@ def record_text(record: Record, source: str, lines: Sequence[str], met: MetRows)
         text.append(f"{device.name} = {{ w = {device.w:.3f}, l = {device.l:.3f} }}")
     if record.read is not None:
         text += ["", "[read]",
-                 f"bitline_ff = {record.read.bitline_ff:g}  # each read bitline, with its load and the cells on it",
+                 f"bitline_ff = {record.read.bitline_ff:g}  # capacitor of each read bitline, besides its read stacks",
                  f"replica_multiple = {record.read.replica_multiple:g}  # replica line over bitline",
                  f"sense_ps = {record.read.sense_ps:g}  # SE after RWL"]
     return "\n".join(text) + "\n"
