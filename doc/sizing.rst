@@ -121,7 +121,35 @@ the same fits predicts only what it has not seen. None of the figures depends on
 The searched record
 -------------------
 
-SEARCHED_RECORD_TEXT
+``make size`` from the hand sizing (records/hand.toml), at commit e6010de, made 392 predictions (1 of
+the storage loop, 391 of the read path) for 2370 candidates in 1885 s on six workers, with every met row
+held, so only tiles of 32.0 um2 or less were predicted. No sizing of them holds the split at its 62 mV
+target, and the record is the sizing of least shortfall. A read path that misses the 330 ps pulse floor
+fails the first stage and ranks behind every one that reaches it, so the search trades split for pulse:
+the hand sizing's read stacks give a higher floor (53.9 mV at sf_cold on 100 fF) but a pulse of 183 ps,
+and the record takes stacks of less current on 120 fF instead.
+
+=====================  ===============  ===============
+device pair            hand sizing      record
+=====================  ===============  ===============
+PU (W/L, um)           0.30/0.20        0.30/0.20
+PD                     0.30/0.13        0.30/0.13
+AX                     0.35/0.13        0.35/0.13
+RD                     0.50/0.20        0.325/0.19
+RA                     0.50/0.20        0.325/0.31
+read bitline           100 fF (design)  120 fF
+replica multiple k     0.22717          0.22514
+SE after RWL           379.7 ps         618 ps
+shortest pulse         183.4 ps         330.9 ps
+tile area              31.6416 um2      31.9808 um2
+area a cell            7.91 um2         7.995 um2
+=====================  ===============  ===============
+
+The storage loop stays the hand sizing, because a storage loop that holds its rows beside a read path
+that misses one is not evolved. With RBL and RBLB 0.5% apart the search predicts split floors of
+55.49 mV at tt and 52.47 mV at sf_cold, under the 62 mV target. Without the imbalance ``tarlo predict``
+gives 57.95 and 54.83 mV (2000 samples, seed 1), and the nominal split is 79.5 to 89.0 mV at the four
+corners.
 
 The record of the search before the area row was held, RD 0.48/1.00 and RA 1.00/0.13 um on 120 fF with a
 62.4456 um2 tile, is kept as records/searched.toml. With the charge model and the floor of each word it
@@ -200,12 +228,16 @@ single run of it can stop in a local minimum of a tile area that moves in steps.
 Area
 ----
 
-AREA_TEXT
+The record's tile is 31.9808 um2, inside the 32.0 um2 row and its goal of 8.0 um2 a cell, both met in
+signoff and held by the search. The earlier searched tile, 62.4456 um2, holds the split floor of each
+word only at tt (Split against 200 seeds), so the split row and the area row do not hold together in the
+drawn floorplan. Read band floorplans for long read devices works three other floorplans of the read
+band rule by rule, and the turned read stacks come next.
 
 Not run
 -------
 
-* ``make trade`` on the corrected model: one search on it took SEARCH_TIME on six workers with the area
+* ``make trade`` on the corrected model: one search on it took 1885 s on six workers with the area
   row held, and the trade's eight searches without it predict far more read paths, so the table above is
   the old model's.
 * The search at targets other than those above, and a second seed of any search.

@@ -261,7 +261,7 @@ FREQUENCY = 1e6  # Hz
 @pytest.fixture(scope="module")
 def stack() -> tuple[fit.CornerFits, split.ReadColumn]:
     fits = fit.load_corners(ROOT / "data" / "fits", ["tt"])["tt"]
-    return fits, split.read_column(load(ROOT / "records" / "column.toml"), fits, slopes=False)
+    return fits, split.read_column(load(ROOT / "records" / "searched.toml"), fits, slopes=False)
 
 
 def capacitance_deck(title: str, sources: list[str], instances: list[str], driven: str) -> str:
@@ -279,7 +279,7 @@ def test_middle_node_capacitance_against_ngspice(stack: tuple[fit.CornerFits, sp
     (corner, models, _), column = stack
     nmos = models["nmos"]
     assert isinstance(nmos, fit.ChargeModel)
-    cell = load(ROOT / "records" / "column.toml").bitcell
+    cell = load(ROOT / "records" / "searched.toml").bitcell
     ra, rd = cell.RA_Q, cell.RD_Q
     drawn = junctions(cell)
     access, driver = drawn["RA_Q"], drawn["RD_Q"]
@@ -314,7 +314,7 @@ def test_line_side_capacitance_against_ngspice(stack: tuple[fit.CornerFits, spli
                                                tmp_path: Path) -> None:
     # RWL low, RD_Q on and RBL at 1.0 V, from the table's slope along the line
     (corner, models, _), column = stack
-    cell = load(ROOT / "records" / "column.toml").bitcell
+    cell = load(ROOT / "records" / "searched.toml").bitcell
     ra, rd = cell.RA_Q, cell.RD_Q
     drawn = junctions(cell)
     vdd = corner.vdd

@@ -88,9 +88,11 @@ def column() -> split.ReadColumn:
     return split.read_column(RECORD, synthetic())
 
 
-def weaker(device: str, width: float = 0.45) -> Record:
+def weaker(device: str) -> Record:
+    # a tenth narrower, on the 5 nm grid
     cell = RECORD.bitcell
-    changed = dataclasses.replace(getattr(cell, device), w=width)
+    original = getattr(cell, device)
+    changed = dataclasses.replace(original, w=round(round(0.9 * original.w / 0.005) * 0.005, 3))
     return Record(RECORD.kit, dataclasses.replace(cell, **{device: changed}))
 
 
