@@ -219,7 +219,7 @@ here).
        tie sits beside the P band.
      - signoff/column.toml lists bitcell_2x2 and the 16-row stack
        bitcell_16x1, and both pass DRC, LVS and extraction in every
-       sign-off run; the bitcell_area row measures 31.642 um2.
+       sign-off run; the bitcell_area row measures 31.981 um2 for the record (31.642 um2 for the hand sizing).
        ``make placement`` runs DRC and LVS of both for 31 other records
        (Hand sizing of the bitcell, Other records).
    * - 14
