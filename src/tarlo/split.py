@@ -38,7 +38,6 @@ NODE_STEPS = 2  # Newton steps on the middle nodes
 # that settles within a step instead of leaving it ringing about its operating point.
 NODE_WEIGHT = 0.6
 LINE_STEPS = 2  # on the lines
-DELTA = 1e-3  # V, for slopes
 
 # MULTIPLE SEARCH
 MULTIPLE_WINDOW = (0.01, 1.0)  # first geometric scan, widened tenfold upward while every candidate passes
@@ -412,13 +411,14 @@ def _pulse(vdd: float, time_s: Array, fall: Array, edge: float) -> Array:
 def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, imbalance: float,
                fall: ArrayLike, sense: ArrayLike, mismatch: Array, edge: float = EDGE,
                step: float = STEP) -> Array:
-    """RBL and RBLB at SE, [word, line, sample], by the explicit midpoint rule.
+    """RBL and RBLB at SE, [word, line, sample].
 
     The word line of the selected rows rises over one edge from 0 and starts to fall at
     `fall`. Each sample steps from kink to kink of its own word line and on to its own SE
-    time, in equal steps of at most `step` (a fifth of it on the edges), so the steps of
-    one sample do not depend on the others. Mismatch is [sample, row, side, term] in V
-    and fractions.
+    time, in equal steps of at most `step` (a fifth of it on the edges and four times it
+    after the pulse), so the steps of one sample do not depend on the others. Each step
+    moves the middle nodes implicitly and then the lines' charge, each line held with
+    its stacks' line sides. Mismatch is [sample, row, side, term] in V and fractions.
     """
     samples = mismatch.shape[0]
     fall_s = np.broadcast_to(np.asarray(fall, dtype=np.float64), (samples,))
