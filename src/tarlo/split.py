@@ -448,13 +448,13 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
 
     def advance(lines: Array, node: Array, gates: tuple[Array, Array, Array], dt: Array) -> tuple[Array, Array]:
         """Lines and nodes at the end of a step: each node's charge moves by what its two devices
-        carry at the middle of the step, then each line's by what its access devices carry."""
+        carry a little past the middle of the step, then each line's by what its access devices
+        carry there."""
         start_gate, middle_gate, end_gate = gates
         value, _, _ = _lookup_nodes(nodes.access, vdd, table, start_gate, lines[groups.line], node)
         flow = weighted(value[:terms], access_weights)
         line_0 = farads * lines + total(stacks * value[terms])
         node_0 = stacks * value[terms + 1]
-        sink, _ = _lookup_driver(nodes.driver, vdd, table, node)
 
         # first guess from the currents at the start of the step
         later_lines = lines - dt * total(flow) / farads
