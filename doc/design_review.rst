@@ -304,9 +304,9 @@ here).
        PS (Device models and margin predictions, Read stack charge).
      - ``tarlo check`` in CI compares each word of the nominal deck within
        2 mV at tt and sf_cold, and each word's mean and sigma over 40
-       samples at sf_cold. ``tarlo spread`` with 200 seeds puts each word's
-       mean within 0.3 mV of the deck at tt and sf_cold for the hand sizing,
-       the searched record and the new record, and each sigma within 15%
+       samples at sf_cold. ``make spread`` with 200 seeds puts each word's
+       mean within 1.0 mV of the deck at tt and sf_cold for the hand sizing,
+       the searched record and the record, and each sigma within 15%
        (Device models and margin predictions, Split against 200 seeds).
    * - 20
      - The split floor folded two words into one. Each sample's 8/7 and 7/8

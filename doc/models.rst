@@ -369,18 +369,34 @@ Split against 200 seeds
 record, the hand sizing (records/hand.toml) and the least-area search's
 record without the area row (records/searched.toml). Each run predicts
 4000 samples with the record's fixed pulse and SE time and runs 200 seeds
-(1 to 200) of the 16-stack deck, each word on its own. Figures in mV, floor
-being mean less 3 sigma. The run below took 154 s for the hand sizing and
-220 s for the searched record on four workers, at commit 3eb5d34, with the
-middle nodes taken at the middle of each step; the final model, which takes
-them a little past it, moves each nominal word by at most 0.2 mV.
+(1 to 200) of the 16-stack deck, each word on its own. The run below, at
+commit 944bae2 on two workers, took 304 s for the record, 211 s for the
+hand sizing and 327 s for the searched record. Figures in mV, floor being
+mean less 3 sigma.
 
-NEW_RECORD_TABLE
+=========  =======  ==========  ========  ========  ========  ========  ========  ========
+record     corner   word        mean      mean      sigma     sigma     floor     floor
+                                model     deck      model     deck      model     deck
+=========  =======  ==========  ========  ========  ========  ========  ========  ========
+record     sf_cold  8/7         89.18     89.45     11.14     10.15     55.77     59.00
+record     sf_cold  7/8         88.72     89.12     11.08     10.31     55.49     58.19
+record     tt       8/7         85.57     86.57     8.99      8.75      58.58     60.31
+record     tt       7/8         85.16     86.18     8.94      8.92      58.33     59.42
+hand       sf_cold  8/7         87.71     87.52     10.86     9.56      55.15     58.83
+hand       sf_cold  7/8         87.24     86.87     10.81     9.83      54.81     57.38
+hand       tt       8/7         87.74     87.72     9.16      8.52      60.26     62.16
+hand       tt       7/8         87.31     87.15     9.12      8.77      59.96     60.85
+searched   sf_cold  8/7         83.43     83.40     7.05      6.69      62.28     63.33
+searched   sf_cold  7/8         83.07     83.11     7.02      6.91      62.02     62.39
+searched   tt       8/7         84.71     84.57     5.62      5.89      67.85     66.92
+searched   tt       7/8         84.40     84.53     5.59      6.04      67.64     66.40
+=========  =======  ==========  ========  ========  ========  ========  ========  ========
 
-The means agree within 0.3 mV at both corners and all three records. The
-predicted sigma is 1 to 14% over the deck's at sf_cold and from 8% under to
-8% over at tt, so the predicted floor lies from 3.7 mV under to 1.2 mV over
-the deck's. The split search's guard band is set from the largest of these
+Each word's mean agrees within 0.4 mV at sf_cold for all three records and
+at tt for the hand sizing and the searched record, and reads 1.0 mV low at
+tt for the record. The predicted sigma is 2 to 14% over the deck's at
+sf_cold and from 8% under to 8% over at tt, every one within 15%, so the
+predicted floor lies from 3.7 mV under to 1.2 mV over the deck's. The split search's guard band is set from the largest of these
 (Least-area search of the bitcell, Rows and guard bands). In the deck the two
 words correlate at -0.93 to -0.94, and the smaller of the two has about 0.6
 of either word's sigma, so its floor reads 3 to 6 mV higher than either

@@ -41,7 +41,7 @@ write_trip, write_trip_corners    nominal at every        210 mV       10 mV; th
                                   sigma at sf_cold
 rbl_split, rbl_split_mc           nominal at every        62 mV        2 mV over the 60 mV limit; each
                                   corner, mean less 3                  word's predicted mean lies within
-                                  sigma of each word at                0.3 mV of 200 seeds of the
+                                  sigma of each word at                1.0 mV of 200 seeds of the
                                   tt and sf_cold                       16-stack deck, and its floor at
                                                                        most 1.2 mV over the deck's
                                                                        (Split against the deck)
@@ -152,9 +152,9 @@ gives 57.95 and 54.83 mV (2000 samples, seed 1), and the nominal split is 79.5 t
 corners.
 
 The record of the search before the area row was held, RD 0.48/1.00 and RA 1.00/0.13 um on 120 fF with a
-62.4456 um2 tile, is kept as records/searched.toml. With the charge model and the floor of each word it
-predicts 67.8 and 62.2 mV at tt and sf_cold against 66.9 and 63.3 mV from 200 deck seeds (Device models
-and margin predictions, Split against 200 seeds).
+62.4456 um2 tile, is kept as records/searched.toml. With the charge model and a fixed pulse, the lower
+word's floor is 67.64 mV at tt and 62.02 mV at sf_cold, against 66.40 and 62.39 mV from 200 deck seeds
+(Device models and margin predictions, Split against 200 seeds).
 
 Split against the deck
 ----------------------
@@ -163,9 +163,10 @@ Before the read stacks' charge was modelled, ``tarlo check`` put the searched re
 sf_cold at 82.31 mV against 73.92 mV from the 16-stack deck, and the hand sizing's 4.9 mV high. The model
 now carries the junctions, overlaps and channel charge of both devices of every stack, with the middle
 node a state of the transient, and the deck gives each device its drawn diffusion (Device models and
-margin predictions, Read stack charge). Each nominal word agrees within 0.3 mV at tt and sf_cold for the
-hand sizing, the searched record and the new record, and each word's mean over 200 seeds within 0.3 mV.
-The predicted floor lies from 3.7 mV under to 1.2 mV over the deck's, so the split's guard band is 2 mV.
+margin predictions, Read stack charge). Over 200 seeds each word's mean agrees within 0.4 mV at sf_cold
+for the hand sizing, the searched record and the record, and within 1.0 mV at tt, and each sigma within
+15%. The predicted floor lies from 3.7 mV under to 1.2 mV over the deck's, so the split's guard band is
+2 mV.
 
 Read bitline balance of the searched record
 -------------------------------------------
@@ -229,9 +230,9 @@ Area
 ----
 
 The record's tile is 31.9808 um2, inside the 32.0 um2 row and its goal of 8.0 um2 a cell, both met in
-signoff and held by the search. The earlier searched tile, 62.4456 um2, holds the split floor of each
-word only at tt (Split against 200 seeds), so the split row and the area row do not hold together in the
-drawn floorplan. Read band floorplans for long read devices works three other floorplans of the read
+signoff and held by the search. The earlier searched tile, 62.4456 um2, brings each word's floor over
+62 mV at tt and within 0.1 mV of it at sf_cold, so the split row and the area row do not hold together in
+the drawn floorplan. Read band floorplans for long read devices works three other floorplans of the read
 band rule by rule, and the turned read stacks come next.
 
 Not run

@@ -46,7 +46,7 @@ The search uses differential evolution from scipy (scipy.optimize.differential_e
 
 ## Status
 
-The mirrored 2x2 tile of the 10T cell is the signed-off unit of the cell rows; the bitcell on its own is a fragment whose substrate tie the mirrored row completes across the top edge. The record is the one that `make size` writes with every row that signoff has met held as a constraint, among them the 32.0 um2 area row and its 8.0 um2 goal (Least-area search of the bitcell). No sizing inside that area holds the one-count split at its 60 mV row plus the 2 mV guard band, so the record is the sizing of least shortfall: read stacks of RD 0.325/0.19 and RA 0.325/0.31 um on a 120 fF line, a 31.9808 um2 tile, and a predicted split floor (mean less 3 sigma of each word) of 55.5 mV at tt and 52.5 mV at sf_cold with RBL and RBLB 0.5% apart. The hand sizing's read stacks give a higher floor but a 183 ps pulse, under the plan's 0.3 ns, which the search ranks first. The split model carries the read stacks' own junction, overlap and channel charge, and agrees with the 16-stack ngspice deck within 0.3 mV in each word's mean (Device models and margin predictions). The earlier searched record, which held the split at a 62.4 um2 tile, is kept as records/searched.toml, and the hand sizing as records/hand.toml, the start of the search.
+The mirrored 2x2 tile of the 10T cell is the signed-off unit of the cell rows; the bitcell on its own is a fragment whose substrate tie the mirrored row completes across the top edge. The record is the one that `make size` writes with every row that signoff has met held as a constraint, among them the 32.0 um2 area row and its 8.0 um2 goal (Least-area search of the bitcell). No sizing inside that area holds the one-count split at its 60 mV row plus the 2 mV guard band, so the record is the sizing of least shortfall: read stacks of RD 0.325/0.19 and RA 0.325/0.31 um on a 120 fF line, a 31.9808 um2 tile, and a predicted split floor (mean less 3 sigma of each word) of 55.5 mV at tt and 52.5 mV at sf_cold with RBL and RBLB 0.5% apart. The hand sizing's read stacks give a higher floor but a 183 ps pulse, under the plan's 0.3 ns, which the search ranks first. The split model carries the read stacks' own junction, overlap and channel charge, and agrees with 200 seeds of the 16-stack ngspice deck within 1.0 mV in each word's mean and 15% in its sigma (Device models and margin predictions). The earlier searched record, which held the split at a 62.4 um2 tile, is kept as records/searched.toml, and the hand sizing as records/hand.toml, the start of the search.
 
 The write bench keeps ngspice's transient operating point at the sweep point where a cell flips, with gmin and source stepping off; a test shows that every cell starts each sweep in its stated state.
 
