@@ -386,8 +386,8 @@ def test_split_deck_holds_both_words() -> None:
             assert "pre_layout=0" in line.split(), line
     assert len([line for line in lines if line.startswith("X")]) == 4 * split.ROWS
     searched = load(ROOT / "records" / "searched.toml")
-    deck = split.split_deck(searched, corner, 100 * FEMTO, 180e-12, 380e-12, 1).splitlines()
-    access = next(line for line in deck if line.startswith("XRA_QB3 ")).split()
+    drawn = split.split_deck(searched, corner, 100 * FEMTO, 180e-12, 380e-12, 1).splitlines()
+    access = next(line for line in drawn if line.startswith("XRA_QB3 ")).split()
     assert access[1] == "RBLB" and {"ad=0.291p", "as=0.1318p", "pd=2.68u", "ps=1.3u"} <= set(access)
 
 
