@@ -242,7 +242,7 @@ def test_saved_charge_sweep_round_trips(tmp_path: Path) -> None:
     assert all(np.array_equal(found[name], values[name]) for name in charge.DEVICES)
     del values["oxide1"]
     np.savez(tmp_path / "short.npz", **values)  # type: ignore[arg-type]
-    with pytest.raises(devices.SweepError, match="no array 'oxide1"):
+    with pytest.raises(devices.SweepError, match="no array oxide1$"):
         devices.load_charges(tmp_path / "short.npz")
     with pytest.raises(devices.SweepError, match="missing"):
         devices.load_charges(tmp_path / "none.npz")
