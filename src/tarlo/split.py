@@ -780,6 +780,13 @@ def split_deck(record: Record, corner: ngspice.Corner, capacitance: float, pulse
     return "\n".join(lines) + "\n"
 
 
+def sample_decks(record: Record, corner: ngspice.Corner, capacitance: float, timing: "Timing", folder: Path,
+                 seeds: int) -> list[tuple[str, Path]]:
+    """Split decks of seeds 1 to `seeds` at the corner's pulse and the SE time, each in its own folder."""
+    return [(split_deck(record, corner, capacitance, timing.pulses[corner.name], timing.sense, seed),
+             folder / f"split_{corner.name}" / f"sample_{seed:03d}") for seed in range(1, seeds + 1)]
+
+
 def split_names() -> tuple[str, ...]:
     return tuple(f"{line}_{word.name}" for word in SPLIT_WORDS for line in ("rbl", "rblb"))
 
@@ -874,8 +881,7 @@ def check_split(record: Record, fits_folder: Path, run_folder: Path, workers: in
     # NGSPICE RUNS
     spice_start = time.monotonic()
     corner = fits_by_corner[SPLIT_CORNER][0]
-    jobs = [(split_deck(record, corner, capacitance, timing.pulses[SPLIT_CORNER], timing.sense, seed),
-             run_folder / f"split_{SPLIT_CORNER}" / f"sample_{seed:02d}") for seed in range(1, SPICE_SAMPLES + 1)]
+    jobs = sample_decks(record, corner, capacitance, timing, run_folder, SPICE_SAMPLES)
     jobs += [(split_deck(record, fits_by_corner[name][0], capacitance, timing.pulses[name], timing.sense, None),
               run_folder / f"split_{name}" / "nominal") for name in NOMINAL_CORNERS]
     jobs.append((stack_deck(record, fits_by_corner[STACK_CORNER][0], SPICE_SAMPLES, STACK_SEED),
@@ -990,7 +996,6 @@ def spread(record: Record, fits_folder: Path, run_folder: Path, corner_name: str
     predicted = split_columns({corner_name: columns[corner_name]}, capacitance, PREDICTION_SAMPLES,
                               PREDICTION_SEED, timing=timing, replica=False).corners[corner_name]
     corner = fits_by_corner[corner_name][0]
-    jobs = [(split_deck(record, corner, capacitance, timing.pulses[corner_name], timing.sense, seed),
-             run_folder / f"split_{corner_name}" / f"sample_{seed:03d}") for seed in range(1, seeds + 1)]
+    jobs = sample_decks(record, corner, capacitance, timing, run_folder, seeds)
     simulated = np.array([split_sample(log) for log in ngspice.run_all(jobs, workers)])
     return Spread(corner_name, seeds, predicted, simulated)
