@@ -8,7 +8,8 @@ from tarlo.layout.junctions import Junctions, junctions
 from tarlo.layout.shapes import GATPOLY, Box, Drawing
 from tarlo.record import Bitcell
 
-RECORD = Path(__file__).parent.parent / "records" / "searched.toml"
+RECORDS = Path(__file__).parent.parent / "records"
+RECORD = RECORDS / "searched.toml"
 
 
 @pytest.fixture(scope="module")
@@ -22,10 +23,25 @@ def drawn(cell: Bitcell) -> dict[str, Junctions]:
 
 
 # READ STACK
-def test_read_stack_junctions_of_the_searched_record(drawn: dict[str, Junctions]) -> None:
+# The figures are Magic's AD, PD, AS and PS of the same devices in the extracted tile
+def test_read_stack_junctions_of_the_searched_record_laid_across(cell: Bitcell) -> None:
+    drawn = junctions(cell, kind="across")
     access, driver = drawn["RA_Q"], drawn["RD_Q"]
     assert [access.ad, access.pd, access.as_, access.ps] == pytest.approx([0.291, 2.68, 0.1318, 1.3], abs=1e-9)
     assert [driver.ad, driver.pd] == pytest.approx([0.1318, 1.3], abs=1e-9)
+
+
+def test_read_stack_junctions_of_the_searched_record_turned(drawn: dict[str, Junctions]) -> None:
+    access, driver = drawn["RA_Q"], drawn["RD_Q"]
+    assert [access.ad, access.pd, access.as_, access.ps] == pytest.approx([0.19, 1.38, 0.133, 1.305], abs=1e-9)
+    assert [driver.ad, driver.pd, driver.as_, driver.ps] == pytest.approx([0.133, 1.305, 0.1506, 1.64], abs=1e-9)
+
+
+def test_read_bitline_diffusion_is_cut_at_the_top_edge() -> None:
+    # the committed record's RA is 0.325 um wide and its contact region 0.19 um tall in each row; the
+    # cut across the top edge is inside the merged island and adds no perimeter
+    access = junctions(record.load(RECORDS / "column.toml").bitcell, kind="turned")["RA_Q"]
+    assert [access.ad, access.pd] == pytest.approx([0.06175, 0.705], abs=1e-9)
 
 
 def test_middle_node_is_shared_between_its_two_gates(drawn: dict[str, Junctions]) -> None:
@@ -45,12 +61,12 @@ def test_both_sides_mirror_each_other(cell: Bitcell, drawn: dict[str, Junctions]
 def test_device_without_a_drain_island_fails(cell: Bitcell, monkeypatch: pytest.MonkeyPatch) -> None:
     original = bitcell.draw
 
-    def covered(sized: Bitcell, table: rules.Rules) -> tuple[Drawing, bitcell.Floorplan, bitcell.Painter]:
-        # poly over everything right of RA_Q's gate leaves it no RBL diffusion
-        drawing, plan, painter = original(sized, table)
-        _, x1 = plan.gates["RA_Q"]
-        y0, y1 = plan.gate_y("RA_Q")
-        drawing.add(GATPOLY, Box(x1, y0 - 200, plan.width, y1 + 200))
+    def covered(sized: Bitcell, table: rules.Rules,
+                kind: str | None = None) -> tuple[Drawing, bitcell.Floorplan, bitcell.Painter]:
+        # poly over everything above RA_Q's gate leaves it no RBL diffusion
+        drawing, plan, painter = original(sized, table, kind)
+        gate = plan.gate_box("RA_Q")
+        drawing.add(GATPOLY, Box(gate.x0 - 200, gate.y1, gate.x1 + 200, plan.height))
         return drawing, plan, painter
 
     assert junctions(cell)["RA_Q"].ad > 0

@@ -388,7 +388,8 @@ def test_split_deck_holds_both_words() -> None:
     searched = load(ROOT / "records" / "searched.toml")
     drawn = split.split_deck(searched, corner, 100 * FEMTO, 180e-12, 380e-12, 1).splitlines()
     access = next(line for line in drawn if line.startswith("XRA_QB3 ")).split()
-    assert access[1] == "RBLB" and {"ad=0.291p", "as=0.1318p", "pd=2.68u", "ps=1.3u"} <= set(access)
+    # the searched record is drawn turned, with the read bitline's diffusion shared across the top edge
+    assert access[1] == "RBLB" and {"ad=0.19p", "as=0.133p", "pd=1.38u", "ps=1.305u"} <= set(access)
 
 
 # REAL FITS

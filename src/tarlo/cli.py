@@ -16,7 +16,7 @@ def build(arguments: argparse.Namespace) -> int:
     if not arguments.no_layout:
         from tarlo.layout import cells
 
-        cells.write(sizing, out / "gds", arguments.record)
+        cells.write(sizing, out / "gds", arguments.record, arguments.floorplan)
     return 0
 
 
@@ -237,6 +237,8 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--record", default="records/column.toml")
     command.add_argument("--out", default="build")
     command.add_argument("--no-layout", action="store_true", help="write the SPICE views only")
+    command.add_argument("--floorplan", choices=["turned", "across"],
+                         help="draw the read stacks so, not in the smaller of the two floorplans")
     command.set_defaults(run=build)
 
     command = commands.add_parser("sweep", help="ngspice sweeps of the kit devices, one run per corner")

@@ -413,6 +413,6 @@ def compare_cells(record: Record, fits_folder: Path, run_folder: Path, workers: 
 
 # AREA
 def tile_area(record: Record) -> float:
-    """Area of the mirrored 2x2 tile in um2, from the drawing's own floorplan."""
-    plan = layout.Floorplan(record.bitcell, rules.load())
+    """Area of the mirrored 2x2 tile in um2, from the floorplan that is drawn."""
+    plan = layout.floorplan(record.bitcell, rules.load())
     return 4 * plan.width * plan.height * 1e-6

@@ -56,6 +56,7 @@ def above(top: int, space: int, gap: int) -> int:
 
 @dataclass(frozen=True)
 class Rule:
+    act_w: int
     act_s: int
     act_ext: int
     gat_w: int
@@ -87,6 +88,7 @@ class Rule:
     psd_enc_gate: int
     psd_space_ngate: int
     psd_space_ntap: int
+    psd_space_nact: int
     psd_tie: int
     act_area: float
     m1_area: float
@@ -97,7 +99,7 @@ class Rule:
     @classmethod
     def from_kit(cls, table: rules.Rules) -> "Rule":
         return cls(
-            act_s=table.nm("Act.b"), act_ext=table.nm("Act.c"),
+            act_w=table.nm("Act.a"), act_s=table.nm("Act.b"), act_ext=table.nm("Act.c"),
             gat_w=table.nm("Gat.a"), gat_s=table.nm("Gat.b"), gat_end=table.nm("Gat.c"),
             gat_act=table.nm("Gat.d"),
             cnt=table.nm("Cnt.a"), cnt_enc=table.nm("Cnt.c"), cnt_poly_enc=table.nm("Cnt.d"),
@@ -108,7 +110,7 @@ class Rule:
             nw_enc_p=table.nm("NW.c"), nw_space_n=table.nm("NW.d"), nw_enc_tap=table.nm("NW.e"),
             psd_s=table.nm("pSD.b"), psd_enc_p=table.nm("pSD.c"), psd_enc_ptap=table.nm("pSD.c1"),
             psd_enc_gate=table.nm("pSD.i"), psd_space_ngate=table.nm("pSD.j"),
-            psd_space_ntap=table.nm("pSD.d1"), psd_tie=table.nm("pSD.e"),
+            psd_space_ntap=table.nm("pSD.d1"), psd_space_nact=table.nm("pSD.d"), psd_tie=table.nm("pSD.e"),
             act_area=table.um("Act.d"), m1_area=table.um("M1.d"), mn_area=table.um("Mn.d"),
             psd_area=table.um("pSD.k"), tie_area=table.um("pSD.g"),
         )
@@ -153,7 +155,9 @@ class LayoutError(ValueError):
 
 
 class Floorplan:
-    """Coordinates of the bitcell in nm, from the record and the kit's rules."""
+    """Coordinates of the bitcell in nm, from the record and the kit's rules, read devices laid across."""
+
+    kind = "across"
 
     def __init__(self, cell: Bitcell, table: rules.Rules) -> None:
         self.rule = Rule.from_kit(table)
@@ -227,12 +231,13 @@ class Floorplan:
         rule, cnt = self.rule, self.rule.cnt
         edge = _up(rule.act_s / 2)
         n_halves = (self._half("PD_Q", "AX_Q", False), self._half("PD_QB", "AX_QB", False))
-        r_halves = (self._half("RD_QB", "RA_QB", True), self._half("RD_Q", "RA_Q", True))
+        self.n_halves = n_halves
+        read_left, read_right = self._read_halves()
         # six metal 3 tracks, a pitch apart and centred: WBL, RBLB, VSS | VDD, RBL, WBLB
         half_pitch = _up(rule.pitch / 2)
         tracks = 5 * half_pitch + rule.track // 2 + _up(rule.mn_s / 2)
-        centre = _up(max(edge + n_halves[0][-1], edge + r_halves[0][-1], tracks))
-        width = _up(centre + max(n_halves[1][-1] + edge, r_halves[1][-1] + edge, tracks))
+        centre = _up(max(edge + n_halves[0][-1], read_left, tracks))
+        width = _up(centre + max(n_halves[1][-1] + edge, read_right, tracks))
 
         # P band, with the n-well tie on its right; it moves left of the centre line where the tie needs room
         half = cnt // 2
@@ -258,7 +263,7 @@ class Floorplan:
             width += 2 * grow
         self.centre, self.width = centre, width
         self._place("n", centre, n_halves, N_BAND, ("WBL", "Q", "VSS", "QB", "WBLB"))
-        self._place("r", centre, r_halves, R_BAND, ("RBLB", "SQB", "VSS", "SQ", "RBL"))
+        self._place_read(centre)
 
         p_centre = max(lowest, min(centre, highest))
         self.p_centre = p_centre
@@ -278,6 +283,15 @@ class Floorplan:
                        "VSS": centre - half_pitch, "VDD": centre + half_pitch,
                        "RBL": centre + 3 * half_pitch, "WBLB": centre + 5 * half_pitch}
 
+    def _read_halves(self) -> tuple[int, int]:
+        """Width the read devices need left and right of the centre line."""
+        edge = _up(self.rule.act_s / 2)
+        self.r_halves = (self._half("RD_QB", "RA_QB", True), self._half("RD_Q", "RA_Q", True))
+        return edge + self.r_halves[0][-1], self.r_halves[1][-1] + edge
+
+    def _place_read(self, centre: int) -> None:
+        self._place("r", centre, self.r_halves, R_BAND, ("RBLB", "SQB", "VSS", "SQ", "RBL"))
+
     # UP
     def _up(self) -> None:
         rule, cnt, pad = self.rule, self.rule.cnt, self.rule.pad
@@ -291,6 +305,9 @@ class Floorplan:
         self._p_band()
         y_n = self._gap_pn()
         self._n_band(y_n)
+        self._read_up()
+
+    def _read_up(self) -> None:
         y_r = self._gap_nr()
         self._r_band(y_r)
         self._top()
@@ -386,6 +403,8 @@ class Floorplan:
         for net in ("WBL", "Q", "VSS", "QB", "WBLB"):
             self.contact_y[("n", net)] = y_n + rule.cnt_enc
         self.n_via = y_n + rule.cnt_enc + cnt // 2
+        # the write bitlines' metal 1 strips stand up from their vias for the area rule
+        self.wbl_tall = _up(rule.m1_area * 1e6 / rule.strip, 10)
 
     def _gap_nr(self) -> int:
         """Gap from the N band to the R band: line 1's QB pad, line 2's link and the VSS rail."""
@@ -474,9 +493,51 @@ class Floorplan:
         self.neck_bottom = self.y_r[0] + min(self.w("RD_QB"), self.w("RD_Q"), pad) - rule.cnt_enc
 
     def gate_y(self, name: str) -> Span:
-        band = "p" if name in P_BAND else "n" if name in N_BAND else "r"
-        y0 = {"p": self.y_p, "n": self.y_n, "r": self.y_r}[band][0]
+        y0 = (self.y_p if name in P_BAND else self.y_n if name in N_BAND else self.y_r)[0]
         return y0, y0 + self.w(name)
+
+    def gate_box(self, name: str) -> Box:
+        """Channel of one device: poly over diffusion."""
+        x0, x1 = self.gates[name]
+        y0, y1 = self.gate_y(name)
+        return Box(x0, y0, x1, y1)
+
+    @property
+    def area(self) -> int:
+        return self.width * self.height
+
+    def draw_read(self, painter: "Painter") -> None:
+        _draw_read_band(painter)
+        _draw_substrate_tie(painter)
+        _draw_read_lines(painter)
+        _draw_read_word_line_gates(painter)
+        _draw_tie_implant(painter)
+        _draw_read_metal(painter)
+
+
+def floorplan(cell: Bitcell, table: rules.Rules, kind: str | None = None) -> Floorplan:
+    """The floorplan drawn for a sizing: the smaller of the two, or the turned one where they tie."""
+    from tarlo.layout.turned import TurnedFloorplan
+
+    makers: dict[str, type[Floorplan]] = {TurnedFloorplan.kind: TurnedFloorplan, Floorplan.kind: Floorplan}
+    if kind is not None:
+        if kind not in makers:
+            raise LayoutError(f"floorplan {kind!r} is not one of {sorted(makers)}")
+        return makers[kind](cell, table)
+    plans, errors = [], []
+    for name, make in makers.items():
+        try:
+            plans.append(make(cell, table))
+        except LayoutError as error:
+            errors.append(f"{name}: {error}")
+    if not plans:
+        raise LayoutError("no floorplan draws this sizing (" + "; ".join(errors) + ")")
+    return smaller(plans)
+
+
+def smaller(plans: list[Floorplan]) -> Floorplan:
+    """The plan of least area; the first of those that tie."""
+    return min(plans, key=lambda plan: plan.area)
 
 
 # DRAWING
@@ -487,6 +548,7 @@ class Painter:
         self.drawing = Drawing()
         self.contacts: dict[tuple[str, str], Box] = {}
         self.pins: dict[str, tuple[tuple[int, int], Box]] = {}
+        self.qb_riser: Box | None = None  # the QB strap's riser below the N band
 
     def add(self, layer: tuple[int, int], box: Box) -> None:
         self.drawing.add(layer, box)
@@ -506,6 +568,13 @@ class Painter:
     def via2(self, cx: int, cy: int) -> None:
         self.add(VIA2, square(cx, cy, self.rule.via))
 
+    def word_line(self, net: str, cy: int) -> None:
+        """A word line on metal 2 across the whole cell, its own pin."""
+        track = self.rule.track
+        line = Box(0, cy - track // 2, self.plan.width, cy - track // 2 + track)
+        self.add(METAL2, line)
+        self.pins[net] = (METAL2, line)
+
     def metal2(self, x0: int, x1: int, cy: int) -> None:
         """Horizontal metal 2 over vias at both ends, grown toward the middle of the cell for the area rule."""
         rule = self.rule
@@ -520,8 +589,8 @@ class Painter:
         self.add(METAL2, Box(max(left, 0), cy - half, min(right, self.plan.width), cy - half + rule.track))
 
 
-def draw(cell: Bitcell, table: rules.Rules) -> tuple[Drawing, Floorplan, Painter]:
-    plan = Floorplan(cell, table)
+def draw(cell: Bitcell, table: rules.Rules, kind: str | None = None) -> tuple[Drawing, Floorplan, Painter]:
+    plan = floorplan(cell, table, kind)
     painter = Painter(plan)
     _draw_bands(painter)
     _draw_ties(painter)
@@ -529,6 +598,7 @@ def draw(cell: Bitcell, table: rules.Rules) -> tuple[Drawing, Floorplan, Painter
     _draw_word_line_gates(painter)
     _draw_implants(painter)
     _draw_metal(painter)
+    plan.draw_read(painter)
     return painter.drawing, plan, painter
 
 
@@ -570,7 +640,10 @@ def _draw_bands(painter: Painter) -> None:
     plan = painter.plan
     _band(painter, "p", plan.y_p[0], P_BAND, ("Q", "VDD", "QB"))
     _band(painter, "n", plan.y_n[0], N_BAND, ("WBL", "Q", "VSS", "QB", "WBLB"))
-    _band(painter, "r", plan.y_r[0], R_BAND, ("RBLB", "VSS", "RBL"))
+
+
+def _draw_read_band(painter: Painter) -> None:
+    _band(painter, "r", painter.plan.y_r[0], R_BAND, ("RBLB", "VSS", "RBL"))
 
 
 def _draw_ties(painter: Painter) -> None:
@@ -581,7 +654,10 @@ def _draw_ties(painter: Painter) -> None:
     painter.add(ACTIV, tie)
     painter.contact(("tie", "VDD"), tie.x0 + rule.cnt_enc, tie.y0 + rule.cnt_enc)
 
-    # substrate tie: a neck of the VSS diffusion between the RD end caps, P+ from the implant edge up
+
+def _draw_substrate_tie(painter: Painter) -> None:
+    plan, rule = painter.plan, painter.rule
+    # a neck of the VSS diffusion between the RD end caps, P+ from the implant edge up
     rd_qb, rd_q = plan.gates["RD_QB"], plan.gates["RD_Q"]
     caps = plan.y_r[1] + rule.gat_end + rule.gat_act
     neck = Box(rd_qb[1] + rule.gat_act, plan.neck_bottom, rd_q[0] - rule.gat_act, caps)
@@ -592,12 +668,12 @@ def _draw_ties(painter: Painter) -> None:
 
 # GATE LINES
 def _draw_lines(painter: Painter) -> None:
+    """Lines 1 and 2 up to the N band; the read floorplan draws them on from there."""
     plan, rule = painter.plan, painter.rule
-    top = plan.y_r[1] + rule.gat_end
     bottom = plan.y_p[0] - rule.gat_end
 
-    # LINE 1: PU_Q, PD_Q and RD_QB, with pad 1 between N and R that takes the QB strap
-    pu, pd, rd = plan.gates["PU_Q"], plan.gates["PD_Q"], plan.gates["RD_QB"]
+    # LINE 1: PU_Q and PD_Q
+    pu, pd = plan.gates["PU_Q"], plan.gates["PD_Q"]
     if plan.line1_y is not None:
         jog = plan.line1_y
         painter.add(GATPOLY, Box(pu[0], bottom, pu[1], jog + rule.gat_w))
@@ -607,6 +683,20 @@ def _draw_lines(painter: Painter) -> None:
         painter.add(GATPOLY, Box(pu[0], bottom, pu[1], plan.y_p[1] + rule.gat_end))
         painter.add(GATPOLY, Box(max(pu[0], pd[0]), plan.y_p[1], min(pu[1], pd[1]), plan.y_n[0]))
         painter.add(GATPOLY, Box(pd[0], plan.y_n[0] - rule.gat_end, pd[1], plan.y_n[0]))
+
+    # LINE 2: PU_QB, with pad 2 between P and N that takes the Q strap
+    pu = plan.gates["PU_QB"]
+    painter.add(GATPOLY, Box(pu[0], bottom, pu[1], plan.pad2_y[0]))
+    painter.add(GATPOLY, Box(plan.pad2_x[0], plan.pad2_y[0], plan.pad2_x[1], plan.pad2_y[1]))
+    painter.contact(("gap", "Q"), plan.pad2_x[0] + rule.cnt_poly_enc, plan.c2_y)
+
+
+def _draw_read_lines(painter: Painter) -> None:
+    plan, rule = painter.plan, painter.rule
+    top = plan.y_r[1] + rule.gat_end
+
+    # LINE 1 on through PD_Q to RD_QB, with pad 1 between N and R that takes the QB strap
+    pd, rd = plan.gates["PD_Q"], plan.gates["RD_QB"]
     painter.add(GATPOLY, Box(pd[0], plan.y_n[0], pd[1], plan.pad1_y[1]))
     painter.add(GATPOLY, Box(plan.pad1_x[0], plan.pad1_y[0], plan.pad1_x[1], plan.pad1_y[1]))
     painter.add(GATPOLY, Box(rd[0], plan.pad1_y[0], rd[1], top))
@@ -614,14 +704,11 @@ def _draw_lines(painter: Painter) -> None:
     # comes near RBLB and unbalances the read bitlines
     painter.contact(("gap", "QB"), plan.pad1_x[1] - rule.cnt_poly_enc - rule.cnt, plan.c1_y)
 
-    # LINE 2: PU_QB, PD_QB and RD_Q, with pad 2 between P and N that takes the Q strap
-    pu, pd, rd = plan.gates["PU_QB"], plan.gates["PD_QB"], plan.gates["RD_Q"]
-    painter.add(GATPOLY, Box(pu[0], bottom, pu[1], plan.pad2_y[0]))
-    painter.add(GATPOLY, Box(plan.pad2_x[0], plan.pad2_y[0], plan.pad2_x[1], plan.pad2_y[1]))
+    # LINE 2 on through PD_QB to RD_Q
+    pd, rd = plan.gates["PD_QB"], plan.gates["RD_Q"]
     painter.add(GATPOLY, Box(pd[0], plan.pad2_y[0], pd[1], plan.link_y + rule.gat_w))
     painter.add(GATPOLY, Box(min(pd[0], rd[0]), plan.link_y, max(pd[1], rd[1]), plan.link_y + rule.gat_w))
     painter.add(GATPOLY, Box(rd[0], plan.link_y, rd[1], top))
-    painter.contact(("gap", "Q"), plan.pad2_x[0] + rule.cnt_poly_enc, plan.c2_y)
 
 
 def _draw_word_line_gates(painter: Painter) -> None:
@@ -634,6 +721,11 @@ def _draw_word_line_gates(painter: Painter) -> None:
         painter.add(GATPOLY, Box(x0, plan.stub_bottom, x1, plan.y_n[1] + rule.gat_end))
         painter.add(GATPOLY, Box(left, plan.wwl_pad_y[0], left + pad, plan.wwl_pad_y[1]))
         painter.contact(("gap", name), left + rule.cnt_poly_enc, plan.wwl_contact_y)
+
+
+def _draw_read_word_line_gates(painter: Painter) -> None:
+    plan, rule = painter.plan, painter.rule
+    pad = rule.pad
 
     # RA stubs reach up to their RWL pads, kept clear of the RD end caps
     for name, inner in (("RA_QB", "RD_QB"), ("RA_Q", "RD_Q")):
@@ -661,6 +753,9 @@ def _draw_implants(painter: Painter) -> None:
     left = plan.psd_x[0] if plan.psd_x[0] >= _up(rule.psd_s / 2) else 0
     painter.add(PSD, Box(left, 0, plan.psd_x[1], plan.y_p[1] + rule.psd_enc_gate))
 
+
+def _draw_tie_implant(painter: Painter) -> None:
+    plan, rule = painter.plan, painter.rule
     # substrate tie implant, wide enough for the area rule once the mirrored row completes it
     height = 2 * (plan.height - plan.ptie_y)
     width = max(rule.psd_tie + 2 * rule.psd_enc_ptap, _up(rule.psd_area * 1e6 / height, 10) + 10)
@@ -688,8 +783,9 @@ def _draw_metal(painter: Painter) -> None:
     painter.via1(vdd.x0 + rule.strip // 2, via_y, landing=False)
     painter.via2(plan.tracks["VDD"], plate.y1 - rule.reach)
 
-    # QB STRAP: P band contact, riser clear of the Q strap's branch, N band contact, pad 1 between N and R
-    qb_p, qb_n, gate = contacts[("p", "QB")], contacts[("n", "QB")], contacts[("gap", "QB")]
+    # QB STRAP: P band contact, riser clear of the Q strap's branch, N band contact; the read floorplan
+    # takes it on to line 1
+    qb_p, qb_n = contacts[("p", "QB")], contacts[("n", "QB")]
     riser_left = max(qb_n.x0, contacts[("gap", "Q")].x1 + end + rule.m1_s)
     if riser_left + rule.m1_w + rule.m1_s > plan.wwl_landing_x[1] - land // 2:
         raise LayoutError("the QB strap runs into the WWL landing of AX_QB")
@@ -705,14 +801,7 @@ def _draw_metal(painter: Painter) -> None:
     painter.add(METAL1, lower)
     painter.add(METAL1, riser)
     painter.add(METAL1, Box(min(lower.x0, riser.x0), start, max(lower.x1, riser.x1), start + rule.m1_w))
-    # above the N band the riser steps off RBL's track, which has no Q metal to match it on RBLB's side
-    landing = contacts[("n", "VSS")].centre[0] + land // 2
-    left = max(landing + rule.m1_s, min(riser.x0, plan.tracks["RBL"] - track // 2 - rule.m1_w))
-    upper = Box(left, qb_n.y0, left + rule.m1_w, gate.y1)
-    painter.add(METAL1, upper)
-    painter.add(METAL1, Box(min(qb_n.x0, riser.x0, upper.x0), qb_n.y0 - end, max(qb_n.x1, riser.x1, upper.x1),
-                            qb_n.y1 + end))
-    painter.add(METAL1, Box(gate.x0 - end, gate.y0, upper.x1, gate.y1))
+    painter.qb_riser = riser
 
     # Q STRAP: its riser mirrors QB's above the VDD plate, and steps clear of the VDD contact below it
     q_p, q_n, gate = contacts[("p", "Q")], contacts[("n", "Q")], contacts[("gap", "Q")]
@@ -735,16 +824,50 @@ def _draw_metal(painter: Painter) -> None:
         painter.add(METAL1, Box(cx - land // 2, min(plan.wwl_y - land // 2, box.y0 - end, box.y1 + end - land),
                                 cx - land // 2 + land, max(box.y1 + end, plan.wwl_y + land // 2)))
         painter.via1(cx, plan.wwl_y, landing=False)
+    painter.word_line("WWL", plan.wwl_y)
+
+    # WRITE BITLINES straight up to their tracks; their landings stand up from the contact, clear of the
+    # WWL pads below
+    for net in ("WBL", "WBLB"):
+        cx, cy = contacts[("n", net)].centre
+        low = cy - rule.reach
+        painter.via1(cx, cy, landing=False)
+        painter.add(METAL1, Box(cx - rule.strip // 2, low, cx - rule.strip // 2 + rule.strip, low + plan.wbl_tall))
+        painter.metal2(cx, plan.tracks[net], cy)
+        painter.via2(plan.tracks[net], cy)
+
+    # metal 3 tracks, full height
+    for net, x in plan.tracks.items():
+        line = Box(x - track // 2, 0, x - track // 2 + track, plan.height)
+        painter.add(METAL3, line)
+        painter.pins[net] = (METAL3, line)
+
+
+def _draw_read_metal(painter: Painter) -> None:
+    plan, rule = painter.plan, painter.rule
+    contacts = painter.contacts
+    end, land, track = rule.m1_end, rule.landing, rule.track
+
+    # QB STRAP on from the N band to pad 1; above the N band the riser steps off RBL's track, which has no
+    # Q metal to match it on RBLB's side
+    qb_n, gate, riser = contacts[("n", "QB")], contacts[("gap", "QB")], painter.qb_riser
+    assert riser is not None, "the storage loop's metal is drawn first"
+    landing = contacts[("n", "VSS")].centre[0] + land // 2
+    left = max(landing + rule.m1_s, min(riser.x0, plan.tracks["RBL"] - track // 2 - rule.m1_w))
+    upper = Box(left, qb_n.y0, left + rule.m1_w, gate.y1)
+    painter.add(METAL1, upper)
+    painter.add(METAL1, Box(min(qb_n.x0, riser.x0, upper.x0), qb_n.y0 - end, max(qb_n.x1, riser.x1, upper.x1),
+                            qb_n.y1 + end))
+    painter.add(METAL1, Box(gate.x0 - end, gate.y0, upper.x1, gate.y1))
+
+    # READ WORD LINE
     for name in ("RA_QB", "RA_Q"):
         box = contacts[("gap", name)]
         cx = box.centre[0]
         painter.add(METAL1, Box(cx - land // 2, box.centre[1] - land // 2, cx - land // 2 + land,
                                 max(box.centre[1] - land // 2 + land, plan.rwl_y + land // 2)))
         painter.via1(cx, plan.rwl_y, landing=False)
-    for net, cy in (("WWL", plan.wwl_y), ("RWL", plan.rwl_y)):
-        line = Box(0, cy - track // 2, plan.width, cy - track // 2 + track)
-        painter.add(METAL2, line)
-        painter.pins[net] = (METAL2, line)
+    painter.word_line("RWL", plan.rwl_y)
 
     # VSS: both VSS contacts on one metal 2 post in the middle, and a rail between N and R
     n_vss, r_vss = contacts[("n", "VSS")], contacts[("r", "VSS")]
@@ -761,17 +884,6 @@ def _draw_metal(painter: Painter) -> None:
     top = plan.rwl_y - track // 2 - rule.mn_s
     for x0 in (0, plan.width - track):
         painter.add(METAL2, Box(x0, vss.y1 - 1, x0 + track, top))
-
-    # WRITE BITLINES straight up to their tracks; their landings stand up from the contact, clear of the
-    # WWL pads below
-    tall = _up(rule.m1_area * 1e6 / rule.strip, 10)
-    for net in ("WBL", "WBLB"):
-        cx, cy = contacts[("n", net)].centre
-        low = cy - rule.reach
-        painter.via1(cx, cy, landing=False)
-        painter.add(METAL1, Box(cx - rule.strip // 2, low, cx - rule.strip // 2 + rule.strip, low + tall))
-        painter.metal2(cx, plan.tracks[net], cy)
-        painter.via2(plan.tracks[net], cy)
 
     # READ BITLINES run in on metal 1 and climb to their tracks there, so that little of them is left
     # near the side edge, where the tile's other column couples to one read bitline only
@@ -794,9 +906,3 @@ def _draw_metal(painter: Painter) -> None:
         painter.via1(cx, cy, landing=False)
         painter.via2(cx, cy)
         painter.add(METAL2, square(cx, cy, rule.square))
-
-    # metal 3 tracks, full height
-    for net, x in plan.tracks.items():
-        line = Box(x - track // 2, 0, x - track // 2 + track, plan.height)
-        painter.add(METAL3, line)
-        painter.pins[net] = (METAL3, line)

@@ -22,9 +22,10 @@ def _pin_box(line: Box, horizontal: bool) -> Box:
     return Box(line.x0, line.y0, line.x1, line.y0 + line.width)
 
 
-def _core(record: Record, name: str) -> tuple[kdb.Layout, kdb.Cell, kdb.Cell, bitcell.Floorplan, bitcell.Painter]:
+def _core(record: Record, name: str, kind: str | None
+          ) -> tuple[kdb.Layout, kdb.Cell, kdb.Cell, bitcell.Floorplan, bitcell.Painter]:
     """A layout holding an empty top cell and the drawn bitcell."""
-    drawing, plan, painter = bitcell.draw(record.bitcell, rules.load())
+    drawing, plan, painter = bitcell.draw(record.bitcell, rules.load(), kind)
     layout = _new_layout()
     top = layout.create_cell(name)
     core = layout.create_cell("bitcell")
@@ -38,8 +39,8 @@ def _label(layout: kdb.Layout, top: kdb.Cell, layer: tuple[int, int], name: str,
     add_label(layout, top, layer, name, Box(box.left, box.bottom, box.right, box.top))
 
 
-def bitcell_layout(record: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
-    drawing, plan, painter = bitcell.draw(record.bitcell, rules.load())
+def bitcell_layout(record: Record, kind: str | None = None) -> tuple[kdb.Layout, bitcell.Floorplan]:
+    drawing, plan, painter = bitcell.draw(record.bitcell, rules.load(), kind)
     layout = _new_layout()
     top = layout.create_cell("bitcell")
     drawing.into(layout, top)
@@ -48,8 +49,8 @@ def bitcell_layout(record: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
     return layout, plan
 
 
-def tile_layout(record: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
-    layout, top, core, plan, painter = _core(record, "bitcell_2x2")
+def tile_layout(record: Record, kind: str | None = None) -> tuple[kdb.Layout, bitcell.Floorplan]:
+    layout, top, core, plan, painter = _core(record, "bitcell_2x2", kind)
 
     # row r, column c; column 1 mirrored about x = width, row 1 about y = height
     width, height = plan.width, plan.height
@@ -73,9 +74,9 @@ def tile_layout(record: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
     return layout, plan
 
 
-def stack_layout(record: Record, rows: int) -> tuple[kdb.Layout, bitcell.Floorplan]:
+def stack_layout(record: Record, rows: int, kind: str | None = None) -> tuple[kdb.Layout, bitcell.Floorplan]:
     """One column of rows mirrored in pairs, as the column will stack them."""
-    layout, top, core, plan, painter = _core(record, f"bitcell_{rows}x1")
+    layout, top, core, plan, painter = _core(record, f"bitcell_{rows}x1", kind)
     for row in range(rows):
         if row % 2:
             trans = kdb.Trans(0, True, 0, (row + 1) * plan.height)
@@ -100,15 +101,19 @@ def header(source: str) -> str:
     return f"Written by tarlo build from {source}. Do not edit."
 
 
-def write(record: Record, folder: Path, source: str) -> list[Path]:
+def write(record: Record, folder: Path, source: str, kind: str | None = None) -> list[Path]:
+    """GDS of every cell; the bitcell's floorplan is printed, since the smaller of two is drawn."""
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    def stack(sizing: Record) -> tuple[kdb.Layout, bitcell.Floorplan]:
-        return stack_layout(sizing, STACK_ROWS)
+    def stack(sizing: Record, kind: str | None) -> tuple[kdb.Layout, bitcell.Floorplan]:
+        return stack_layout(sizing, STACK_ROWS, kind)
 
     makers = {"bitcell": bitcell_layout, "bitcell_2x2": tile_layout, f"bitcell_{STACK_ROWS}x1": stack}
     for name, make in makers.items():
-        layout, _ = make(record)
+        layout, plan = make(record, kind)
+        if name == "bitcell":
+            print(f"bitcell: read stacks {plan.kind}, cell {plan.width / 1000:.3f} x {plan.height / 1000:.3f} um, "
+                  f"tile {4 * plan.area * 1e-6:.4f} um2")
         options = kdb.SaveLayoutOptions()
         options.gds2_libname = header(source)[:64]
         path = folder / f"{name}.gds"

@@ -26,22 +26,22 @@ def _region(boxes: list[Box]) -> kdb.Region:
 
 
 def _gate(plan: bitcell.Floorplan, name: str) -> kdb.Box:
-    x0, x1 = plan.gates[name]
-    y0, y1 = plan.gate_y(name)
-    return kdb.Box(x0, y0, x1, y1)
+    box = plan.gate_box(name)
+    return kdb.Box(box.x0, box.y0, box.x1, box.y1)
 
 
-def junctions(cell: Bitcell, table: rules.Rules | None = None) -> dict[str, Junctions]:
+def junctions(cell: Bitcell, table: rules.Rules | None = None, kind: str | None = None) -> dict[str, Junctions]:
     """Diffusion of every device of the drawn bitcell, by device name.
 
     Each island of the device's own implant that borders a gate is shared equally among
     the gates that border it, and an island that runs off the cell is cut at the cell's
     edge, since the mirrored neighbour draws the rest. Perimeters include the gate edge,
-    as the kit's own defaults do.
+    as the kit's own defaults do, but not the cut, which lies inside the merged island.
     """
-    drawing, plan, painter = bitcell.draw(cell, table or rules.load())
+    drawing, plan, painter = bitcell.draw(cell, table or rules.load(), kind)
     shapes = drawing.shapes
     outline = kdb.Region(kdb.Box(0, 0, plan.width, plan.height))
+    border = outline.edges()
     activ = _region(shapes.get(ACTIV, [])) & outline
     poly = _region(shapes.get(GATPOLY, []))
     well = _region(shapes.get(NWELL, []))
@@ -49,7 +49,7 @@ def junctions(cell: Bitcell, table: rules.Rules | None = None) -> dict[str, Junc
     diffusion = {"n": (activ - poly) - well - implant, "p": ((activ - poly) & well) & implant}
     gates = {device.name: _gate(plan, device.name) for device in cell.devices()}
     contacts = [(net, kdb.Region(kdb.Box(box.x0, box.y0, box.x1, box.y1)))
-                for (band, net), box in painter.contacts.items() if band in ("p", "n", "r")]
+                for (band, net), box in painter.contacts.items() if band not in ("gap", "tie")]
     contacted = {net for net, _ in contacts}
 
     found = {}
@@ -69,7 +69,8 @@ def junctions(cell: Bitcell, table: rules.Rules | None = None) -> dict[str, Junc
                 # an uncontacted island is the device's own inner node
                 net = drain if drain not in contacted else source
             area = island.area() * 1e-6 / sharing
-            perimeter = island.perimeter() * 1e-3 / sharing
+            cut = kdb.Region(island).edges() & border
+            perimeter = (island.perimeter() - cut.length()) * 1e-3 / sharing
             if net in sides:
                 raise bitcell.LayoutError(f"{device.name}: two diffusion islands on {net}")
             sides[net] = (area, perimeter)
