@@ -4,6 +4,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
 RECORD := records/column.toml
+FLOORPLAN ?=
 SOURCES := $(shell find src/tarlo -name '*.py')
 CELLS := bitcell bitcell_2x2 bitcell_16x1
 VIEWS := $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
@@ -13,7 +14,7 @@ VIEWS := $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds)
 all: $(VIEWS)
 
 $(VIEWS) &: $(RECORD) $(SOURCES) build/.deps
-	PYTHONPATH=src $(PYTHON) -m tarlo build --record $(RECORD) --out build
+	PYTHONPATH=src $(PYTHON) -m tarlo build --record $(RECORD) --out build $(FLOORPLAN:%=--floorplan %)
 
 build/.deps: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[dev]'
@@ -69,18 +70,22 @@ check: all
 
 # PLACEMENT RUN
 # DRC and LVS of the tile and the stack for every record of scripts/placement_records.py, each in its own
-# copy of the committed tree; outside CI, about 10 s a record
+# copy of the tree as it stood at the start, once in the floorplan that the build chooses and once turned;
+# outside CI, about 10 s a record and floorplan
 PLACEMENT := build/placement
 
 placement:
-	rm -rf $(PLACEMENT) && mkdir -p $(PLACEMENT)/records
+	rm -rf $(PLACEMENT) && mkdir -p $(PLACEMENT)/records $(PLACEMENT)/tree
+	git ls-files | rsync -a --files-from=- . $(PLACEMENT)/tree
 	$(PYTHON) scripts/placement_records.py $(RECORD) $(PLACEMENT)/records
 	for record in $(PLACEMENT)/records/*.toml; do \
-	  name=$$(basename $$record .toml); copy=$(PLACEMENT)/$$name; \
-	  mkdir -p $$copy && git ls-files | rsync -a --files-from=- . $$copy && cp $$record $$copy/$(RECORD); \
-	  mkdir -p $$copy/build && touch $$copy/build/.deps; \
-	  if $(MAKE) -C $$copy all > $$copy/build.log 2>&1; then \
-	    (cd $$copy && signoff run signoff/column.toml --only drc,lvs > signoff.log 2>&1; \
-	     echo "$$name: $$(tail -1 signoff.log)"); \
-	  else echo "$$name: build failed, $$(tail -1 $$copy/build.log)"; fi; \
+	  for plan in chosen turned; do \
+	    name=$$(basename $$record .toml); copy=$(PLACEMENT)/$$name-$$plan; \
+	    mkdir -p $$copy && rsync -a $(PLACEMENT)/tree/ $$copy && cp $$record $$copy/$(RECORD); \
+	    mkdir -p $$copy/build && touch $$copy/build/.deps; \
+	    if $(MAKE) -C $$copy all FLOORPLAN=$$([ $$plan = turned ] && echo turned) > $$copy/build.log 2>&1; then \
+	      (cd $$copy && signoff run signoff/column.toml --only drc,lvs > signoff.log 2>&1; \
+	       echo "$$name $$plan: $$(grep '^bitcell:' build.log | cut -d, -f1-3); $$(tail -1 signoff.log)"); \
+	    else echo "$$name $$plan: build failed, $$(tail -1 $$copy/build.log)"; fi; \
+	  done; \
 	done | tee $(PLACEMENT)/results.txt

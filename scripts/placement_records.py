@@ -7,6 +7,18 @@ from pathlib import Path
 DEVICES = ("PU_Q", "PU_QB", "PD_Q", "PD_QB", "AX_Q", "AX_QB", "RD_Q", "RA_Q", "RD_QB", "RA_QB")
 READ = ("RD_Q", "RA_Q", "RD_QB", "RA_QB")
 SEED = 20261223
+TRADE = (
+    ("80", (0.155, 0.135), (0.560, 0.130)),
+    ("70", (0.340, 0.615), (1.000, 0.130)),
+    ("65", (0.480, 1.000), (1.000, 0.130)),
+    ("62", (0.405, 0.715), (0.700, 0.145)),
+    ("60", (0.385, 0.605), (0.505, 0.200)),
+    ("60hand", (0.335, 0.510), (0.590, 0.160)),
+    ("58", (0.345, 0.565), (0.465, 0.160)),
+    ("55", (0.285, 0.305), (0.465, 0.160)),
+    ("55hand", (0.320, 0.195), (0.320, 0.310)),
+    ("50", (0.325, 0.175), (0.300, 0.215)),
+)
 DRAWS = 24
 GRID = 0.005
 
@@ -31,6 +43,14 @@ def records() -> dict[str, dict[str, tuple[float, float]]]:
     # read devices near 0.2 um2 of gate
     for width, length in ((0.30, 0.67), (0.40, 0.50), (0.50, 0.40)):
         found[f"read{round(width * 100):03d}"] = {name: (width, length) for name in READ}
+
+    # short, wide read stacks of equal RA and RD, which the turned floorplan is drawn for
+    for width, length in ((0.70, 0.29), (0.60, 0.25), (0.40, 0.40), (0.30, 0.30), (0.50, 0.20)):
+        found[f"stack{round(width * 100):03d}x{round(length * 100):03d}"] = {name: (width, length) for name in READ}
+
+    # read devices of each row of the last trade, RD then RA; trade65 is records/searched.toml
+    for floor, driver, access in TRADE:
+        found[f"trade{floor}"] = {"RD_Q": driver, "RD_QB": driver, "RA_Q": access, "RA_QB": access}
     return found
 
 
