@@ -194,7 +194,7 @@ def test_turned_access_width_that_fits_the_storage_bands(sizing: Record, width: 
     storage = TurnedFloorplan(sizing.bitcell, rules.load()).width
     assert (plan.width > storage) is wider
     if wider:
-        assert plan.width_set_by.startswith("read strips")
+        assert plan.width_set_by.startswith("strips")
 
 
 def test_committed_record_is_drawn_turned(sizing: Record) -> None:

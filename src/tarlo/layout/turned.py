@@ -56,20 +56,24 @@ class TurnedFloorplan(Floorplan):
         landing_inner = rule.cnt_enc + cnt // 2 + rule.landing // 2
         rwl = max(cnt // 2 + rule.cnt_poly_act, pad // 2 + rule.gat_act)
         needs = {
-            "line 1 beside RBLB's strip (Gat.d)":
+            "line 1 and RD_QB (Gat.d)":
                 left[1] + self.shift["left"] + rule.gat_act + max(pad, self.w("RD_QB")),
-            "line 2 beside RBL's strip (Gat.d)":
+            "line 2 and RD_Q (Gat.d)":
                 right[1] + self.shift["right"] + rule.gat_act + max(pad, self.w("RD_Q")),
-            "RA_QB's width and the RWL contact (Cnt.e)": max(pad, self.w("RA_QB")) + rwl,
-            "RA_Q's width and the RWL contact (Cnt.e)": max(pad, self.w("RA_Q")) + rwl,
-            "RWL's landing beside the read bitline contacts (M1.b)":
-                rule.landing // 2 + rule.m1_s + rule.m1_end + rule.cnt_enc + cnt,
-            "pad 1 beside RBLB's strip (Gat.d)": self.pad1_offsets[1] + rule.gat_act + max(pad, self.w("RD_QB")),
-            "RBLB's VSS landing beside the QB strap (M1.b)": strap_end + rule.m1_s + landing_inner,
-            "RBL's VSS landing beside the QB riser (M1.b)": self.riser_offset + rule.m1_w + rule.m1_s + landing_inner,
+            "RA_QB and the RWL contact (Cnt.e)": max(pad, self.w("RA_QB")) + rwl,
+            "RA_Q and the RWL contact (Cnt.e)": max(pad, self.w("RA_Q")) + rwl,
+            "RWL landing and RBL contact (M1.b)":
+                rule.landing // 2 + rule.m1_s + rule.cnt_enc + cnt,
+            "pad 1 and RD_QB (Gat.d)": self.pad1_offsets[1] + rule.gat_act + max(pad, self.w("RD_QB")),
+            "QB strap and VSS landing (M1.b)": strap_end + rule.m1_s + landing_inner,
+            "QB riser and VSS landing (M1.b)": self.riser_offset + rule.m1_w + rule.m1_s + landing_inner,
         }
         outer, self.outer_set_by = _largest(needs)
         self.outer = _up(outer)
+        # each read bitline contact takes the side of its strip nearer the track where RWL's landing
+        # leaves room, so that less of the read bitline reaches toward the side edge
+        self.bitline_inner = {side: self.outer - max(pad, self.w(SIDES[side][1])) + rule.cnt_enc
+                              >= rule.landing // 2 + rule.m1_s for side in SIDES}
         half = self.outer + rule.gat_end + _up(rule.gat_s / 2)
         return half, half
 
@@ -92,9 +96,9 @@ class TurnedFloorplan(Floorplan):
         tracks = 5 * half_pitch + rule.track // 2 + _up(rule.mn_s / 2)
         self.width_set_by = _largest({
             "N band": 2 * (edge + max(self.n_halves[0][-1], self.n_halves[1][-1])),
-            f"read strips, {self.outer_set_by}": 2 * (self.outer + rule.gat_end + _up(rule.gat_s / 2)),
+            f"strips: {self.outer_set_by}": 2 * (self.outer + rule.gat_end + _up(rule.gat_s / 2)),
             "metal 3 tracks": 2 * tracks,
-            "P band and n-well tie": self.width,
+            "P band and n-tie": self.width,
         })[1]
 
     def strip_span(self, side: str, width: int) -> Span:
@@ -102,9 +106,17 @@ class TurnedFloorplan(Floorplan):
         return (outer, outer + width) if side == "left" else (outer - width, outer)
 
     def contact_x(self, side: str) -> int:
-        """Left edge of a strip's contacts, at its outer side."""
+        """Left edge of a strip's VSS contact, at its outer side."""
         rule, outer = self.rule, self.strip_outer[side]
         return outer + rule.cnt_enc if side == "left" else outer - rule.cnt_enc - rule.cnt
+
+    def bitline_contact_x(self, side: str) -> int:
+        """Left edge of a strip's read bitline contact."""
+        if not self.bitline_inner[side]:
+            return self.contact_x(side)
+        rule = self.rule
+        inner = self.strip_span(side, max(rule.pad, self.w(SIDES[side][1])))
+        return inner[1] - rule.cnt_enc - rule.cnt if side == "left" else inner[0] + rule.cnt_enc
 
     # UP
     def _read_up(self) -> None:
@@ -216,17 +228,17 @@ class TurnedFloorplan(Floorplan):
         rd_top = max(self.read_y[name][1] for name in ("RD_Q", "RD_QB"))
         heights = {}
         for side, (rd, ra, _) in SIDES.items():
-            heights[f"{rd}, node, {ra} and contacts"] = (
+            heights[f"{rd}, node and {ra}"] = (
                 self.read_y[rd][1] + self.node(rd, ra) + self.l(ra) + self.spacing(ra) + cnt // 2)
             ra_low = max(self.neck_top + rule.gat_act, self.implant.y1,
                          self.pad1_y[1] + rule.gat_s if side == "left" else 0)
-            heights[f"{ra} over the substrate tie"] = ra_low + self.l(ra) + self.spacing(ra) + cnt // 2
+            heights[f"{ra} over the tie"] = ra_low + self.l(ra) + self.spacing(ra) + cnt // 2
         pad_low = max(rd_top + clearance(rule.gat_s, line_gap),
                       self.pad1_y[1] + clearance(rule.gat_s, line_gap),
                       self.neck_top + rule.gat_act, self.implant.y1)
-        heights["RWL pad over the lines and the tie"] = pad_low + pad + half_space
+        heights["RWL pad over the lines"] = pad_low + pad + half_space
         rwl_low = max(y_f + rule.track + rule.mn_s, self.c1_y + cnt + rule.m1_s + rule.landing // 2)
-        heights["RWL on metal 2 between the VSS rail and the read bitline vias"] = (
+        heights["RWL on metal 2"] = (
             rwl_low + rule.track // 2 + rule.mn_s + rule.square // 2)
         return heights
 
@@ -269,6 +281,7 @@ def _draw_strips(painter: Painter, plan: TurnedFloorplan) -> None:
         painter.add(ACTIV, Box(ra_x[0], ra_bottom, ra_x[1], height))
 
         # the read bitline contact straddles the top edge, and the mirrored row draws its other half
+        x0 = plan.bitline_contact_x(side)
         top = Box(x0, height - cnt // 2, x0 + cnt, height)
         painter.add(CONT, top)
         painter.contacts[(side, net)] = top
@@ -342,10 +355,11 @@ def _draw_read_metal(painter: Painter, plan: TurnedFloorplan) -> None:
     painter.via1(x, plan.rwl_y, landing=False)
     painter.word_line("RWL", plan.rwl_y)
 
-    # READ BITLINES: contact, via 1, via 2 and metal 2 straddle the top edge under each track
+    # READ BITLINES: contact, via 1, via 2 and metal 2 straddle the top edge under each track; metal 1
+    # encloses the contact along the column, where the mirrored row's half completes it
     for side, (_, _, net) in SIDES.items():
         contact, x = contacts[(side, net)], plan.tracks[net]
-        x0, x1 = min(x - rule.reach, contact.x0 - end), max(x + rule.reach, contact.x1 + end)
+        x0, x1 = min(x - rule.reach, contact.x0), max(x + rule.reach, contact.x1)
         short = land - (x1 - x0)
         if short > 0:
             x0, x1 = x0 - _up(short / 2), x1 + _up(short / 2)
