@@ -11,9 +11,9 @@ simulated, and these follow as rows S1 to S6. Every one of them concerns a
 part that is not built yet. After the first cells were drawn, the plan made
 the tile the signed-off unit of the cell rows, and a second review round on
 schematic-level decks of the kit devices gave rows 13 to 16. A third round,
-on the figures of the first least-area search, gave rows 17, 19 and 20
-(the plan's finding 18 belongs to the turned read stacks and is not taken
-here).
+on the figures of the first least-area search, gave rows 17 to 20. Row 18
+was taken up when the turned read stacks were drawn, and its part on the
+line of up to 300 fF is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -79,10 +79,11 @@ here).
      - tests/test_layout.py checks that the tile's bounding box is exactly
        two cell pitches in each direction. The hand sizing's tile measures
        31.642 um2 (7.91 um2 a cell). The searched record's long read
-       devices take it to 62.446 um2, so bitcell_area is open again (pending
-       row column:spec:bitcell_area); three read band floorplans worked
-       rule by rule reach 45.30 um2 at best (Read band floorplans for long
-       read devices).
+       devices took it to 62.446 um2; three read band floorplans worked
+       rule by rule reach 45.30 um2 at best, and the first of them, the
+       turned read stacks, is drawn and takes the same record to
+       45.534 um2 and the committed record to 31.437 um2 (Read band
+       floorplans for long read devices).
    * - 6
      - A 10 fF bitline makes the read pulse shorter than a gate delay. A
        pulse that short cannot be made reliably, and a longer one drains
@@ -219,7 +220,8 @@ here).
        tie sits beside the P band.
      - signoff/column.toml lists bitcell_2x2 and the 16-row stack
        bitcell_16x1, and both pass DRC, LVS and extraction in every
-       sign-off run; the bitcell_area row measures 31.981 um2 for the record (31.642 um2 for the hand sizing).
+       sign-off run; the bitcell_area row measures 31.437 um2 for the record, drawn turned (31.981 um2 laid
+       across, and 31.642 um2 across for the hand sizing).
        ``make placement`` runs DRC and LVS of both for 31 other records
        (Hand sizing of the bitcell, Other records).
    * - 14
@@ -232,8 +234,11 @@ here).
        gate each, and RBL and RBLB drawn as mirror images whose extracted
        capacitances agree within 0.5%.
      - The balance rows rbl_balance and rbl_write_coupling on the extracted
-       tile: the coupling row is met, the balance row measures +0.73% and
-       stays pending (Hand sizing of the bitcell, Read bitline balance).
+       tile: the coupling row is met, and the balance row measured +0.73%
+       for the hand sizing laid across (Hand sizing of the bitcell, Read
+       bitline balance). With the read stacks turned the record's tile
+       measures +0.48%, met, and rbl_balance is out of signoff/pending (Read
+       band floorplans for long read devices, Balance).
        On the 16-row stack rbl_balance_stack measures +0.15%, met.
        The tile areas for three records with 0.2 um2 read devices are in
        the same note, Other records. The split under mismatch is predicted
@@ -292,6 +297,29 @@ here).
        32.0 um2 and keeps one at exactly 32.0, ranks a met-row miss behind a
        large split shortfall in both orders, and fails on a missing or
        garbled pending file.
+   * - 18
+     - The line budget forced long devices, whose area broke the row. With
+       the line at 120 fF or less and the pulse at 0.3 ns or more, the
+       search took RD 0.48/1.00, which laid across made the cell 4.13 um
+       wide (62.45 um2), and RA and RD both 0.40/0.40 on 120 fF hold the
+       split in the study but fit no floorplan in 8.0 um2.
+     - high
+     - The read stacks are drawn turned up the cell, where their lengths
+       add to the height, and the line with its load spans 60 to 300 fF.
+     - The turned floorplan is drawn for every record, and the build takes
+       it wherever it is smaller than the band across. The committed
+       record's tile and 16-row stack pass DRC, LVS and extraction in CI,
+       and ``make placement`` passes DRC and LVS on all 46 records in both
+       the chosen and the turned floorplan. tests/test_layout.py keeps the
+       turned tile at two pitches each way and the stack at sixteen, checks
+       the widest RA that keeps the width of the P and N bands and one just
+       past it, and the choice between the two floorplans in both orders.
+       The area table shows the limit: within 32.0 um2 equal stacks of
+       0.420/0.275 um fit, and 0.40/0.40, 0.60/0.25 and 0.70/0.29 do not
+       (34.51, 33.56 and 36.72 um2 at best) because RD's width must clear
+       pad 1 (Read band floorplans for long read devices, Attempt 1 as
+       drawn). The line of up to 300 fF and its load are not built yet
+       (pending rows tarlo:cells:column and column:spec:rbl_split).
    * - 19
      - The split model left out charge that the lines lose: the predicted
        mean at sf_cold was 82.3 mV against 73.9 mV from the 16-stack deck

@@ -127,7 +127,13 @@ the committed record.
    the centre line to make room, and the substrate tie is butted on the R band's VSS diffusion and
    straddles the top edge, where the mirrored row completes it. Estimate 2.55 um by 3.08 um, 7.85 um2.
 
-The drawn cell, from the bottom edge up:
+The cell below is the hand sizing's, with the read devices laid across in the R band. The build now
+draws the read stacks turned up the cell wherever that is smaller, which it is for the hand sizing as well
+(31.4368 against 31.642 um2), and keeps the band across for the records where it is not (Read band
+floorplans for long read devices, Attempt 1 as drawn). The P band, the gap above it and the N band are
+the same in both.
+
+The cell laid across, from the bottom edge up:
 
 * P band: Q, PU_Q, VDD, PU_QB, QB, then the n-tie. NW.c keeps the band 0.32 um above the edge, where the
   VDD rail on metal 1 runs.
@@ -234,7 +240,9 @@ committed one. ``make placement`` writes 31 records with scripts/placement_recor
 uniformly from 0.15 to 1.0 um wide and 0.13 to 0.50 um long with random.Random(20261223), and three
 records with read devices near 0.2 um2 of gate. Each is built in its own copy of the tree and run through
 ``signoff run signoff/column.toml --only drc,lvs``, the tile and the 16-row stack. On commit ec18df1 the
-tile and the stack of all 31 records are clean in DRC and LVS. Before that commit two random records
+tile and the stack of all 31 records are clean in DRC and LVS. The run now has 46 records and draws each
+twice, in the floorplan the build chooses and turned (Read band floorplans for long read devices, Attempt
+1 as drawn). Before that commit two random records
 (random07 and random23) did not draw, because the QB strap's lower leg stood under a riser left of the P
 band contact, and they are kept as test cases in tests/cases.
 

@@ -174,9 +174,11 @@ of 100 to 120 fF. The split model carries each of them:
 * Junctions. The diffusion of each device is taken from the drawing
   (src/tarlo/layout/junctions.py): each island of the device's implant that
   borders a gate, shared equally among the gates that border it and cut at
-  the cell's edge. The searched record's RA_Q has 0.291 um2 and 2.68 um on
-  RBL and 0.1318 um2 and 1.3 um on its middle node, the figures that Magic's
-  extraction in signoff writes for the drawn tile.
+  the cell's edge, with the cut left out of the perimeter. Laid across, the
+  searched record's RA_Q has 0.291 um2 and 2.68 um on RBL and 0.1318 um2 and
+  1.3 um on its middle node; turned, 0.19 um2 and 1.38 um on RBL, half of the
+  island it shares with the mirrored row, and 0.133 um2 and 1.305 um. Both are
+  the figures that Magic's extraction in signoff writes for the drawn tile.
 * Junction, overlap and oxide capacitance per unit of drawn size, from an ac
   run a corner (``tarlo sweep`` runs it with the sweeps, ``tarlo fit``
   writes data/fits/CORNER.charge.toml). Off devices of 1.0/0.13 um with two
@@ -253,8 +255,9 @@ spreads with a seeded generator.
   node voltage with linear slopes to their mismatch terms, and 32 stacks and
   the replica are sampled together, so thousands of samples take seconds.
 
-Tile area is taken from the floorplan of the drawing (31.6416 um2 for the
-record), never estimated.
+Tile area is taken from the floorplan that is drawn, the smaller of the turned
+read stacks and the band across (Read band floorplans for long read
+devices), never estimated.
 
 From ``tarlo predict --capacitance 60 --capacitance 100 --capacitance 120``
 at commit 1ddda18, 2000 samples, seed 1. Figures in mV, and floor is mean

@@ -2,13 +2,17 @@
 Read band floorplans for long read devices
 ==========================================
 
-The drawn cell lays both read stacks in the R band with their lengths across
-the cell, in the order RBLB, RA_QB, SQB, RD_QB, VSS, RD_Q, SQ, RA_Q, RBL. The
-least-area search puts the one-count split on read devices with a long driver
-and a wide, short access device. Every extra micron of read length then
-widens the cell by two microns, and the R band grows to the widest read
-device. We worked three other floorplans of the read devices for the four
-read sizings below and compare them with the drawn one.
+The first drawing laid both read stacks in the R band with their lengths
+across the cell, in the order RBLB, RA_QB, SQB, RD_QB, VSS, RD_Q, SQ, RA_Q,
+RBL. The least-area search puts the one-count split on read devices with a
+long driver and a wide, short access device. Every extra micron of read
+length then widens the cell by two microns, and the R band grows to the
+widest read device. We worked three other floorplans of the read devices for
+the four read sizings below and compared them with that drawing. Attempt 1,
+the turned read stacks, is now drawn beside it, and the build draws
+whichever of the two is smaller for the record (Attempt 1 as drawn, at the
+end). The sections up to the comparison are the rule-level work that came
+before.
 
 =====  ==============  ==============
 size   RD W/L (um)     RA W/L (um)
@@ -24,8 +28,8 @@ The other devices keep the committed sizing (PU 0.30/0.20, PD 0.30/0.13, AX
 floorplan here, so the N band's top is 1.59 um above the bottom edge and the
 cell is at least 2.56 um wide (Hand sizing of the bitcell, section Floorplan).
 
-Drawn floorplan
----------------
+Band across
+-----------
 
 The figures below come from ``predict.tile_area`` and ``layout.Floorplan`` on
 records built with ``record.from_table`` from the committed record, with only
@@ -244,7 +248,7 @@ RD beside the P band would sit in the P band's row outside the n-well. The well
 must enclose the pull-ups by NW.c (0.31) and the n-tie by NW.e (0.24), and keep
 NW.d (0.31) from RD's diffusion. With RD_QB and RD_Q at the two side edges as
 mirror images, the cell is at least 3.68 um plus twice RD's width wide, 4.68 um
-for (a), wider than the drawn floorplan before any height is counted. We did
+for (a), wider than the band across before any height is counted. We did
 not work it further.
 
 Comparison
@@ -253,10 +257,10 @@ Comparison
 =========  =====  ===========  ==========  ===================================
 floorplan  size   cell (um)    tile (um2)  what sets it
 =========  =====  ===========  ==========  ===================================
-drawn      (a)    4.13 x 3.78  62.446      lengths across, RA width
-drawn      (b)    4.13 x 3.78  62.446      lengths across, RA width
-drawn      (c)    2.64 x 3.04  32.102      lengths across, RWL landing
-drawn      (d)    4.03 x 3.48  56.098      lengths across, RA width
+across     (a)    4.13 x 3.78  62.446      lengths across, RA width
+across     (b)    4.13 x 3.78  62.446      lengths across, RA width
+across     (c)    2.64 x 3.04  32.102      lengths across, RWL landing
+across     (d)    4.03 x 3.48  56.098      lengths across, RA width
 1          (a)    2.98 x 3.80  45.296      two RA widths and Cnt.e, RD length
 1          (b)    2.98 x 3.80  45.296      two RA widths and Cnt.e, RD length
 1          (c)    2.56 x 3.06  31.334      N band, strip (Cnt.f, Gat.b)
@@ -273,9 +277,9 @@ drawn      (d)    4.03 x 3.48  56.098      lengths across, RA width
 
 Attempt 1 is the smallest for every size. For (a) it takes the tile from
 62.45 to 45.30 um2 (11.32 um2 a cell), and for (d) from 56.10 to 42.87 um2.
-For (c) it comes to 31.33 um2, under the 32.0 um2 row where the drawn
-floorplan gives 32.10. For the committed read devices (0.50/0.20) it gives
-2.66 by 2.95 um, 31.39 um2, against the drawn 31.64 um2.
+For (c) it comes to 31.33 um2, under the 32.0 um2 row where the band across
+gives 32.10. For the committed read devices (0.50/0.20) it gives
+2.66 by 2.95 um, 31.39 um2, against 31.64 um2 across.
 
 No attempt brings the tile of (a) under 32.0 um2, and no floorplan that keeps
 the P and N bands as drawn can. Those bands need 2.56 um of width, so the row
@@ -288,3 +292,179 @@ turned (end caps, Act.c, its length and half a contact) or 1.00 um across. The
 same holds for (b) and (d). Of the four sizes only (c) can meet the area row,
 and attempt 1 is the floorplan to draw if the search settles there or on long
 read devices.
+
+Attempt 1 as drawn
+------------------
+
+The layout code draws attempt 1 for every record that the record checks
+accept (src/tarlo/layout/turned.py), and keeps the band across beside it.
+``tarlo build`` draws the floorplan of smaller area, the turned one where the
+two tie, and prints which it drew with the cell's size. The search takes the
+tile area from the same choice, so it is the exact area of the drawing.
+``tarlo build --floorplan turned`` or ``--floorplan across`` draws one of the
+two regardless. The committed record is drawn turned, at 2.56 by 3.07 um and
+a tile of 31.4368 um2 against 31.9808 um2 across.
+
+The drawing keeps the arrangement of attempt 1 and departs from its sums in
+four places, each found by DRC or by the drawing's own metal:
+
+* The deck measures pSD.e as the width of the tie's P+ part in every
+  direction, not along one side, so the 0.24 um neck between lines 1 and 2
+  cannot be P+. The neck widens to 0.30 um a little below the implant's
+  edge, and where PD's gates stand closer to the centre line than that
+  allows, the lines step outward by a gate width's jog at pad 1's foot (30 nm
+  a side for the committed record). Pad 1 then starts at 0.22 um from the
+  centre line, and RBLB's strip keeps Gat.d from it at 0.59 um instead of
+  0.56 um.
+* The tie's implant must have 0.25 um2 (pSD.k) whole in the cell. It spreads
+  over the lines, but not over any gate, as far as pSD.j from the RD gates
+  and pSD.d from the strips' feet allow, so that it ends low and stays clear
+  of RA.
+* The write bitlines' metal 1 strips stand 0.43 um up from their vias for
+  the area rule, and the strips' VSS landings keep M1.b above them, which
+  lifts the feet by 15 nm.
+* Each read bitline contact takes the side of its strip nearer the track,
+  wherever RWL's landing leaves room, and metal 1 encloses it along the
+  column, where the mirrored row's half completes it. Less of each read
+  bitline then reaches toward the side edge, which brought the tile's
+  rbl_balance from +0.55 % to +0.48 %.
+
+Every cut on the top edge (contact, via 1 and via 2 of both read bitlines)
+is drawn as its lower half, which the mirrored row completes. Magic's
+extraction of the flattened tile gives RA_Q of the committed record 0.06175
+um2 and 0.705 um of drain, half of the merged island, and layout/junctions.py
+gives the same figures because it leaves the cut edge out of the perimeter.
+
+``make placement`` at commit ed1c578 built all 46 records of
+scripts/placement_records.py twice, once in the floorplan that the build
+chose (28 turned, 18 across) and once turned, and ran ``signoff run
+signoff/column.toml --only drc,lvs`` on the tile and the 16-row stack of each.
+All 92 runs passed: the tile and the stack of every record are clean in DRC
+and LVS in the chosen floorplan and turned (12 minutes on this machine). One
+record failed on the way, before the commit: random00, whose RD_Q is 10 nm
+wider than its RA_Q, drew RA's diffusion from its own gate, which left a gap
+at the stack node. It is kept in tests/cases, and tests/test_junctions.py
+fails on that drawing because RA_Q has no source.
+
+Area
+~~~~
+
+The table below is printed by ``scripts/read_band_table.py
+records/column.toml`` (``PYTHONPATH=src:scripts``) from the drawing code of
+commit ed1c578, for the records that keep the committed storage loop. Attempt 1 is the sum of the
+section above with the committed P and N bands, the drawn cell is the turned
+floorplan, and the last column is the band across for the same record. Sizes
+are in um and tiles in um2.
+
+============  ===========  ===========  ===========  =============  ======  =========================================  =====================  ======
+record        RD W/L       RA W/L       attempt 1    drawn          tile    width set by                               height set by          across
+============  ===========  ===========  ===========  =============  ======  =========================================  =====================  ======
+record        0.325/0.190  0.325/0.310  2.56 x 3.05  2.560 x 3.070  31.437  P band and n-tie                           RD_QB, node and RA_QB  31.981
+read030       0.300/0.670  0.300/0.670  2.56 x 3.89  2.560 x 3.910  40.038  P band and n-tie                           RD_QB, node and RA_QB  56.030
+read040       0.400/0.500  0.400/0.500  2.56 x 3.55  2.560 x 3.570  36.557  P band and n-tie                           RD_QB, node and RA_QB  46.609
+read050       0.500/0.400  0.500/0.400  2.66 x 3.35  2.720 x 3.370  36.666  strips: pad 1 and RD_QB (Gat.d)            RD_QB, node and RA_QB  41.990
+stack070x029  0.700/0.290  0.700/0.290  3.06 x 3.13  3.120 x 3.150  39.312  strips: pad 1 and RD_QB (Gat.d)            RD_QB, node and RA_QB  36.716
+stack060x025  0.600/0.250  0.600/0.250  2.86 x 3.05  2.920 x 3.070  35.858  strips: pad 1 and RD_QB (Gat.d)            RD_QB, node and RA_QB  33.559
+stack040x040  0.400/0.400  0.400/0.400  2.56 x 3.35  2.560 x 3.370  34.509  P band and n-tie                           RD_QB, node and RA_QB  41.086
+stack030x030  0.300/0.300  0.300/0.300  2.56 x 3.15  2.560 x 3.170  32.461  P band and n-tie                           RD_QB, node and RA_QB  34.413
+stack050x020  0.500/0.200  0.500/0.200  2.66 x 2.95  2.720 x 2.970  32.314  strips: pad 1 and RD_QB (Gat.d)            RD_QB, node and RA_QB  31.642
+trade80       0.155/0.135  0.560/0.130  2.56 x 2.94  2.560 x 2.980  30.515  P band and n-tie                           RD_QB, node and RA_QB  32.256
+trade70       0.340/0.615  1.000/0.130  2.98 x 3.41  2.980 x 3.430  40.886  strips: RA_QB and the RWL contact (Cnt.e)  RD_QB, node and RA_QB  50.803
+trade65       0.480/1.000  1.000/0.130  2.98 x 3.80  2.980 x 3.820  45.534  strips: RA_QB and the RWL contact (Cnt.e)  RD_QB, node and RA_QB  62.446
+trade62       0.405/0.715  0.700/0.145  2.56 x 3.53  2.560 x 3.550  36.352  P band and n-tie                           RD_QB, node and RA_QB  49.973
+trade60       0.385/0.605  0.505/0.200  2.56 x 3.48  2.560 x 3.490  35.738  P band and n-tie                           RD_QB, node and RA_QB  45.797
+trade60hand   0.335/0.510  0.590/0.160  2.56 x 3.34  2.560 x 3.360  34.406  P band and n-tie                           RD_QB, node and RA_QB  43.399
+trade58       0.345/0.565  0.465/0.160  2.56 x 3.40  2.560 x 3.410  34.918  P band and n-tie                           RD_QB, node and RA_QB  43.160
+trade55       0.285/0.305  0.465/0.160  2.56 x 3.14  2.560 x 3.180  32.563  P band and n-tie                           RD_QB, node and RA_QB  36.036
+trade55hand   0.320/0.195  0.320/0.310  2.56 x 3.06  2.560 x 3.070  31.437  P band and n-tie                           RD_QB, node and RA_QB  32.102
+trade50       0.325/0.175  0.300/0.215  2.56 x 3.06  2.560 x 3.080  31.539  P band and n-tie                           RD_QB, node and RA_QB  32.224
+============  ===========  ===========  ===========  =============  ======  =========================================  =====================  ======
+
+The height is set by the stack in every row: the N band's top at 1.59 um, the
+strip's foot, RD, the node (0.18 um with equal widths, 0.30 um where the
+strip steps), RA and half the read bitline contact. It exceeds attempt 1's sum
+by 15 nm at the feet and by the rounding to 10 nm, and by 30 nm more where a
+device narrower than a contact needs 0.14 um from its gate to the contact
+(trade55, trade80). The width is the P and N bands' 2.56 um until one of two
+things binds:
+
+* RD wider than 0.420 um. RBLB's strip must keep Gat.d from pad 1, so RD's
+  width adds to the 0.59 um from the centre line, and both strips move out
+  together. The study's stacks of 0.50 to 0.70 um come to 2.72 to 3.12 um
+  wide, and for 0.60/0.25 and 0.70/0.29 the band across is the smaller of the
+  two (33.56 and 36.72 um2).
+* RA wider than 0.790 um. The RWL contact between the strips needs Cnt.e on
+  both sides, as attempt 1 estimated (trade70 and trade65 at 2.98 um).
+
+Within the 32.0 um2 row the turned floorplan holds equal stacks of up to
+0.420/0.275 um (0.116 um2 of gate each, a tile of 31.949 um2), and with RA at
+0.70/0.29 um only an RD of 0.420/0.145 um. The short, wide stacks near 0.2 um2
+each that the split study favours do not fit 8.0 um2 a cell in either
+floorplan: 0.40/0.40 comes to 34.51 um2 turned, 0.60/0.25 to 33.56 um2 and
+0.70/0.29 to 36.72 um2 across. The figure of about 2.56 by 3.13 um for
+0.70/0.29 in Tarlo architecture, section Bitcell, leaves out RD's width
+beside pad 1, which attempt 1's own sum puts at 3.06 um (size (d) above).
+
+Balance
+~~~~~~~
+
+The read bitline contacts now stand on the top edge under their tracks, and
+nothing of RBL or RBLB runs near a side edge, as attempt 1 expected. On the
+committed record, ``signoff run signoff/column.toml`` at commit ed1c578 gives:
+
+==========================  ==========  =======================================
+row                         figure      note
+==========================  ==========  =======================================
+rbl_balance                 +0.483 %    each column of the tile, met
+rbl_write_coupling          0.00 %      each column of the tile
+rbl_balance_stack           +0.016 %    RBL 25.476 fF, RBLB 25.471 fF of wiring
+rbl_write_coupling_stack    0.00 %      the stack
+hold_snm                    405.0 mV    fs_hot, every cell
+hold_snm_mc                 369.4 mV    fs_hot sample 12
+write_trip                  277.2 mV    sf_cold sample 28
+write_trip_corners          315.2 mV    sf_cold
+bitcell_area                31.4368 um2 the tile, 7.86 um2 a cell
+pullup_tripled (fault)      145.2 mV    caught by spec:write_trip
+==========================  ==========  =======================================
+
+The tile's remaining imbalance is the other column of the tile: RBL0 couples
+31.3 aF to RBL1 across the shared side edge, while RBLB0 has nothing beyond
+its outer edge, and RBLB0 couples about 15 aF more to its supply track than
+RBL0 does to its own. rbl_balance was pending at +1.16 % across and is now
+met, so it is out of signoff/pending and every later record must hold it.
+The same run on the turned tile of twelve placement records (``signoff run
+signoff/column.toml --only pex,spec`` in their copies) gives rbl_balance from
++0.25 % (0.70/0.29) to +0.49 % (0.30/0.30) and rbl_balance_stack within
+0.02 %. The ten of them that keep the committed storage loop give hold_snm_mc
+of 371.8 mV or more and write_trip of 259.2 mV or more. The other two are the
+minimum record and the fault's, whose write_trip of 185.2 and 145.2 mV comes
+from their storage loops.
+
+What changes elsewhere
+~~~~~~~~~~~~~~~~~~~~~~
+
+* Each row's read bitline diffusion is half of an island shared with the
+  mirrored row, so each stack puts less junction on its line. ``tarlo
+  predict`` on the committed record now gives a nominal split of 85.4 mV at tt
+  and 89.2 mV at sf_cold and a floor of 58.0 and 55.0 mV (no imbalance),
+  where the record's header, written by ``make size`` on the band across,
+  gives 82.3 and 85.8 mV and 55.5 and 52.5 mV with 0.5 % imbalance.
+  ``tarlo check`` passes its 29 comparisons with the deck on the turned
+  drawing.
+* ``make size`` and ``make trade`` were not run on the turned floorplan. The
+  record is unchanged, and so is its header's tile area of 31.9808 um2,
+  which is the band across that was drawn when it was written.
+
+Not run
+~~~~~~~
+
+* The search on the turned floorplan, with the line of up to 300 fF and its
+  load, which the next step of the plan brings.
+* Extraction and the spec rows on the placement records other than the
+  twelve named above.
+* A floorplan that moves pad 1 or the substrate tie off RBLB's strip, which
+  would let RD grow past 0.420 um. Moving pad 1 in to the tie's neck was
+  tried in the floorplan code: it lets RD reach 0.49 um at 2.56 um wide, but
+  the tie's P+ part must then stand above pad 1, and its implant comes within
+  pSD.j of the RD gates, so the cell grew taller by more than it narrowed
+  (32.31 to 35.57 um2 for 0.50/0.20), and it was not kept.

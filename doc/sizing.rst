@@ -229,11 +229,13 @@ single run of it can stop in a local minimum of a tile area that moves in steps.
 Area
 ----
 
-The record's tile is 31.9808 um2, inside the 32.0 um2 row and its goal of 8.0 um2 a cell, both met in
-signoff and held by the search. The earlier searched tile, 62.4456 um2, brings each word's floor over
-62 mV at tt and within 0.1 mV of it at sf_cold, so the split row and the area row do not hold together in
-the drawn floorplan. Read band floorplans for long read devices works three other floorplans of the read
-band rule by rule, and the turned read stacks come next.
+The record's tile was 31.9808 um2 when ``make size`` wrote it, inside the 32.0 um2 row and its goal of
+8.0 um2 a cell, both met in signoff and held by the search. The earlier searched tile, 62.4456 um2,
+brings each word's floor over 62 mV at tt and within 0.1 mV of it at sf_cold, so the split row and the
+area row do not hold together with the read devices laid across. The read stacks are now drawn turned
+up the cell wherever that is smaller, which takes the record's tile to 31.4368 um2 and the searched one
+to 45.5344 um2 (Read band floorplans for long read devices, Attempt 1 as drawn). The search has not
+been run on the turned floorplan, and the tables above are from the band across.
 
 Not run
 -------
@@ -242,6 +244,7 @@ Not run
   row held, and the trade's eight searches without it predict far more read paths, so the table above is
   the old model's.
 * The search at targets other than those above, and a second seed of any search.
-* Any of the three worked floorplans through DRC, LVS or extraction.
+* ``make size`` and ``make trade`` on the turned floorplan. Attempt 1 of the worked floorplans is drawn
+  and passes DRC, LVS and extraction; attempts 2 and 3 were not drawn.
 * The read bench, which does not exist yet; the split of the record is a prediction and the 16-stack
   deck on ideal lines.

@@ -73,3 +73,12 @@ def test_device_without_a_drain_island_fails(cell: Bitcell, monkeypatch: pytest.
     monkeypatch.setattr(bitcell, "draw", covered)
     with pytest.raises(bitcell.LayoutError, match=r"RA_Q: drawn diffusion borders \['SQ'\], not its drain RBL"):
         junctions(cell)
+
+
+def test_turned_stack_of_a_wider_driver_keeps_its_middle_node() -> None:
+    # RD_Q of this record is 10 nm wider than RA_Q, so RA's narrower diffusion must reach down across the
+    # node to RD's gate; once it stopped at its own gate and RA_Q had no source
+    cell = record.load(Path(__file__).parent / "cases" / "placement_random00.toml").bitcell
+    drawn = junctions(cell, kind="turned")
+    assert drawn["RA_Q"].as_ == pytest.approx(drawn["RD_Q"].ad, abs=1e-9)
+    assert drawn["RA_Q"].as_ > 0

@@ -97,9 +97,10 @@ def test_minimum_pulldown_draws() -> None:
 
 # PLACEMENT: two records of the placement run on which the QB strap's lower leg once ended short of the P
 # band contact; its leg now drops from the contact where the riser stands left of it
-@pytest.mark.parametrize("case", ["placement_random07.toml", "placement_random23.toml"])
-def test_placement_record_draws(case: str) -> None:
-    layout, plan = cells.tile_layout(record.load(CASES / case))
+@pytest.mark.parametrize("kind", ["across", "turned"])
+@pytest.mark.parametrize("case", ["placement_random00.toml", "placement_random07.toml", "placement_random23.toml"])
+def test_placement_record_draws(case: str, kind: str) -> None:
+    layout, plan = cells.tile_layout(record.load(CASES / case), kind)
     box = layout.cell("bitcell_2x2").bbox()
     assert (box.left, box.bottom, box.width(), box.height()) == (0, 0, 2 * plan.width, 2 * plan.height)
 
@@ -139,7 +140,7 @@ CUTS = {"contact": ((6, 0), "Cnt.b"), "via 1": ((19, 0), "V1.b"), "via 2": ((29,
 
 
 @pytest.mark.parametrize("kind", ["across", "turned"])
-@pytest.mark.parametrize("case", [None, "placement_random07.toml", "placement_random23.toml"])
+@pytest.mark.parametrize("case", [None, "placement_random00.toml", "placement_random07.toml", "placement_random23.toml"])
 @pytest.mark.parametrize("cut", sorted(CUTS))
 def test_no_cut_meets_its_mirror_across_an_edge(case: str | None, cut: str, kind: str) -> None:
     # the rows and columns mirror about every edge, so a cut near one meets its own image there, unless it
@@ -186,10 +187,14 @@ def read_sized(sizes: dict[str, tuple[float, float]]) -> Record:
     return record.from_table(table)
 
 
-@pytest.mark.parametrize("width, wider", [(0.790, False), (0.795, True)])
-def test_turned_access_width_that_fits_the_storage_bands(sizing: Record, width: float, wider: bool) -> None:
-    # the P and N bands set the width until RA and the RWL contact between the strips need more
-    wide = read_sized({name: (width, 0.31) for name in ("RA_Q", "RA_QB")})
+@pytest.mark.parametrize("devices, width, wider", [
+    (("RA_Q", "RA_QB"), 0.790, False), (("RA_Q", "RA_QB"), 0.795, True),
+    (("RD_Q", "RD_QB"), 0.420, False), (("RD_Q", "RD_QB"), 0.425, True)])
+def test_turned_read_width_that_fits_the_storage_bands(sizing: Record, devices: tuple[str, str], width: float,
+                                                       wider: bool) -> None:
+    # the P and N bands set the width until RA and the RWL contact between the strips need more, or RD
+    # beside pad 1
+    wide = read_sized({name: (width, 0.31) for name in devices})
     plan = TurnedFloorplan(wide.bitcell, rules.load())
     storage = TurnedFloorplan(sizing.bitcell, rules.load()).width
     assert (plan.width > storage) is wider

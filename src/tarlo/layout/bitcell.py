@@ -16,7 +16,8 @@ from tarlo.record import Bitcell
 # mirrored row completes it. The N and R bands are mirror images about the centre line, and so are the
 # read bitlines and everything on metal 2 near them. Metal 3 carries six tracks, WBL | RBLB | VSS | VDD |
 # RBL | WBLB, a pitch apart, so that each read bitline has one write bitline and one supply beside it and
-# a stack of rows has both supplies on metal up the column.
+# a stack of rows has both supplies on metal up the column. The read stacks may instead be turned up the
+# cell above the N band (turned.py), and the build draws whichever floorplan is smaller.
 
 P_BAND = ("PU_Q", "PU_QB")
 N_BAND = ("AX_Q", "PD_Q", "PD_QB", "AX_QB")

@@ -52,7 +52,7 @@ class TurnedFloorplan(Floorplan):
         strap_end = inner + rule.cnt_poly_enc + cnt + rule.m1_end
         # above the N band the QB strap rises a metal 1 space right of the N band's VSS landing
         self.riser_offset = rule.landing // 2 + rule.m1_s
-        # a strip's contacts and their landings stand at its outer side
+        # a strip's VSS contact and its landing stand at its outer side
         landing_inner = rule.cnt_enc + cnt // 2 + rule.landing // 2
         rwl = max(cnt // 2 + rule.cnt_poly_act, pad // 2 + rule.gat_act)
         needs = {
@@ -115,8 +115,8 @@ class TurnedFloorplan(Floorplan):
         if not self.bitline_inner[side]:
             return self.contact_x(side)
         rule = self.rule
-        inner = self.strip_span(side, max(rule.pad, self.w(SIDES[side][1])))
-        return inner[1] - rule.cnt_enc - rule.cnt if side == "left" else inner[0] + rule.cnt_enc
+        span = self.strip_span(side, max(rule.pad, self.w(SIDES[side][1])))
+        return span[1] - rule.cnt_enc - rule.cnt if side == "left" else span[0] + rule.cnt_enc
 
     # UP
     def _read_up(self) -> None:
