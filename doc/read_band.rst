@@ -306,7 +306,7 @@ two regardless. The committed record is drawn turned, at 2.56 by 3.07 um and
 a tile of 31.4368 um2 against 31.9808 um2 across.
 
 The drawing keeps the arrangement of attempt 1 and departs from its sums in
-four places, each found by DRC or by the drawing's own metal:
+four places:
 
 * The deck measures pSD.e as the width of the tie's P+ part in every
   direction, not along one side, so the 0.24 um neck between lines 1 and 2
@@ -351,10 +351,10 @@ Area
 
 The table below is printed by ``scripts/read_band_table.py
 records/column.toml`` (``PYTHONPATH=src:scripts``) from the drawing code of
-commit ed1c578, for the records that keep the committed storage loop. Attempt 1 is the sum of the
-section above with the committed P and N bands, the drawn cell is the turned
-floorplan, and the last column is the band across for the same record. Sizes
-are in um and tiles in um2.
+commit ed1c578, for the records that keep the committed storage loop.
+Attempt 1 is the sum of the section above with the committed P and N bands,
+the drawn cell is the turned floorplan, and the last column is the band
+across for the same record. Sizes are in um and tiles in um2.
 
 ============  ===========  ===========  ===========  =============  ======  =========================================  =====================  ======
 record        RD W/L       RA W/L       attempt 1    drawn          tile    width set by                               height set by          across
@@ -408,7 +408,7 @@ beside pad 1, which attempt 1's own sum puts at 3.06 um (size (d) above).
 Balance
 ~~~~~~~
 
-The read bitline contacts now stand on the top edge under their tracks, and
+The read bitline contacts now stand on the top edge beside their tracks, and
 nothing of RBL or RBLB runs near a side edge, as attempt 1 expected. On the
 committed record, ``signoff run signoff/column.toml`` at commit ed1c578 gives:
 
@@ -455,8 +455,8 @@ What changes elsewhere
   record is unchanged, and so is its header's tile area of 31.9808 um2,
   which is the band across that was drawn when it was written.
 
-Not run
-~~~~~~~
+Not run, and not kept
+~~~~~~~~~~~~~~~~~~~~~
 
 * The search on the turned floorplan, with the line of up to 300 fF and its
   load, which the next step of the plan brings.
