@@ -188,6 +188,15 @@ of 100 to 120 fF. The split model carries each of them:
   1 um wide devices of 0.13, 0.5 and 1.0 um length gives the oxide
   capacitance per um2 and the channel length that the charge sees. All run
   with pre_layout=0, as the extracted netlists do.
+* Read bitline load. The same run sweeps the gate of an nmos and a pmos
+  capacitor of 4.0/1.0 um, the nmos with drain, source and bulk at 0 and the
+  pmos with them at the corner's VDD, and the fit keeps the gate capacitance
+  of each per um2 of gate against the line's voltage. The split model must
+  take this C(V) and not its mean, because each device's capacitance changes
+  four to five times across the line's range. The figures per um2 hold for gates 1.0 um
+  long only, because the overlaps scale with the width and not with the
+  area. A 2.0/1.0 um pair at 0.525 V, between two points of the sweep, is
+  within 0.2% of its own ac run at tt.
 * Channel charge. The inversion charge of each device is the EKV charge of
   its fitted core (the same threshold, slope and body effect as the
   current), scaled by the oxide capacitance and the charge length, and split
@@ -201,6 +210,17 @@ corner     bottom at   sidewall    overlap     oxide       charge
 tt         1.000       0.0259      0.482       12.63       -89.9
 sf_cold    0.991       0.0256      0.480       12.55       -90.0
 =========  ==========  ==========  ==========  ==========  ==========
+
+The load pair at tt, in fF per um2 of each device's gate:
+
+=========  ==========  ==========  ==========
+line (V)   nmos        pmos        pair
+=========  ==========  ==========  ==========
+0          2.38        11.81       14.19
+0.2        3.91        11.74       15.65
+0.6        11.44       10.15       21.59
+1.08       12.36       2.80        15.16
+=========  ==========  ==========  ==========
 
 The 16-stack deck of the comparison below gives every device its drawn AD,
 AS, PD and PS with pre_layout=0, so the model and the deck carry the same

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tarlo import charge, devices, fit, ngspice, split
+from tarlo import charge, devices, fit, ngspice, record, split
 from tarlo.layout.junctions import junctions
 from tarlo.record import load
 
@@ -12,8 +12,9 @@ ROOT = Path(__file__).parent.parent
 CORNER = ngspice.Corner("tt", "tt", 1.08, 27.0)
 FEMTO = 1e-15
 
-# Capacitances that fall linearly with bias, in F per unit of size
-SLOPES = {"bottom": (0.9, 0.2), "sidewall": (0.025, 0.15), "gate_edge": (0.004, 0.1), "overlap": (0.48, 0.1)}
+# Capacitances linear in bias, in F per unit of size
+SLOPES = {"bottom": (0.9, 0.2), "sidewall": (0.025, 0.15), "gate_edge": (0.004, 0.1), "overlap": (0.48, 0.1),
+          "load_nmos": (2.5, -3.0), "load_pmos": (11.5, 0.6)}
 OXIDE = 12.5e-15  # F/um2
 OFFSET = -0.09  # um
 
@@ -26,7 +27,8 @@ def linear(name: str, voltages: charge.Array) -> charge.Array:
 def known_fit() -> charge.ChargeFit:
     voltages = charge.axis()
     return charge.ChargeFit(voltages, linear("bottom", voltages), linear("sidewall", voltages),
-                            linear("gate_edge", voltages), linear("overlap", voltages), OXIDE, OFFSET)
+                            linear("gate_edge", voltages), linear("overlap", voltages), OXIDE, OFFSET,
+                            linear("load_nmos", voltages), linear("load_pmos", voltages))
 
 
 def known_values() -> dict[str, charge.Array]:
@@ -43,6 +45,9 @@ def known_values() -> dict[str, charge.Array]:
             values[name] = OXIDE * w * (l + OFFSET) * voltages / at + 2 * w * found.overlap[0]
         else:
             values[name] = ad * found.bottom + pd * found.sidewall + w * (found.gate_edge + found.overlap)
+    gate_area = charge.LOAD_WIDTH * charge.LOAD_LENGTH
+    values["load_nmos"] = gate_area * found.load_nmos
+    values["load_pmos"] = gate_area * found.load_pmos
     return values
 
 
@@ -127,16 +132,17 @@ def test_overlap_charge_integrates_the_overlap() -> None:
 def test_complete_log_gives_every_device() -> None:
     values = known_values()
     found = charge.read(synthetic_log(values))
-    assert set(found) == set(charge.DEVICES)
+    assert set(found) == set(charge.DEVICES) | {"load_nmos", "load_pmos"}
     for name, table in values.items():
         assert found[name] == pytest.approx(table, rel=1e-5)
 
 
-def test_log_without_one_point_fails() -> None:
+@pytest.mark.parametrize("name", ["width", "load_pmos"])
+def test_log_without_one_point_fails(name: str) -> None:
     lines = synthetic_log(known_values()).splitlines()
-    kept = [line for line in lines if not line.startswith("width 0.35 ")]
+    kept = [line for line in lines if not line.startswith(f"{name} 0.35 ")]
     assert len(kept) == len(lines) - 1
-    with pytest.raises(charge.ChargeError, match="width: 24 of 25 bias points"):
+    with pytest.raises(charge.ChargeError, match=f"{name}: 24 of 25 bias points"):
         charge.read("\n".join(kept))
 
 
@@ -146,6 +152,8 @@ def test_log_without_one_point_fails() -> None:
     ("perimeter 0.5 ", "perimeter 0.525 ", "off the sweep"),
     ("perimeter 1.2 ", "perimeter 1.25 ", "off the sweep"),
     ("base 0 ", "base -0.05 ", "off the sweep"),
+    ("load_nmos 0.5 ", "load_nmos 0,5 ", "unparsed line"),
+    ("load_nmos 0.5 ", "load_nmos 0.525 ", "off the sweep"),
 ])
 def test_garbled_log_fails(old: str, new: str, message: str) -> None:
     log = synthetic_log(known_values())
@@ -165,7 +173,7 @@ def test_point_printed_twice_fails() -> None:
 def test_fit_recovers_known_coefficients() -> None:
     found = charge.fit(known_values(), CORNER)
     expected = known_fit()
-    for name in ("bottom", "sidewall", "gate_edge", "overlap"):
+    for name in ("bottom", "sidewall", "gate_edge", "overlap", "load_nmos", "load_pmos"):
         assert getattr(found, name) == pytest.approx(getattr(expected, name), rel=1e-9, abs=1e-30), name
     assert found.oxide == pytest.approx(OXIDE, rel=1e-9)
     assert found.length_offset == pytest.approx(OFFSET, rel=1e-9)
@@ -184,6 +192,15 @@ def test_fit_of_a_non_positive_junction_fails(device: str, name: str) -> None:
         charge.fit(values, CORNER)
 
 
+@pytest.mark.parametrize("name, index", [("load_nmos", 0), ("load_pmos", 24)])
+def test_fit_of_a_load_at_zero_fails(name: str, index: int) -> None:
+    values = known_values()
+    values[name] = values[name].copy()
+    values[name][index] = 0.0
+    with pytest.raises(charge.ChargeError, match=f"tt: {name} capacitance is not positive"):
+        charge.fit(values, CORNER)
+
+
 def test_fit_of_a_negative_oxide_fails() -> None:
     values = known_values()
     values["oxide0"], values["oxide2"] = values["oxide2"], values["oxide0"]
@@ -195,7 +212,7 @@ def test_committed_charge_file_is_what_the_deck_gives(tmp_path: Path) -> None:
     corner = ngspice.corners()["tt"]
     found = charge.fit(charge.read(ngspice.run(charge.deck(corner), tmp_path)), corner)
     committed = charge.load(ROOT / "data" / "fits", "tt")
-    for name in ("bottom", "sidewall", "gate_edge", "overlap"):
+    for name in ("bottom", "sidewall", "gate_edge", "overlap", "load_nmos", "load_pmos"):
         assert getattr(found, name) == pytest.approx(getattr(committed, name), rel=1e-4), name
     assert found.oxide == pytest.approx(committed.oxide, rel=1e-4)
     assert found.length_offset == pytest.approx(committed.length_offset, rel=1e-4)
@@ -208,7 +225,7 @@ def test_charge_file_round_trips(tmp_path: Path) -> None:
     charge.path_for(tmp_path, "tt").write_text(text)
     found = charge.load(tmp_path, "tt")
     expected = known_fit()
-    for name in ("voltages", "bottom", "sidewall", "gate_edge", "overlap"):
+    for name in ("voltages", "bottom", "sidewall", "gate_edge", "overlap", "load_nmos", "load_pmos"):
         assert getattr(found, name) == pytest.approx(getattr(expected, name), rel=1e-6, abs=1e-30), name
     assert found.oxide == pytest.approx(OXIDE, rel=1e-6)
     assert found.length_offset == pytest.approx(OFFSET, rel=1e-6)
@@ -226,6 +243,10 @@ def test_missing_charge_file_fails(tmp_path: Path) -> None:
     ("voltages = [0, 0.05, ", "voltages = [0, 0.06, ", "voltages are not the sweep's"),
     ("oxide_ff_um2 = 12.5", "oxide_ff_um2 = true", "oxide_ff_um2 is not a number"),
     ("length_offset_um = -0.09", "length_offset_um = [", "unreadable"),
+    ("load_nmos_ff_um2 = [2.5, ", "load_nmos_ff_um2 = [", "load_nmos_ff_um2 is not a list of 25 numbers"),
+    ("load_pmos_ff_um2 = [11.5, ", 'load_pmos_ff_um2 = ["11.5", ', "load_pmos_ff_um2 is not a list of 25 numbers"),
+    ("load_pmos_ff_um2 = [11.5, ", "load_pmos_ff_um2 = [nan, ", "load_pmos_ff_um2 is not a list of 25 numbers"),
+    ("load_length_um = 1\n", "load_length_um = 0.5\n", "load fitted 0.5 um long, not 1 um"),
 ])
 def test_garbled_charge_file_fails(tmp_path: Path, old: str, new: str, message: str) -> None:
     text = charge.dump(known_fit(), CORNER, "build/sweeps/tt")
@@ -235,17 +256,119 @@ def test_garbled_charge_file_fails(tmp_path: Path, old: str, new: str, message: 
         charge.load(tmp_path, "tt")
 
 
+@pytest.mark.parametrize("key", ["load_nmos_ff_um2", "load_pmos_ff_um2", "load_length_um"])
+def test_charge_file_without_a_load_key_fails(tmp_path: Path, key: str) -> None:
+    lines = charge.dump(known_fit(), CORNER, "build/sweeps/tt").splitlines()
+    kept = [line for line in lines if not line.startswith(f"{key} = ")]
+    assert len(kept) == len(lines) - 1
+    charge.path_for(tmp_path, "tt").write_text("\n".join(kept) + "\n")
+    with pytest.raises(charge.ChargeError, match=f"{key} is not a"):
+        charge.load(tmp_path, "tt")
+
+
+def test_garbled_load_list_in_the_committed_file_fails(tmp_path: Path) -> None:
+    text = charge.path_for(ROOT / "data" / "fits", "tt").read_text()
+    start = text.index("load_pmos_ff_um2 = [") + len("load_pmos_ff_um2 = [")
+    end = text.index("]", start)
+    shortened = text[:start] + text[start:end].rsplit(", ", 1)[0] + text[end:]
+    charge.path_for(tmp_path, "tt").write_text(shortened)
+    with pytest.raises(charge.ChargeError, match="load_pmos_ff_um2 is not a list of 25 numbers"):
+        charge.load(tmp_path, "tt")
+    charge.path_for(tmp_path, "tt").write_text(text[:start] + text[start:end].replace(", ", ",, ", 1) + text[end:])
+    with pytest.raises(charge.ChargeError, match="unreadable"):
+        charge.load(tmp_path, "tt")
+
+
 def test_saved_charge_sweep_round_trips(tmp_path: Path) -> None:
     values = known_values()
     np.savez(tmp_path / "charge.npz", **values)  # type: ignore[arg-type]
     found = devices.load_charges(tmp_path / "charge.npz")
-    assert all(np.array_equal(found[name], values[name]) for name in charge.DEVICES)
-    del values["oxide1"]
-    np.savez(tmp_path / "short.npz", **values)  # type: ignore[arg-type]
-    with pytest.raises(devices.SweepError, match="no array oxide1$"):
-        devices.load_charges(tmp_path / "short.npz")
+    assert set(found) == set(values)
+    assert all(np.array_equal(found[name], values[name]) for name in values)
+    for name in ("oxide1", "load_pmos"):
+        short = {key: value for key, value in values.items() if key != name}
+        np.savez(tmp_path / "short.npz", **short)  # type: ignore[arg-type]
+        with pytest.raises(devices.SweepError, match=f"no array {name}$"):
+            devices.load_charges(tmp_path / "short.npz")
     with pytest.raises(devices.SweepError, match="missing"):
         devices.load_charges(tmp_path / "none.npz")
+
+
+# READ BITLINE LOAD
+def test_deck_holds_the_load_pair_on_its_rails() -> None:
+    deck = charge.deck(ngspice.corners()["tt"])
+    assert deck.count("cornerMOSlv.lib mos_tt\n") == 1 and deck.count("ac lin ") == 1
+    assert "VR_load_nmos load_nmos_r 0 dc 0\n" in deck and "VR_load_pmos load_pmos_r 0 dc 1.08\n" in deck
+    assert "Xload_pmos load_pmos_r load_pmos_g load_pmos_r load_pmos_r sg13_lv_pmos w=4u l=1u pre_layout=0\n" in deck
+    assert "Xload_nmos load_nmos_r load_nmos_g load_nmos_r load_nmos_r sg13_lv_nmos w=4u l=1u pre_layout=0\n" in deck
+    assert "  alter VG_load_nmos dc = $&bias\n" in deck and "  alter VG_load_pmos dc = $&bias\n" in deck
+
+
+def test_known_load_is_linear_between_points_and_flat_past_the_ends() -> None:
+    found = known_fit()
+    area = 3.0
+    expected = area * (linear("load_nmos", np.array(0.525)) + linear("load_pmos", np.array(0.525)))
+    assert found.load_capacitance(area, 0.525) == pytest.approx(float(expected), rel=1e-9)
+    assert found.load_capacitance(area, -0.4) == pytest.approx(found.load_capacitance(area, 0.0), rel=1e-12)
+    assert found.load_capacitance(area, 1.6) == pytest.approx(found.load_capacitance(area, 1.2), rel=1e-12)
+    assert found.load_charge(area, 0.0) == 0.0
+
+
+@pytest.mark.parametrize("bias", [-0.2, 0.525, 1.08, 1.3])
+def test_load_charge_differentiates_to_the_load_capacitance(bias: float) -> None:
+    found = charge.load(ROOT / "data" / "fits", "tt")
+    area, step = 2.0, 1e-4
+    slope = (found.load_charge(area, bias + step) - found.load_charge(area, bias - step)) / (2 * step)
+    assert slope == pytest.approx(float(found.load_capacitance(area, bias)), rel=1e-6)
+
+
+def test_load_pair_at_the_rails_lies_near_its_mean() -> None:
+    corner = ngspice.corners()["tt"]
+    found = charge.load(ROOT / "data" / "fits", "tt")
+    mean = float(np.mean(found.load_capacitance(1.0, found.voltages)))
+    for bias in (0.0, corner.vdd):
+        assert 0.5 * mean < float(found.load_capacitance(1.0, bias)) < 1.5 * mean, bias
+
+    # nmos depleted at 0 V and inverted at VDD, pmos the other way round
+    def part(table: charge.Array, bias: float) -> float:
+        return float(np.interp(bias, found.voltages, table))
+
+    assert part(found.load_nmos, 0.0) < part(found.load_nmos, corner.vdd)
+    assert part(found.load_pmos, 0.0) > part(found.load_pmos, corner.vdd)
+
+
+# The load pair at another width and one bias between the fit's points, against an ac run
+# of its own; the fit per um2 holds for loads of LOAD_LENGTH.
+LOAD_TOLERANCE = 0.05
+LOAD_SIZE = (2.0, charge.LOAD_LENGTH)  # um
+LOAD_BIAS = 0.525  # V
+
+
+def test_load_capacitance_against_ngspice(tmp_path: Path) -> None:
+    corner = ngspice.corners()["tt"]
+    found = charge.load(ROOT / "data" / "fits", "tt")
+    width, length = LOAD_SIZE
+    assert not np.any(np.isclose(found.voltages, LOAD_BIAS))
+    size = f"w={width:g}u l={length:g}u pre_layout=0"
+    omega = 2 * math.pi * charge.FREQUENCY
+    deck = "\n".join([
+        "read bitline load capacitance", ngspice.model_library(corner).rstrip(),
+        "VRN RN 0 dc 0", f"VGN GN 0 dc {LOAD_BIAS:g} ac 1", f"XN RN GN RN RN {record.NMOS} {size}",
+        f"VRP RP 0 dc {corner.vdd:g}", f"VGP GP 0 dc {LOAD_BIAS:g} ac 1", f"XP RP GP RP RP {record.PMOS} {size}",
+        ".control", "option numdgt=10", f"ac lin 1 {charge.FREQUENCY:g} {charge.FREQUENCY:g}",
+        f"let nmos_farads = -imag(i(VGN)) / {omega:.10g}", f"let pmos_farads = -imag(i(VGP)) / {omega:.10g}",
+        "print nmos_farads", "print pmos_farads", ".endc", ".end"]) + "\n"
+    simulated = ngspice.figures(ngspice.run(deck, tmp_path), ("nmos_farads", "pmos_farads"))
+
+    area = width * length
+    predicted = {"nmos_farads": area * float(np.interp(LOAD_BIAS, found.voltages, found.load_nmos)),
+                 "pmos_farads": area * float(np.interp(LOAD_BIAS, found.voltages, found.load_pmos))}
+    pair = float(found.load_capacitance(area, LOAD_BIAS))
+    assert pair == pytest.approx(sum(predicted.values()), rel=1e-9)
+    for name, value in simulated.items():
+        assert 5 * FEMTO < value < 50 * FEMTO, (name, value)
+        assert abs(predicted[name] / value - 1) < LOAD_TOLERANCE, (name, predicted[name], value)
+    assert abs(pair / sum(simulated.values()) - 1) < LOAD_TOLERANCE, (pair, simulated)
 
 
 # SECOND SIMULATION

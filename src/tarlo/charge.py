@@ -8,7 +8,7 @@ import numpy as np
 from numpy.typing import ArrayLike, NDArray
 
 from tarlo import ngspice, post
-from tarlo.record import NMOS
+from tarlo.record import NMOS, PMOS
 
 Array = NDArray[np.float64]
 
@@ -30,6 +30,14 @@ DEVICES = {
     **{f"oxide{index}": (1.0, length, 1.0, 4.0, "g", "g") for index, length in enumerate(LENGTHS)},
 }
 
+# READ BITLINE LOAD
+# Gate capacitance of the nmos and pmos capacitors at the column foot, driven and read on
+# the gate, with drain, source and bulk of each held at its rail.
+LOAD_WIDTH = 4.0  # um
+LOAD_LENGTH = 1.0  # um
+LOADS = {"load_nmos": NMOS, "load_pmos": PMOS}
+NAMES = (*DEVICES, *LOADS)  # every device the deck prints
+
 # EKV CHARGE PARTITION
 GAUSS_POINTS = 8
 
@@ -44,8 +52,9 @@ def axis() -> Array:
 
 
 def deck(corner: ngspice.Corner) -> str:
-    """Drain capacitance of off devices against drain voltage, and gate capacitance of two
-    long devices against gate voltage with drain and source at 0."""
+    """Drain capacitance of off devices against drain voltage, gate capacitance of long
+    devices against gate voltage with drain and source at 0, and gate capacitance of the
+    load pair against gate voltage with each device's other terminals at its rail."""
     lines = [f"nmos charge at {corner.name}", ngspice.model_library(corner).rstrip()]
     for name, (w, l, ad, pd, driven, _) in DEVICES.items():
         gate = f"{name}_g"
@@ -55,11 +64,23 @@ def deck(corner: ngspice.Corner) -> str:
         lines += [f"VD_{name} {drain} 0 dc 0{drive}",
                   f"VG_{name} {gate} 0 dc 0{' ac 1' if driven == 'g' else ''}",
                   f"X{name} {drain} {gate} 0 0 {NMOS} {size}"]
+
+    # load pair
+    for name, model in LOADS.items():
+        gate = f"{name}_g"
+        rail = f"{name}_r"
+        size = f"w={LOAD_WIDTH:g}u l={LOAD_LENGTH:g}u pre_layout=0"
+        lines += [f"VR_{name} {rail} 0 dc {corner.vdd if model == PMOS else 0.0:g}",
+                  f"VG_{name} {gate} 0 dc 0 ac 1",
+                  f"X{name} {rail} {gate} {rail} {rail} {model} {size}"]
+
     start, stop, step = VOLTAGES
     lines += [".control", f"let bias = {start:g}", f"while bias < {stop + step / 2:g}"]
     for name, (*_, driven, _) in DEVICES.items():
         swept = "VD" if driven == "d" or name == "overlap" else "VG"
         lines.append(f"  alter {swept}_{name} dc = $&bias")
+    for name in LOADS:
+        lines.append(f"  alter VG_{name} dc = $&bias")
     lines += [f"  ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
     for name, (*_, driven, read) in DEVICES.items():
         source = f"V{read.upper()}_{name}"
@@ -68,6 +89,9 @@ def deck(corner: ngspice.Corner) -> str:
         sign = "-" if driven == read else ""
         lines += [f"  let c_{name} = {sign}imag(i({source})) / {2 * math.pi * FREQUENCY:.10g}",
                   f'  echo "{name} $&bias $&c_{name}"']
+    for name in LOADS:
+        lines += [f"  let c_{name} = -imag(i(VG_{name})) / {2 * math.pi * FREQUENCY:.10g}",
+                  f'  echo "{name} $&bias $&c_{name}"']
     lines += ["  let bias = bias + " + f"{step:g}", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -75,10 +99,10 @@ def deck(corner: ngspice.Corner) -> str:
 def read(log: str) -> dict[str, Array]:
     """Capacitance of each device at every bias point of the sweep, in F."""
     points = axis()
-    found: dict[str, dict[int, float]] = {name: {} for name in DEVICES}
+    found: dict[str, dict[int, float]] = {name: {} for name in NAMES}
     for line in log.splitlines():
         parts = line.split()
-        if len(parts) != 3 or parts[0] not in DEVICES:
+        if len(parts) != 3 or parts[0] not in NAMES:
             continue
         try:
             bias, value = float(parts[1]), float(parts[2])
@@ -101,7 +125,8 @@ def read(log: str) -> dict[str, Array]:
 # FIT
 @dataclass(frozen=True)
 class ChargeFit:
-    """Junction, overlap and oxide capacitance of the nmos at one corner, per unit of drawn size."""
+    """Junction, overlap and oxide capacitance of the nmos at one corner, per unit of drawn size,
+    and gate capacitance of the read bitline load."""
     voltages: Array  # V, reverse bias of the junction, drain over gate for the overlap
     bottom: Array  # F/um2, against voltages
     sidewall: Array  # F/um of perimeter
@@ -109,6 +134,10 @@ class ChargeFit:
     overlap: Array  # F/um of width, drain to gate, against drain less gate with the gate at 0
     oxide: float  # F/um2 of channel, strong inversion
     length_offset: float  # um, channel length for charge less drawn length
+    # The load is fitted per um2 of gate for devices LOAD_LENGTH long only, because its
+    # overlaps scale with the width and not with the gate area.
+    load_nmos: Array  # F/um2 of gate, against gate voltage, rest at 0
+    load_pmos: Array  # F/um2 of gate, against gate voltage, rest at VDD
 
     def junction(self, area: float, perimeter: float, width: float, voltage: ArrayLike) -> Array:
         """Charge of an n+ diffusion over the substrate in C, zero at 0 V."""
@@ -118,6 +147,16 @@ class ChargeFit:
     def overlap_charge(self, width: float, voltage: ArrayLike) -> Array:
         """Drain charge of one overlap against drain less gate in C, zero at 0 V."""
         return width * _integral(self.voltages, self.overlap, voltage)
+
+    def load_capacitance(self, area: float, voltage: ArrayLike) -> Array:
+        """Gate capacitance in F of the load pair, each device with area um2 of gate."""
+        value = np.asarray(voltage, dtype=np.float64)
+        per_area = np.interp(value, self.voltages, self.load_nmos) + np.interp(value, self.voltages, self.load_pmos)
+        return np.asarray(area * per_area)
+
+    def load_charge(self, area: float, voltage: ArrayLike) -> Array:
+        """Gate charge in C of the load pair, each device with area um2 of gate, zero at 0 V."""
+        return area * _integral(self.voltages, self.load_nmos + self.load_pmos, voltage)
 
 
 def _integral(points: Array, capacitance: Array, voltage: ArrayLike) -> Array:
@@ -149,12 +188,17 @@ def fit(values: dict[str, Array], corner: ngspice.Corner) -> ChargeFit:
     oxide, intercept = np.polyfit(np.array(LENGTHS), gate, 1)
     offset = (intercept - 2 * overlap[0]) / oxide
 
-    for name, array in (("bottom", bottom), ("sidewall", sidewall), ("overlap", overlap)):
+    gate_area = LOAD_WIDTH * LOAD_LENGTH
+    load_nmos = values["load_nmos"] / gate_area
+    load_pmos = values["load_pmos"] / gate_area
+
+    for name, array in (("bottom", bottom), ("sidewall", sidewall), ("overlap", overlap),
+                        ("load_nmos", load_nmos), ("load_pmos", load_pmos)):
         if np.any(array <= 0):
             raise ChargeError(f"{corner.name}: {name} capacitance is not positive at every bias")
     if oxide <= 0:
         raise ChargeError(f"{corner.name}: the oxide capacitance {oxide:.4g} F/um2 is not positive")
-    return ChargeFit(points, bottom, sidewall, gate_edge, overlap, float(oxide), float(offset))
+    return ChargeFit(points, bottom, sidewall, gate_edge, overlap, float(oxide), float(offset), load_nmos, load_pmos)
 
 
 def _floats(values: Array, scale: float) -> str:
@@ -171,7 +215,11 @@ def dump(found: ChargeFit, corner: ngspice.Corner, source: str) -> str:
              f"gate_edge_ff_um = {_floats(found.gate_edge, 1e15)}",
              f"overlap_ff_um = {_floats(found.overlap, 1e15)}",
              f"oxide_ff_um2 = {found.oxide * 1e15:.6g}",
-             f"length_offset_um = {found.length_offset:.6g}"]
+             f"length_offset_um = {found.length_offset:.6g}",
+             "", f"# Gate capacitance of the read bitline load per um2, {NMOS} and {PMOS} {LOAD_LENGTH:g} um long.",
+             f"load_length_um = {LOAD_LENGTH:g}",
+             f"load_nmos_ff_um2 = {_floats(found.load_nmos, 1e15)}",
+             f"load_pmos_ff_um2 = {_floats(found.load_pmos, 1e15)}"]
     return "\n".join(lines) + "\n"
 
 
@@ -205,13 +253,18 @@ def load(folder: Path, corner: str) -> ChargeFit:
     points = _numbers(table, "voltages", where, len(axis()))
     if not np.allclose(points, axis()):
         raise ChargeError(f"{where}: voltages are not the sweep's")
+    length = float(_numbers(table, "load_length_um", where, None))
+    if not math.isclose(length, LOAD_LENGTH):
+        raise ChargeError(f"{where}: load fitted {length:g} um long, not {LOAD_LENGTH:g} um; run make fits")
     femto = 1e-15
     return ChargeFit(points, femto * _numbers(table, "bottom_ff_um2", where, points.size),
                      femto * _numbers(table, "sidewall_ff_um", where, points.size),
                      femto * _numbers(table, "gate_edge_ff_um", where, points.size),
                      femto * _numbers(table, "overlap_ff_um", where, points.size),
                      femto * float(_numbers(table, "oxide_ff_um2", where, None)),
-                     float(_numbers(table, "length_offset_um", where, None)))
+                     float(_numbers(table, "length_offset_um", where, None)),
+                     femto * _numbers(table, "load_nmos_ff_um2", where, points.size),
+                     femto * _numbers(table, "load_pmos_ff_um2", where, points.size))
 
 
 def measure(corners: list[ngspice.Corner], out: Path, workers: int) -> dict[str, dict[str, Array]]:

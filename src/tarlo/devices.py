@@ -227,12 +227,12 @@ def sweep(out: Path, chosen_corners: list[ngspice.Corner], workers: int) -> floa
 def load_charges(path: Path) -> dict[str, Array]:
     try:
         with np.load(path) as archive:
-            values = {name: archive[name] for name in charge.DEVICES if name in archive.files}
+            values = {name: archive[name] for name in charge.NAMES if name in archive.files}
     except FileNotFoundError:
         raise SweepError(f"{path}: missing; run tarlo sweep first") from None
     except (OSError, ValueError) as error:
         raise SweepError(f"{path}: unreadable ({error})") from None
-    missing = [name for name in charge.DEVICES if name not in values]
+    missing = [name for name in charge.NAMES if name not in values]
     if missing:
         raise SweepError(f"{path}: no array {missing[0]}")
     return values
