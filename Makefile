@@ -32,9 +32,10 @@ fits: build/.deps
 # Differential evolution over the grid-legal sizes, from data/fits; the record it writes is
 # the one that make all builds. SIZE_JOBS predictions run at a time.
 SIZE_JOBS ?= 0
+SIZE_STARTS ?= 2
 
 size: build/.deps
-	PYTHONPATH=src $(PYTHON) -m tarlo size --fits data/fits --out $(RECORD) --jobs $(SIZE_JOBS)
+	PYTHONPATH=src $(PYTHON) -m tarlo size --fits data/fits --out $(RECORD) --jobs $(SIZE_JOBS) --starts $(SIZE_STARTS)
 
 # SPLIT AGAINST AREA
 # One search for each split floor, highest first, records and table.txt in build/trade; outside CI

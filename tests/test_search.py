@@ -9,8 +9,8 @@ from tarlo import cli, record, search, split
 from tarlo.record import Bitcell
 
 ROOT = Path(__file__).parent.parent
-GOAL = search.Targets(hold=210.0, write=210.0, split=65.0, common_mode=210.0, pulse=330e-12,
-                      capacitance=(60e-15, 120e-15), imbalance=0.005)
+GOAL = search.Targets(hold=210.0, write=210.0, split=65.0, common_mode=202.0, pulse=330e-12,
+                      line=(60e-15, 300e-15), imbalance=0.005)
 CORNERS = ("tt", "fs_hot", "sf_cold", "ss_hot")
 
 
@@ -50,10 +50,13 @@ def storage(hold: float = 300.0, write: float = 300.0, hold_floor: float = 300.0
     return search.storage_stages(search.StorageFigures(nominal, (hold_floor, write_floor)), GOAL)
 
 
-def read(pulse: float = 400e-12, nominal: float = 70.0, tt: float = 70.0, sf_cold: float = 70.0) -> search.Stages:
+def read(pulse: float = 400e-12, nominal: float = 70.0, tt: float = 70.0, sf_cold: float = 70.0,
+         facts: dict[str, float] | None = None) -> search.Stages:
     pulses = {name: 500e-12 for name in CORNERS} | {"sf_cold": pulse}
     splits = {name: 75.0 for name in CORNERS} | {"fs_hot": nominal}
-    return search.read_stages(search.ReadFigures(pulses, splits, {"tt": tt, "sf_cold": sf_cold}, {}), GOAL)
+    modes = {"tt": 230.0, "sf_cold": 230.0}
+    return search.read_stages(search.ReadFigures(pulses, splits, {"tt": tt, "sf_cold": sf_cold}, facts or {},
+                                                 modes), GOAL)
 
 
 def held(stages: search.Stages) -> bool:
@@ -94,7 +97,7 @@ def test_the_sampled_stage_stands_behind_the_nominal_one() -> None:
 def test_a_sizing_that_misses_a_row_ranks_behind_every_one_that_holds() -> None:
     good = search.Evaluation(80.0, storage(), read())
     short = search.Evaluation(30.0, storage(), read(tt=64.9))
-    assert good.feasible and good.objective() == 80.0
+    assert good.feasible and good.objective() == 4 * 80.0
     assert not short.feasible and short.objective() > good.objective()
     assert search.Evaluation(None, None, None).objective() == search.UNDRAWN
     assert search.Evaluation(30.0, None, read()).objective() == search.SKIPPED
@@ -150,7 +153,7 @@ def test_unequal_candidates_in_either_order_keep_the_smaller_area(order: tuple[i
     pair = [small, large]
     values = state.population(candidates(pair[order[0]], pair[order[1]]))
     assert state.best is not None and state.best[1] == small
-    assert sorted(values) == [450.0, 500.0]
+    assert sorted(values) == [4 * 450.0, 4 * 500.0]
 
 
 def test_a_smaller_candidate_that_misses_a_row_does_not_win() -> None:
@@ -169,7 +172,7 @@ def test_a_later_population_skips_candidates_that_cannot_beat_the_best() -> None
     before = len(evaluator.computed)
     values = state.population(candidates(row(46), row(44)))
     assert values[0] == search.SKIPPED
-    assert values[1] == 440.0
+    assert values[1] == 4 * 440.0
     assert len(evaluator.computed) == before + 2
     assert state.skipped == 1
 
@@ -227,29 +230,88 @@ def test_moves_take_one_and_two_variables_inside_the_bounds() -> None:
                if name not in read)
 
 
-# LINE CAPACITANCE
+# READ BITLINE
 def test_the_line_is_the_least_that_gives_the_pulse(tmp_path: Path) -> None:
     fits_by_corner = search.load_fits(ROOT / "data" / "fits")
     sizing = record.Record("ihp-sg13g2", search.bitcell(
-        {**search.steps_of(hand_cell()), "RD_Q.w": 60, "RD_Q.l": 60, "RA_Q.w": 60, "RA_Q.l": 60}, hand_cell()))
+        {**search.steps_of(hand_cell()), "RD_Q.w": 80, "RD_Q.l": 50, "RA_Q.w": 80, "RA_Q.l": 50}, hand_cell()))
     columns = {name: split.read_column(sizing, fits, slopes=False) for name, fits in fits_by_corner.items()}
-    capacitance, timing = search.least_capacitance(columns, GOAL)
-    assert GOAL.capacitance[0] < capacitance < GOAL.capacitance[1]
+    line, timing = search.least_line(columns, GOAL)
+    size = search.line_size(columns["tt"], line)
+    assert GOAL.line[0] < size < GOAL.line[1] and line.fixed == search.FIXED_LINE and line.load > 0
     assert min(timing.pulses.values()) >= GOAL.pulse
-    smaller = capacitance - search.CAPACITANCE_STEP
-    pulses = [split.replica_pulse(column, timing.multiple * smaller, np.zeros((1, 4)))[0]
+    smaller = split.Line(line.fixed, line.load - search.LOAD_STEP)
+    pulses = [split.replica_pulse(column, smaller, timing.multiple, np.zeros((1, 4)))[0]
               for column in columns.values()]
     assert min(pulses) < GOAL.pulse
 
 
+def test_the_replica_multiple_aims_the_common_mode(tmp_path: Path) -> None:
+    fits_by_corner = search.load_fits(ROOT / "data" / "fits")
+    sizing = record.Record("ihp-sg13g2", search.bitcell(
+        {**search.steps_of(hand_cell()), "RD_Q.w": 80, "RD_Q.l": 50, "RA_Q.w": 80, "RA_Q.l": 50}, hand_cell()))
+    columns = {name: split.read_column(sizing, fits, slopes=False) for name, fits in fits_by_corner.items()}
+    line, timing = search.least_line(columns, GOAL)
+    modes = split.majority_common_mode(columns, timing.multiple, line, GOAL.imbalance)
+    assert min(modes.values()) * 1e3 == pytest.approx(search.COMMON_MODE_AIM, abs=0.5)
+
+
+def test_the_line_range_gives_the_loads_that_lie_in_it() -> None:
+    fits_by_corner = search.load_fits(ROOT / "data" / "fits")
+    column = split.read_column(record.load(ROOT / "records" / "column.toml"), fits_by_corner["tt"], slopes=False)
+    least, largest = search.load_range(column, GOAL)
+
+    def size(steps: int) -> float:
+        return search.line_size(column, split.Line(search.FIXED_LINE, steps * search.LOAD_STEP))
+
+    assert size(least) >= GOAL.line[0] > size(least - 1)
+    assert size(largest) <= GOAL.line[1] < size(largest + 1)
+
+
+def test_a_line_range_under_the_fixed_part_fails() -> None:
+    fits_by_corner = search.load_fits(ROOT / "data" / "fits")
+    column = split.read_column(record.load(ROOT / "records" / "column.toml"), fits_by_corner["tt"], slopes=False)
+    narrow = search.Targets(210.0, 210.0, 65.0, 202.0, 330e-12, (10e-15, 20e-15), 0.005)
+    with pytest.raises(search.SearchError, match="no load puts the line between 10 and 20 fF"):
+        search.load_range(column, narrow)
+
+
+# COLUMN AREA
+def test_the_column_counts_the_load_of_both_lines_and_the_replica() -> None:
+    assert search.column_area(32.0, 10.0, 0.25) == pytest.approx(128.0 + search.LOAD_OVERHEAD * 2 * 10.0 * 2.25)
+
+
+def test_a_small_column_whose_tile_misses_the_area_row_is_refused() -> None:
+    held = search.MetRows(frozenset(), (("bitcell_area", 32.0),))
+    facts = {"load": 1.0, "multiple": 0.2}
+    inside = search.Evaluation(32.0, storage(), read(facts={**facts, "load": 20.0}), held)
+    past = search.Evaluation(32.0001, storage(), read(facts=facts), held)
+    assert inside.feasible and past.column is not None and inside.column is not None
+    assert past.column < inside.column
+    assert not past.admitted and past.objective() >= search.OVERSIZED > inside.objective()
+
+
+@pytest.mark.parametrize("margin, passed", [(-0.01, False), (0.0, True)])
+def test_the_common_mode_floor_is_held_at_each_sampled_corner(margin: float, passed: bool) -> None:
+    for modes in ({"tt": GOAL.common_mode + margin, "sf_cold": GOAL.common_mode + 5},
+                  {"tt": GOAL.common_mode + 5, "sf_cold": GOAL.common_mode + margin}):
+        figures = search.ReadFigures({"tt": 4e-10}, {"tt": 70.0}, {"tt": 66.0, "sf_cold": 67.0}, {}, modes)
+        stages = search.read_stages(figures, GOAL)
+        assert (stages.passed == 2) is passed
+        assert [check.row for check in stages.stages[1] if not check.passed] == ([] if passed else ["rbl_common_mode"])
+
+
 def test_a_trade_row_gives_area_floors_and_sizes() -> None:
     steps = {**row(40), "RD_Q.w": 65, "RD_Q.l": 200}
-    figures = search.ReadFigures({"tt": 4e-10}, {"tt": 70.0}, {"tt": 61.25, "sf_cold": 63.5}, {"capacitance": 1.1e-13})
+    figures = search.ReadFigures({"tt": 4e-10}, {"tt": 70.0}, {"tt": 61.25, "sf_cold": 63.5},
+                                 {"line": 1.1e-13, "load": 4.5, "multiple": 0.2, "energy": 2.5e-13})
     storage_figures = search.StorageFigures({"tt": (300.0, 300.0)}, (250.0, 250.0))
     evaluation = search.Evaluation(40.0, search.storage_stages(storage_figures, GOAL), search.read_stages(figures, GOAL))
     result = search.Result(steps, evaluation, False, 1, 1, 2, 0, 0, 1.0)
     line = search.trade_row(65.0, result).split()
-    assert line[:8] == ["65", "no", "40.0000", "10.0000", "61.25", "63.50", "110.0", "0.325/1.000"]
+    column = f"{search.column_area(40.0, 4.5, 0.2):.2f}"
+    assert line[:11] == ["65", "no", "40.0000", "10.0000", column, "61.25", "63.50", "110.0", "4.50", "250.0",
+                         "0.325/1.000"]
 
 
 # FIGURES KEPT BETWEEN SEARCHES
@@ -277,7 +339,8 @@ def test_a_read_path_whose_pulse_stays_short_is_not_sampled() -> None:
     cell = search.bitcell({**search.steps_of(hand_cell()), "RD_Q.w": 200, "RD_Q.l": 26, "RA_Q.w": 200,
                            "RA_Q.l": 26}, hand_cell())
     figures = search.read_figures(cell, fits_by_corner, GOAL, 10, 1)
-    assert figures.facts["capacitance"] == GOAL.capacitance[1]
+    column = split.read_column(search._record(cell), fits_by_corner["tt"], slopes=False)
+    assert figures.facts["load"] == pytest.approx(search.load_range(column, GOAL)[1] * search.LOAD_STEP)
     assert min(figures.pulses.values()) < GOAL.pulse
     assert figures.sampled is None
     stages = search.read_stages(figures, GOAL)
@@ -287,11 +350,11 @@ def test_a_read_path_whose_pulse_stays_short_is_not_sampled() -> None:
 def test_the_record_of_a_search_carries_its_line_and_timing() -> None:
     steps = row(40)
     figures = search.ReadFigures({"tt": 4e-10}, {"tt": 70.0}, {"tt": 66.0, "sf_cold": 67.0},
-                                 {"capacitance": 104.0004e-15, "multiple": 0.2291149, "sense": 691.2e-12})
+                                 {"fixed": 30.0004e-15, "load": 5.7, "multiple": 0.2291149, "sense": 691.2e-12})
     storage_figures = search.StorageFigures({"tt": (300.0, 300.0)}, (250.0, 250.0))
     evaluation = search.Evaluation(40.0, search.storage_stages(storage_figures, GOAL), search.read_stages(figures, GOAL))
     written = search.chosen(search.Result(steps, evaluation, True, 1, 1, 2, 0, 0, 1.0), hand_cell())
-    assert written.read == record.Read(104.0, 0.22911, 692)
+    assert written.read == record.Read(30.0, 0.22911, 692, 5.7)
     assert written.bitcell.RD_QB.w == written.bitcell.RD_Q.w == 0.2
 
 
@@ -381,8 +444,8 @@ def test_a_tile_just_past_the_area_row_is_never_predicted(tmp_path: Path, order:
     pair = [row(45), row(50)]
     values = state.population(candidates(pair[order[0]], pair[order[1]]))
     past, exact = (values[0], values[1]) if order == (0, 1) else (values[1], values[0])
-    assert exact == 32.0 and past >= search.OVERSIZED
-    assert state.best == (32.0, row(50)) and state.least == (32.0, row(50))
+    assert exact == 4 * 32.0 and past >= search.OVERSIZED
+    assert state.best == (4 * 32.0, row(50)) and state.least == (4 * 32.0, row(50))
     assert {key for _, key in evaluator.computed} == {(50,) * 6, (50,) * 4}
     assert state.skipped == 0
 
@@ -404,8 +467,8 @@ def test_an_open_area_row_leaves_the_area_traded(tmp_path: Path) -> None:
     evaluator = Tiles({}, GOAL, hand_cell(), rows, tiles={45: 40.0, 50: 41.0})
     state = search.Search(evaluator, stand_in_bounds(), 1)
     values = state.population(candidates(row(50), row(45)))
-    assert list(values) == [41.0, 40.0]
-    assert state.best == (40.0, row(45))
+    assert list(values) == [4 * 41.0, 4 * 40.0]
+    assert state.best == (4 * 40.0, row(45))
 
 
 # A storage loop that misses its rows by 5 mV beside a read path that holds, and a storage
@@ -438,7 +501,7 @@ def test_a_met_read_row_is_held_and_a_pending_one_traded(tmp_path: Path) -> None
     rows = met(tmp_path, "column:spec:rbl_split_mc", "column:spec:bitcell_area", "column:goals:*")
     short = search.Evaluation(30.0, storage(), read(nominal=64.0), rows)
     floor = search.Evaluation(30.0, storage(), read(tt=64.0), rows)
-    assert short.missed == ["rbl_split"]
+    assert short.missed == ["rbl_split", "rbl_common_mode"]
     assert floor.missed == [] and floor.objective() < search.MISSED <= short.objective()
     no_pulse = search.read_stages(search.ReadFigures({}, {}, None, {}), GOAL)
     assert search.Evaluation(30.0, storage(), no_pulse, rows).missed == ["rbl_split", "rbl_common_mode"]
@@ -478,3 +541,18 @@ def test_size_and_trade_refuse_a_result_that_misses_a_met_row(tmp_path: Path, mo
     assert "met rows held: hold_snm, write_trip_corners, hold_snm_mc, write_trip" in printed.out
     assert "misses the met rows hold_snm_mc" in printed.err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_best_of_several_starts_is_kept(order: tuple[int, int]) -> None:
+    feasible = search.Evaluation(32.0, storage(), read())
+    short = search.Evaluation(30.0, storage(), read(tt=64.0))
+    found = [search.Result(row(45), feasible, True, 1, 1, 1, 0, 0, 1.0),
+             search.Result(row(40), short, False, 1, 1, 1, 0, 0, 1.0)]
+    pair = [found[order[0]], found[order[1]]]
+    assert search.best_result(pair) is found[0]
+
+
+def test_no_start_fails() -> None:
+    with pytest.raises(search.SearchError, match="no search to choose from"):
+        search.best_result([])

@@ -271,7 +271,7 @@ def test_timing_without_the_corner_is_refused() -> None:
 # REPLICA AND TIMING
 def test_replica_pulse_matches_fine_time_steps(column: split.ReadColumn) -> None:
     farads = 0.3 * CAPACITANCE
-    found = float(split.replica_pulse(column, farads, np.zeros((1, 4)))[0])
+    found = float(split.replica_pulse(column, farads, 1.0, np.zeros((1, 4)))[0])
     step = 0.05e-12
     line, now = VDD, 0.0
     one = np.ones((split.TERMS, 1))
@@ -368,10 +368,18 @@ def test_split_deck_holds_both_words() -> None:
     assert lines[0] == "one-count split at sf_cold, sample 3"
     assert "mos_sf_mismatch" in lines[1] and ".option seed=3" in lines
     assert sum(line.split()[2] == "RWL" for line in lines if line.startswith("XRA_")) == 30
-    assert [line.split()[2] for line in lines if line.startswith(("XRA_Q15 ", "XRA_QB15 "))] == ["0", "0"]
-    assert ["alterparam q7=0", "alterparam q15=1", "reset"] == [line for line in lines
-                                                                if line.startswith(("alterparam", "reset"))]
-    assert "CRBL RBL 0 100f" in lines
+    # row 15 is unselected in the split words and selected in the majority words
+    assert [line.split()[2] for line in lines if line.startswith(("XRA_Q15 ", "XRA_QB15 "))] == ["RWL15", "RWL15"]
+    assert "E15 RWL15 0 RWL 0 {s15}" in lines and ".param q7=1 q8=0 q15=0 s15=0" in lines
+    changes = [line for line in lines if line.startswith(("alterparam", "reset"))]
+    assert changes == ["alterparam q7=0", "alterparam q8=0", "alterparam q15=1", "alterparam s15=0", "reset",
+                       "alterparam q7=1", "alterparam q8=1", "alterparam q15=0", "alterparam s15=1", "reset",
+                       "alterparam q7=0", "alterparam q8=0", "alterparam q15=0", "alterparam s15=1", "reset"]
+    assert "CRBL RBL 0 100f" in lines and not any(line.startswith("XL") for line in lines)
+    loaded = split.split_deck(RECORD, corner, split.Line(30 * FEMTO, 5.5), 180e-12, 375e-12, 3).splitlines()
+    assert "CRBL RBL 0 30f" in loaded and "VLOAD LOAD 0 1.08" in loaded
+    assert "XLN_RBLB 0 RBLB 0 0 sg13_lv_nmos w=5.5u l=1u pre_layout=0" in loaded
+    assert "XLP_RBL LOAD RBL LOAD LOAD sg13_lv_pmos w=5.5u l=1u pre_layout=0" in loaded
     nominal = split.split_deck(RECORD, corner, CAPACITANCE, 180e-12, 375e-12, None)
     assert "mos_sf\n" in nominal and "seed" not in nominal
 
@@ -420,7 +428,7 @@ def test_nominal_split_against_ngspice(sf_cold: split.ReadColumn, tmp_path: Path
 
 
 def test_check_compares_each_word_and_the_nominal_decks(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
-    sample = case("split_sample_01.txt", tmp_path).read_text()
+    sample = case("split_sample_majority.txt", tmp_path).read_text()
     stack = "".join(f"stack_{copy} = 7.0e-05\n" for copy in range(split.SPICE_SAMPLES + 1))
     decks: list[str] = []
 
@@ -443,10 +451,109 @@ def test_check_compares_each_word_and_the_nominal_decks(tmp_path: Path, monkeypa
     assert [comparison.name.split()[1] for comparison in found.comparisons[4:8]] == ["sf_cold"] * 2 + ["tt"] * 2
     assert all(comparison.tolerance == split.NOMINAL_TOLERANCE and comparison.factor is None
                for comparison in found.comparisons[4:8])
-    assert found.comparisons[5].simulated == pytest.approx((0.34866819546 - 0.27118748684) * 1e3)
+    assert found.comparisons[5].simulated == pytest.approx((0.34897676802 - 0.26774215055) * 1e3)
     assert found.comparisons[5].predicted == pytest.approx(found.prediction.nominal_words[1] * 1e3)
     assert len(found.comparisons) == 11
-    line = f"{split.line_capacitance(RECORD) * 1e15:g} fF"
+    line = f"{split.record_line(RECORD)}"
+    mean, sigma = found.prediction.majority_spread
     assert found.notes == [f"read.split_mv sf_cold {line} fixed pulse worst of the smaller word: predicted "
                            f"{found.prediction.worst * 1e3:.4g} mV over 50 samples, simulated "
-                           f"{(0.34866819546 - 0.27118748684) * 1e3:.4g} mV over 40 samples, not judged"]
+                           f"{(0.34897676802 - 0.26774215055) * 1e3:.4g} mV over 40 samples, not judged",
+                           f"read.cm_mv sf_cold {line} fixed pulse, lower of the 9/7 and 7/9 words: predicted mean "
+                           f"{mean * 1e3:.4g} and sigma {sigma * 1e3:.3g} mV over 50 samples, simulated "
+                           f"{(0.34925308435 + 0.18687973786) / 2 * 1e3:.4g} and 0 mV over 40 samples, not judged"]
+
+
+# LOAD PAIR
+VOLTS = np.linspace(0.0, 1.2, 25)
+
+
+def loaded(column: split.ReadColumn, capacitance: ArrayLike) -> split.ReadColumn:
+    curve = np.broadcast_to(np.asarray(capacitance, dtype=np.float64), VOLTS.shape)
+    return dataclasses.replace(column, load=split.LoadCurve(VOLTS, np.array(curve)))
+
+
+def test_flat_load_is_a_linear_line(column: split.ReadColumn) -> None:
+    # 10 um2 a device at 5 fF/um2 of the pair is 50 fF on top of the fixed 50 fF
+    flat = loaded(column, 5 * FEMTO)
+    mismatch = np.zeros((1, split.ROWS, 2, 4))
+    with_load = split.read_lines(flat, split.SPLIT_WORDS, split.Line(50 * FEMTO, 10.0), 0.0, 180e-12, 380e-12,
+                                 mismatch)
+    linear = split.read_lines(column, split.SPLIT_WORDS, CAPACITANCE, 0.0, 180e-12, 380e-12, mismatch)
+    assert with_load == pytest.approx(linear, abs=1e-9)
+    pulse = split.replica_pulse(flat, split.Line(50 * FEMTO, 10.0), 0.3, np.zeros((1, 4)))
+    assert pulse == pytest.approx(split.replica_pulse(column, CAPACITANCE, 0.3, np.zeros((1, 4))), rel=1e-9)
+
+
+def test_replica_pulse_integrates_the_load_curve(column: split.ReadColumn) -> None:
+    # the capacitance falls from 90 fF at 0 V to 30 fF at 1.2 V; a fine explicit integration agrees
+    slope_line = loaded(column, (9 - 5 * VOLTS) * FEMTO)
+    line = split.Line(FEMTO, 10.0)
+    found = float(split.replica_pulse(slope_line, line, 1.0, np.zeros((1, 4)))[0])
+    step = 0.05e-12
+    level, now = VDD, 0.0
+    one = np.ones((split.TERMS, 1))
+    one[1:] = 0.0
+
+    def farads(voltage: float) -> float:
+        return FEMTO + 10.0 * float(np.interp(voltage, VOLTS, (9 - 5 * VOLTS) * FEMTO))
+
+    while level > slope_line.trip:
+        gate = VDD * min((now + step / 2) / split.EDGE, 1.0)
+        half = level - step / 2 * float(slope_line.current(0, np.full(1, VDD * min(now / split.EDGE, 1.0)),
+                                                           np.full(1, level), one)[0]) / farads(level)
+        after = level - step * float(slope_line.current(0, np.full(1, gate), np.full(1, half), one)[0]) / farads(half)
+        if after <= slope_line.trip:
+            now += step * (level - slope_line.trip) / (level - after)
+            break
+        level, now = after, now + step
+    assert found == pytest.approx(now, rel=2e-3)
+
+
+def test_energy_of_a_linear_line_by_hand(column: split.ReadColumn) -> None:
+    # both lines from 1.08 V to 0.13 and 0.29 V on 100 fF, and a replica of 0.2 of a line from VDD to its trip
+    found = split.evaluation_energy(column, CAPACITANCE, 0.2, (0.13, 0.29))
+    by_hand = VDD * CAPACITANCE * ((VDD - 0.13) + (VDD - 0.29) + 0.2 * (VDD - column.trip))
+    assert found == pytest.approx(by_hand, rel=1e-12)
+
+
+def test_energy_of_a_load_pair_by_hand(column: split.ReadColumn) -> None:
+    # C(V) = (9 - 5 V) fF/um2: the charge from 0.2 V to 1.08 V is 9 x 0.88 - 2.5 x (1.08^2 - 0.2^2) fC/um2
+    slope_line = loaded(column, (9 - 5 * VOLTS) * FEMTO)
+    found = split.evaluation_energy(slope_line, split.Line(FEMTO, 2.0), 0.0, (0.2, 1.08))
+    charge = FEMTO * 0.88 + 2.0 * FEMTO * (9 * 0.88 - 2.5 * (1.08 ** 2 - 0.2 ** 2))
+    assert found == pytest.approx(VDD * charge, rel=1e-9)
+
+
+def test_load_without_a_curve_fails(column: split.ReadColumn) -> None:
+    with pytest.raises(split.SplitError, match="hold no C\\(V\\) of the load pair"):
+        split.read_lines(column, split.SPLIT_WORDS, split.Line(50 * FEMTO, 10.0), 0.0, 180e-12, 380e-12,
+                         np.zeros((1, split.ROWS, 2, 4)))
+
+
+@pytest.mark.parametrize("fixed, load", [(0.0, 1.0), (-FEMTO, 0.0), (FEMTO, -0.1), (FEMTO, math.nan)])
+def test_undrawable_line_fails(fixed: float, load: float) -> None:
+    with pytest.raises(split.SplitError, match="is not drawable"):
+        split.Line(fixed, load)
+
+
+def test_majority_floor_lies_under_the_nominal_common_mode() -> None:
+    found = split.split(RECORD, {"tt": synthetic()}, CAPACITANCE, 40, 1).corners["tt"]
+    assert math.isfinite(found.majority_floor) and found.majority_floor < found.majority_common_mode
+    assert found.energy > 0
+
+
+def test_sample_log_gives_the_majority_common_mode(tmp_path: Path) -> None:
+    log = case("split_sample_majority.txt", tmp_path).read_text()
+    # the 7/9 word's RBL (0.349253084) is 0.2 nV under the 9/7 word's RBLB, so the 7/9 word is the lower
+    lower = (0.34925308435 + 0.18687973786) / 2
+    assert split.majority_sample(log) == pytest.approx(lower, abs=1e-12)
+    assert split.split_sample(log) == pytest.approx((0.34897676802 - 0.26774215055,) * 2)
+
+
+@pytest.mark.parametrize("name", ["nine_ones", "seven_of_sixteen"])
+def test_sample_log_without_a_majority_word_fails(tmp_path: Path, name: str) -> None:
+    log = case("split_sample_majority.txt", tmp_path).read_text()
+    kept = [line for line in log.splitlines() if not line.startswith(f"rblb_{name} ")]
+    with pytest.raises(ngspice.SpiceError, match=f"rblb_{name} not printed"):
+        split.majority_sample("\n".join(kept))

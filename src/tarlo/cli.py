@@ -94,7 +94,7 @@ def predictions(arguments: argparse.Namespace) -> int:
               f"{100 * stack.sigma / stack.mean:16.2f}")
     if arguments.capacitance is None:
         columns = {name: split.read_column(sizing, fits) for name, fits in fits_by_corner.items()}
-        found = split.split_columns(columns, split.line_capacitance(sizing), arguments.samples, arguments.seed,
+        found = split.split_columns(columns, split.record_line(sizing), arguments.samples, arguments.seed,
                                     timing=split.record_timing(sizing, columns))
         print()
         print("\n".join(split.table_lines(found)))
@@ -145,8 +145,16 @@ def _searched(found: search.Result, evaluator: search.Evaluator, template: recor
     sizing = search.chosen(found, template.bitcell)
     checks = [check for half in (found.evaluation.storage, found.evaluation.read) if half is not None
               for check in half.checks]
-    lines = [f"tile area {found.evaluation.area:.4f} um2; hold and write {evaluator.storage_samples} samples, "
-             f"split {evaluator.split_samples}", *search.report(checks)]
+    lines = [f"tile area {found.evaluation.area:.4f} um2, column {found.evaluation.column:.2f} um2; hold and write "
+             f"{evaluator.storage_samples} samples, split {evaluator.split_samples}", *search.report(checks)]
+    facts = found.evaluation.read.facts if found.evaluation.read is not None else {}
+    if facts:
+        lines.append(f"line {facts['line'] * 1e15:.1f} fF mean from {search.SWING_LOW:g} V to VDD at "
+                     f"{search.LINE_CORNER}: {facts['fixed'] * 1e15:g} fF fixed and a load of {facts['load']:g} um2, "
+                     f"{facts['load_vdd'] * 1e15:.1f} fF at VDD and {facts['load_low'] * 1e15:.1f} fF at "
+                     f"{search.SWING_LOW:g} V")
+        lines.append(f"energy of a 9/7 evaluation {facts['energy'] * 1e15:.1f} fJ at the worst corner, against the "
+                     f"{search.ENERGY_STRETCH * 1e15:g} fJ stretch row, which is not held")
     lines.append("every row held" if found.feasible else
                  "NOT every row held; the record is the sizing of least shortfall of those that hold the met rows")
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -158,11 +166,12 @@ def _fits_digest(folder: Path) -> str:
     digest = hashlib.sha256()
     for name in ngspice.corners():
         digest.update(fit.path_for(folder, name).read_bytes())
+        digest.update(charge.path_for(folder, name).read_bytes())
     return digest.hexdigest()
 
 
 def _search(evaluator: search.Evaluator, fits_by_corner: dict[str, fit.CornerFits], start: dict[str, int],
-            arguments: argparse.Namespace, workers: int) -> search.Result:
+            arguments: argparse.Namespace, workers: int, seed: int = search.SEARCH_SEED) -> search.Result:
     # Figures are kept between runs in the cache, so that a search repeated on the same fits
     # predicts only what it has not seen.
     cache, source = Path(arguments.cache), _fits_digest(Path(arguments.fits))
@@ -175,13 +184,14 @@ def _search(evaluator: search.Evaluator, fits_by_corner: dict[str, fit.CornerFit
     goal = evaluator.goal
     print(f"targets: hold and write {goal.hold:g} and {goal.write:g} mV, split {goal.split:g} mV, "
           f"9/7 common mode {goal.common_mode:g} mV, pulse {goal.pulse * 1e12:g} ps, "
-          f"line {goal.capacitance[0] * 1e15:g} to {goal.capacitance[1] * 1e15:g} fF", flush=True)
+          f"line {goal.line[0] * 1e15:g} to {goal.line[1] * 1e15:g} fF", flush=True)
     held = evaluator.met.labels()
     print(f"met rows held: {', '.join(held) if held else 'none'}", flush=True)
     if known:
         print(f"cache: {known} earlier predictions from {cache}", flush=True)
     found = search.search(evaluator, search.bounds(fits_by_corner), start, workers=workers,
-                          population=arguments.population, generations=arguments.generations, progress=progress)
+                          population=arguments.population, generations=arguments.generations, seed=seed,
+                          progress=progress)
     evaluator.save(cache, source)
     print(f"search: {found.predictions} predictions ({found.storage_predictions} of the storage loop, "
           f"{found.read_predictions} of the read path) for {found.candidates} candidates, {found.skipped} skipped, "
@@ -195,7 +205,15 @@ def size(arguments: argparse.Namespace) -> int:
     workers = arguments.jobs or ngspice.workers()
     evaluator = search.Evaluator(fits_by_corner, search.targets(split_floor=arguments.split), template.bitcell,
                                  search.met_rows(), arguments.samples)
-    found = _search(evaluator, fits_by_corner, search.steps_of(template.bitcell), arguments, workers)
+    results = []
+    for index in range(arguments.starts):
+        seed = search.SEARCH_SEED + index * search.SEED_STEP
+        print(f"start {index + 1} of {arguments.starts}, seed {seed}", flush=True)
+        results.append(_search(evaluator, fits_by_corner, search.steps_of(template.bitcell), arguments, workers, seed))
+    found = search.best_result(results)
+    for index, result in enumerate(results):
+        print(f"seed {search.SEARCH_SEED + index * search.SEED_STEP}: objective {result.evaluation.objective():.4f}"
+              f"{' (kept)' if result is found else ''}", flush=True)
     out = Path(arguments.out)
     print("\n".join(_searched(found, evaluator, template, arguments.fits, out)))
     print(f"size: wrote {out}")
@@ -276,6 +294,7 @@ def main(argv: list[str] | None = None) -> int:
     command = commands.add_parser("size", help="least-area search of the bitcell from the fits")
     command.add_argument("--out", default="records/column.toml")
     command.add_argument("--split", type=float, help="mV, least split under mismatch in place of the row's")
+    command.add_argument("--starts", type=int, default=search.STARTS, help="searches from the start, each its own seed")
     command.set_defaults(run=size)
 
     command = commands.add_parser("trade", help="least-area searches over a range of split floors")

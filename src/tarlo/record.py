@@ -60,9 +60,10 @@ class Bitcell:
 
 @dataclass(frozen=True)
 class Read:
-    bitline_ff: float  # capacitor of each read bitline, besides the charge of its read stacks
+    bitline_ff: float  # linear capacitance of each read bitline, besides its read stacks and its load
     replica_multiple: float  # replica line over bitline capacitance
     sense_ps: float  # SE after RWL rises, at every corner
+    load_um2: float = 0.0  # gate of each device of the nmos and pmos load on each line
 
 
 @dataclass(frozen=True)
@@ -144,14 +145,17 @@ def _read(table: Any) -> Read | None:
         return None
     if not isinstance(table, dict):
         raise RecordError("read: not a table")
-    unknown = set(table) - {"bitline_ff", "replica_multiple", "sense_ps"}
+    unknown = set(table) - {"bitline_ff", "replica_multiple", "sense_ps", "load_um2"}
     if unknown:
         raise RecordError(f"read.{sorted(unknown)[0]}: unknown key")
+    load = _number(table, "load_um2", "read") if "load_um2" in table else 0.0
     found = Read(_number(table, "bitline_ff", "read"), _number(table, "replica_multiple", "read"),
-                 _number(table, "sense_ps", "read"))
+                 _number(table, "sense_ps", "read"), load)
     for name in ("bitline_ff", "replica_multiple", "sense_ps"):
         if getattr(found, name) <= 0:
             raise RecordError(f"read.{name}: {getattr(found, name)} is not positive")
+    if load < 0:
+        raise RecordError(f"read.load_um2: {load} is negative")
     return found
 
 

@@ -32,12 +32,28 @@ READ = PAIRS[3:]
 HOLD_GUARD = 10.0  # mV
 WRITE_GUARD = 10.0  # mV
 SPLIT_GUARD = 2.0  # mV
-COMMON_MODE_GUARD = 10.0  # mV
+COMMON_MODE_GUARD = 2.0  # mV, on the 9/7 common mode's mean less 3 sigma
 PULSE_FLOOR = 300e-12  # s, shortest read pulse of the plan
 PULSE_GUARD = 30e-12  # s
-CAPACITANCE = (60e-15, 120e-15)  # F, read bitline capacitor, besides the charge of its read stacks
-CAPACITANCE_STEP = 1e-15  # F
 IMBALANCE = 0.005  # RBL against RBLB, the balance row's limit
+
+# READ BITLINE
+# The replica multiple puts the nominal 9/7 common mode here at the corner where it is
+# lowest, where the split is flat, so that the replica's spread keeps it above the row.
+COMMON_MODE_AIM = 240.0  # mV
+# A line is its fixed part and the nmos and pmos load. The fixed part is the wiring of
+# the drawn 16-row stack (25.5 fF a line extracted) with the precharge pair's drains and
+# the sense amplifier's inputs, until column_core draws them.
+FIXED_LINE = 30e-15  # F
+LINE = (60e-15, 300e-15)  # F, the line's mean capacitance from 0.2 V to VDD at tt
+LINE_CORNER = "tt"
+SWING_LOW = 0.2  # V, where a majority read ends
+LOAD_STEP = 0.1  # um2 of gate a load device
+# The load is drawn as fingers of the fitted length, each with a contact row on both sides
+# and end caps, so the column counts its gate with this overhead (Gat.c, Cnt.f and Cnt.a
+# over a 4 um by 1 um finger), and both lines and the replica line carry one.
+LOAD_OVERHEAD = (1.0 + 2 * (0.11 + 0.08)) * (4.0 + 2 * 0.18) / 4.0
+ENERGY_STRETCH = 200e-15  # J, printed, never held
 
 # SEARCH
 STORAGE_SAMPLES = 300  # hold and write, per prediction
@@ -47,12 +63,14 @@ POPULATION = 8  # times the number of variables of a block
 GENERATIONS = 20  # of each block's evolution
 ROUNDS = 3  # of the two blocks in turn
 SEARCH_SEED = 2027
+STARTS = 2  # searches from the same start with seeds SEARCH_SEED, SEARCH_SEED + SEED_STEP, ...
+SEED_STEP = 1000
 REFINE_STEPS = (8, 4, 2, 1)  # grid steps of the local moves after the evolution
 REFINE_ROUNDS = 40
 
 # A candidate that fails a stage stands behind every candidate that passed it, so each
 # stage adds this much to the objective and the shortfalls within a stage rank the rest.
-STAGE = 1000.0
+STAGE = 10000.0  # above any column area
 MISSED = 100 * STAGE  # misses a row that signoff has met
 OVERSIZED = 200 * STAGE  # its tile misses a met area row, so it is not predicted
 UNDRAWN = 300 * STAGE  # the floorplan cannot draw it
@@ -67,10 +85,7 @@ AREA_GOAL = "bitcell_area_um2"
 # The half of the cell and the stage whose checks stand for each predicted row
 ROW_STAGES = {"hold_snm": ("storage", 0), "write_trip_corners": ("storage", 0),
               "hold_snm_mc": ("storage", 1), "write_trip": ("storage", 1),
-              "rbl_split": ("read", 0), "rbl_common_mode": ("read", 0), "rbl_split_mc": ("read", 1)}
-# The replica multiple is chosen to hold the 9/7 common mode, so a read path that has
-# its pulses holds that row without a check of its own.
-IMPLICIT_ROWS = ("rbl_common_mode",)
+              "rbl_split": ("read", 0), "rbl_common_mode": ("read", 1), "rbl_split_mc": ("read", 1)}
 PENDING_KEY = re.compile(r"[^\s:]+(:[^\s:]+)+")
 TILE_OVER = re.compile(re.escape(TILE_FIGURE) + r"\s*/\s*([0-9]+(?:\.[0-9]*)?)")
 
@@ -85,9 +100,9 @@ class Targets:
     hold: float  # mV, least mean less 3 sigma at the sampled corner and least nominal at every corner
     write: float  # mV
     split: float  # mV, at tt and sf_cold under mismatch, nominal at every corner
-    common_mode: float  # mV, 9/7 words at SE
+    common_mode: float  # mV, 9/7 words at SE, mean less 3 sigma
     pulse: float  # s, at every corner, nominal
-    capacitance: tuple[float, float]  # F
+    line: tuple[float, float]  # F, mean capacitance of the line over a majority read's swing
     imbalance: float
 
 
@@ -113,7 +128,7 @@ def targets(path: Path = ngspice.LIMITS, split_floor: float | None = None) -> Ta
     mode = _limit(rows, "rbl_common_mode", path)
     return Targets(hold + HOLD_GUARD, write + WRITE_GUARD,
                    split_mv + SPLIT_GUARD if split_floor is None else split_floor,
-                   mode + COMMON_MODE_GUARD, PULSE_FLOOR + PULSE_GUARD, CAPACITANCE, IMBALANCE)
+                   mode + COMMON_MODE_GUARD, PULSE_FLOOR + PULSE_GUARD, LINE, IMBALANCE)
 
 
 @dataclass(frozen=True)
@@ -309,12 +324,26 @@ class Stages:
         return STAGE * (self.total - self.passed) + shortfall
 
 
+def column_area(tile: float, load: float, multiple: float) -> float:
+    """Area of the column in um2: 16 cells, and the load pair of both lines and of the replica
+    line, which is `multiple` times a line."""
+    return 4 * tile + LOAD_OVERHEAD * 2 * load * (2 + multiple)
+
+
 @dataclass(frozen=True)
 class Evaluation:
     area: float | None  # um2, tile; None when the floorplan cannot draw the cell
     storage: Stages | None
     read: Stages | None
     met: MetRows = NO_ROWS  # held as constraints
+
+    @property
+    def column(self) -> float | None:
+        """um2, the cells with the read path's load, or the cells alone before it is known."""
+        if self.area is None:
+            return None
+        facts = self.read.facts if self.read is not None else {}
+        return column_area(self.area, facts.get("load", 0.0), facts.get("multiple", 0.0))
 
     @property
     def admitted(self) -> bool:
@@ -340,7 +369,7 @@ class Evaluation:
                 found.append(name)
                 continue
             checks = [check for check in stages.stages[index] if check.row == name]
-            if not all(check.passed for check in checks) or not (checks or name in IMPLICIT_ROWS):
+            if not checks or not all(check.passed for check in checks):
                 found.append(name)
         return found
 
@@ -352,13 +381,15 @@ class Evaluation:
         if self.storage is None or self.read is None:
             return SKIPPED
         penalty = self.storage.objective() + self.read.objective()
+        column = self.column
+        assert column is not None
         if penalty == 0:
-            return self.area
+            return column
 
-        # Among sizings that miss a row, the smaller area breaks a tie of shortfalls. The sum
+        # Among sizings that miss a row, the smaller column breaks a tie of shortfalls. The sum
         # is capped under the next tier, so that no shortfall of a traded row can outrank a
         # missed met row; a split is bounded by the supply, so the cap is never reached.
-        traded = min(penalty + 1e-3 * self.area, MISSED - STAGE)
+        traded = min(penalty + 1e-4 * column, MISSED - STAGE)
         return traded + (MISSED if self.missed else 0.0)
 
 
@@ -377,7 +408,8 @@ class ReadFigures:
     pulses: dict[str, float]  # s, nominal, by corner; empty when the 9/7 common mode cannot be met
     splits: dict[str, float]  # mV, nominal, by corner
     sampled: dict[str, float] | None  # mV, split floors at tt and sf_cold; None when the pulse is short
-    facts: dict[str, float]  # capacitance (F), replica multiple, SE (s)
+    facts: dict[str, float]  # line and load, replica multiple, SE (s), energy (J)
+    modes: dict[str, float] = field(default_factory=dict)  # mV, 9/7 common mode floors at tt and sf_cold
 
 
 Figures = StorageFigures | ReadFigures
@@ -421,14 +453,16 @@ def storage_figures(cell: Bitcell, fits_by_corner: Mapping[str, fit.CornerFits],
 def read_stages(figures: ReadFigures, goal: Targets) -> Stages:
     """Pulse and nominal split at every corner, then the split floors (mean less 3 sigma) at tt and sf_cold."""
     if not figures.pulses:
-        return Stages(((Check("9/7 common mode", 0.0, goal.common_mode, 10.0, "rbl_common_mode"),),), 2)
+        return Stages(((Check("9/7 common mode", 0.0, COMMON_MODE_AIM, 10.0, "rbl_common_mode"),),), 2)
     first = (Check("shortest pulse", min(figures.pulses.values()) * 1e12, goal.pulse * 1e12, 10.0),
              *(Check(f"split {name} nominal", value, goal.split, 1.0, "rbl_split")
                for name, value in figures.splits.items()))
     if not all(check.passed for check in first) or figures.sampled is None:
         return Stages((first,), 2, dict(figures.facts))
-    second = tuple(Check(f"split {name} mean-3sigma", value, goal.split, 1.0, "rbl_split_mc")
-                   for name, value in figures.sampled.items())
+    second = (*(Check(f"split {name} mean-3sigma", value, goal.split, 1.0, "rbl_split_mc")
+                for name, value in figures.sampled.items()),
+              *(Check(f"9/7 common mode {name} mean-3sigma", value, goal.common_mode, 10.0, "rbl_common_mode")
+                for name, value in figures.modes.items()))
     return Stages((first, second), 2, dict(figures.facts))
 
 
@@ -436,48 +470,72 @@ def _record(cell: Bitcell) -> Record:
     return Record(kit=rules.KIT, bitcell=cell)
 
 
-def least_capacitance(columns: Mapping[str, split.ReadColumn], goal: Targets) -> tuple[float, split.Timing]:
-    """Least line capacitance on the grid whose nominal pulses reach the floor at every corner.
+def line_size(column: split.ReadColumn, line: split.Line) -> float:
+    """Mean capacitance of the line in F over a majority read's swing, from SWING_LOW to VDD."""
+    vdd = column.vdd
+    change = column.line_charge(line, vdd) - column.line_charge(line, SWING_LOW)
+    return float(change) / (vdd - SWING_LOW)
+
+
+def load_range(column: split.ReadColumn, goal: Targets) -> tuple[int, int]:
+    """Least and largest load, in LOAD_STEP, whose line lies within the goal's range."""
+    low, high = goal.line
+    per_step = line_size(column, split.Line(FIXED_LINE, LOAD_STEP)) - line_size(column, split.Line(FIXED_LINE))
+    least = max(0, math.ceil(round((low - FIXED_LINE) / per_step, 6)))
+    largest = math.floor(round((high - FIXED_LINE) / per_step, 6))
+    if largest < least:
+        raise SearchError(f"no load puts the line between {low * 1e15:g} and {high * 1e15:g} fF")
+    return least, largest
+
+
+def least_line(columns: Mapping[str, split.ReadColumn], goal: Targets) -> tuple[split.Line, split.Timing]:
+    """Least load on the grid whose nominal pulses reach the floor at every corner.
 
     The replica multiple hardly moves with the line, so it is chosen at the largest line
     and kept while the pulses, which grow with it, are scaled down to the floor; the
     common mode and the pulses are then taken again at the smaller line."""
-    low, high = goal.capacitance
-    floor = goal.common_mode * 1e-3
-    widest = split.choose_timing(columns, high, goal.imbalance, floor=floor)
+    low, high = load_range(columns[LINE_CORNER], goal)
+    aim = COMMON_MODE_AIM * 1e-3
+
+    def line_of(steps: int) -> split.Line:
+        return split.Line(FIXED_LINE, round(steps * LOAD_STEP, 6))
+
+    widest = split.choose_timing(columns, line_of(high), goal.imbalance, floor=aim)
     shortest = min(widest.pulses.values())
     if shortest < goal.pulse:
-        return high, widest
-    steps = math.ceil(round(high * goal.pulse / shortest / CAPACITANCE_STEP, 6))
+        return line_of(high), widest
+    size = line_size(columns[LINE_CORNER], line_of(high)) * goal.pulse / shortest
+    per_step = line_size(columns[LINE_CORNER], line_of(1)) - line_size(columns[LINE_CORNER], line_of(0))
+    steps = math.ceil(round((size - FIXED_LINE) / per_step, 6))
 
-    def timed(capacitance: float) -> split.Timing:
-        modes = split.majority_common_mode(columns, widest.multiple, capacitance, goal.imbalance)
-        if min(modes.values()) < floor:
-            return split.choose_timing(columns, capacitance, goal.imbalance, floor=floor)
-        pulses = split.nominal_pulses(columns, widest.multiple * capacitance)
+    def timed(line: split.Line) -> split.Timing:
+        modes = split.majority_common_mode(columns, widest.multiple, line, goal.imbalance)
+        if min(modes.values()) < aim:
+            return split.choose_timing(columns, line, goal.imbalance, floor=aim)
+        pulses = split.nominal_pulses(columns, line, widest.multiple)
         return split.Timing(widest.multiple, widest.limiting, pulses,
                             float(split.sense_time(np.array(list(pulses.values()))[:, None])[0]))
 
     def holds(timing: split.Timing) -> bool:
         return min(timing.pulses.values()) >= goal.pulse
 
-    capacitance = max(low, steps * CAPACITANCE_STEP)
+    steps = min(max(low, steps), high)
     while True:
-        timing = timed(capacitance)
+        timing = timed(line_of(steps))
         if holds(timing):
             break
-        if capacitance >= high:
-            return high, widest
-        capacitance = min(high, capacitance + CAPACITANCE_STEP)
+        if steps >= high:
+            return line_of(high), widest
+        steps += 1
 
     # The pulse has a part that does not grow with the line, so the scaled start can lie
     # above the least line; step down while the smaller line still holds.
-    while capacitance - CAPACITANCE_STEP >= low - 1e-21:
-        smaller = timed(capacitance - CAPACITANCE_STEP)
+    while steps - 1 >= low:
+        smaller = timed(line_of(steps - 1))
         if not holds(smaller):
             break
-        capacitance, timing = capacitance - CAPACITANCE_STEP, smaller
-    return capacitance, timing
+        steps, timing = steps - 1, smaller
+    return line_of(steps), timing
 
 
 def read_figures(cell: Bitcell, fits_by_corner: Mapping[str, fit.CornerFits], goal: Targets,
@@ -488,20 +546,25 @@ def read_figures(cell: Bitcell, fits_by_corner: Mapping[str, fit.CornerFits], go
     record = _record(cell)
     nominal_columns = {name: split.read_column(record, fits, slopes=False) for name, fits in fits_by_corner.items()}
     try:
-        capacitance, timing = least_capacitance(nominal_columns, goal)
+        line, timing = least_line(nominal_columns, goal)
     except split.SplitError:
-        # the 9/7 common mode misses its floor even at the shortest replica line
+        # the 9/7 common mode misses its aim even at the shortest replica line
         return ReadFigures({}, {}, None, {})
-    facts = {"capacitance": capacitance, "multiple": timing.multiple, "sense": timing.sense}
-    nominal = split.split_columns(nominal_columns, capacitance, 2, seed, imbalance=goal.imbalance,
+    tt = nominal_columns[LINE_CORNER]
+    facts = {"fixed": line.fixed, "load": line.load, "line": line_size(tt, line),
+             "load_vdd": float(tt.line_capacitance(line, tt.vdd)) - line.fixed,
+             "load_low": float(tt.line_capacitance(line, SWING_LOW)) - line.fixed,
+             "multiple": timing.multiple, "sense": timing.sense}
+    nominal = split.split_columns(nominal_columns, line, 2, seed, imbalance=goal.imbalance,
                                   timing=timing, replica=False)
+    facts["energy"] = max(row.energy for row in nominal.corners.values())
     splits = {name: row.nominal * 1e3 for name, row in nominal.corners.items()}
     if min(timing.pulses.values()) < goal.pulse:
         return ReadFigures(dict(timing.pulses), splits, None, facts)
     columns = {name: split.read_column(record, fits_by_corner[name]) for name in SAMPLED}
-    found = split.split_columns(columns, capacitance, samples, seed, imbalance=goal.imbalance, timing=timing)
+    found = split.split_columns(columns, line, samples, seed, imbalance=goal.imbalance, timing=timing)
     return ReadFigures(dict(timing.pulses), splits, {name: row.floor * 1e3 for name, row in found.corners.items()},
-                       facts)
+                       facts, {name: row.majority_floor * 1e3 for name, row in found.corners.items()})
 
 
 # EVALUATION
@@ -552,7 +615,7 @@ class Evaluator:
         """What every figure depends on besides the sizes: the fits, the code that predicts and
         the fixed targets."""
         goal = self.goal
-        return repr((source, code_digest(), goal.pulse, goal.common_mode, goal.imbalance, goal.capacitance,
+        return repr((source, code_digest(), goal.pulse, goal.common_mode, goal.imbalance, goal.line,
                      self.storage_samples, self.split_samples, self.seed))
 
     def load(self, path: Path, source: str) -> int:
@@ -617,7 +680,7 @@ class Search:
     evaluator: Evaluator
     bounds: Bounds
     workers: int
-    best: tuple[float, dict[str, int]] | None = None  # area and steps of the least feasible sizing
+    best: tuple[float, dict[str, int]] | None = None  # column area and steps of the least feasible sizing
     least: tuple[float, dict[str, int]] | None = None  # objective and steps of the least predicted sizing
     candidates: int = 0
     skipped: int = 0
@@ -644,9 +707,10 @@ class Search:
         candidates = [dict(zip(names, (int(round(value)) for value in column))) for column in population.T]
         self.candidates += len(candidates)
         areas = [self.evaluator.area(steps) for steps in candidates]
+        # 16 cells are a lower bound of the column, so a tile of four cells can be judged early
         bound = self.best[0] if self.best else math.inf
         self.run_jobs([job for steps, area in zip(candidates, areas)
-                       if area is not None and area < bound and self.evaluator.met.admits(area)
+                       if area is not None and column_area(area, 0.0, 0.0) < bound and self.evaluator.met.admits(area)
                        for job in self.evaluator.missing(steps)])
 
         values = np.empty(len(candidates))
@@ -657,8 +721,9 @@ class Search:
             values[index] = found.objective()
             if values[index] < OVERSIZED and (self.least is None or values[index] < self.least[0]):
                 self.least = (float(values[index]), steps)
-            if found.feasible and found.area is not None and (self.best is None or found.area < self.best[0]):
-                self.best = (found.area, steps)
+            column = found.column
+            if found.feasible and column is not None and (self.best is None or column < self.best[0]):
+                self.best = (column, steps)
         return values
 
 
@@ -715,6 +780,13 @@ class Result:
         return self.storage_predictions + self.read_predictions
 
 
+def best_result(results: Sequence[Result]) -> Result:
+    """The result of least objective among searches from several seeds; the first of a tie."""
+    if not results:
+        raise SearchError("no search to choose from")
+    return min(results, key=lambda result: result.evaluation.objective())
+
+
 def _rows(steps: Sequence[Mapping[str, int]], names: Sequence[str]) -> Array:
     return np.array([[row[name] for name in names] for row in steps], dtype=float).T
 
@@ -758,7 +830,7 @@ def _holds(evaluator: Evaluator, steps: Mapping[str, int], half: str) -> bool:
 def search(evaluator: Evaluator, limits: Bounds, start: Mapping[str, int], *, workers: int = 1,
            population: int = POPULATION, generations: int = GENERATIONS, rounds: int = ROUNDS,
            seed: int = SEARCH_SEED, progress: Callable[[str], None] | None = None) -> Result:
-    """Least tile area over grid-legal sizes: the read path and the storage loop are evolved
+    """Least column area over grid-legal sizes: the read path and the storage loop are evolved
     in turn, each with the other held, and single moves of every variable finish the search.
     With no sizing that holds every row, the result is the sizing of least shortfall among
     those that hold every met row."""
@@ -773,7 +845,7 @@ def search(evaluator: Evaluator, limits: Bounds, start: Mapping[str, int], *, wo
 
     def report(stage: str) -> None:
         if progress is not None:
-            best = f"least area {state.best[0]:.4f} um2" if state.best else "no sizing holds every row yet"
+            best = f"least column {state.best[0]:.2f} um2" if state.best else "no sizing holds every row yet"
             progress(f"{stage}: {best}, {evaluator.predictions} predictions, {time.monotonic() - begin:.0f} s")
 
     _WORKER = evaluator
@@ -815,13 +887,13 @@ def chosen(result: Result, template: Bitcell) -> Record:
     facts = result.evaluation.read.facts if result.evaluation.read is not None else {}
     reading = None
     if facts:
-        reading = Read(bitline_ff=round(facts["capacitance"] * 1e15, 3), replica_multiple=round(facts["multiple"], 5),
-                       sense_ps=math.ceil(facts["sense"] * 1e12))
+        reading = Read(bitline_ff=round(facts["fixed"] * 1e15, 3), replica_multiple=round(facts["multiple"], 5),
+                       sense_ps=math.ceil(facts["sense"] * 1e12), load_um2=round(facts["load"], 6))
     return Record(kit=rules.KIT, bitcell=bitcell(result.steps, template), read=reading)
 
 
-TRADE_HEADER = ("split_floor_mv  held  tile_um2  cell_um2  tt_floor_mv  sf_cold_floor_mv  line_ff  "
-                "RD_w/l        RA_w/l")
+TRADE_HEADER = ("split_floor_mv  held  tile_um2  cell_um2  column_um2  tt_floor_mv  sf_cold_floor_mv  line_ff  "
+                "load_um2  energy_fj  RD_w/l        RA_w/l")
 
 
 def trade_row(floor: float, result: Result) -> str:
@@ -829,12 +901,16 @@ def trade_row(floor: float, result: Result) -> str:
     sampled = {check.name.split()[1]: check.value for check in (read.checks if read else [])
                if check.name.endswith("mean-3sigma")}
     area = result.evaluation.area or math.nan
-    line = read.facts.get("capacitance", math.nan) * 1e15 if read else math.nan
+    column = result.evaluation.column or math.nan
+    facts = read.facts if read else {}
+    line = facts.get("line", math.nan) * 1e15
+    load = facts.get("load", math.nan)
+    energy = facts.get("energy", math.nan) * 1e15
     sizes = [f"{result.steps[f'{name}.w'] * GRID_NM / 1000:.3f}/{result.steps[f'{name}.l'] * GRID_NM / 1000:.3f}"
              for name in ("RD_Q", "RA_Q")]
-    return (f"{floor:14g}  {'yes' if result.feasible else 'no':4}  {area:8.4f}  {area / 4:8.4f}  "
+    return (f"{floor:14g}  {'yes' if result.feasible else 'no':4}  {area:8.4f}  {area / 4:8.4f}  {column:10.2f}  "
             f"{sampled.get('tt', math.nan):11.2f}  {sampled.get('sf_cold', math.nan):16.2f}  {line:7.1f}  "
-            f"{sizes[0]:12}  {sizes[1]}")
+            f"{load:8.2f}  {energy:9.1f}  {sizes[0]:12}  {sizes[1]}")
 
 
 def record_text(record: Record, source: str, lines: Sequence[str], met: MetRows) -> str:
@@ -846,7 +922,8 @@ def record_text(record: Record, source: str, lines: Sequence[str], met: MetRows)
         text.append(f"{device.name} = {{ w = {device.w:.3f}, l = {device.l:.3f} }}")
     if record.read is not None:
         text += ["", "[read]",
-                 f"bitline_ff = {record.read.bitline_ff:g}  # capacitor of each read bitline, besides its read stacks",
+                 f"bitline_ff = {record.read.bitline_ff:g}  # fixed part of each read bitline, besides its stacks and load",
+                 f"load_um2 = {record.read.load_um2:g}  # gate of each device of the nmos and pmos load of each line",
                  f"replica_multiple = {record.read.replica_multiple:g}  # replica line over bitline",
                  f"sense_ps = {record.read.sense_ps:g}  # SE after RWL"]
     return "\n".join(text) + "\n"

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 from numpy.typing import ArrayLike, NDArray
 
-from tarlo import compare, fit, ngspice, spice
+from tarlo import charge, compare, fit, ngspice, spice
 from tarlo.layout.junctions import Junctions, junctions
-from tarlo.record import Device, Record
+from tarlo.record import NMOS, PMOS, Device, Record
 
 Array = NDArray[np.float64]
 Indices = NDArray[np.int64]
@@ -47,6 +47,7 @@ MULTIPLE_TOLERANCE = 1e-5  # relative, the record's rounding of the multiple
 
 # COMPARISON
 PREDICTION_SAMPLES = 4000
+MAJORITY_SAMPLES = 400  # of the samples, for the common mode of the 9/7 words
 PREDICTION_SEED = 20231
 SPICE_SAMPLES = 40
 SPLIT_CORNER = "sf_cold"
@@ -131,6 +132,47 @@ def stack_spread(record: Record, fits: Fits, samples: int, seed: int) -> StackCu
     return StackCurrent(corner.name, nominal, float(np.mean(found)), float(np.std(found, ddof=1)), samples)
 
 
+# LINE
+@dataclass(frozen=True)
+class Line:
+    """A read bitline besides its read stacks: a linear part and an nmos and pmos load."""
+    fixed: float  # F, wiring, precharge and sense amplifier input
+    load: float = 0.0  # um2 of gate of each device of the load pair
+
+    def __post_init__(self) -> None:
+        if not self.fixed > 0 or not self.load >= 0 or not math.isfinite(self.fixed + self.load):
+            raise SplitError(f"a line of {self.fixed!r} F and a load of {self.load!r} um2 is not drawable")
+
+    def __str__(self) -> str:
+        if not self.load:
+            return f"{self.fixed * 1e15:g} fF"
+        return f"{self.fixed * 1e15:g} fF and a load of {self.load:g} um2"
+
+
+def as_line(line: "Line | float") -> Line:
+    return line if isinstance(line, Line) else Line(float(line))
+
+
+@dataclass(frozen=True)
+class LoadCurve:
+    """Capacitance of the load pair per um2 of each device's gate, against line voltage."""
+    voltages: Array  # V
+    capacitance: Array  # F/um2
+
+    def charge(self, voltage: ArrayLike) -> Array:
+        """Integral of the capacitance from 0 V, in C/um2, carried on flat past either end."""
+        points, values = self.voltages, self.capacitance
+        cumulative = np.concatenate([[0.0], np.cumsum(np.diff(points) * (values[1:] + values[:-1]) / 2)])
+        cumulative = cumulative - np.interp(0.0, points, cumulative)
+        value = np.asarray(voltage, dtype=np.float64)
+        below = np.where(value < points[0], (value - points[0]) * values[0], 0.0)
+        above = np.where(value > points[-1], (value - points[-1]) * values[-1], 0.0)
+        return np.asarray(np.interp(value, points, cumulative) + below + above)
+
+    def at(self, voltage: ArrayLike) -> Array:
+        return np.asarray(np.interp(np.asarray(voltage, dtype=np.float64), self.voltages, self.capacitance))
+
+
 # COLUMN
 @dataclass(frozen=True)
 class ReadColumn:
@@ -139,10 +181,29 @@ class ReadColumn:
     sigmas: Array  # [side, term - 1]
     trip: float  # V, replica inverter
     nodes: "NodeTables"
+    load: LoadCurve | None = None  # None where the fits hold no load C(V)
 
     @property
     def vdd(self) -> float:
         return self.corner.vdd
+
+    def _curve(self, line: Line) -> LoadCurve:
+        if self.load is None:
+            raise SplitError(f"{self.corner.name}: the fits hold no C(V) of the load pair; run make fits")
+        return self.load
+
+    def line_charge(self, line: Line, voltage: ArrayLike) -> Array:
+        """Charge of the line's own capacitance in C, zero at 0 V."""
+        value = np.asarray(voltage, dtype=np.float64)
+        if not line.load:
+            return np.asarray(line.fixed * value)
+        return np.asarray(line.fixed * value + line.load * self._curve(line).charge(value))
+
+    def line_capacitance(self, line: Line, voltage: ArrayLike) -> Array:
+        value = np.asarray(voltage, dtype=np.float64)
+        if not line.load:
+            return np.full(value.shape, line.fixed)
+        return np.asarray(line.fixed + line.load * self._curve(line).at(value))
 
     def current(self, sets: Indices | int, gate: Array, line: Array, weights: Array) -> Array:
         """Current of stacks or groups of stacks in A; weights are [term, ...], count first."""
@@ -275,7 +336,15 @@ def read_column(record: Record, fits: Fits, slopes: bool = True) -> ReadColumn:
         driver.append(_driver_tables(models, rd, spreads[index], vdd, slopes))
         rest.append(_rest(models, ra, rd, vdd))
     nodes = NodeTables(np.concatenate(access, axis=1), np.concatenate(driver, axis=1), np.concatenate(rest))
-    return ReadColumn(corner, np.concatenate(tables, axis=1), spreads, trip_point(models, vdd), nodes)
+    return ReadColumn(corner, np.concatenate(tables, axis=1), spreads, trip_point(models, vdd), nodes,
+                      load_curve(models))
+
+
+def load_curve(models: Mapping[str, fit.CurrentModel]) -> LoadCurve | None:
+    fitted = getattr(models["nmos"], "charge_fit", None)
+    if fitted is None or getattr(fitted, "load_nmos", None) is None:
+        return None
+    return LoadCurve(fitted.voltages, fitted.load_nmos + fitted.load_pmos)
 
 
 def _lookup(tables: Array, vdd: float, sets: Indices | int, gate: Array, line: Array) -> Array:
@@ -368,6 +437,7 @@ def _word(name: str, ones: int, zeros: int) -> Word:
 
 SPLIT_WORDS = (_word("eight_ones", 8, 7), _word("seven_ones", 7, 8))
 MAJORITY_WORDS = (_word("nine_ones", 9, 7), _word("seven_of_sixteen", 7, 9))
+DECK_WORDS = SPLIT_WORDS + MAJORITY_WORDS
 
 
 def figure(word: Word, lines: Array) -> Array:
@@ -408,7 +478,7 @@ def _pulse(vdd: float, time_s: Array, fall: Array, edge: float) -> Array:
     return np.asarray(vdd * np.clip(np.minimum(time_s, fall + edge - time_s) / edge, 0.0, 1.0))
 
 
-def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, imbalance: float,
+def read_lines(column: ReadColumn, words: Sequence[Word], line: Line | float, imbalance: float,
                fall: ArrayLike, sense: ArrayLike, mismatch: Array, edge: float = EDGE,
                step: float = STEP) -> Array:
     """RBL and RBLB at SE, [word, line, sample].
@@ -428,7 +498,15 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
     groups = _groups(words, mismatch)
     count = 2 * len(words)
     starts = np.searchsorted(groups.line, np.arange(count))
-    farads = capacitance * np.tile([1 + imbalance / 2, 1 - imbalance / 2], len(words))[:, None]
+    bitline = as_line(line)
+    scale = np.tile([1 + imbalance / 2, 1 - imbalance / 2], len(words))[:, None]
+
+    def own(voltage: Array) -> Array:
+        return np.asarray(scale * column.line_charge(bitline, voltage))
+
+    def farads(voltage: Array) -> Array:
+        return np.asarray(scale * column.line_capacitance(bitline, voltage))
+
     vdd = column.vdd
     nodes = column.nodes
     terms = nodes.access.shape[0] - 2
@@ -453,11 +531,11 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
         start_gate, middle_gate, end_gate = gates
         value, _, _ = _lookup_nodes(nodes.access, vdd, table, start_gate, lines[groups.line], node)
         flow = weighted(value[:terms], access_weights)
-        line_0 = farads * lines + total(stacks * value[terms])
+        line_0 = own(lines) + total(stacks * value[terms])
         node_0 = stacks * value[terms + 1]
 
         # first guess from the currents at the start of the step
-        later_lines = lines - dt * total(flow) / farads
+        later_lines = lines - dt * total(flow) / farads(lines)
         later_node = node
         middle_lines = (lines + later_lines) / 2
         for _ in range(NODE_STEPS):
@@ -479,8 +557,8 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
         for _ in range(LINE_STEPS):
             ending, line_slope, _ = _lookup_nodes(nodes.access, vdd, table, end_gate, later_lines[groups.line],
                                                   later_node)
-            now = farads * later_lines + total(stacks * ending[terms])
-            later_lines = later_lines + (target - now) / (farads + total(stacks * line_slope[terms]))
+            now = own(later_lines) + total(stacks * ending[terms])
+            later_lines = later_lines + (target - now) / (farads(later_lines) + total(stacks * line_slope[terms]))
         return later_lines, later_node
 
     # PHASES
@@ -510,14 +588,21 @@ def read_lines(column: ReadColumn, words: Sequence[Word], capacitance: float, im
 
 
 # REPLICA
-def replica_pulse(column: ReadColumn, capacitance: ArrayLike, mismatch: Array, edge: float = EDGE) -> Array:
-    """Time from RWL rising at which the replica line crosses the inverter trip point, [sample].
+def replica_pulse(column: ReadColumn, line: Line | float, multiple: ArrayLike, mismatch: Array,
+                  edge: float = EDGE) -> Array:
+    """Time from RWL rising at which the replica line, `multiple` times a read bitline,
+    crosses the inverter trip point, [sample].
 
     The replica's word line follows the RWL edge. Once it is at VDD the discharge time
     is the integral of C / I over the line voltage.
     """
     samples = mismatch.shape[0]
-    farads = np.broadcast_to(np.asarray(capacitance, dtype=np.float64), (samples,))
+    bitline = as_line(line)
+    scale = np.broadcast_to(np.asarray(multiple, dtype=np.float64), (samples,))
+
+    def farads(voltage: Array) -> Array:
+        return np.asarray(scale.reshape(samples, *(1,) * (voltage.ndim - 1))
+                          * column.line_capacitance(bitline, voltage))
     weights = np.concatenate([np.ones((1, samples)), mismatch.T])
     vdd, trip = column.vdd, column.trip
 
@@ -527,32 +612,35 @@ def replica_pulse(column: ReadColumn, capacitance: ArrayLike, mismatch: Array, e
 
     # RISING EDGE
     dt = edge / RISE_STEPS
-    line = np.full(samples, vdd)
+    level = np.full(samples, vdd)
     crossed = np.full(samples, np.nan)
     for number in range(RISE_STEPS):
         now = number * dt
-        half = line - 0.5 * dt * current(vdd * now / edge, line) / farads
-        after = line - dt * current(vdd * (now + 0.5 * dt) / edge, half) / farads
+        half = level - 0.5 * dt * current(vdd * now / edge, level) / farads(level)
+        after = level - dt * current(vdd * (now + 0.5 * dt) / edge, half) / farads(half)
         new = np.isnan(crossed) & (after <= trip)
-        crossed[new] = now + dt * (line[new] - trip) / (line[new] - after[new])
-        line = after
+        crossed[new] = now + dt * (level[new] - trip) / (level[new] - after[new])
+        level = after
 
     # DISCHARGE AT VDD
     fraction = np.linspace(0.0, 1.0, DISCHARGE_POINTS)[None, :]
-    drawn = current(vdd, trip + (line[:, None] - trip) * fraction)
+    voltage = trip + (level[:, None] - trip) * fraction
+    drawn = current(vdd, voltage)
     rest = np.isnan(crossed)
     if np.any(drawn[rest] <= 0):
         raise SplitError(f"{column.corner.name}: the replica stack draws no current above the trip point "
                          f"{trip:.3f} V, so the pulse never ends")
-    inverse = 1 / drawn[rest]
-    span = (line[rest] - trip) / (DISCHARGE_POINTS - 1)
-    crossed[rest] = edge + farads[rest] * span * (inverse.sum(axis=1) - 0.5 * (inverse[:, 0] + inverse[:, -1]))
+    inverse = farads(voltage)[rest] / drawn[rest]
+    span = (level[rest] - trip) / (DISCHARGE_POINTS - 1)
+    crossed[rest] = edge + span * (inverse.sum(axis=1) - 0.5 * (inverse[:, 0] + inverse[:, -1]))
     return crossed
 
 
-def nominal_pulses(columns: Mapping[str, ReadColumn], replica: float, edge: float = EDGE) -> dict[str, float]:
-    """Nominal pulse by corner in s for a replica line of `replica` F."""
-    return {name: float(replica_pulse(column, replica, np.zeros((1, 4)), edge)[0]) for name, column in columns.items()}
+def nominal_pulses(columns: Mapping[str, ReadColumn], line: Line | float, multiple: float,
+                   edge: float = EDGE) -> dict[str, float]:
+    """Nominal pulse by corner in s for a replica line `multiple` times `line`."""
+    return {name: float(replica_pulse(column, line, multiple, np.zeros((1, 4)), edge)[0])
+            for name, column in columns.items()}
 
 
 # TIMING
@@ -573,28 +661,28 @@ def _nominal(words: int) -> Array:
     return np.zeros((words, ROWS, 2, 4))
 
 
-def _majority(columns: Mapping[str, ReadColumn], multiples: Array, capacitance: float, imbalance: float,
+def _majority(columns: Mapping[str, ReadColumn], multiples: Array, line: Line | float, imbalance: float,
               edge: float, step: float) -> tuple[Array, Array, Array]:
     """Pulses [corner, k], SE [k] and the lower 9/7 common mode [corner, k], all nominal."""
-    pulses = np.stack([replica_pulse(column, multiples * capacitance, np.zeros((multiples.size, 4)), edge)
+    pulses = np.stack([replica_pulse(column, line, multiples, np.zeros((multiples.size, 4)), edge)
                        for column in columns.values()])
     sense = sense_time(pulses, edge)
     modes = []
     for index, column in enumerate(columns.values()):
-        lines = read_lines(column, MAJORITY_WORDS, capacitance, imbalance, pulses[index], sense,
+        lines = read_lines(column, MAJORITY_WORDS, line, imbalance, pulses[index], sense,
                            _nominal(multiples.size), edge, step)
         modes.append(np.min(lines.mean(axis=1), axis=0))
     return pulses, sense, np.stack(modes)
 
 
-def majority_common_mode(columns: Mapping[str, ReadColumn], multiple: float, capacitance: float,
+def majority_common_mode(columns: Mapping[str, ReadColumn], multiple: float, line: Line | float,
                          imbalance: float = 0.0, edge: float = EDGE, step: float = STEP) -> dict[str, float]:
     """Lower common mode of the 9/7 and 7/9 words at SE by corner, nominal, in V."""
-    modes = _majority(columns, np.array([multiple]), capacitance, imbalance, edge, step)[2]
+    modes = _majority(columns, np.array([multiple]), line, imbalance, edge, step)[2]
     return {name: float(modes[index, 0]) for index, name in enumerate(columns)}
 
 
-def choose_timing(columns: Mapping[str, ReadColumn], capacitance: float, imbalance: float = 0.0,
+def choose_timing(columns: Mapping[str, ReadColumn], line: Line | float, imbalance: float = 0.0,
                   edge: float = EDGE, step: float = STEP, floor: float = COMMON_MODE_FLOOR) -> Timing:
     if not columns:
         raise SplitError("no corner to time the pulse at")
@@ -605,7 +693,7 @@ def choose_timing(columns: Mapping[str, ReadColumn], capacitance: float, imbalan
     low, high = MULTIPLE_WINDOW
     multiples = np.geomspace(low, high, MULTIPLE_CANDIDATES)
     while True:
-        worst = _majority(columns, multiples, capacitance, imbalance, edge, step)[2].min(axis=0)
+        worst = _majority(columns, multiples, line, imbalance, edge, step)[2].min(axis=0)
         passing = worst >= floor
         if not passing[0]:
             raise SplitError(f"the 9/7 common mode is {worst[0] * 1e3:.1f} mV at a replica multiple of "
@@ -622,10 +710,25 @@ def choose_timing(columns: Mapping[str, ReadColumn], capacitance: float, imbalan
             break
         multiples = np.linspace(low, high, MULTIPLE_CANDIDATES)
 
-    pulses, sense, modes = _majority(columns, np.array([low]), capacitance, imbalance, edge, step)
+    pulses, sense, modes = _majority(columns, np.array([low]), line, imbalance, edge, step)
     limiting = list(columns)[int(np.argmin(modes[:, 0]))]
     return Timing(low, limiting, {name: float(pulses[index, 0]) for index, name in enumerate(columns)},
                   float(sense[0]))
+
+
+# ENERGY
+def evaluation_energy(column: ReadColumn, line: Line | float, multiple: float, ends: ArrayLike) -> float:
+    """Supply energy in J of restoring both read bitlines from their levels `ends` (V) and the
+    replica line from the inverter's trip point to VDD.
+
+    The charge of the read stacks' own diffusion and gates is left out; with 16 stacks it
+    is a few fF against the line."""
+    bitline = as_line(line)
+    vdd = column.vdd
+    levels = np.asarray(ends, dtype=np.float64)
+    lines = float(np.sum(column.line_charge(bitline, vdd) - column.line_charge(bitline, levels)))
+    replica = multiple * float(column.line_charge(bitline, vdd) - column.line_charge(bitline, column.trip))
+    return vdd * (lines + replica)
 
 
 # SPLIT UNDER MISMATCH
@@ -643,6 +746,14 @@ class CornerSplit:
     word_means: tuple[float, float]  # V, eight ones and seven ones, over samples
     word_sigmas: tuple[float, float]  # V
     worst: float  # V, least over samples of the smaller word
+    majority_spread: tuple[float, float] = (math.nan, math.nan)  # V, mean and sigma of the lower 9/7 common mode
+    energy: float = math.nan  # J, supply charge of restoring both lines and the replica after a 9/7 word, at VDD
+
+    @property
+    def majority_floor(self) -> float:
+        """Mean less 3 sigma of the lower common mode of the 9/7 and 7/9 words, in V."""
+        mean, sigma = self.majority_spread
+        return mean - 3 * sigma
 
     @property
     def floor(self) -> float:
@@ -656,7 +767,7 @@ class CornerSplit:
 
 @dataclass(frozen=True)
 class Split:
-    capacitance: float  # F a line
+    line: Line
     imbalance: float  # (RBL - RBLB) over the mean
     samples: int
     seed: int
@@ -671,12 +782,12 @@ def draw(samples: int, seed: int) -> tuple[Array, Array]:
     return values[:, :-4].reshape(samples, ROWS, 2, 4), values[:, -4:]
 
 
-def split(record: Record, fits_by_corner: Mapping[str, Fits], capacitance: float, samples: int, seed: int, *,
+def split(record: Record, fits_by_corner: Mapping[str, Fits], line: Line | float, samples: int, seed: int, *,
           imbalance: float = 0.0, edge: float = EDGE, step: float = STEP, timing: Timing | None = None,
           replica: bool = True) -> Split:
     """The one-count split at every corner of the fits; with no timing given, k is chosen first."""
     columns = {name: read_column(record, fits) for name, fits in fits_by_corner.items()}
-    return split_columns(columns, capacitance, samples, seed, imbalance=imbalance, edge=edge, step=step,
+    return split_columns(columns, line, samples, seed, imbalance=imbalance, edge=edge, step=step,
                          timing=timing, replica=replica)
 
 
@@ -690,15 +801,14 @@ def word_spread(figures: Array) -> tuple[tuple[float, float], tuple[float, float
     return (float(means[0]), float(means[1])), (float(spreads[0]), float(spreads[1])), float(figures.min())
 
 
-def split_columns(columns: Mapping[str, ReadColumn], capacitance: float, samples: int, seed: int, *,
+def split_columns(columns: Mapping[str, ReadColumn], line: Line | float, samples: int, seed: int, *,
                   imbalance: float = 0.0, edge: float = EDGE, step: float = STEP, timing: Timing | None = None,
                   replica: bool = True) -> Split:
     if samples < 2:
         raise SplitError(f"{samples} samples give no sigma")
-    if not 0 < capacitance:
-        raise SplitError(f"line capacitance {capacitance!r} F is not positive")
+    bitline = as_line(line)
     if timing is None:
-        timing = choose_timing(columns, capacitance, imbalance, edge, step)
+        timing = choose_timing(columns, bitline, imbalance, edge, step)
     missing = [name for name in columns if name not in timing.pulses]
     if missing:
         raise SplitError(f"the timing has no pulse at {missing[0]}")
@@ -708,24 +818,31 @@ def split_columns(columns: Mapping[str, ReadColumn], capacitance: float, samples
     for name, column in columns.items():
         nominal_pulse = timing.pulses[name]
         if replica:
-            pulse = replica_pulse(column, timing.multiple * capacitance, replicas * column.sigmas[0], edge)
+            pulse = replica_pulse(column, bitline, timing.multiple, replicas * column.sigmas[0], edge)
         else:
             pulse = np.full(samples, nominal_pulse)
         spread = cells * column.sigmas[None, None, :, :]
-        lines = read_lines(column, SPLIT_WORDS, capacitance, imbalance, pulse, timing.sense, spread, edge, step)
+        lines = read_lines(column, SPLIT_WORDS, bitline, imbalance, pulse, timing.sense, spread, edge, step)
         both = np.stack([figure(word, lines[index]) for index, word in enumerate(SPLIT_WORDS)])
         means, spreads, worst = word_spread(both)
         modes = lines.mean(axis=1).min(axis=0)
 
-        nominal = read_lines(column, SPLIT_WORDS + MAJORITY_WORDS, capacitance, imbalance, nominal_pulse,
+        nominal = read_lines(column, SPLIT_WORDS + MAJORITY_WORDS, bitline, imbalance, nominal_pulse,
                              timing.sense, _nominal(1), edge, step)
         words = tuple(float(figure(word, nominal[index])[0]) for index, word in enumerate(SPLIT_WORDS))
         spread_s = float(np.std(pulse, ddof=1)) if replica else 0.0
+
+        # the 9/7 words' common mode under the same mismatch, the replica's spread included
+        some = min(samples, MAJORITY_SAMPLES)
+        majority = read_lines(column, MAJORITY_WORDS, bitline, imbalance, pulse[:some], timing.sense,
+                              spread[:some], edge, step).mean(axis=1).min(axis=0)
+        energy = evaluation_energy(column, bitline, timing.multiple, nominal[len(SPLIT_WORDS), :, 0])
         found[name] = CornerSplit(name, nominal_pulse, spread_s, timing.sense,
                                   min(words), (words[0], words[1]), float(nominal[2:].mean(axis=1).min()),
                                   float(nominal[:2].mean(axis=1).min()), float(np.min(modes)),
-                                  means, spreads, worst)
-    return Split(capacitance, imbalance, samples, seed, replica, timing, found)
+                                  means, spreads, worst,
+                                  (float(np.mean(majority)), float(np.std(majority, ddof=1))), energy)
+    return Split(bitline, imbalance, samples, seed, replica, timing, found)
 
 
 # NGSPICE DECKS
@@ -744,35 +861,49 @@ def _ps(seconds: float) -> str:
     return f"{seconds * 1e12:.4f}p"
 
 
-def split_deck(record: Record, corner: ngspice.Corner, capacitance: float, pulse: float, sense: float,
+def split_deck(record: Record, corner: ngspice.Corner, line: Line | float, pulse: float, sense: float,
                seed: int | None, edge: float = EDGE) -> str:
-    """Both split words on the 16 read stacks with ideal lines, one mismatch sample (seed None: nominal)."""
+    """Both split words and both majority words on the 16 read stacks, one mismatch sample
+    (seed None: nominal). Each line is its fixed part as a capacitor and its load pair as drawn
+    devices. A row that only some words select takes the word line through a switch of gain 0
+    or 1, which alterparam sets."""
+    bitline = as_line(line)
     bitcell = record.bitcell
     drawn = junctions(bitcell)
     vdd = corner.vdd
-    first, second = SPLIT_WORDS
-    changed = [row for row in range(ROWS) if first.stored[row] != second.stored[row]]
+    words = DECK_WORDS
+    first = words[0]
+    changed = [row for row in range(ROWS) if len({word.stored[row] for word in words}) > 1]
+    switched = [row for row in range(ROWS) if len({word.selected[row] for word in words}) > 1]
     title = f"one-count split at {corner.name}" + (f", sample {seed}" if seed is not None else ", nominal")
     lines = [title, ngspice.model_library(corner, mismatch=seed is not None).rstrip()]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines += [".param " + " ".join(f"q{row}={first.stored[row]}" for row in changed),
+    lines += [".param " + " ".join([*(f"q{row}={first.stored[row]}" for row in changed),
+                                    *(f"s{row}={int(first.selected[row])}" for row in switched)]),
               f"VRWL RWL 0 PWL(0 0 {_ps(edge)} {vdd:g} {_ps(pulse)} {vdd:g} {_ps(pulse + edge)} 0)"]
     for row in range(ROWS):
         value = f"{{{vdd:g}*q{row}}}" if row in changed else f"{vdd * first.stored[row]:g}"
         complement = f"{{{vdd:g}*(1-q{row})}}" if row in changed else f"{vdd * (1 - first.stored[row]):g}"
-        gate = "RWL" if first.selected[row] else "0"
+        gate = f"RWL{row}" if row in switched else "RWL" if first.selected[row] else "0"
+        if row in switched:
+            lines.append(f"E{row} RWL{row} 0 RWL 0 {{s{row}}}")
         lines += [f"VQ{row} Q{row} 0 {value}", f"VQB{row} QB{row} 0 {complement}",
                   _device(f"RA_Q{row}", "RBL", gate, f"SQ{row}", bitcell.RA_Q, drawn["RA_Q"]),
                   _device(f"RD_Q{row}", f"SQ{row}", f"Q{row}", "0", bitcell.RD_Q, drawn["RD_Q"]),
                   _device(f"RA_QB{row}", "RBLB", gate, f"SQB{row}", bitcell.RA_QB, drawn["RA_QB"]),
                   _device(f"RD_QB{row}", f"SQB{row}", f"QB{row}", "0", bitcell.RD_QB, drawn["RD_QB"])]
-    lines += [f"CRBL RBL 0 {capacitance * 1e15:g}f", f"CRBLB RBLB 0 {capacitance * 1e15:g}f",
-              f".ic v(RBL)={vdd:g} v(RBLB)={vdd:g}",
+    lines += [f"CRBL RBL 0 {bitline.fixed * 1e15:g}f", f"CRBLB RBLB 0 {bitline.fixed * 1e15:g}f"]
+    if bitline.load:
+        lines.append(f"VLOAD LOAD 0 {vdd:g}")
+        for net in ("RBL", "RBLB"):
+            lines += load_devices(net, "LOAD", bitline.load)
+    lines += [f".ic v(RBL)={vdd:g} v(RBLB)={vdd:g}",
               *CONTROL]
-    for number, word in enumerate(SPLIT_WORDS):
+    for number, word in enumerate(words):
         if number:
-            lines += [f"alterparam q{row}={word.stored[row]}" for row in changed] + ["reset"]
+            lines += [*(f"alterparam q{row}={word.stored[row]}" for row in changed),
+                      *(f"alterparam s{row}={int(word.selected[row])}" for row in switched), "reset"]
         lines += [f"tran 1p {_ps(sense)}", "let last = length(time) - 1",
                   f"let rbl_{word.name} = v(RBL)[last]", f"let rblb_{word.name} = v(RBLB)[last]",
                   f"print rbl_{word.name}", f"print rblb_{word.name}"]
@@ -780,15 +911,23 @@ def split_deck(record: Record, corner: ngspice.Corner, capacitance: float, pulse
     return "\n".join(lines) + "\n"
 
 
-def sample_decks(record: Record, corner: ngspice.Corner, capacitance: float, timing: "Timing", folder: Path,
+def load_devices(net: str, supply: str, area: float) -> list[str]:
+    """The load pair on one line: an nmos with its drain, source and bulk at ground and a pmos
+    with them at `supply`, each of `area` um2 of gate at the length of the fitted C(V)."""
+    width = area / charge.LOAD_LENGTH
+    size = f"w={width:.6g}u l={charge.LOAD_LENGTH:g}u pre_layout=0"  # as the load's C(V) was swept
+    return [f"XLN_{net} 0 {net} 0 0 {NMOS} {size}", f"XLP_{net} {supply} {net} {supply} {supply} {PMOS} {size}"]
+
+
+def sample_decks(record: Record, corner: ngspice.Corner, line: Line | float, timing: "Timing", folder: Path,
                  seeds: int) -> list[tuple[str, Path]]:
     """Split decks of seeds 1 to `seeds` at the corner's pulse and the SE time, each in its own folder."""
-    return [(split_deck(record, corner, capacitance, timing.pulses[corner.name], timing.sense, seed),
+    return [(split_deck(record, corner, line, timing.pulses[corner.name], timing.sense, seed),
              folder / f"split_{corner.name}" / f"sample_{seed:03d}") for seed in range(1, seeds + 1)]
 
 
-def split_names() -> tuple[str, ...]:
-    return tuple(f"{line}_{word.name}" for word in SPLIT_WORDS for line in ("rbl", "rblb"))
+def split_names(words: Sequence[Word] = SPLIT_WORDS) -> tuple[str, ...]:
+    return tuple(f"{line}_{word.name}" for word in words for line in ("rbl", "rblb"))
 
 
 def split_sample(log: str) -> tuple[float, float]:
@@ -796,6 +935,12 @@ def split_sample(log: str) -> tuple[float, float]:
     found = ngspice.figures(log, split_names())
     first, second = (word.sign * (found[f"rblb_{word.name}"] - found[f"rbl_{word.name}"]) for word in SPLIT_WORDS)
     return first, second
+
+
+def majority_sample(log: str) -> float:
+    """Lower common mode of the two majority words in one deck's log, in V."""
+    found = ngspice.figures(log, split_names(MAJORITY_WORDS))
+    return min((found[f"rbl_{word.name}"] + found[f"rblb_{word.name}"]) / 2 for word in MAJORITY_WORDS)
 
 
 def stack_deck(record: Record, corner: ngspice.Corner, copies: int, seed: int) -> str:
@@ -843,25 +988,27 @@ class Check:
     total_seconds: float
 
 
-def line_capacitance(record: Record) -> float:
-    """Read bitline of the record in F, or the design value for a record without a read section."""
-    return record.read.bitline_ff * 1e-15 if record.read is not None else DESIGN_CAPACITANCE
+def record_line(record: Record) -> Line:
+    """Read bitline of the record, or the design value for a record without a read section."""
+    if record.read is None:
+        return Line(DESIGN_CAPACITANCE)
+    return Line(record.read.bitline_ff * 1e-15, record.read.load_um2)
 
 
 def record_timing(record: Record, columns: Mapping[str, ReadColumn], edge: float = EDGE) -> Timing:
     """Pulses of the record's replica multiple and its SE time; k is chosen for a record without them."""
-    capacitance = line_capacitance(record)
+    line = record_line(record)
     if record.read is None:
-        return choose_timing(columns, capacitance)
+        return choose_timing(columns, line)
     multiple = record.read.replica_multiple
-    pulses = nominal_pulses(columns, multiple * capacitance, edge)
-    modes = majority_common_mode(columns, multiple, capacitance)
+    pulses = nominal_pulses(columns, line, multiple, edge)
+    modes = majority_common_mode(columns, multiple, line)
     return Timing(multiple, min(modes, key=lambda name: modes[name]), pulses, record.read.sense_ps * 1e-12)
 
 
-def nominal_words(column: ReadColumn, capacitance: float, pulse: float, sense: float) -> tuple[float, float]:
+def nominal_words(column: ReadColumn, line: Line | float, pulse: float, sense: float) -> tuple[float, float]:
     """Both split words without mismatch on balanced lines, in V, eight ones first."""
-    lines = read_lines(column, SPLIT_WORDS, capacitance, 0.0, pulse, sense, _nominal(1))
+    lines = read_lines(column, SPLIT_WORDS, line, 0.0, pulse, sense, _nominal(1))
     first, second = (float(figure(word, lines[index])[0]) for index, word in enumerate(SPLIT_WORDS))
     return first, second
 
@@ -870,19 +1017,19 @@ def check_split(record: Record, fits_folder: Path, run_folder: Path, workers: in
     start = time.monotonic()
     fits_by_corner = fit.load_corners(fits_folder, list(ngspice.corners()))
     columns = {name: read_column(record, fits) for name, fits in fits_by_corner.items()}
-    capacitance = line_capacitance(record)
+    line = record_line(record)
     timing = record_timing(record, columns)
-    fixed = split_columns({SPLIT_CORNER: columns[SPLIT_CORNER]}, capacitance, PREDICTION_SAMPLES,
+    fixed = split_columns({SPLIT_CORNER: columns[SPLIT_CORNER]}, line, PREDICTION_SAMPLES,
                           PREDICTION_SEED, timing=timing, replica=False).corners[SPLIT_CORNER]
-    expected = {name: nominal_words(columns[name], capacitance, timing.pulses[name], timing.sense)
+    expected = {name: nominal_words(columns[name], line, timing.pulses[name], timing.sense)
                 for name in NOMINAL_CORNERS}
     stack = stack_spread(record, fits_by_corner[STACK_CORNER], PREDICTION_SAMPLES, PREDICTION_SEED)
 
     # NGSPICE RUNS
     spice_start = time.monotonic()
     corner = fits_by_corner[SPLIT_CORNER][0]
-    jobs = sample_decks(record, corner, capacitance, timing, run_folder, SPICE_SAMPLES)
-    jobs += [(split_deck(record, fits_by_corner[name][0], capacitance, timing.pulses[name], timing.sense, None),
+    jobs = sample_decks(record, corner, line, timing, run_folder, SPICE_SAMPLES)
+    jobs += [(split_deck(record, fits_by_corner[name][0], line, timing.pulses[name], timing.sense, None),
               run_folder / f"split_{name}" / "nominal") for name in NOMINAL_CORNERS]
     jobs.append((stack_deck(record, fits_by_corner[STACK_CORNER][0], SPICE_SAMPLES, STACK_SEED),
                  run_folder / f"stack_{STACK_CORNER}"))
@@ -895,7 +1042,7 @@ def check_split(record: Record, fits_folder: Path, run_folder: Path, workers: in
 
     # SPLIT WORDS
     comparisons = []
-    where = f"{SPLIT_CORNER} {capacitance * 1e15:g} fF"
+    where = f"{SPLIT_CORNER} {line}"
     for index, word in enumerate(SPLIT_WORDS):
         comparisons += [
             compare.Comparison(f"read.split_mv {where} fixed pulse {word.name} mean", "mV",
@@ -907,11 +1054,17 @@ def check_split(record: Record, fits_folder: Path, run_folder: Path, workers: in
     for name in NOMINAL_CORNERS:
         for index, word in enumerate(SPLIT_WORDS):
             comparisons.append(compare.Comparison(
-                f"read.split_mv {name} {capacitance * 1e15:g} fF nominal {word.name}", "mV",
+                f"read.split_mv {name} {line} nominal {word.name}", "mV",
                 expected[name][index] * 1e3, simulated_nominal[name][index] * 1e3,
                 tolerance=NOMINAL_TOLERANCE))
+    modes = np.array([majority_sample(log) for log in logs[:SPICE_SAMPLES]])
+    mean, sigma = fixed.majority_spread
     notes = [f"read.split_mv {where} fixed pulse worst of the smaller word: predicted {fixed.worst * 1e3:.4g} mV "
              f"over {PREDICTION_SAMPLES} samples, simulated {float(np.min(simulated)) * 1e3:.4g} mV over "
+             f"{SPICE_SAMPLES} samples, not judged",
+             f"read.cm_mv {where} fixed pulse, lower of the 9/7 and 7/9 words: predicted mean {mean * 1e3:.4g} and "
+             f"sigma {sigma * 1e3:.3g} mV over {min(PREDICTION_SAMPLES, MAJORITY_SAMPLES)} samples, simulated "
+             f"{float(np.mean(modes)) * 1e3:.4g} and {float(np.std(modes, ddof=1)) * 1e3:.3g} mV over "
              f"{SPICE_SAMPLES} samples, not judged"]
 
     # READ STACK
@@ -935,19 +1088,20 @@ def compare_split(record: Record, fits_folder: Path, run_folder: Path,
 
 # REPORT
 def table_lines(found: Split) -> list[str]:
-    lines = [f"line {found.capacitance * 1e15:g} fF, imbalance {found.imbalance:+.2%}, {found.samples} samples, "
+    lines = [f"line {found.line}, imbalance {found.imbalance:+.2%}, {found.samples} samples, "
              f"seed {found.seed}, {'replica' if found.replica else 'fixed'} pulse",
              f"replica multiple k = {found.timing.multiple:.5f}, set by {found.timing.limiting}, "
              f"SE at {found.timing.sense * 1e12:.1f} ps",
-             "corner   pulse_ps  pulse_sigma_ps  split_mv  cm_97_mv  cm_split_mv  mean_8/7_mv  sigma_8/7_mv  "
-             "mean_7/8_mv  sigma_7/8_mv  worst_mv  floor_mv"]
+             "corner   pulse_ps  pulse_sigma_ps  split_mv  cm_97_mv  cm_97_floor_mv  cm_split_mv  mean_8/7_mv  "
+             "sigma_8/7_mv  mean_7/8_mv  sigma_7/8_mv  worst_mv  floor_mv  energy_fj"]
     for row in found.corners.values():
         (eight, seven), (eight_sigma, seven_sigma) = row.word_means, row.word_sigmas
         lines.append(f"{row.corner:8} {row.pulse * 1e12:8.1f} {row.pulse_sigma * 1e12:15.2f} "
                      f"{row.nominal * 1e3:9.2f} {row.majority_common_mode * 1e3:9.1f} "
+                     f"{row.majority_floor * 1e3:15.1f} "
                      f"{row.common_mode * 1e3:12.1f} {eight * 1e3:12.2f} {eight_sigma * 1e3:13.2f} "
                      f"{seven * 1e3:12.2f} {seven_sigma * 1e3:13.2f} {row.worst * 1e3:9.2f} "
-                     f"{row.floor * 1e3:9.2f}")
+                     f"{row.floor * 1e3:9.2f} {row.energy * 1e15:10.1f}")
     return lines
 
 
@@ -958,6 +1112,7 @@ class Spread:
     seeds: int
     predicted: CornerSplit  # fixed pulse, PREDICTION_SAMPLES samples
     simulated: Array  # V, [seed, word]
+    modes: Array | None = None  # V, [seed], lower common mode of the majority words
 
     def lines(self) -> list[str]:
         simulated = self.simulated
@@ -978,6 +1133,13 @@ class Spread:
                      f"{float(np.std(smaller, ddof=1)) * 1e3:.2f}, floor of the smaller "
                      f"{float(np.mean(smaller) - 3 * np.std(smaller, ddof=1)) * 1e3:.2f}, worst "
                      f"{float(np.min(smaller)) * 1e3:.2f}; model worst {self.predicted.worst * 1e3:.2f}")
+        if self.modes is not None:
+            mean, sigma = self.predicted.majority_spread
+            found.append(f"9/7 common mode: mean model {mean * 1e3:.1f} spice {float(np.mean(self.modes)) * 1e3:.1f}, "
+                         f"sigma model {sigma * 1e3:.2f} spice {float(np.std(self.modes, ddof=1)) * 1e3:.2f}, "
+                         f"floor model {(mean - 3 * sigma) * 1e3:.1f} spice "
+                         f"{float(np.mean(self.modes) - 3 * np.std(self.modes, ddof=1)) * 1e3:.1f}, "
+                         f"model over {min(PREDICTION_SAMPLES, MAJORITY_SAMPLES)} samples")
         return found
 
 
@@ -991,11 +1153,12 @@ def spread(record: Record, fits_folder: Path, run_folder: Path, corner_name: str
     if corner_name not in fits_by_corner:
         raise SplitError(f"corner {corner_name} is not in the specification")
     columns = {name: read_column(record, fits) for name, fits in fits_by_corner.items()}
-    capacitance = line_capacitance(record)
+    line = record_line(record)
     timing = record_timing(record, columns)
-    predicted = split_columns({corner_name: columns[corner_name]}, capacitance, PREDICTION_SAMPLES,
+    predicted = split_columns({corner_name: columns[corner_name]}, line, PREDICTION_SAMPLES,
                               PREDICTION_SEED, timing=timing, replica=False).corners[corner_name]
     corner = fits_by_corner[corner_name][0]
-    jobs = sample_decks(record, corner, capacitance, timing, run_folder, seeds)
-    simulated = np.array([split_sample(log) for log in ngspice.run_all(jobs, workers)])
-    return Spread(corner_name, seeds, predicted, simulated)
+    jobs = sample_decks(record, corner, line, timing, run_folder, seeds)
+    logs = ngspice.run_all(jobs, workers)
+    simulated = np.array([split_sample(log) for log in logs])
+    return Spread(corner_name, seeds, predicted, simulated, np.array([majority_sample(log) for log in logs]))
