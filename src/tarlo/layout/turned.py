@@ -62,18 +62,17 @@ class TurnedFloorplan(Floorplan):
                 right[1] + self.shift["right"] + rule.gat_act + max(pad, self.w("RD_Q")),
             "RA_QB and the RWL contact (Cnt.e)": max(pad, self.w("RA_QB")) + rwl,
             "RA_Q and the RWL contact (Cnt.e)": max(pad, self.w("RA_Q")) + rwl,
-            "RWL landing and RBL contact (M1.b)":
-                rule.landing // 2 + rule.m1_s + rule.cnt_enc + cnt,
+            "RWL contact's metal and RBL contact (M1.b)": cnt // 2 + rule.m1_s + rule.cnt_enc + cnt,
             "pad 1 and RD_QB (Gat.d)": self.pad1_offsets[1] + rule.gat_act + max(pad, self.w("RD_QB")),
             "QB strap and VSS landing (M1.b)": strap_end + rule.m1_s + landing_inner,
             "QB riser and VSS landing (M1.b)": self.riser_offset + rule.m1_w + rule.m1_s + landing_inner,
         }
         outer, self.outer_set_by = _largest(needs)
         self.outer = _up(outer)
-        # each read bitline contact takes the side of its strip nearer the track where RWL's landing
-        # leaves room, so that less of the read bitline reaches toward the side edge
+        # each read bitline contact takes the side of its strip nearer the track where the RWL contact's
+        # metal leaves room, so that less of the read bitline reaches toward the side edge
         self.bitline_inner = {side: self.outer - max(pad, self.w(SIDES[side][1])) + rule.cnt_enc
-                              >= rule.landing // 2 + rule.m1_s for side in SIDES}
+                              >= cnt // 2 + rule.m1_s for side in SIDES}
         half = self.outer + rule.gat_end + _up(rule.gat_s / 2)
         return half, half
 
@@ -348,10 +347,13 @@ def _draw_read_metal(painter: Painter, plan: TurnedFloorplan) -> None:
     painter.add(METAL2, Box(0, rail_y - track // 2, plan.width, rail_y - track // 2 + track))
     painter.via2(plan.tracks["VSS"], rail_y)
 
-    # RWL: from the pad's contact down to its via under the read bitlines' squares
+    # RWL: a strip no wider than the pad's contact runs down to the via under the read bitlines' squares,
+    # so that the read bitline contacts can come in beside it
     rwl = contacts[("gap", "RWL")]
-    x, y = rwl.centre
-    painter.add(METAL1, Box(x - land // 2, plan.rwl_y - land // 2, x + land // 2, y + land // 2))
+    x, _ = rwl.centre
+    painter.add(METAL1, Box(rwl.x0, plan.rwl_y, rwl.x1, rwl.y1 + end))
+    painter.add(METAL1, Box(x - rule.strip // 2, plan.rwl_y - rule.reach, x - rule.strip // 2 + rule.strip,
+                            plan.rwl_y + rule.reach))
     painter.via1(x, plan.rwl_y, landing=False)
     painter.word_line("RWL", plan.rwl_y)
 
