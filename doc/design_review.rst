@@ -12,8 +12,9 @@ part that is not built yet. After the first cells were drawn, the plan made
 the tile the signed-off unit of the cell rows, and a second review round on
 schematic-level decks of the kit devices gave rows 13 to 16. A third round,
 on the figures of the first least-area search, gave rows 17 to 20. Row 18
-was taken up when the turned read stacks were drawn, and its part on the
-line of up to 300 fF is not built yet.
+was taken up when the turned read stacks were drawn. A fourth round, on the
+line of up to 300 fF with its MOS load, gave rows 21 to 25, of which rows 21,
+22, 23 and 25 are taken here and row 24 belongs to the pattern bench.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +351,72 @@ line of up to 300 fF is not built yet.
        two anticorrelated words whose smaller has a small sigma, and a log
        that lacks one word. ``tarlo check`` compares each word's mean and
        sigma with the deck and prints the smaller word's worst beside them.
+   * - 21
+     - A MOS load is not its mean capacitance. At 0.25 V a gate-on-line nmos
+       has 0.46 to 0.81 of its mean capacitance and a pmos with its well at
+       VDD 1.45 to 1.55, so a pmos load of 300 fF left the 8/7 split near
+       56 mV at every corner and an nmos load drove the 9-unit line to 17 mV
+       at sf_cold.
+     - high
+     - Each line's load is an nmos and a pmos of equal gate area, and the
+       split model, the pulse and the replica line take the pair's C(V) at
+       each corner.
+     - The charge run of every corner sweeps a 4.0/1.0 um pair and
+       data/fits/CORNER.charge.toml keeps its C(V) per um2 of gate; a
+       2.0/1.0 um pair at 0.525 V is within 0.2% of its own ngspice run
+       (tests/test_charge.py). The split model integrates the line's charge
+       and the replica's C over I on it (tests/test_split.py: a flat load
+       equals a linear line, and the replica against a fine explicit
+       integration of a sloped C(V)). On the record's read stacks with
+       30 fF and a 5.5 um2 pair, the model's nominal split is within 0.3 mV
+       of the 16-stack deck with the drawn pair at tt and 1.0 mV at
+       sf_cold, and its 9/7 common mode within 0.1 mV, from a probe that is
+       not committed. Over 200 seeds of the searched record (RA 0.79/0.18 um
+       on 214.6 fF) the words read 1.4 to 3.7 mV over the deck's and the
+       floors from 2.0 mV over to 0.2 mV under (Least-area search of the
+       bitcell, The search on the line with its load). ``tarlo check`` in
+       CI runs on the record on main, whose line has no load yet.
+   * - 22
+     - The MIM capacitor cannot sit over the column, and the load's area
+       was not counted: two plates beside each other over a 2.56 um column
+       need about 4.1 um, and the MOS pair for 300 fF is about 63 um2 of
+       gate for both lines, half the cells' area.
+     - medium
+     - No MIM. The search minimises the column: 16 cells from the drawing,
+       the load pair of both lines and of the replica line with the rule
+       overheads of its drawing, with the bitcell row as a constraint.
+     - search.column_area and the objective of the search
+       (tests/test_search.py: the column counts both lines and the
+       replica, and a smaller column whose tile misses the area row is
+       refused). The load's drawing is an estimate until column_core draws
+       it (pending row tarlo:cells:column), and the trade table prints cell,
+       load and column area (Least-area search of the bitcell).
+   * - 23
+     - A 10 mV common-mode margin is smaller than the replica's spread:
+       one sigma of the replica's pulse costs about 12 mV of common mode,
+       and the longest of 40 samples put the 9/7 common mode near 183 mV.
+     - medium
+     - The replica multiple aims the 9/7 common mode at 240 mV at the corner
+       where it is lowest, and the prediction under mismatch, the replica's
+       spread included, holds its mean less 3 sigma over the 200 mV row.
+     - search.COMMON_MODE_AIM and the common-mode check of the search
+       (tests/test_search.py: the multiple puts the lowest corner within
+       0.5 mV of 240 mV, and a floor just under the row fails at either
+       sampled corner). The 200-seed deck prints the 9/7 common mode beside
+       the split words: for the searched record the model reads it 1.7 and
+       3.6 mV under the deck at tt and sf_cold, and the predicted floor at
+       fs_hot is 202.5 mV, a corner the search does not sample. The precharge restore and the minimum RWL low time
+       are not built yet (pending rows tarlo:cells:column and
+       tarlo:views:liberty:min_rwl_low).
+   * - 25
+     - The energy budget was low: a 9/7 read on 300 fF returns about
+       1.9 fJ per fF, not 1.6.
+     - low
+     - The budget takes 1.9 fJ per fF plus the replica line; the stretch row
+       of 200 fJ holds only below about 100 fF and gates nothing.
+     - split.evaluation_energy gives the supply energy of restoring both
+       lines and the replica after a 9/7 word for every candidate, against
+       a hand calculation for a linear line and for a sloped C(V)
+       (tests/test_split.py), and the record's header prints it. The read
+       bench's energy is not measured yet (the stretch row energy has no
+       read bench).

@@ -425,6 +425,26 @@ words correlate at -0.93 to -0.94, and the smaller of the two has about 0.6
 of either word's sigma, so its floor reads 3 to 6 mV higher than either
 word's.
 
+Read bitline with its load
+--------------------------
+
+A read bitline is its fixed part, which is linear, and an nmos and a pmos load of equal gate area whose
+C(V) comes from the charge run of each corner (Read stack charge). The split model carries the line's
+charge, the fixed part's C V and the load's integral of C(V) from 0 V, in the implicit step of the
+lines, and the replica line, k times a read bitline with its load, discharges by the integral of C over
+I along the line's voltage. The supply energy of a 9/7 evaluation is VDD times the charge that restores
+both lines from their levels at SE and the replica from the inverter's trip point, the read stacks' own
+diffusion and gates left out. tests/test_split.py checks a flat load against a linear line of the same
+capacitance, the replica on a sloped C(V) against a fine explicit integration, and the energy against a
+hand calculation for a linear line and for a sloped C(V).
+
+The 16-stack deck takes the fixed part as a capacitor and the load pair as drawn devices on each line,
+at the length of the fitted C(V), and runs the two majority words after the split words; row 15, which
+the split words leave unselected, takes the word line through a switch of gain 0 or 1 that alterparam
+sets. Against it the model's split and common mode hold within a few mV for the records tried, and
+read high for short, wide access devices (Least-area search of the bitcell, The search on the line with
+its load).
+
 Write bench solver
 ------------------
 

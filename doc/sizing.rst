@@ -16,16 +16,26 @@ AX_QB, RD_Q and RD_QB, RA_Q and RA_QB. That leaves ten variables, each a whole n
 steps inside the sizes that the fits cover at every corner (W 0.15 to 1.0 um, L 0.13 to 1.0 um), so
 every candidate is grid legal and no prediction extrapolates a fit.
 
-The read bitline capacitance is not a variable of the evolution, because the tile area does not depend
-on it. Each read path takes the least line in whole femtofarads between 60 and 120 fF whose nominal read
-pulse reaches the pulse floor at every corner. The replica multiple k is chosen at 120 fF by the 9/7
-common mode, and the pulses are then scaled down to the floor and taken again at the smaller line with
-the same k (a new k is chosen there if the common mode would fall under its floor). The pulse has a
-part that does not grow with the line, so the scaled line can lie above the least one, and the search
-steps down from it while the smaller line still reaches the floor. The line is the capacitor on each
-read bitline, for its load, the precharge and sense amplifier inputs and the wiring; the junction, overlap
-and channel charge of the 16 cells' read stacks come on top of it in the split model (Device models and
-margin predictions, Read stack charge).
+The read bitline is not a variable of the evolution, because the cells do not depend on it. Each line
+is a fixed part of 30 fF and an nmos and a pmos load of equal gate area at the column foot. The fixed
+part is an estimate until column_core is drawn: the wiring of the drawn 16-row stack (25.5 fF a line,
+extracted) with the precharge pair's drains and the sense amplifier's inputs. Each read path takes the
+least load, in steps of 0.1 um2 of gate a device, whose nominal read pulse reaches the pulse floor at
+every corner, with the line's mean capacitance from 0.2 V to VDD at tt between 60 and 300 fF. The
+replica line is k times a read bitline, load included, and k is chosen at the largest load so that the
+nominal 9/7 common mode is 240 mV at the corner where it is lowest, where the split is flat. The pulses
+are then scaled down to the floor and taken again at the smaller load with the same k (a new k is
+chosen there if the common mode would fall under 240 mV). The pulse has a part that does not grow with
+the line, so the scaled load can lie above the least one, and the search steps down from it while the
+smaller load still reaches the floor. The split model, the pulse and the replica take the load pair's
+C(V) at each corner (Device models and margin predictions, Read bitline with its load), and the junction,
+overlap and channel charge of the 16 cells' read stacks come on top of the line.
+
+The objective is the column's area: 16 cells (four tiles from the drawing) and the load pair of both
+lines and of the replica line. Until column_core draws the load, its area is its gate area times 1.50,
+the overhead of a 4.0 by 1.0 um finger with a contact row on each side (Cnt.f and Cnt.a) and gate end
+caps (Gat.c); the n-well around the pmos and the spaces between fingers are not counted. The tile is
+still held under the bitcell area row, so a smaller column is never bought with a larger cell.
 
 Rows and guard bands
 --------------------
@@ -45,8 +55,11 @@ rbl_split, rbl_split_mc           nominal at every        62 mV        2 mV over
                                   tt and sf_cold                       16-stack deck, and its floor at
                                                                        most 1.2 mV over the deck's
                                                                        (Split against the deck)
-rbl_common_mode                   9/7 words at SE,        210 mV       10 mV, on the replica multiple
-                                  nominal, every corner
+rbl_common_mode                   lower of the 9/7 and    202 mV       2 mV; the replica multiple aims
+                                  7/9 words at SE, mean                the nominal figure at 240 mV at the
+                                  less 3 sigma with the                lowest corner
+                                  replica's spread, at
+                                  tt and sf_cold
 read pulse (plan)                 nominal, every corner   330 ps       30 ps over the 0.3 ns floor; the
                                                                        replica is not built yet
 bitcell_area, goal                tile area               at most      none; the area is the drawing's own
@@ -226,6 +239,126 @@ where the one from the hand sizing found 32.10 um2, and the 50 mV result is larg
 from the hand sizing. The evolution of each block runs from fixed seeds for a fixed count, and a
 single run of it can stop in a local minimum of a tile area that moves in steps.
 
+The search on the line with its load
+------------------------------------
+
+``make size SIZE_JOBS=7`` ran from the hand sizing with the line and its load, the column's area as the
+objective and the common mode aimed at 240 mV, on the code of commit 576398d as far as the search reads
+it (the run began before the deck gained the majority words). Its first start (seed
+2027) took 4890 s for 478 predictions (477 of the read path) on seven workers. The second start (seed
+3027) was stopped for time, and ``make size SIZE_STARTS=1`` then wrote the record from the kept
+figures in 2.5 s, so one start stands behind it instead of two. No sizing held the split, and the
+search ended on the sizing of least shortfall:
+
+=====================  =====================================================
+quantity               searched
+=====================  =====================================================
+storage loop           as the hand sizing (PU 0.30/0.20, PD 0.30/0.13, AX 0.35/0.13)
+RD, RA (W/L, um)       0.420/0.255, 0.790/0.180
+tile, cell             31.9488 um2, 7.987 um2, drawn turned at 2.56 by 3.12 um
+line                   214.6 fF mean from 0.2 V to VDD at tt: 30 fF fixed and a
+                       load of 10 um2 a device, 151.6 fF at VDD and 156.5 fF at
+                       0.2 V
+column                 194.63 um2 (127.80 of cells)
+replica multiple, SE   0.2215, 614 ps
+shortest pulse         331.7 ps (sf_cold)
+split, nominal         80.3 (tt), 75.9 (fs_hot), 79.2 (sf_cold), 78.4 (ss_hot) mV
+split floor            55.85 mV at tt and 49.32 mV at sf_cold, 6.2 and 12.7 mV under
+                       the 62 mV target, with RBL and RBLB 0.5% apart
+9/7 common mode floor  224.4 mV at tt and 256.0 mV at sf_cold
+energy of a 9/7 read   426 fJ at the worst corner, against the 200 fJ stretch row
+=====================  =====================================================
+
+RD stands at the widest that keeps the turned cell at 2.56 um (0.42 um beside pad 1) and RA close to
+its own limit (0.79 um), so the search took the widest stacks that fit the area row and shortened them
+to hold the pulse on a line the load can still reach. ``tarlo predict`` on the searched record (2000
+samples, seed 1, no imbalance) gives each corner:
+
+========  ==========  ==========  ===========  ===========  ==========
+corner    pulse (ps)  split (mV)  floor (mV)   9/7 common   9/7 floor
+                                               mode (mV)    (mV)
+========  ==========  ==========  ===========  ===========  ==========
+tt        354.9       83.24       58.49        271.9        224.4
+fs_hot    427.8       78.77       58.93        240.1        202.5
+sf_cold   331.7       82.11       51.78        312.4        256.0
+ss_hot    493.8       81.28       57.00        280.5        234.0
+========  ==========  ==========  ===========  ===========  ==========
+
+The energy is 374 to 426 fJ at the four corners. The common mode is lowest at fs_hot, where the
+replica multiple aims it at 240 mV, and its floor there is 202.5 mV, though the search holds the floor
+only at tt and sf_cold.
+
+The searched record was not adopted. Drawn turned with the RWL strip of commit 9539dcf, ``signoff run
+signoff/column.toml --only pex,spec`` in its placement copy passes DRC, LVS, hold_snm (405.0 mV),
+hold_snm_mc (377.4 mV), write_trip_corners (315.2 mV), rbl_balance (+0.438 %) and rbl_balance_stack
+(+0.014 %), but one of the 40 write_trip runs gives no value: at sf_cold sample 19 ngspice's transient
+operating point fails at 0.316 V of WBL, just before cell X01 flips, so the row is not judged and the
+planted pull-up fault cannot be caught. Before the RWL strip its rbl_balance was +0.540 %, past the row
+that the record meets. The record on main stays the one of the search at commit 944bae2, whose line is
+120 fF with no load (load_um2 absent), and its figures above are unchanged.
+
+Split of the searched record against 200 seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``PYTHONPATH=src python3 -m tarlo spread --record RECORD --corner sf_cold --corner tt --seeds 200
+--jobs 4`` on the searched record at commit 9539dcf (294 s on four workers) runs the 16-stack deck with
+the fixed part as capacitors and the drawn load pair on each line, seeds 1 to 200, at the record's
+nominal pulse and SE time. Figures in mV, floor being mean less 3 sigma:
+
+=======  ==========  ========  ========  ========  ========  ========  ========
+corner   word        mean      mean      sigma     sigma     floor     floor
+                     model     deck      model     deck      model     deck
+=======  ==========  ========  ========  ========  ========  ========  ========
+sf_cold  8/7         82.21     78.47     9.14      8.19      54.79     53.91
+sf_cold  7/8         81.82     79.46     9.10      8.25      54.52     54.73
+sf_cold  9/7 cm      311.5     315.1     4.73      4.44      297.3     301.8
+tt       8/7         83.41     80.69     7.82      7.59      59.93     57.93
+tt       7/8         83.02     81.66     7.78      7.63      59.69     58.76
+tt       9/7 cm      271.3     273.0     3.93      3.85      259.5     261.5
+=======  ==========  ========  ========  ========  ========  ========  ========
+
+The model's words read 1.4 to 3.7 mV over the deck's, more than the 1.0 mV it showed on the record's
+narrow stacks and more than the 2 mV guard band, and its sigma 2 to 12% over. Its floors lie from 2.0 mV
+over to 0.2 mV under the deck's, so the search's figures for this sizing are close to the deck's but for
+different reasons. The common mode of the lower majority word is read 1.7 to 3.6 mV low, with its
+sigma within 7%. Without the replica's spread and the 0.5% imbalance these floors are higher than the
+search's (55.85 and 49.32 mV).
+
+The line against the split
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``PYTHONPATH=src:scripts python3 scripts/line_trade.py --jobs 4`` (at commit 9539dcf, 290 s) predicts
+17 read sizings with the committed storage loop at lines of 120, 200 and 300 fF (each line's mean from
+0.2 V to VDD at tt, within 1 fF), each with the search's figures: the least load of the line, k for a
+240 mV common mode, the split floors at tt and sf_cold with the replica's spread and 0.5% imbalance,
+and the common mode floors. It is a grid, not a search. The least column that holds each floor (the
+lower of tt and sf_cold), the 330 ps pulse and the common mode, first with any cell:
+
+=========  ==========  ===========  ===========  ==========  ==========  ============  ===========
+line (fF)  floor (mV)  RD W/L       RA W/L       cell (um2)  load (um2)  column (um2)  energy (fJ)
+=========  ==========  ===========  ===========  ==========  ==========  ============  ===========
+120        50          none
+120        48          0.300/0.300  0.300/0.300  8.115       4.9         162.61        239
+200        58          none
+200        55          0.400/0.400  0.400/0.400  8.627       9.2         199.66        398
+200        52          0.420/0.300  0.420/0.300  8.115       9.2         191.41        397
+200        48          0.420/0.250  0.420/0.250  7.859       9.2         187.28        397
+300        60          none
+300        58          0.700/0.290  0.700/0.290  9.179       14.6        244.62        597
+300        55          0.400/0.400  0.400/0.400  8.627       14.6        235.89        597
+300        52          0.420/0.300  0.420/0.300  8.115       14.6        227.61        597
+300        48          0.420/0.250  0.420/0.250  7.859       14.6        223.46        597
+=========  ==========  ===========  ===========  ==========  ==========  ============  ===========
+
+With the cell inside the 32.0 um2 row the best of the grid is 0.42/0.25 um for both devices (31.437 um2,
+floors 54.0 and 49.3 mV at 200 fF), which holds 48 mV and no more at 200 or 300 fF and nothing at
+120 fF, where the stacks that fit the row either miss the pulse or fall under 48 mV. The full list is in
+the script's output, and rows of 62 and 60 mV are "none" at every line. On 120 fF only stacks of at most
+about 0.3 um give the pulse, and the study's 0.70/0.29 stacks reach 58 mV only on 300 fF in a 36.7 um2
+tile. Every floor here is under the study's of the plan (Tarlo architecture, Bitcell): its lines were
+ideal and its common mode 210 mV, while here the load's C(V) and the 240 mV aim leave a nominal split of
+69 to 80 mV, where the study had about 84 mV.
+
 Area
 ----
 
@@ -234,8 +367,9 @@ The record's tile was 31.9808 um2 when ``make size`` wrote it, inside the 32.0 u
 brings each word's floor over 62 mV at tt and within 0.1 mV of it at sf_cold, so the split row and the
 area row do not hold together with the read devices laid across. The read stacks are now drawn turned
 up the cell wherever that is smaller, which takes the record's tile to 31.4368 um2 and the searched one
-to 45.5344 um2 (Read band floorplans for long read devices, Attempt 1 as drawn). The search has not
-been run on the turned floorplan, and the tables above are from the band across.
+to 45.5344 um2 (Read band floorplans for long read devices, Attempt 1 as drawn). The search on the
+line with its load ran on the turned floorplan, but its record was not adopted (The search on the line
+with its load), and the tables before that section are from the band across.
 
 Not run
 -------
@@ -244,7 +378,15 @@ Not run
   row held, and the trade's eight searches without it predict far more read paths, so the table above is
   the old model's.
 * The search at targets other than those above, and a second seed of any search.
-* ``make size`` and ``make trade`` on the turned floorplan. Attempt 1 of the worked floorplans is drawn
-  and passes DRC, LVS and extraction; attempts 2 and 3 were not drawn.
+* The second start of ``make size`` on the line with its load (seed 3027), stopped for time, and
+  ``make trade`` on the turned floorplan. Attempt 1 of the worked floorplans is drawn and passes DRC, LVS
+  and extraction; attempts 2 and 3 were not drawn.
+* The write bench at sf_cold sample 19 of the searched record: its transient operating point fails,
+  and no change of the bench was tried.
+* ``tarlo check`` on a record with a load: CI checks the record on main, whose line has none. The model
+  against the deck with the drawn load pair rests on the 200-seed run above and on one nominal deck a
+  corner for the record's stacks with 30 fF and a 5.5 um2 pair (81.52 against 81.23 mV at tt, 82.70
+  against 81.73 mV at sf_cold, 9/7 common mode within 0.1 mV) from a probe on the code of commit
+  576398d that is not committed.
 * The read bench, which does not exist yet; the split of the record is a prediction and the 16-stack
   deck on ideal lines.
