@@ -8,6 +8,7 @@ import math
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import rst
 from tarlo import predict, record, rules, search
 
 LINES = (120e-15, 200e-15, 300e-15)  # F, the line's mean capacitance over a majority read's swing at tt
@@ -111,14 +112,7 @@ def table(found: list[Point], goal: search.Targets, admitted: Callable[[Point], 
             rows.append((f"{line * 1e15:.0f}", f"{floor:g}", f"{best.rd[0]:.3f}/{best.rd[1]:.3f}",
                          f"{best.ra[0]:.3f}/{best.ra[1]:.3f}", f"{best.tile / 4:.3f}",
                          f"{best.load:.1f}", f"{best.column:.2f}", f"{best.energy * 1e15:.0f}"))
-    widths = [max(len(text) for text in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    print(rule)
-    print("  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
-    print(rule)
-    for row in rows:
-        print("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
-    print(rule)
+    print(rst.table(header, rows))
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 import placement_records
+import rst
 
 from tarlo import record, rules
 from tarlo.layout import bitcell
@@ -56,15 +57,7 @@ def main() -> None:
                       f"{width:.2f} x {height:.2f}", f"{plan.width / 1000:.3f} x {plan.height / 1000:.3f}",
                       f"{4 * plan.area * 1e-6:.3f}", plan.width_set_by, plan.height_set_by,
                       f"{4 * across.area * 1e-6:.3f}"))
-    widths = [max(len(row[column]) for row in [header, *lines]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    print(rule)
-    for row in [header]:
-        print("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
-    print(rule)
-    for row in lines:
-        print("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
-    print(rule)
+    print(rst.table(header, lines))
 
 
 if __name__ == "__main__":

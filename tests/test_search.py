@@ -231,11 +231,17 @@ def test_moves_take_one_and_two_variables_inside_the_bounds() -> None:
 
 
 # READ BITLINE
-def test_the_line_is_the_least_that_gives_the_pulse(tmp_path: Path) -> None:
+@pytest.fixture(scope="module")
+def wide_columns() -> dict[str, split.ReadColumn]:
+    # read devices of 0.40/0.25 um for both, on the committed storage loop
     fits_by_corner = search.load_fits(ROOT / "data" / "fits")
     sizing = record.Record("ihp-sg13g2", search.bitcell(
         {**search.steps_of(hand_cell()), "RD_Q.w": 80, "RD_Q.l": 50, "RA_Q.w": 80, "RA_Q.l": 50}, hand_cell()))
-    columns = {name: split.read_column(sizing, fits, slopes=False) for name, fits in fits_by_corner.items()}
+    return {name: split.read_column(sizing, fits, slopes=False) for name, fits in fits_by_corner.items()}
+
+
+def test_the_line_is_the_least_that_gives_the_pulse(wide_columns: dict[str, split.ReadColumn]) -> None:
+    columns = wide_columns
     line, timing = search.least_line(columns, GOAL)
     size = search.line_size(columns["tt"], line)
     assert GOAL.line[0] < size < GOAL.line[1] and line.fixed == search.FIXED_LINE and line.load > 0
@@ -246,11 +252,8 @@ def test_the_line_is_the_least_that_gives_the_pulse(tmp_path: Path) -> None:
     assert min(pulses) < GOAL.pulse
 
 
-def test_the_replica_multiple_aims_the_common_mode(tmp_path: Path) -> None:
-    fits_by_corner = search.load_fits(ROOT / "data" / "fits")
-    sizing = record.Record("ihp-sg13g2", search.bitcell(
-        {**search.steps_of(hand_cell()), "RD_Q.w": 80, "RD_Q.l": 50, "RA_Q.w": 80, "RA_Q.l": 50}, hand_cell()))
-    columns = {name: split.read_column(sizing, fits, slopes=False) for name, fits in fits_by_corner.items()}
+def test_the_replica_multiple_aims_the_common_mode(wide_columns: dict[str, split.ReadColumn]) -> None:
+    columns = wide_columns
     line, timing = search.least_line(columns, GOAL)
     modes = split.majority_common_mode(columns, timing.multiple, line, GOAL.imbalance)
     assert min(modes.values()) * 1e3 == pytest.approx(search.COMMON_MODE_AIM, abs=0.5)
