@@ -48,7 +48,8 @@ trade: build/.deps
 # SPLIT AGAINST 200 SEEDS
 # Each word's mean and sigma, predicted and from 200 seeds of the 16-stack deck, at tt and
 # sf_cold for the committed record, the hand sizing and the record of the least-area search
-# without the area row; outside CI, about 3 minutes a record on 4 workers
+# without the area row, with the 9/7 common mode of the majority words; outside CI, about 5 minutes a
+# record on 4 workers
 SPREAD_RECORDS := $(RECORD) records/hand.toml records/searched.toml
 SPREAD_JOBS ?= 0
 
