@@ -142,11 +142,11 @@ class ChargeFit:
     def junction(self, area: float, perimeter: float, width: float, voltage: ArrayLike) -> Array:
         """Charge of an n+ diffusion over the substrate in C, zero at 0 V."""
         capacitance = area * self.bottom + perimeter * self.sidewall + width * self.gate_edge
-        return _integral(self.voltages, capacitance, voltage)
+        return integral(self.voltages, capacitance, voltage)
 
     def overlap_charge(self, width: float, voltage: ArrayLike) -> Array:
         """Drain charge of one overlap against drain less gate in C, zero at 0 V."""
-        return width * _integral(self.voltages, self.overlap, voltage)
+        return width * integral(self.voltages, self.overlap, voltage)
 
     def load_capacitance(self, area: float, voltage: ArrayLike) -> Array:
         """Gate capacitance in F of the load pair, each device with area um2 of gate."""
@@ -156,10 +156,10 @@ class ChargeFit:
 
     def load_charge(self, area: float, voltage: ArrayLike) -> Array:
         """Gate charge in C of the load pair, each device with area um2 of gate, zero at 0 V."""
-        return area * _integral(self.voltages, self.load_nmos + self.load_pmos, voltage)
+        return area * integral(self.voltages, self.load_nmos + self.load_pmos, voltage)
 
 
-def _integral(points: Array, capacitance: Array, voltage: ArrayLike) -> Array:
+def integral(points: Array, capacitance: Array, voltage: ArrayLike) -> Array:
     # The charge is the integral of the measured capacitance, linear between points, zero
     # at 0 V and carried on linearly past either end.
     cumulative = np.concatenate([[0.0], np.cumsum(np.diff(points) * (capacitance[1:] + capacitance[:-1]) / 2)])

@@ -161,13 +161,7 @@ class LoadCurve:
 
     def charge(self, voltage: ArrayLike) -> Array:
         """Integral of the capacitance from 0 V, in C/um2, carried on flat past either end."""
-        points, values = self.voltages, self.capacitance
-        cumulative = np.concatenate([[0.0], np.cumsum(np.diff(points) * (values[1:] + values[:-1]) / 2)])
-        cumulative = cumulative - np.interp(0.0, points, cumulative)
-        value = np.asarray(voltage, dtype=np.float64)
-        below = np.where(value < points[0], (value - points[0]) * values[0], 0.0)
-        above = np.where(value > points[-1], (value - points[-1]) * values[-1], 0.0)
-        return np.asarray(np.interp(value, points, cumulative) + below + above)
+        return charge.integral(self.voltages, self.capacitance, voltage)
 
     def at(self, voltage: ArrayLike) -> Array:
         return np.asarray(np.interp(np.asarray(voltage, dtype=np.float64), self.voltages, self.capacitance))
@@ -187,7 +181,7 @@ class ReadColumn:
     def vdd(self) -> float:
         return self.corner.vdd
 
-    def _curve(self, line: Line) -> LoadCurve:
+    def _curve(self) -> LoadCurve:
         if self.load is None:
             raise SplitError(f"{self.corner.name}: the fits hold no C(V) of the load pair; run make fits")
         return self.load
@@ -197,13 +191,13 @@ class ReadColumn:
         value = np.asarray(voltage, dtype=np.float64)
         if not line.load:
             return np.asarray(line.fixed * value)
-        return np.asarray(line.fixed * value + line.load * self._curve(line).charge(value))
+        return np.asarray(line.fixed * value + line.load * self._curve().charge(value))
 
     def line_capacitance(self, line: Line, voltage: ArrayLike) -> Array:
         value = np.asarray(voltage, dtype=np.float64)
         if not line.load:
             return np.full(value.shape, line.fixed)
-        return np.asarray(line.fixed + line.load * self._curve(line).at(value))
+        return np.asarray(line.fixed + line.load * self._curve().at(value))
 
     def current(self, sets: Indices | int, gate: Array, line: Array, weights: Array) -> Array:
         """Current of stacks or groups of stacks in A; weights are [term, ...], count first."""
@@ -341,8 +335,8 @@ def read_column(record: Record, fits: Fits, slopes: bool = True) -> ReadColumn:
 
 
 def load_curve(models: Mapping[str, fit.CurrentModel]) -> LoadCurve | None:
-    fitted = getattr(models["nmos"], "charge_fit", None)
-    if fitted is None or getattr(fitted, "load_nmos", None) is None:
+    fitted = getattr(models["nmos"], "charge_fit", None)  # the synthetic models of the tests have none
+    if not isinstance(fitted, charge.ChargeFit):
         return None
     return LoadCurve(fitted.voltages, fitted.load_nmos + fitted.load_pmos)
 
