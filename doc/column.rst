@@ -117,8 +117,8 @@ stores a whole word.
 Timing rules for the controller
 ===============================
 
-None of these rules is characterised yet. Each names the pending rows that
-hold it.
+None of these rules is characterised yet. Rules 1 to 6 name the pending
+rows that hold them.
 
 #. RSEL must be stable from its setup time before RWL rises until after RWL
    falls. Liberty and the Verilog view carry a setup and a hold of RSEL
@@ -141,3 +141,9 @@ hold it.
    at fs_hot. Liberty and the datasheet give this time
    (tarlo:views:liberty:max_rwl_to_se, tarlo:views:datasheet:max_rwl_to_se),
    and the Verilog view checks it (tarlo:views:verilog).
+#. D and every WWL[i] must stay unchanged while RWL is high. In the 16-row
+   stack RBL runs beside WBLB and RBLB beside WBL, with 11.38 fF between
+   each pair, and the two write bitlines move in opposite directions. An
+   edge of D or a write during a read therefore pushes RBL and RBLB apart,
+   and a one-count read then gives the wrong flag. No bench or view checks
+   this rule yet.

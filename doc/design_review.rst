@@ -266,14 +266,16 @@ line of up to 300 fF with its MOS load, gave rows 21 to 25, of which rows 21,
        read-to-write bitline coupling a D edge 30 ps after the pulse turned
        an 82 mV split into -15 mV.
      - medium
-     - A latch per row captures RSEL on RWL rising. The write driver holds
-       WBL and WBLB high outside writes. The layout keeps the coupling of
-       RBL and RBLB to the write bitlines equal.
+     - A latch per row captures RSEL on RWL rising. D and every WWL[i]
+       must stay unchanged while RWL is high (Column, Timing rules for the
+       controller, rule 7). The layout keeps the coupling of RBL and RBLB
+       to the write bitlines equal.
      - rbl_write_coupling measures 0.00% on the tile, with 1.42 fF from
        each read bitline to its neighbouring write bitline over the two
        rows, and rbl_write_coupling_stack 0.00% on the 16-row stack, with
-       11.38 fF. That is more than the 5 fF of the failing case, so the fix
-       rests on the write driver's hold. The latch and the driver are not built yet (pending rows
+       11.38 fF. That is more than the 5 fF of the failing case, and the
+       two write bitlines move in opposite directions, so the fix rests on
+       rule 7. The latch is not built yet (pending rows
        tarlo:cells:column and tarlo:views:liberty:rsel_hold).
    * - 16
      - The pulse floor and the bitline budget cannot both hold: with

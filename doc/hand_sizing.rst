@@ -310,7 +310,7 @@ each sweep in its stated state (Device models and margin predictions, Write benc
 
 The coupling rows ask only that the two read bitlines couple equally to the write bitlines. In the stack
 each read bitline has 11.38 fF to its neighbouring write bitline, 38 % of its capacitance and more than
-the 5 fF of review finding 15's failing case, so the fix of that finding rests on the write driver, which
-holds WBL and WBLB high outside writes. A track order with a supply between each read and write bitline
-would bring the read bitlines to the middle of the cell, where the R band's VSS landing and the VSS post on
-metal 2 stand, and was not drawn.
+the 5 fF of review finding 15's failing case, so the fix of that finding rests on the controller, which
+must hold D and every WWL[i] while RWL is high (Column, Timing rules for the controller). A track order
+with a supply between each read and write bitline would bring the read bitlines to the middle of the cell,
+where the R band's VSS landing and the VSS post on metal 2 stand, and was not drawn.
